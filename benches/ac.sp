@@ -1,0 +1,57 @@
+* ============================================================================
+* ac.sp    Small-signal gain, flatness, S11 and headroom
+* ============================================================================
+
+.include $ROOT/netlist/guava_front.spice
+.include $ROOT/benches/include/fixture.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.param cc = 100p
+
+* ----------------------------------------------------------------------------
+* Supply, source and load
+* ----------------------------------------------------------------------------
+
+vdd   vdd   0  {vdd}
+vctl  vctl  0  {vdd}
+xctl  vctl  0  en  settle  control_static
+
+vs    src   0  dc 0 ac 1
+rs    src   sn 50
+cc    sn    rf_in  {cc}
+
+xdut  vdd 0 rf_in rf_out en settle guava_front
+xload rf_out 0 mixer_load
+
+* ----------------------------------------------------------------------------
+* Headroom table
+* ----------------------------------------------------------------------------
+
+.control
+set num_threads=1
+op
+
+let x_rf_in   = v(xdut.xcore.x) - v(rf_in)
+let mfb_drop  = v(xdut.xcore.fb)
+let mhd_drop  = v(vdd) - v(xdut.xcore.hd)
+let mhf_drop  = v(vdd) - v(xdut.xcore.hf)
+let i3_ma     = @n.xdut.xcore.xm3.nsg13_lv_nmos[ids] * 1e3
+let idd_ma    = -i(vdd) * 1e3
+
+echo "op_rf_in_v = $&v(rf_in)"
+echo "op_x_v = $&v(xdut.xcore.x)"
+echo "op_x_minus_rf_in_v = $&x_rf_in"
+echo "op_vb1_v = $&v(xdut.vb1)"
+echo "op_y_v = $&v(xdut.xcore.y)"
+echo "op_rf_out_v = $&v(rf_out)"
+echo "op_vbp_v = $&v(xdut.vbp)"
+echo "op_i3_ma = $&i3_ma"
+echo "op_idd_ma = $&idd_ma"
+echo "op_mfb_drop_v = $&mfb_drop"
+echo "op_mhd_drop_v = $&mhd_drop"
+echo "op_mhf_drop_v = $&mhf_drop"
+.endc
+
+.include $ROOT/benches/measure/ac.inc
+
+.end

@@ -1,0 +1,156 @@
+.. ===========================================================================
+.. design_review.rst    Review findings of the guava-front plan
+.. ===========================================================================
+
+=========================
+guava-front design review
+=========================
+
+1 Findings
+==========
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan, and a second reading of the plan added four
+cases. The table below gives each failing case, its severity, the fix and the
+test or run that covers it. Severity is serious where a specification row
+would fail and minor otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A follower driven straight from the common-gate drain subtracts the
+       two signals and adds the common-gate channel noise.
+     - serious
+     - Inverting driver M4 with R_D between X and the follower gate, and the
+       cancellation condition g_m2 = g_m3 A_D R_L G_in.
+     - nc bench (rejection_db at 1 GHz, rejection_2g5_db), noise bench
+   * - R2
+     - Headroom binds at slow_hot, where every I R drop grows under the
+       constant-gm bias and M1 fell into triode.
+     - serious
+     - M1 at moderate current density, X at least 0.45 V above RF_IN, VB1
+       well below VDD, RF_OUT held up by a wide follower and the replica
+       loop.
+     - ac bench headroom table (op_*_v figures) at every corner, gain and
+       s11 rows
+   * - R3
+     - The noise budget left out the (1 + R_S/R_B)^2 factor, and NF reached
+       4.6 dB to 4.9 dB at slow_hot and 2.5 GHz.
+     - serious
+     - Budget recomputed per device from .noise, g_m2 near 70 mS, the bias
+       noise filtered off M5's gate.
+     - noise bench (nf_db and the six largest contributors at 1 GHz and
+       2.5 GHz)
+   * - R4
+     - G_out left out the output conductances and the RF_OUT pole near
+       4 GHz.
+     - serious
+     - Every output conductance counted, g_m3 kept low, M2 at high current
+       density.
+     - gain and flatness rows
+   * - R5
+     - Power-down leakage above 2 uA, made worse by long channels.
+     - serious
+     - Series headers and footer in the core, two series cuts in every bias
+       branch, signal devices at L = 0.13 um.
+     - pdown bench at fast_hot, read from the EN-low operating point
+   * - R6
+     - The follower current was the unregulated difference
+       I2 + I_mix - I5.
+     - serious
+     - A 1/N replica of the output branch, closed by an amplifier on VBP
+       that pins the replica node to a wide-swing mirror node at M3's
+       current density, so I3 is set and M2 is mirrored at its own V_DS.
+     - nc bench at every corner and over 20 mismatch samples, gain row
+   * - R7
+     - The X and Y poles set the cancellation bandwidth.
+     - serious
+     - R_L near 300 ohm and a small driver gate, R_D about 60 ohm.
+     - nc bench (rejection_2g5_db), nf row
+   * - R8
+     - The wake-up budget counted one R C per node and missed 200 ns.
+     - serious
+     - SETTLE closes switches across R_GA, R_GX, R_GY and the VBP filter
+       while EN is low and for SETTLE_CYCLES after it.
+     - wake bench (ready and wake_gain rows) at every corner
+   * - R9
+     - The board coupling capacitor was missing from the benches and the
+       wake-up budget.
+     - serious
+     - Every bench drives RF_IN through 100 pF, the datasheet bounds C_C to
+       56 pF to 300 pF.
+     - every bench, and the wake bench at 300 pF (project row)
+   * - R10
+     - A short EN-low pulse let READY return while the bias restarted.
+     - serious
+     - en & rst_n clears both synchroniser flops, the counter, ready and
+       settle, and the first flop's D is tied high.
+     - sequencer bench (not built yet, listed in signoff/pending)
+   * - C1
+     - The startup row timed the 90% point against the same run's final
+       current, so a reference that stays off passes at about 0 ns.
+     - serious
+     - The enabled current comes from an operating point steered to the
+       running state, and no start_ns is printed unless the run ends within
+       10% of it.
+     - startup bench, its test cases startup_rl and startup_dead
+   * - C2
+     - The wake_gain reference was the late gain of the same 700 ns run,
+       which hides a slow tail.
+     - serious
+     - The final gain is also taken from an .ac run at the enabled operating
+       point, and the larger error is reported.
+     - wake bench
+   * - C3
+     - Wake-up was only run with 100 pF, while the port allows 300 pF.
+     - serious
+     - Project row that reruns the wake bench with C_C = 300 pF at every
+       corner.
+     - wake bench at cc = 300p
+   * - C4
+     - The power-down current was read before RF_IN discharged, which hid
+       M1's leakage through the footer.
+     - serious
+     - The pdown transient starts at the EN-low operating point with the
+       board capacitor in place.
+     - pdown bench
+
+2 Minor findings
+================
+
+The minor findings of the review were fixed in the plan, and the table gives
+where each one stands in the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - finding
+     - where it stands
+   * - M2's Miller capacitance against the input budget
+     - input capacitance near 0.7 pF at 2.5 GHz, s11 row at every corner
+   * - R_L G_in follows the absolute rppd value
+     - rejection floor checked by nc_mismatch
+   * - synchroniser latency of one to two periods
+     - READY at 220 ns to 240 ns, wake bench
+   * - CI time and fault placement
+     - faults aimed at short benches (faults not built yet)
+   * - supply ramp with a dead start-up device
+     - planted fault (not built yet)
+   * - READY undefined during the supply ramp
+     - rst_n held low in the wake bench until VDD is up
+   * - cubic terms of the model
+     - model not built yet
+   * - the EN-fall transient through C_X
+     - pdown read from the EN-low operating point
+   * - a blocker in power-down
+     - datasheet states power-down current with no input signal
+   * - follower body effect
+     - kept in G_out by simulation

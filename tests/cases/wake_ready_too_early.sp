@@ -1,0 +1,21 @@
+* ============================================================================
+* wake_ready_too_early.sp    READY too early for a whole gain window
+* ============================================================================
+* expect-fail
+
+vdd     vdd     0  1.2
+vs      src     0  dc 0 sin(0 2m 1G)
+brf     rf_out  0  v = 0.4 + 2.5 * v(src)
+ven     en      0  pwl(0 0 0.9n 0 1.1n 1.2)
+vready  ready   0  pwl(0 0 3.9n 0 4.1n 1.2)
+vsettle settle  0  pwl(0 1.2 2.9n 1.2 3.1n 0)
+
+.control
+set wake_stop       = 700e-9
+set wake_max_step   = 20e-12
+set wake_ac_gain_db = 13.9794
+.endc
+
+.include $ROOT/benches/measure/wake.inc
+
+.end

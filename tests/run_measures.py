@@ -1,0 +1,106 @@
+#!/usr/bin/env python3
+# ============================================================================
+# run_measures.py    Known-answer tests of the bench measurements
+# ============================================================================
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+# The wake cases have their own runner
+PREFIXES = ("ac_", "noise_", "nc_", "stab_", "supply_", "startup_")
+
+
+def expectations(deck):
+    expect, missing, fail, post = {}, [], False, None
+    for line in deck.read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0] == "*":
+            if words[1] == "expect" and len(words) == 5:
+                expect[words[2]] = (float(words[3]), float(words[4]))
+            elif words[1] == "expect-missing" and len(words) == 3:
+                missing.append(words[2])
+            elif words[1] == "expect-fail":
+                fail = True
+            elif words[1] == "post" and len(words) == 3:
+                post = words[2]
+    return expect, missing, fail, post
+
+
+def run(deck, folder, post):
+    env = dict(os.environ, ROOT=str(ROOT))
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=env,
+                            capture_output=True, text=True, timeout=300)
+    output = result.stdout
+    broken = result.returncode != 0 or re.search(r"^Error", result.stdout + result.stderr, re.M)
+    if post:
+        script = subprocess.run([sys.executable, str(ROOT / post), folder], cwd=folder,
+                                capture_output=True, text=True, timeout=60)
+        output += script.stdout
+        broken = broken or script.returncode != 0
+    figures = {}
+    for line in output.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures, bool(broken)
+
+
+def check(deck):
+    expect, missing, fail, post = expectations(deck)
+    if not (expect or missing or fail):
+        return [f"{deck.name}: no expectation in the file"]
+    with tempfile.TemporaryDirectory() as folder:
+        figures, broken = run(deck, folder, post)
+    problems = []
+    if fail:
+        if not broken and figures:
+            problems.append(f"{deck.name}: expected a failure, got {figures}")
+        return problems
+    if broken:
+        problems.append(f"{deck.name}: ngspice reported an error")
+    for name, (value, tolerance) in expect.items():
+        if name not in figures:
+            problems.append(f"{deck.name}: {name} not printed")
+        elif abs(figures[name] - value) > tolerance:
+            problems.append(f"{deck.name}: {name} = {figures[name]:.5g}, expected {value} +- {tolerance}")
+    for name in missing:
+        if name in figures:
+            problems.append(f"{deck.name}: {name} printed ({figures[name]:.5g}) but must not be")
+    return problems
+
+
+def main():
+    if shutil.which("ngspice") is None:
+        print("ngspice not found")
+        print("0 passed, 1 failed")
+        return 1
+    decks = sorted(d for d in CASES.glob("*.sp") if d.name.startswith(PREFIXES))
+    if not decks:
+        print("no test cases found")
+        print("0 passed, 1 failed")
+        return 1
+    passed = failed = 0
+    for deck in decks:
+        problems = check(deck)
+        if problems:
+            failed += 1
+            for problem in problems:
+                print("FAIL", problem)
+        else:
+            passed += 1
+            print("pass", deck.name)
+    print(f"{passed} passed, {failed} failed")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

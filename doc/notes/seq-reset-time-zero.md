@@ -1,0 +1,13 @@
+# guava_seq reset at time zero
+
+## 1 Design
+
+Every flop of guava_seq is cleared (settle is set) asynchronously while en & rst_n is low. The flops enter their reset branch on the falling edge of that signal or on a clock edge while it is low, and the kit's reset flops are level-sensitive.
+
+## 2 Failure
+
+In a plain Icarus testbench with en and rst_n low from time zero, the AND never falls, so ready and settle stayed unknown (x) until the first clock edge. The first smoke test failed on this at 1 ns. In the d_cosim harness it was not seen. The Icarus shim writes every input once the simulation has started, which gave the falling edge there. settle was high and ready low 65 ps after the start of every corner run. d_cosim starts its outputs at zero, so the operating point and those first 65 ps see settle low.
+
+## 3 Fix
+
+The reset test must give en & rst_n a falling edge after time zero, for example by starting rst_n high and pulling it low after 1 ns, and must then read the outputs. The RTL needs no change, because synthesis and silicon do not depend on an edge.
