@@ -84,7 +84,7 @@ would fail and minor otherwise.
      - The board coupling capacitor was missing from the benches and the
        wake-up budget.
      - serious
-     - Every bench drives RF_IN through 100 pF, the datasheet bounds C_C to
+     - Every bench drives RF_IN through 100 pF, the port table bounds C_C to
        56 pF to 300 pF.
      - every bench, and the wake bench at 300 pF (project row)
    * - R10

@@ -72,7 +72,7 @@ C {lab_pin.sym} 540 750 0 1 {name=l13 sig_type=std_logic lab=an}
 C {lab_pin.sym} 500 720 0 0 {name=l14 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 540 690 0 1 {name=l15 sig_type=std_logic lab=ha}
 C {lab_pin.sym} 540 720 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {exploration size, sets the current law} 610 700 0 0 0.25 0.25 {}
+T {long L for matching, carries I_REF} 610 700 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 720 0 0 {name=MSA
 l=0.13u
 w=25u
@@ -98,7 +98,7 @@ C {lab_pin.sym} 1580 690 0 1 {name=l21 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 1540 720 0 0 {name=l22 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 1580 750 0 1 {name=l23 sig_type=std_logic lab=fa}
 C {lab_pin.sym} 1580 720 0 1 {name=l24 sig_type=std_logic lab=VSS}
-T {exploration size, K = 4 against MNB} 1650 700 0 0 0.25 0.25 {}
+T {unit device, K = 4 against MNB} 1650 700 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2080 720 0 0 {name=MFA
 l=0.13u
 w=8u
@@ -137,7 +137,7 @@ C {lab_pin.sym} 20 1010 0 1 {name=l33 sig_type=std_logic lab=vp}
 C {lab_pin.sym} -20 980 0 0 {name=l34 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 20 950 0 1 {name=l35 sig_type=std_logic lab=hb}
 C {lab_pin.sym} 20 980 0 1 {name=l36 sig_type=std_logic lab=VDD}
-T {exploration size, gate line vp} 90 960 0 0 0.25 0.25 {}
+T {long L for matching, drives the vp line} 90 960 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 980 0 0 {name=MNB
 l=1u
 w=16u
@@ -162,7 +162,7 @@ m=1
 }
 C {lab_pin.sym} 1040 950 3 0 {name=l41 sig_type=std_logic lab=rs}
 C {lab_pin.sym} 1040 1010 1 0 {name=l42 sig_type=std_logic lab=fs}
-T {exploration value, I_REF about 50 uA} 1130 960 0 0 0.25 0.25 {}
+T {2.2 kohm sets I_REF at 59 uA (typ)} 1130 960 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 980 0 0 {name=MFS
 l=0.13u
 w=8u
@@ -324,7 +324,7 @@ C {lab_pin.sym} 540 2310 0 1 {name=l87 sig_type=std_logic lab=a1}
 C {lab_pin.sym} 500 2280 0 0 {name=l88 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 540 2250 0 1 {name=l89 sig_type=std_logic lab=h1}
 C {lab_pin.sym} 540 2280 0 1 {name=l90 sig_type=std_logic lab=VDD}
-T {five times exploration, N = 4 for wake-up} 610 2260 0 0 0.25 0.25 {}
+T {I1/4 (318 uA at typ), N = 4 charges C_B1 fast} 610 2260 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 2280 0 0 {name=MS1
 l=0.13u
 w=150u
@@ -417,7 +417,7 @@ C {lab_pin.sym} 540 3090 0 1 {name=l113 sig_type=std_logic lab=a4}
 C {lab_pin.sym} 500 3060 0 0 {name=l114 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 540 3030 0 1 {name=l115 sig_type=std_logic lab=h4}
 C {lab_pin.sym} 540 3060 0 1 {name=l116 sig_type=std_logic lab=VDD}
-T {exploration size, 80 uA} 610 3040 0 0 0.25 0.25 {}
+T {I4/20 (96 uA at typ)} 610 3040 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 3060 0 0 {name=MS4
 l=0.13u
 w=40u
@@ -485,7 +485,7 @@ C {lab_pin.sym} 540 3610 0 1 {name=l133 sig_type=std_logic lab=a2}
 C {lab_pin.sym} 500 3580 0 0 {name=l134 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 540 3550 0 1 {name=l135 sig_type=std_logic lab=h2}
 C {lab_pin.sym} 540 3580 0 1 {name=l136 sig_type=std_logic lab=VDD}
-T {exploration size, about 0.4 mA} 610 3560 0 0 0.25 0.25 {}
+T {I2/20 (458 uA at typ)} 610 3560 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 3580 0 0 {name=MS2
 l=0.13u
 w=200u
@@ -582,7 +582,7 @@ C {lab_pin.sym} 20 4650 0 1 {name=l161 sig_type=std_logic lab=hf}
 C {lab_pin.sym} -20 4620 0 0 {name=l162 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 20 4590 0 1 {name=l163 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 4620 0 1 {name=l164 sig_type=std_logic lab=VDD}
-T {MHF/20 at twice its width, trims I3} 90 4600 0 0 0.25 0.25 {}
+T {MHF/20 at twice its width, sets I3 with MO5} 90 4600 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 4620 0 0 {name=MO5
 l=0.13u
 w=4.4u
@@ -595,7 +595,7 @@ C {lab_pin.sym} 540 4650 0 1 {name=l165 sig_type=std_logic lab=ro}
 C {lab_pin.sym} 500 4620 0 0 {name=l166 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 540 4590 0 1 {name=l167 sig_type=std_logic lab=hf}
 C {lab_pin.sym} 540 4620 0 1 {name=l168 sig_type=std_logic lab=VDD}
-T {M5/20 trimmed to the core currents} 610 4600 0 0 0.25 0.25 {}
+T {M5/20, widened to match the core I3} 610 4600 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 4620 0 0 {name=MO3
 l=0.13u
 w=1.5u
@@ -608,7 +608,7 @@ C {lab_pin.sym} 1060 4590 0 1 {name=l169 sig_type=std_logic lab=hf}
 C {lab_pin.sym} 1020 4620 0 0 {name=l170 sig_type=std_logic lab=VBF}
 C {lab_pin.sym} 1060 4650 0 1 {name=l171 sig_type=std_logic lab=ro}
 C {lab_pin.sym} 1060 4620 0 1 {name=l172 sig_type=std_logic lab=VSS}
-T {M3/20 trimmed to the core currents} 1130 4600 0 0 0.25 0.25 {}
+T {M3/20, narrowed to match the core I3} 1130 4600 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 4620 0 0 {name=MO2
 l=0.13u
 w=9.4u

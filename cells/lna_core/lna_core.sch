@@ -17,15 +17,14 @@ L 4 1940 1530 3900 1530 {}
 L 4 -850 -110 -450 -110 {}
 L 4 -850 -360 3900 -360 {}
 T {Input stage (common gate)} -60 -150 0 0 0.6 0.6 {}
-T {gm1' about 17 mS sets the 50 ohm
-match with R_B at about 1.3 mA
-(gm/Id near 13). Width kept low
-for input capacitance.} 330 -34 0 0 0.25 0.25 {}
-T {About 300 ohm. Gain to X with the
-X pole above 8 GHz.} 890 -34 0 0 0.25 0.25 {}
-T {About 270 ohm. DC return of RF_IN,
-which sits near 0.32 V at typ.} 1510 -34 0 0 0.25 0.25 {}
-T {Footer, under 30 mV at 1.3 mA.} 330 206 0 0 0.25 0.25 {}
+T {gm1' 13.9 mS at 1.09 mA (typ) sets
+the 50 ohm match with R_B. Width
+kept low for input capacitance.} 330 -34 0 0 0.25 0.25 {}
+T {313 ohm. Gain to X, and R_L G_in
+of the cancellation.} 890 -34 0 0 0.25 0.25 {}
+T {283 ohm. DC return of RF_IN,
+which sits at 0.34 V at typ.} 1510 -34 0 0 0.25 0.25 {}
+T {Footer, 29 mV at 1.09 mA (typ).} 330 206 0 0 0.25 0.25 {}
 T {9.6 pF. Holds the common-gate gate
 at AC ground.} 890 206 0 0 0.25 0.25 {}
 T {Driver (inverting common source)} 1940 -150 0 0 0.6 0.6 {}
@@ -36,23 +35,23 @@ negligible above 0.5 GHz.} 2890 -34 0 0 0.25 0.25 {}
 T {NMOS half of the R_GX bypass. With
 its PMOS half it stays under 5 kohm
 at 0.6 V, ss and -40 C.} 3570 -34 0 0 0.25 0.25 {}
-T {Driver gm about 16 mS at about
-1.7 mA. A_D near 0.6 with R_D.} 2330 206 0 0 0.25 0.25 {}
-T {About 60 ohm. Low driver noise,
-sets A_D for the cancellation.} 2890 206 0 0 0.25 0.25 {}
-T {Driver header, under 30 mV drop.} 3570 206 0 0 0.25 0.25 {}
+T {Driver gm 16.9 mS at 2.35 mA (typ).
+A_D near 1 with R_D.} 2330 206 0 0 0.25 0.25 {}
+T {57 ohm. Low driver noise, sets
+A_D for the cancellation.} 2890 206 0 0 0.25 0.25 {}
+T {Driver header, 30 mV drop at typ.} 3570 206 0 0 0.25 0.25 {}
 T {Auxiliary stage (common source)} -60 550 0 0 0.6 0.6 {}
-T {5.4 pF. Couples RF_IN to M2 with
-under 10% loss against the gate
-and Miller capacitance of M2.} 270 666 0 0 0.25 0.25 {}
+T {7.35 pF. Couples RF_IN to M2 with
+little loss against M2's gate and
+Miller capacitance.} 270 666 0 0 0.25 0.25 {}
 T {10 kohm gate bias. Noise
 negligible above 0.5 GHz.} 890 666 0 0 0.25 0.25 {}
 T {NMOS half of the R_GA bypass. With
 its PMOS half it stays under 3 kohm
 at 0.6 V, ss and -40 C.} 1570 666 0 0 0.25 0.25 {}
-T {gm2 about 70 mS at about 8.6 mA.
-High current density for fT and
-low input capacitance.} 330 906 0 0 0.25 0.25 {}
+T {gm2 67 mS at 8.7 mA (typ). High
+current density for fT and low
+input capacitance.} 330 906 0 0 0.25 0.25 {}
 T {Combiner (source follower)} 1940 550 0 0 0.6 0.6 {}
 T {0.49 pF coupling. Corner below
 30 MHz with R_GY.} 2270 666 0 0 0.25 0.25 {}
@@ -60,12 +59,15 @@ T {20 kohm gate bias. Noise
 negligible above 0.5 GHz.} 2890 666 0 0 0.25 0.25 {}
 T {4u PMOS SETTLE switch, as G3 sits
 at VDD. Bypasses R_GY on wake-up.} 3570 666 0 0 0.25 0.25 {}
-T {Follower gm3 about 12 mS. Sets the
-cancellation with A_D.} 2330 906 0 0 0.25 0.25 {}
-T {Supplies most of the M2 current at
-high overdrive. Wide enough for
-VBP above 0.08 V at slow_hot.} 2950 906 0 0 0.25 0.25 {}
-T {Combiner header, under 30 mV drop.} 3570 906 0 0 0.25 0.25 {}
+T {Follower gm3 14 mS at 2.16 mA
+(typ). Sets the cancellation with
+A_D.} 2330 906 0 0 0.25 0.25 {}
+T {Supplies 7.0 mA of M2's current
+at high overdrive (typ). Wide
+enough for VBP at 0.07 V at
+slow_hot.} 2950 906 0 0 0.25 0.25 {}
+T {Combiner header, 39 mV drop at
+typ and 47 mV at slow_hot.} 3570 906 0 0 0.25 0.25 {}
 T {20 kohm. With C_BP filters the
 replica loop noise off the M5
 gate.} 2270 1146 0 0 0.25 0.25 {}

@@ -1,0 +1,101 @@
+# guava-front
+
+guava-front is a wideband, inductorless, noise-cancelling low-noise amplifier hard macro in IHP SG13G2 for a sub-3 GHz receiver. It is built only with sg13_lv devices. A common-gate input stage sets the 50 ohm match, a common-source auxiliary stage senses the same input, and a source-follower combiner subtracts the two paths so that the channel noise of the common-gate device cancels at the output. An inverting driver between the common-gate drain and the follower gate gives the two signals the same sign. A constant-gm bias with start-up feeds every stage and powers the macro down from EN. A synchronous sequencer, guava_seq, raises READY a fixed number of 50 MHz periods after EN and holds the coupled gates on their bias lines while they settle.
+
+The macro drives the mixer, which is modelled as 1 kOhm of rppd in parallel with 0.5 pF of cap_cmim. Gain is 2 Vout/Vs from a 50 ohm source into that load.
+
+```
+ board C_C              +------------------+    X    +------------------+    Y    +----------------+
+ RS --||-- RF_IN ---+-->| input (CG)       |-------->| driver (CS, inv) |-------->| combiner (SF)  |--+--> RF_OUT
+                    |   | M1, R_L, R_B     |   C_X   | M4, R_D          |   C_Y   | M3, M5         |  |
+                    |   +------------------+         +------------------+         +-------^--------+  mixer model
+                    |   +------------------+                                              |
+                    +C_A| auxiliary (CS)   |-------- drain on the follower source --------+
+                        | M2, R_GA         |
+                        +------------------+
+ EN -------+--> lna_bias: constant-gm reference, start-up, replicas, VBP loop --> VB1 VBA VBD VBF VBP
+ CLK, RST_N --> guava_seq --> READY, SETTLE (bypasses R_GA, R_GX, R_GY and the VBP filter)
+```
+
+## 1 Ports
+
+The macro guava_front has these ports.
+
+| port | direction | description |
+|---|---|---|
+| VDD | supply | 1.08 V to 1.32 V |
+| VSS | ground | substrate and return |
+| RF_IN | input | 50 ohm RF input, biased inside at about 0.34 V, so it needs a board coupling capacitor C_C of 56 pF to 300 pF (the benches use 100 pF) |
+| RF_OUT | output | drives the mixer input, DC level 0.31 V to 0.54 V over the corners |
+| EN | input | CMOS level, high enables the amplifier, low powers it down |
+| SETTLE | input | from guava_seq through a kit buffer, high closes the gate-bias bypass switches |
+
+The sequencer guava_seq is synthesisable SystemVerilog and is placed beside the macro.
+
+| port | direction | description |
+|---|---|---|
+| clk | input | 50 MHz |
+| rst_n | input | asynchronous reset, active low, held low until VDD reaches 1.08 V |
+| en | input | the EN pin, asynchronous to clk |
+| ready | output | registered, high WAKE_CYCLES (10) periods after en is synchronised |
+| settle | output | registered, high while en is low and for SETTLE_CYCLES (6) periods after en is synchronised |
+
+## 2 Results
+
+The table gives each row of the specification with its value at every corner. All values come from the schematic (xschem netlists of lna_core and lna_bias, with estimated wire loads), from the run of `signoff run signoff/guava_front.toml` on 2026-12-21, the sign-off step of `make test`. No layout is drawn yet, so no row is met on an extracted netlist, and the specification's extracted rows stay open until it is.
+
+| row | limit | typ | slow_hot | slow_cold | fast_cold | fast_hot | status |
+|---|---|---|---|---|---|---|---|
+| gain at 1 GHz (dB) | >= 12 | 13.82 | 13.06 | 13.88 | 13.49 | 13.22 | met, schematic |
+| flatness 0.3 GHz to 2.5 GHz (dB) | <= 3 | 2.23 | 2.53 | 2.98 | 1.91 | 1.72 | met, schematic |
+| S11 0.3 GHz to 2.5 GHz (dB) | <= -10 | -11.10 | -10.62 | -11.31 | -11.32 | -10.71 | met, schematic |
+| NF 0.5 GHz to 2.5 GHz (dB) | <= 4.5 | 3.66 | 4.48 | 3.45 | 3.05 | 3.93 | met, schematic |
+| NF at typ, stretch (dB) | <= 3.5 | 3.66 | | | | | missed, schematic |
+| stability factor mu, 10 MHz to 20 GHz | >= 1 | 1.036 | 1.026 | 1.017 | 1.053 | 1.066 | met, schematic |
+| power at typ (mW) | <= 18 | 17.03 | | | | | met, schematic |
+| READY after EN (ns) | <= 300 | 220.5 | 220.5 | 220.5 | 220.4 | 220.4 | met, schematic |
+| gain error at READY (dB) | <= 1 | 0.02 | 0.04 | 0.15 | 0.01 | 0.01 | met, schematic |
+| gain after wake-up, whole circuit (dB) | >= 12 | 13.81 | 13.06 | 13.86 | 13.48 | 13.22 | met, schematic |
+| power-down current at fast_hot (uA) | <= 2 | | | | | 0.48 | met, schematic |
+| start-up after a supply ramp (ns) | <= 200 | 29 | 50 | 66 | 11 | 9 | met, schematic |
+| rejection at 1 GHz, 20 mismatch samples at typ (dB) | >= 12 | 15.4 (worst sample) | | | | | met, schematic |
+| model gain against transistors (dB) | <= 0.5 | | | | | | open, model not built |
+| model IIP3 at 1 GHz, stretch (dBm) | >= -5 | | | | | | open, model not built |
+| sequencer bench failures, reset unknowns | 0 | | | | | | open, not built |
+| flow violations and slack | 0, >= 0 | | | | | | open, not built |
+
+Two rows of the project's own configuration rerun the wake bench: with EN 0.5 ns after a clock edge READY rises after 239.5 ns at typ, and with the largest allowed board capacitor (300 pF) the gain error at READY is at most 0.48 dB (slow_cold).
+
+The noise cancellation is shown by the nc bench. Without mismatch, a current across the common-gate channel reaches the output 20.2 dB weaker at typ than the same current injected into RF_IN at 1 GHz (17.9 dB to 20.7 dB over the five corners, `signoff sim signoff/guava_front.toml nc --samples 0` on 2026-12-21, schematic). At 2.5 GHz the rejection is 11.9 dB to 15.6 dB.
+
+Every open item, with its reason, is listed in `signoff/pending`.
+
+## 3 Tools
+
+The project needs the installed sign-off command `signoff`, which judges every row. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list. The benches run in ngspice 45 with the kit's models, the cells are netlisted by xschem with the kit's xschemrc, and the sequencer runs in Icarus Verilog through ngspice's d_cosim. The kit is IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2`.
+
+## 4 Build and test
+
+`make` netlists the xschem cells into `build/netlist/` and compiles the sequencer image for d_cosim. The test command is
+
+```
+make test
+```
+
+It runs the known-answer tests of the bench measurements (`tests/run_measures.py`, `tests/run_wake.py`) and then `signoff run signoff/guava_front.toml` on every bench at every corner. CI runs `.ci/run`, which prints the pending list and calls the same command.
+
+## 5 Contents
+
+The table lists where each part lies.
+
+| path | content |
+|---|---|
+| `cells/lna_core` | xschem leaf cell of the input, driver, auxiliary and combiner stages |
+| `cells/lna_bias` | xschem leaf cell of the constant-gm bias, start-up, replicas and VBP loop |
+| `netlist/guava_front.spice` | hand-written top level over the two cells |
+| `rtl/guava_seq.sv` | wake-up sequencer |
+| `benches/` | ngspice benches, their measurements in `benches/measure/` and the d_cosim harness |
+| `tests/` | known-answer tests of the measurements, with their cases in `tests/cases/` |
+| `signoff/` | locked limits, the sign-off configuration and the pending list |
+| `doc/design_review.rst` | review findings and the runs that cover them |
+| `doc/notes/` | design failures met, each with its cause and fix |
