@@ -5,11 +5,12 @@
 
 import os
 import re
-import shutil
 import subprocess
 import sys
 import tempfile
 from pathlib import Path
+
+from caselist import run_all
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -57,49 +58,30 @@ def run(deck, folder, post):
 def check(deck):
     expect, missing, fail, post = expectations(deck)
     if not (expect or missing or fail):
-        return [f"{deck.name}: no expectation in the file"]
+        return [f"no expectation in the file"]
     with tempfile.TemporaryDirectory() as folder:
         figures, broken = run(deck, folder, post)
     problems = []
     if fail:
         if not broken and figures:
-            problems.append(f"{deck.name}: expected a failure, got {figures}")
+            problems.append(f"expected a failure, got {figures}")
         return problems
     if broken:
-        problems.append(f"{deck.name}: ngspice reported an error")
+        problems.append(f"ngspice reported an error")
     for name, (value, tolerance) in expect.items():
         if name not in figures:
-            problems.append(f"{deck.name}: {name} not printed")
+            problems.append(f"{name} not printed")
         elif abs(figures[name] - value) > tolerance:
-            problems.append(f"{deck.name}: {name} = {figures[name]:.5g}, expected {value} +- {tolerance}")
+            problems.append(f"{name} = {figures[name]:.5g}, expected {value} +- {tolerance}")
     for name in missing:
         if name in figures:
-            problems.append(f"{deck.name}: {name} printed ({figures[name]:.5g}) but must not be")
+            problems.append(f"{name} printed ({figures[name]:.5g}) but must not be")
     return problems
 
 
 def main():
-    if shutil.which("ngspice") is None:
-        print("ngspice not found")
-        print("0 passed, 1 failed")
-        return 1
     decks = sorted(d for d in CASES.glob("*.sp") if d.name.startswith(PREFIXES))
-    if not decks:
-        print("no test cases found")
-        print("0 passed, 1 failed")
-        return 1
-    passed = failed = 0
-    for deck in decks:
-        problems = check(deck)
-        if problems:
-            failed += 1
-            for problem in problems:
-                print("FAIL", problem)
-        else:
-            passed += 1
-            print("pass", deck.name)
-    print(f"{passed} passed, {failed} failed")
-    return 1 if failed else 0
+    return run_all(decks, check, "measurement")
 
 
 if __name__ == "__main__":

@@ -5,11 +5,12 @@
 
 import os
 import re
-import shutil
 import subprocess
 import sys
 import tempfile
 from pathlib import Path
+
+from caselist import run_all
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -105,29 +106,7 @@ def check(deck):
 
 
 def main():
-    if shutil.which("ngspice") is None:
-        print("ngspice not found")
-        print("0 passed, 1 failed")
-        return 1
-
-    decks = sorted(CASES.glob("wake_*.sp"))
-    if not decks:
-        print("no wake test cases found")
-        print("0 passed, 1 failed")
-        return 1
-
-    passed = failed = 0
-    for deck in decks:
-        problems = check(deck)
-        if problems:
-            failed += 1
-            for problem in problems:
-                print(f"FAIL {deck.name}: {problem}")
-        else:
-            passed += 1
-            print(f"pass {deck.name}")
-    print(f"{passed} passed, {failed} failed")
-    return 1 if failed else 0
+    return run_all(sorted(CASES.glob("wake_*.sp")), check, "wake")
 
 
 if __name__ == "__main__":
