@@ -15,6 +15,7 @@ include mk/test-wake.mk
 # ---------------------------------------------------------------- tests
 test-measures:
 	python3 tests/run_measures.py
+	python3 tests/run_loop_break.py
 
 # The sign-off tool is the verdict. SIGNOFF OPEN exits 0 only while every
 # failing item stands on signoff/pending.

@@ -17,7 +17,7 @@ CASES = ROOT / "tests" / "cases"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 # The wake cases have their own runner
-PREFIXES = ("ac_", "noise_", "nc_", "stab_", "supply_", "startup_")
+PREFIXES = ("ac_", "noise_", "nc_", "stab_", "supply_", "startup_", "loop_")
 
 
 def expectations(deck):
