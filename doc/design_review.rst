@@ -68,7 +68,8 @@ would fail and minor otherwise.
      - A 1/N replica of the output branch, closed by an amplifier on VBP
        that pins the replica node to a wide-swing mirror node at M3's
        current density, so I3 is set and M2 is mirrored at its own V_DS.
-     - nc bench at every corner and over 20 mismatch samples, gain row
+     - nc bench at every corner and over 20 mismatch samples, gain row,
+       loop bench (phase margin and DC loop gain rows at every corner)
    * - R7
      - The X and Y poles set the cancellation bandwidth.
      - serious

@@ -716,8 +716,8 @@ C {lab_pin.sym} 1580 5400 0 1 {name=l200 sig_type=std_logic lab=VSS}
 T {footer at MFA density} 1650 5380 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2080 5400 0 0 {name=MHT
 l=0.13u
-w=40u
-ng=8
+w=20u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -729,8 +729,8 @@ C {lab_pin.sym} 2100 5400 0 1 {name=l204 sig_type=std_logic lab=VDD}
 T {0.5 um per uA} 2170 5380 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 5400 0 0 {name=MT
 l=0.5u
-w=64u
-ng=16
+w=32u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -739,7 +739,7 @@ C {lab_pin.sym} 2620 5430 0 1 {name=l205 sig_type=std_logic lab=tl}
 C {lab_pin.sym} 2580 5400 0 0 {name=l206 sig_type=std_logic lab=vl}
 C {lab_pin.sym} 2620 5370 0 1 {name=l207 sig_type=std_logic lab=ht}
 C {lab_pin.sym} 2620 5400 0 1 {name=l208 sig_type=std_logic lab=VDD}
-T {four times MPL, 80 uA tail} 2690 5380 0 0 0.25 0.25 {}
+T {twice MPL, 40 uA tail} 2690 5380 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 5660 0 0 {name=MIA
 l=0.15u
 w=64u
@@ -774,11 +774,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1060 5690 0 1 {name=l217 sig_type=std_logic lab=da}
+C {lab_pin.sym} 1060 5690 0 1 {name=l217 sig_type=std_logic lab=va}
 C {lab_pin.sym} 1020 5660 0 0 {name=l218 sig_type=std_logic lab=rt}
 C {lab_pin.sym} 1060 5630 0 1 {name=l219 sig_type=std_logic lab=xa}
 C {lab_pin.sym} 1060 5660 0 1 {name=l220 sig_type=std_logic lab=xa}
-T {cascode on rt, isolates pair drains} 1130 5640 0 0 0.25 0.25 {}
+T {cascode on rt, drives va} 1130 5640 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 5660 0 0 {name=MCB
 l=0.5u
 w=32u
@@ -787,28 +787,28 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1580 5690 0 1 {name=l221 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1580 5690 0 1 {name=l221 sig_type=std_logic lab=da}
 C {lab_pin.sym} 1540 5660 0 0 {name=l222 sig_type=std_logic lab=rt}
 C {lab_pin.sym} 1580 5630 0 1 {name=l223 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 1580 5660 0 1 {name=l224 sig_type=std_logic lab=xb}
-T {same as MCA} 1650 5640 0 0 0.25 0.25 {}
+T {same as MCA, feeds the diode} 1650 5640 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2080 5660 0 0 {name=MDC
-l=0.5u
-w=3u
+l=1u
+w=16u
 ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 2100 5630 0 1 {name=l225 sig_type=std_logic lab=da}
-C {lab_pin.sym} 2060 5660 0 0 {name=l226 sig_type=std_logic lab=vf}
+C {lab_pin.sym} 2060 5660 0 0 {name=l226 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 2100 5690 0 1 {name=l227 sig_type=std_logic lab=dd}
 C {lab_pin.sym} 2100 5660 0 1 {name=l228 sig_type=std_logic lab=VSS}
-T {holds dd at VBP below da} 2170 5640 0 0 0.25 0.25 {}
+T {long L, holds dd one Vgs below vc} 2170 5640 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 5660 0 0 {name=MDA
 l=0.5u
-w=4u
-ng=1
+w=16u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -817,20 +817,20 @@ C {lab_pin.sym} 2620 5630 0 1 {name=l229 sig_type=std_logic lab=dd}
 C {lab_pin.sym} 2580 5660 0 0 {name=l230 sig_type=std_logic lab=da}
 C {lab_pin.sym} 2620 5690 0 1 {name=l231 sig_type=std_logic lab=fd}
 C {lab_pin.sym} 2620 5660 0 1 {name=l232 sig_type=std_logic lab=VSS}
-T {high Vgs so da stays above VBP} 2690 5640 0 0 0.25 0.25 {}
+T {weak inversion, drain near 0.1 V} 2690 5640 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 5920 0 0 {name=MLA
 l=0.5u
-w=4u
-ng=1
+w=16u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 5890 0 1 {name=l233 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 20 5890 0 1 {name=l233 sig_type=std_logic lab=dl}
 C {lab_pin.sym} -20 5920 0 0 {name=l234 sig_type=std_logic lab=da}
 C {lab_pin.sym} 20 5950 0 1 {name=l235 sig_type=std_logic lab=fd}
 C {lab_pin.sym} 20 5920 0 1 {name=l236 sig_type=std_logic lab=VSS}
-T {same as MDA, pulls VBP to 0.09 V} 90 5900 0 0 0.25 0.25 {}
+T {same as MDA} 90 5900 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 5920 0 0 {name=MFD
 l=0.13u
 w=8u
@@ -865,24 +865,24 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1580 5950 0 1 {name=l245 sig_type=std_logic lab=vf}
+C {lab_pin.sym} 1580 5950 0 1 {name=l245 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 1540 5920 0 0 {name=l246 sig_type=std_logic lab=vl}
 C {lab_pin.sym} 1580 5890 0 1 {name=l247 sig_type=std_logic lab=hv}
 C {lab_pin.sym} 1580 5920 0 1 {name=l248 sig_type=std_logic lab=VDD}
-T {follower bias, 4 uA from vl} 1650 5900 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 5920 0 0 {name=MVS
-l=0.5u
-w=56u
-ng=1
+T {cascode bias, 4 uA from vl} 1650 5900 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 5920 0 0 {name=MLC
+l=1u
+w=16u
+ng=4
 m=1
-model=sg13_lv_pmos
+model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2100 5950 0 1 {name=l249 sig_type=std_logic lab=fd}
-C {lab_pin.sym} 2060 5920 0 0 {name=l250 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 2100 5890 0 1 {name=l251 sig_type=std_logic lab=vf}
-C {lab_pin.sym} 2100 5920 0 1 {name=l252 sig_type=std_logic lab=vf}
-T {single finger, Vsg matched to MDC} 2170 5900 0 0 0.25 0.25 {}
+C {lab_pin.sym} 2100 5890 0 1 {name=l273 sig_type=std_logic lab=va}
+C {lab_pin.sym} 2060 5920 0 0 {name=l274 sig_type=std_logic lab=vc}
+C {lab_pin.sym} 2100 5950 0 1 {name=l275 sig_type=std_logic lab=dl}
+C {lab_pin.sym} 2100 5920 0 1 {name=l276 sig_type=std_logic lab=VSS}
+T {same as MDC, dl follows dd} 2170 5900 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 5920 0 0 {name=MZP
 l=0.13u
 w=1u
@@ -896,53 +896,142 @@ C {lab_pin.sym} 2580 5920 0 0 {name=l254 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 2620 5890 0 1 {name=l255 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2620 5920 0 1 {name=l256 sig_type=std_logic lab=VDD}
 T {VBP to VDD in power-down} 2690 5900 0 0 0.25 0.25 {}
-T {----------------------------------------
-Decoupling and wire loads
-----------------------------------------} -40 6290 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} 0 6440 0 0 {name=CBP
-model=cap_cmim
-w=28e-6
-l=28e-6
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 6180 0 0 {name=MBC
+l=1u
+w=3.2u
+ng=1
 m=1
-spiceprefix=X}
-C {lab_pin.sym} 0 6410 3 0 {name=l257 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 0 6470 1 0 {name=l258 sig_type=std_logic lab=VBP}
-T {dominant pole, about 1.2 pF to VDD} 90 6420 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 520 6440 0 0 {name=CBD
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 6150 0 1 {name=l277 sig_type=std_logic lab=vc}
+C {lab_pin.sym} -20 6180 0 0 {name=l278 sig_type=std_logic lab=vc}
+C {lab_pin.sym} 20 6210 0 1 {name=l279 sig_type=std_logic lab=rc}
+C {lab_pin.sym} 20 6180 0 1 {name=l280 sig_type=std_logic lab=VSS}
+T {MDC density, vc = Vgs + I RBC} 90 6160 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 520 6180 0 0 {name=RBC
+w=0.5e-6
+l=40e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 520 6150 3 0 {name=l281 sig_type=std_logic lab=rc}
+C {lab_pin.sym} 520 6210 1 0 {name=l282 sig_type=std_logic lab=fd}
+T {20 kohm, sets dd near 0.1 V} 610 6160 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 6180 0 0 {name=MHG
+l=0.13u
+w=30u
+ng=6
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1060 6210 0 1 {name=l283 sig_type=std_logic lab=hg}
+C {lab_pin.sym} 1020 6180 0 0 {name=l284 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 1060 6150 0 1 {name=l285 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1060 6180 0 1 {name=l286 sig_type=std_logic lab=VDD}
+T {0.5 um per uA} 1130 6160 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 6180 0 0 {name=MPG
+l=0.5u
+w=48u
+ng=12
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1580 6210 0 1 {name=l287 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1540 6180 0 0 {name=l288 sig_type=std_logic lab=vl}
+C {lab_pin.sym} 1580 6150 0 1 {name=l289 sig_type=std_logic lab=hg}
+C {lab_pin.sym} 1580 6180 0 1 {name=l290 sig_type=std_logic lab=VDD}
+T {three times MPL, 60 uA} 1650 6160 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 6180 0 0 {name=MNG
+l=0.13u
+w=160u
+ng=16
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2100 6150 0 1 {name=l291 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 2060 6180 0 0 {name=l292 sig_type=std_logic lab=va}
+C {lab_pin.sym} 2100 6210 0 1 {name=l293 sig_type=std_logic lab=fg}
+C {lab_pin.sym} 2100 6180 0 1 {name=l294 sig_type=std_logic lab=VSS}
+T {weak inversion, gain 2.9 at 0.06 V} 2170 6160 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 6180 0 0 {name=MFG
+l=0.13u
+w=40u
+ng=8
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2620 6150 0 1 {name=l295 sig_type=std_logic lab=fg}
+C {lab_pin.sym} 2580 6180 0 0 {name=l296 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 2620 6210 0 1 {name=l297 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2620 6180 0 1 {name=l298 sig_type=std_logic lab=VSS}
+T {2 mV at most under MNG} 2690 6160 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 0 6440 0 0 {name=CC
 model=cap_cmim
 w=30e-6
 l=30e-6
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 520 6410 3 0 {name=l259 sig_type=std_logic lab=VBD}
-C {lab_pin.sym} 520 6470 1 0 {name=l260 sig_type=std_logic lab=VSS}
-T {filters MP4 and MR4 noise, about 1.3 pF} 610 6420 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 6440 0 0 {name=CBF
+C {lab_pin.sym} 0 6410 3 0 {name=l299 sig_type=std_logic lab=cz}
+C {lab_pin.sym} 0 6470 1 0 {name=l300 sig_type=std_logic lab=va}
+T {Miller capacitor, about 1.35 pF} 90 6420 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 520 6440 0 0 {name=RZ
+w=1e-6
+l=5.6e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 520 6410 3 0 {name=l301 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 520 6470 1 0 {name=l302 sig_type=std_logic lab=cz}
+T {1.5 kohm, moves the zero left} 610 6420 0 0 0.25 0.25 {}
+T {----------------------------------------
+Decoupling and wire loads
+----------------------------------------} -40 6810 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cmim.sym} 520 6960 0 0 {name=CBD
+model=cap_cmim
+w=30e-6
+l=30e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 520 6930 3 0 {name=l259 sig_type=std_logic lab=VBD}
+C {lab_pin.sym} 520 6990 1 0 {name=l260 sig_type=std_logic lab=VSS}
+T {filters MP4 and MR4 noise, about 1.3 pF} 610 6940 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 6960 0 0 {name=CBF
 model=cap_cmim
 w=20e-6
 l=20e-6
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 1040 6410 3 0 {name=l261 sig_type=std_logic lab=VBF}
-C {lab_pin.sym} 1040 6470 1 0 {name=l262 sig_type=std_logic lab=VSS}
-T {filters MPF noise, about 0.6 pF} 1130 6420 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1560 6440 0 0 {name=CW1 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1560 6410 3 0 {name=l263 sig_type=std_logic lab=VB1}
-C {lab_pin.sym} 1560 6470 1 0 {name=l264 sig_type=std_logic lab=VSS}
-T {estimated wire load} 1650 6420 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 2080 6440 0 0 {name=CWA model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 2080 6410 3 0 {name=l265 sig_type=std_logic lab=VBA}
-C {lab_pin.sym} 2080 6470 1 0 {name=l266 sig_type=std_logic lab=VSS}
-T {estimated wire load} 2170 6420 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 2600 6440 0 0 {name=CWD model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2600 6410 3 0 {name=l267 sig_type=std_logic lab=VBD}
-C {lab_pin.sym} 2600 6470 1 0 {name=l268 sig_type=std_logic lab=VSS}
-T {estimated wire load} 2690 6420 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 0 6700 0 0 {name=CWF model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 0 6670 3 0 {name=l269 sig_type=std_logic lab=VBF}
-C {lab_pin.sym} 0 6730 1 0 {name=l270 sig_type=std_logic lab=VSS}
-T {estimated wire load} 90 6680 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 520 6700 0 0 {name=CWP model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 520 6670 3 0 {name=l271 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 520 6730 1 0 {name=l272 sig_type=std_logic lab=VSS}
-T {estimated wire load} 610 6680 0 0 0.25 0.25 {}
+C {lab_pin.sym} 1040 6930 3 0 {name=l261 sig_type=std_logic lab=VBF}
+C {lab_pin.sym} 1040 6990 1 0 {name=l262 sig_type=std_logic lab=VSS}
+T {filters MPF noise, about 0.6 pF} 1130 6940 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1560 6960 0 0 {name=CW1 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 1560 6930 3 0 {name=l263 sig_type=std_logic lab=VB1}
+C {lab_pin.sym} 1560 6990 1 0 {name=l264 sig_type=std_logic lab=VSS}
+T {estimated wire load} 1650 6940 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 2080 6960 0 0 {name=CWA model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 2080 6930 3 0 {name=l265 sig_type=std_logic lab=VBA}
+C {lab_pin.sym} 2080 6990 1 0 {name=l266 sig_type=std_logic lab=VSS}
+T {estimated wire load} 2170 6940 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 2600 6960 0 0 {name=CWD model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 2600 6930 3 0 {name=l267 sig_type=std_logic lab=VBD}
+C {lab_pin.sym} 2600 6990 1 0 {name=l268 sig_type=std_logic lab=VSS}
+T {estimated wire load} 2690 6940 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 0 7220 0 0 {name=CWF model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 0 7190 3 0 {name=l269 sig_type=std_logic lab=VBF}
+C {lab_pin.sym} 0 7250 1 0 {name=l270 sig_type=std_logic lab=VSS}
+T {estimated wire load} 90 7200 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 520 7220 0 0 {name=CWP model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 520 7190 3 0 {name=l271 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 520 7250 1 0 {name=l272 sig_type=std_logic lab=VSS}
+T {estimated wire load} 610 7200 0 0 0.25 0.25 {}

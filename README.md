@@ -46,27 +46,27 @@ The table gives each row of the specification with its value at every corner. Al
 
 | row | limit | typ | slow_hot | slow_cold | fast_cold | fast_hot | status |
 |---|---|---|---|---|---|---|---|
-| gain at 1 GHz (dB) | >= 12 | 13.82 | 13.06 | 13.88 | 13.49 | 13.22 | met, schematic |
-| flatness 0.3 GHz to 2.5 GHz (dB) | <= 3 | 2.23 | 2.53 | 2.98 | 1.91 | 1.72 | met, schematic |
-| S11 0.3 GHz to 2.5 GHz (dB) | <= -10 | -11.10 | -10.62 | -11.31 | -11.32 | -10.71 | met, schematic |
+| gain at 1 GHz (dB) | >= 12 | 13.82 | 13.19 | 13.90 | 13.47 | 13.20 | met, schematic |
+| flatness 0.3 GHz to 2.5 GHz (dB) | <= 3 | 2.23 | 2.56 | 2.99 | 1.90 | 1.72 | met, schematic |
+| S11 0.3 GHz to 2.5 GHz (dB) | <= -10 | -11.10 | -10.64 | -11.31 | -11.32 | -10.71 | met, schematic |
 | NF 0.5 GHz to 2.5 GHz (dB) | <= 4.5 | 3.66 | 4.48 | 3.45 | 3.05 | 3.93 | met, schematic |
 | NF at typ, stretch (dB) | <= 3.5 | 3.66 | | | | | missed, schematic |
-| stability factor mu, 10 MHz to 20 GHz | >= 1 | 1.036 | 1.026 | 1.017 | 1.053 | 1.066 | met, schematic |
-| power at typ (mW) | <= 18 | 17.03 | | | | | met, schematic |
-| READY after EN (ns) | <= 300 | 220.5 | 220.5 | 220.5 | 220.4 | 220.4 | met, schematic |
+| stability factor mu, 10 MHz to 20 GHz | >= 1 | 1.036 | 1.024 | 1.017 | 1.053 | 1.067 | met, schematic |
+| power at typ (mW) | <= 18 | 17.06 | | | | | met, schematic |
+| READY after EN (ns) | <= 300 | 220.4 | 220.4 | 220.5 | 220.4 | 220.4 | met, schematic |
 | gain error at READY (dB) | <= 1 | 0.02 | 0.04 | 0.15 | 0.01 | 0.01 | met, schematic |
-| gain after wake-up, whole circuit (dB) | >= 12 | 13.81 | 13.06 | 13.86 | 13.48 | 13.22 | met, schematic |
-| power-down current at fast_hot (uA) | <= 2 | | | | | 0.48 | met, schematic |
-| start-up after a supply ramp (ns) | <= 200 | 29 | 50 | 66 | 11 | 9 | met, schematic |
-| rejection at 1 GHz, 20 mismatch samples at typ (dB) | >= 12 | 15.4 (worst sample) | | | | | met, schematic |
+| gain after wake-up, whole circuit (dB) | >= 12 | 13.82 | 13.18 | 13.89 | 13.47 | 13.19 | met, schematic |
+| power-down current at fast_hot (uA) | <= 2 | | | | | 0.52 | met, schematic |
+| start-up after a supply ramp (ns) | <= 200 | 27 | 44 | 61 | 10 | 8 | met, schematic |
+| rejection at 1 GHz, 20 mismatch samples at typ (dB) | >= 12 | 15.6 (worst sample) | | | | | met, schematic |
 | model gain against transistors (dB) | <= 0.5 | | | | | | open, model not built |
 | model IIP3 at 1 GHz, stretch (dBm) | >= -5 | | | | | | open, model not built |
 | sequencer bench failures, reset unknowns | 0 | | | | | | open, not built |
 | flow violations and slack | 0, >= 0 | | | | | | open, not built |
 
-Two rows of the project's own configuration rerun the wake bench: with EN 0.5 ns after a clock edge READY rises after 239.5 ns at typ, and with the largest allowed board capacitor (300 pF) the gain error at READY is at most 0.48 dB (slow_cold).
+The project's own configuration adds four rows, all met on the schematic in the same run. Two rerun the wake bench: with EN 0.5 ns after a clock edge READY rises after 239.4 ns at typ, and with the largest allowed board capacitor (300 pF) the gain error at READY is at most 0.49 dB (slow_cold). Two judge the VBP replica loop, broken at its amplifier input: the phase margin is 88 to 96 degrees (at least 60) and the DC loop gain 47.6 dB to 74.5 dB (at least 20 dB).
 
-The noise cancellation is shown by the nc bench. Without mismatch, a current across the common-gate channel reaches the output 20.2 dB weaker at typ than the same current injected into RF_IN at 1 GHz (17.9 dB to 20.7 dB over the five corners, `signoff sim signoff/guava_front.toml nc --samples 0` on 2026-12-21, schematic). At 2.5 GHz the rejection is 11.9 dB to 15.6 dB.
+The noise cancellation is shown by the nc bench. Without mismatch, a current across the common-gate channel reaches the output 20.3 dB weaker at typ than the same current injected into RF_IN at 1 GHz (18.8 dB to 20.9 dB over the five corners, `signoff sim signoff/guava_front.toml nc --samples 0` on 2026-12-21, schematic). At 2.5 GHz the rejection is 11.8 dB to 15.5 dB.
 
 Every open item, with its reason, is listed in `signoff/pending`.
 

@@ -20,4 +20,4 @@ Each attempt was run on the schematic at all five corners with the ac, noise and
 
 ## 4 Fix
 
-The third attempt is the design. M2 runs at a higher current density (188 um, 8.7 mA at typ), C_A is 7.35 pF, R_D is 57 ohm, and the reference runs at 59 uA. The margins are small: flatness 2.98 dB at slow_cold, NF 4.48 dB at slow_hot, S11 -10.62 dB at slow_hot and gain 13.07 dB at slow_hot, all on the schematic. The drawn and extracted core will add capacitance at RF_OUT and X, so these rows must be rerun on the extracted netlist before they count.
+The third attempt is the design. M2 runs at a higher current density (188 um, 8.7 mA at typ), C_A is 7.35 pF, R_D is 57 ohm, and the reference runs at 59 uA. The margins are small. With the two-stage VBP amplifier in place they are flatness 2.99 dB at slow_cold, NF 4.48 dB at slow_hot, S11 -10.64 dB at slow_hot and gain 13.19 dB at slow_hot, all on the schematic. The drawn and extracted core will add capacitance at RF_OUT and X, so these rows must be rerun on the extracted netlist before they count.

@@ -35,3 +35,5 @@ The pair drains are cascoded (MCA, MCB) from the tap rt at 0.6 of the mixer repl
 | fast_hot | 0.408 V | +4.3 mV | 66.0 dB |
 
 The remaining offset is part of the replica trim. At slow_hot both mirror devices are in triode and the result depends on how well MVS matches MDC: MVS drawn with two fingers instead of one moved I3 at slow_hot by -21%. MVS must therefore be drawn as one finger and the slow_hot corner rechecked after extraction. A VBP of at least 0.2 V at slow_hot, from a wider M5 or a lower I5, would remove this sensitivity.
+
+The two-stage amplifier described in the note on the replica loop gain at slow_hot has since replaced this one, and MVS is gone with it.

@@ -15,3 +15,5 @@ The amplifier sinks at most its tail current, which follows the reference and fa
 ## 4 Fix
 
 CBP was reduced to about 1.2 pF (28 um by 28 um) and the tail raised to 80 uA. VBP now settles within 1% of VDD - VBP by 96 ns at every corner, and the loop keeps a phase margin of at least 73 degrees with SETTLE low and 97 degrees with SETTLE high.
+
+The two-stage amplifier has since removed CBP and halved the tail to 40 uA. VBP is now pulled down by MNG, whose current is not limited by the tail, and the wake rows still hold at typ and slow_hot.

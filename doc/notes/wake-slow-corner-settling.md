@@ -30,6 +30,6 @@ Node voltages at slow_cold show the cause. In power-down RF_IN sits at 0.74 V, h
 
 The gate recovers with a time constant of about 78 ns, which is R_GA·C_A alone. The SETTLE switch across R_GA is a 2 um NMOS whose gate is at 1.08 V and whose source is near 0.68 V, and at ss and -40 C it barely conducts.
 
-## 3 Status
+## 3 Fix
 
-The bench is unchanged, and the wake_gain row is missed at slow_cold. The gate of M2 needs a bypass that conducts at ss, 1.08 V and -40 C, for example a transmission gate or a wider switch. The bias with its power-down in place will also change the step at RF_IN, which will then start near 0 V.
+The bypasses across R_GA and R_GX became transmission gates (see the note SETTLE bypass at mid-rail), and the bias cell gained its power-down, so RF_IN now starts near 0.1 V instead of 0.74 V. With both in place gain_err_db is at most 0.15 dB with 100 pF and at most 0.48 dB with 300 pF, both at slow_cold.
