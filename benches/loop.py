@@ -7,7 +7,7 @@ import os
 import sys
 from pathlib import Path
 
-from deckrun import ROOT, assemble, simulate
+from deckrun import ROOT, assemble, report, simulate
 
 REQUIRED = ("dc_gain_db", "ugf_mhz", "pm_deg")
 
@@ -53,13 +53,7 @@ def main(argv):
         return 1
 
     code, figures, cpu = simulate("loop", assemble(deck, netlist=str(broken)), prefix="loop:")
-    print(f"loop_cpu_s = {cpu:.2f}")
-    for name, value in figures.items():
-        print(f"{name} = {value}")
-    if code != 0 or any(name not in figures for name in REQUIRED):
-        print(f"loop: the run failed (exit {code}), see loop.log")
-        return 1
-    return 0
+    return report("loop", code, figures, cpu, REQUIRED)
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@
 
 import sys
 
-from deckrun import ROOT, assemble, simulate
+from deckrun import ROOT, assemble, report, simulate
 
 REQUIRED = ("ready_ns", "gain_final_db", "gain_err_db")
 
@@ -29,14 +29,7 @@ def main(argv):
 
     control = f"set wake_ac_gain_db = {figures['gain_ac_db']}"
     code, figures, cpu = simulate("wake_tran", assemble(transient, control))
-    print(f"tran_cpu_s = {cpu:.2f}")
-    for name, value in figures.items():
-        print(f"{name} = {value}")
-
-    if code != 0 or any(name not in figures for name in REQUIRED):
-        print(f"wake: the transient run failed (exit {code}), see wake_tran.log")
-        return 1
-    return 0
+    return report("wake_tran", code, figures, cpu, REQUIRED)
 
 
 if __name__ == "__main__":

@@ -15,15 +15,20 @@ def run_all(decks, check, label):
         print("0 passed, 1 failed")
         return 1
 
+    return tally((deck.name, check(deck)) for deck in decks)
+
+
+# Takes (name, problems) pairs, prints one line for each and the closing
+# count, and returns the exit code.
+def tally(results):
     passed = failed = 0
-    for deck in decks:
-        problems = check(deck)
+    for name, problems in results:
         if problems:
             failed += 1
             for problem in problems:
-                print(f"FAIL {deck.name}: {problem}")
+                print(f"FAIL {name}: {problem}")
         else:
             passed += 1
-            print(f"pass {deck.name}")
+            print(f"pass {name}")
     print(f"{passed} passed, {failed} failed")
     return 1 if failed else 0

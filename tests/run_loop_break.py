@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 from loop import break_loop  # noqa: E402
+from caselist import tally  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 
@@ -43,18 +44,7 @@ def main():
     checks = [("loop_break_one.spice", check_one),
               ("loop_break_none.spice", lambda: check_refused("loop_break_none.spice")),
               ("loop_break_two.spice", lambda: check_refused("loop_break_two.spice"))]
-    passed = failed = 0
-    for name, check in checks:
-        problems = check()
-        if problems:
-            failed += 1
-            for problem in problems:
-                print(f"FAIL {name}: {problem}")
-        else:
-            passed += 1
-            print(f"pass {name}")
-    print(f"{passed} passed, {failed} failed")
-    return 1 if failed else 0
+    return tally((name, check()) for name, check in checks)
 
 
 if __name__ == "__main__":
