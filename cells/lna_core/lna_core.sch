@@ -81,8 +81,8 @@ T {ENB inverter. Speed is not
 critical beside the wake-up time.} 330 1606 0 0 0.25 0.25 {}
 T {ENB inverter, PMOS at twice the
 NMOS width.} 950 1606 0 0 0.25 0.25 {}
-T {SETTLEB inverter. Drives only the
-gate of SY.} 330 1846 0 0 0.25 0.25 {}
+T {SETTLEB inverter. Drives the PMOS
+halves of the four bypasses.} 330 1846 0 0 0.25 0.25 {}
 T {SETTLEB inverter, PMOS at twice
 the NMOS width.} 950 1846 0 0 0.25 0.25 {}
 T {Estimated wire loads} 1940 1490 0 0 0.6 0.6 {}
