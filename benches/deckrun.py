@@ -60,7 +60,7 @@ def assemble(deck, control="", netlist=None):
 # Simulation
 # ----------------------------------------------------------------------------
 
-def simulate(name, text, prefix="wake:"):
+def simulate(name, text, prefix):
     folder = Path(os.environ["SIGNOFF_DIR"])
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
@@ -90,11 +90,11 @@ def simulate(name, text, prefix="wake:"):
 
 # Prints the run's figures and the CPU time, and returns the exit code of
 # the bench: a run that failed or left a required figure out fails it.
-def report(name, code, figures, cpu, required):
+def report(bench, name, code, figures, cpu, required):
     print(f"{name}_cpu_s = {cpu:.2f}")
     for figure, value in figures.items():
         print(f"{figure} = {value}")
     if code != 0 or any(figure not in figures for figure in required):
-        print(f"{name.split('_')[0]}: the {name} run failed (exit {code}), see {name}.log")
+        print(f"{bench}: the {name} run failed (exit {code}), see {name}.log")
         return 1
     return 0

@@ -53,7 +53,7 @@ def main(argv):
         return 1
 
     code, figures, cpu = simulate("loop", assemble(deck, netlist=str(broken)), prefix="loop:")
-    return report("loop", code, figures, cpu, REQUIRED)
+    return report("loop", "loop", code, figures, cpu, REQUIRED)
 
 
 if __name__ == "__main__":

@@ -21,15 +21,15 @@ def main(argv):
     transient = argv[1] if len(argv) > 1 else ROOT / "benches" / "wake.sp"
     reference = argv[2] if len(argv) > 2 else ROOT / "benches" / "wake_ac.sp"
 
-    code, figures, cpu = simulate("wake_ac", assemble(reference))
+    code, figures, cpu = simulate("wake_ac", assemble(reference), "wake:")
     print(f"ac_cpu_s = {cpu:.2f}")
     if code != 0 or "gain_ac_db" not in figures:
         print(f"wake: the .ac reference run failed (exit {code}), see wake_ac.log")
         return 1
 
     control = f"set wake_ac_gain_db = {figures['gain_ac_db']}"
-    code, figures, cpu = simulate("wake_tran", assemble(transient, control))
-    return report("wake_tran", code, figures, cpu, REQUIRED)
+    code, figures, cpu = simulate("wake_tran", assemble(transient, control), "wake:")
+    return report("wake", "wake_tran", code, figures, cpu, REQUIRED)
 
 
 if __name__ == "__main__":

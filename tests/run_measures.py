@@ -58,7 +58,7 @@ def run(deck, folder, post):
 def check(deck):
     expect, missing, fail, post = expectations(deck)
     if not (expect or missing or fail):
-        return [f"no expectation in the file"]
+        return ["no expectation in the file"]
     with tempfile.TemporaryDirectory() as folder:
         figures, broken = run(deck, folder, post)
     problems = []
@@ -67,7 +67,7 @@ def check(deck):
             problems.append(f"expected a failure, got {figures}")
         return problems
     if broken:
-        problems.append(f"ngspice reported an error")
+        problems.append("ngspice reported an error")
     for name, (value, tolerance) in expect.items():
         if name not in figures:
             problems.append(f"{name} not printed")
