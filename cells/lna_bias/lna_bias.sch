@@ -514,7 +514,7 @@ C {lab_pin.sym} 1580 3580 0 1 {name=l144 sig_type=std_logic lab=VSS}
 T {follower at M3 density, gate on VBF} 1650 3560 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2080 3580 0 0 {name=MR2
 l=0.13u
-w=9.4u
+w=9.6u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -611,7 +611,7 @@ C {lab_pin.sym} 1060 4620 0 1 {name=l172 sig_type=std_logic lab=VSS}
 T {M3/20, narrowed to match the core I3} 1130 4600 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 4620 0 0 {name=MO2
 l=0.13u
-w=9.4u
+w=9.6u
 ng=2
 m=1
 model=sg13_lv_nmos

@@ -25,8 +25,9 @@ of the cancellation.} 890 -34 0 0 0.25 0.25 {}
 T {283 ohm. DC return of RF_IN,
 which sits at 0.34 V at typ.} 1510 -34 0 0 0.25 0.25 {}
 T {Footer, 29 mV at 1.09 mA (typ).} 330 206 0 0 0.25 0.25 {}
-T {9.6 pF. Holds the common-gate gate
-at AC ground.} 890 206 0 0 0.25 0.25 {}
+T {9.4 pF as eight 28 um units within
+the MIM plate limit. Holds the
+common-gate gate at AC ground.} 890 206 0 0 0.25 0.25 {}
 T {Driver (inverting common source)} 1940 -150 0 0 0.6 0.6 {}
 T {0.49 pF coupling. Corner below
 30 MHz with R_GX.} 2270 -34 0 0 0.25 0.25 {}
@@ -41,17 +42,17 @@ T {57 ohm. Low driver noise, sets
 A_D for the cancellation.} 2890 206 0 0 0.25 0.25 {}
 T {Driver header, 30 mV drop at typ.} 3570 206 0 0 0.25 0.25 {}
 T {Auxiliary stage (common source)} -60 550 0 0 0.6 0.6 {}
-T {7.35 pF. Couples RF_IN to M2 with
-little loss against M2's gate and
-Miller capacitance.} 270 666 0 0 0.25 0.25 {}
+T {7.3 pF as six 28.5 um units. Couples
+RF_IN to M2 with little loss against
+M2's gate and Miller capacitance.} 270 666 0 0 0.25 0.25 {}
 T {10 kohm gate bias. Noise
 negligible above 0.5 GHz.} 890 666 0 0 0.25 0.25 {}
 T {NMOS half of the R_GA bypass. With
 its PMOS half it stays under 3 kohm
 at 0.6 V, ss and -40 C.} 1570 666 0 0 0.25 0.25 {}
-T {gm2 67 mS at 8.7 mA (typ). High
-current density for fT and low
-input capacitance.} 330 906 0 0 0.25 0.25 {}
+T {48 fingers of 4 um, 6:1 with M3 in
+one common-centroid array. High
+current density for low input C.} 330 906 0 0 0.25 0.25 {}
 T {Combiner (source follower)} 1940 550 0 0 0.6 0.6 {}
 T {0.49 pF coupling. Corner below
 30 MHz with R_GY.} 2270 666 0 0 0.25 0.25 {}
@@ -73,7 +74,7 @@ replica loop noise off the M5
 gate.} 2270 1146 0 0 0.25 0.25 {}
 T {NMOS half of the R_FP bypass, on
 wake-up.} 2950 1146 0 0 0.25 0.25 {}
-T {2.4 pF. With R_FP filters the
+T {2.4 pF as two 28 um units. With R_FP filters the
 replica loop noise off the M5
 gate.} 3510 1146 0 0 0.25 0.25 {}
 T {Control inverters} -60 1490 0 0 0.6 0.6 {}
@@ -255,10 +256,10 @@ ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 700 240 0 0 {name=CB1
+C {sg13g2_pr/cap_cmim.sym} 700 240 0 0 {name=CB1[7:0]
 model=cap_cmim
-w=80e-6
-l=80e-6
+w=28e-6
+l=28e-6
 m=1
 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 2080 0 0 0 {name=CX
@@ -306,10 +307,10 @@ ng=32
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 80 700 0 0 {name=CA
+C {sg13g2_pr/cap_cmim.sym} 80 700 0 0 {name=CA[5:0]
 model=cap_cmim
-w=70e-6
-l=70e-6
+w=28.5e-6
+l=28.5e-6
 m=1
 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 700 700 0 0 {name=RGA
@@ -330,8 +331,8 @@ model=sg13_lv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 940 0 0 {name=M2
 l=0.13u
-w=188u
-ng=47
+w=192u
+ng=48
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -394,10 +395,10 @@ ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 3320 1180 0 0 {name=CBP
+C {sg13g2_pr/cap_cmim.sym} 3320 1180 0 0 {name=CBP[1:0]
 model=cap_cmim
-w=40e-6
-l=40e-6
+w=28e-6
+l=28e-6
 m=1
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 1640 0 0 {name=IEN
