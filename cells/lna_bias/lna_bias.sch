@@ -572,8 +572,8 @@ Output-branch replica
 ----------------------------------------} -40 4470 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 4620 0 0 {name=MHO
 l=0.13u
-w=48u
-ng=5
+w=40u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -582,11 +582,11 @@ C {lab_pin.sym} 20 4650 0 1 {name=l161 sig_type=std_logic lab=hf}
 C {lab_pin.sym} -20 4620 0 0 {name=l162 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 20 4590 0 1 {name=l163 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 4620 0 1 {name=l164 sig_type=std_logic lab=VDD}
-T {MHF/20 at twice its width, sets I3 with MO5} 90 4600 0 0 0.25 0.25 {}
+T {MHF/12, the same header drop} 90 4600 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 4620 0 0 {name=MO5
 l=0.13u
-w=4.4u
-ng=1
+w=7u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -595,10 +595,10 @@ C {lab_pin.sym} 540 4650 0 1 {name=l165 sig_type=std_logic lab=ro}
 C {lab_pin.sym} 500 4620 0 0 {name=l166 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 540 4590 0 1 {name=l167 sig_type=std_logic lab=hf}
 C {lab_pin.sym} 540 4620 0 1 {name=l168 sig_type=std_logic lab=VDD}
-T {M5/20, widened to match the core I3} 610 4600 0 0 0.25 0.25 {}
+T {M5/12, two of its 3.5 um fingers} 610 4600 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 4620 0 0 {name=MO3
 l=0.13u
-w=1.5u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -608,11 +608,11 @@ C {lab_pin.sym} 1060 4590 0 1 {name=l169 sig_type=std_logic lab=hf}
 C {lab_pin.sym} 1020 4620 0 0 {name=l170 sig_type=std_logic lab=VBF}
 C {lab_pin.sym} 1060 4650 0 1 {name=l171 sig_type=std_logic lab=ro}
 C {lab_pin.sym} 1060 4620 0 1 {name=l172 sig_type=std_logic lab=VSS}
-T {M3/20, narrowed to match the core I3} 1130 4600 0 0 0.25 0.25 {}
+T {M3/12, one of its 4 um fingers} 1130 4600 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 4620 0 0 {name=MO2
 l=0.13u
-w=9.6u
-ng=2
+w=16u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -621,30 +621,31 @@ C {lab_pin.sym} 1580 4590 0 1 {name=l173 sig_type=std_logic lab=ro}
 C {lab_pin.sym} 1540 4620 0 0 {name=l174 sig_type=std_logic lab=VBA}
 C {lab_pin.sym} 1580 4650 0 1 {name=l175 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1580 4620 0 1 {name=l176 sig_type=std_logic lab=VSS}
-T {M2/20, same as MR2} 1650 4600 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 2080 4620 0 0 {name=ROA
+T {M2/12, four of its 4 um fingers} 1650 4600 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 2080 4620 0 0 {name=ROA[4:0]
 w=1e-6
-l=29.6e-6
+l=3.7e-6
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 2080 4590 3 0 {name=l177 sig_type=std_logic lab=ro}
-C {lab_pin.sym} 2080 4650 1 0 {name=l178 sig_type=std_logic lab=rt}
-T {8 kohm of the 20 kohm mixer replica} 2170 4600 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 2600 4620 0 0 {name=ROB
+C {lab_pin.sym} 2080 4590 3 0 {name=l177 sig_type=std_logic lab=ro,ra[3:0]}
+C {lab_pin.sym} 2080 4650 1 0 {name=l178 sig_type=std_logic lab=ra[3:0],rt}
+T {5 of the 12 mixer resistors in series,
+the cascode tap rt at 7/12 of ro} 2170 4600 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 2600 4620 0 0 {name=ROB[6:0]
 w=1e-6
-l=44.4e-6
+l=3.7e-6
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 2600 4590 3 0 {name=l179 sig_type=std_logic lab=rt}
-C {lab_pin.sym} 2600 4650 1 0 {name=l180 sig_type=std_logic lab=fo}
+C {lab_pin.sym} 2600 4590 3 0 {name=l179 sig_type=std_logic lab=rt,rb[5:0]}
+C {lab_pin.sym} 2600 4650 1 0 {name=l180 sig_type=std_logic lab=rb[5:0],fo}
 T {12 kohm, tap rt at 0.6 of ro} 2690 4600 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 4880 0 0 {name=MFO
 l=0.13u

@@ -360,15 +360,15 @@ model=sg13_lv_pmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2080 940 0 0 {name=M3
 l=0.13u
-w=32u
-ng=8
+w=48u
+ng=12
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 940 0 0 {name=M5
 l=0.13u
-w=80u
-ng=20
+w=84u
+ng=24
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
