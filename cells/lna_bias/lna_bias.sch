@@ -324,7 +324,7 @@ C {lab_pin.sym} 540 2310 0 1 {name=l87 sig_type=std_logic lab=a1}
 C {lab_pin.sym} 500 2280 0 0 {name=l88 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 540 2250 0 1 {name=l89 sig_type=std_logic lab=h1}
 C {lab_pin.sym} 540 2280 0 1 {name=l90 sig_type=std_logic lab=VDD}
-T {I1/4 (318 uA at typ), N = 4 charges C_B1 fast} 610 2260 0 0 0.25 0.25 {}
+T {I1/3.7 (289 uA at typ), charges C_B1 fast} 610 2260 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 2280 0 0 {name=MS1
 l=0.13u
 w=150u
@@ -353,7 +353,7 @@ C {lab_pin.sym} 1580 2280 0 1 {name=l98 sig_type=std_logic lab=VSS}
 T {M1/4 at its 5 um finger} 1650 2260 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 2080 2280 0 0 {name=RB1
 w=2.5e-6
-l=8.7e-6
+l=11.6e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -362,7 +362,8 @@ m=1
 }
 C {lab_pin.sym} 2080 2250 3 0 {name=l99 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 2080 2310 1 0 {name=l100 sig_type=std_logic lab=f1}
-T {4 R_B less the MF1 drop} 2170 2260 0 0 0.25 0.25 {}
+T {3.7 R_B, so I1 is 3.7 I_MP1 and VB1
+stays 0.18 V under VDD at slow_hot} 2170 2260 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 2280 0 0 {name=MF1
 l=0.13u
 w=6u
@@ -407,8 +408,8 @@ C {lab_pin.sym} 20 3060 0 1 {name=l112 sig_type=std_logic lab=VDD}
 T {0.5 um per uA} 90 3040 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 3060 0 0 {name=MP4
 l=1u
-w=13.312u
-ng=2
+w=16u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -417,7 +418,8 @@ C {lab_pin.sym} 540 3090 0 1 {name=l113 sig_type=std_logic lab=a4}
 C {lab_pin.sym} 500 3060 0 0 {name=l114 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 540 3030 0 1 {name=l115 sig_type=std_logic lab=h4}
 C {lab_pin.sym} 540 3060 0 1 {name=l116 sig_type=std_logic lab=VDD}
-T {I4/20 (96 uA at typ)} 610 3040 0 0 0.25 0.25 {}
+T {twice the reference, I4/12
+(116 uA at typ)} 610 3040 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 3060 0 0 {name=MS4
 l=0.13u
 w=40u
@@ -433,7 +435,7 @@ C {lab_pin.sym} 1060 3060 0 1 {name=l120 sig_type=std_logic lab=VDD}
 T {second cut above the diode, DIBL-free} 1130 3040 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 3060 0 0 {name=MR4
 l=0.13u
-w=2.1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -443,7 +445,7 @@ C {lab_pin.sym} 1580 3030 0 1 {name=l121 sig_type=std_logic lab=VBD}
 C {lab_pin.sym} 1540 3060 0 0 {name=l122 sig_type=std_logic lab=VBD}
 C {lab_pin.sym} 1580 3090 0 1 {name=l123 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1580 3060 0 1 {name=l124 sig_type=std_logic lab=VSS}
-T {M4/20 diode} 1650 3040 0 0 0.25 0.25 {}
+T {M4/12 diode, half of its 4 um finger} 1650 3040 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2080 3060 0 0 {name=MZ4
 l=0.13u
 w=1u
@@ -475,8 +477,8 @@ C {lab_pin.sym} 20 3580 0 1 {name=l132 sig_type=std_logic lab=VDD}
 T {0.5 um per uA} 90 3560 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 3580 0 0 {name=MP2
 l=1u
-w=66.41u
-ng=4
+w=33.2u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -485,7 +487,7 @@ C {lab_pin.sym} 540 3610 0 1 {name=l133 sig_type=std_logic lab=a2}
 C {lab_pin.sym} 500 3580 0 0 {name=l134 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 540 3550 0 1 {name=l135 sig_type=std_logic lab=h2}
 C {lab_pin.sym} 540 3580 0 1 {name=l136 sig_type=std_logic lab=VDD}
-T {I2/20 (458 uA at typ)} 610 3560 0 0 0.25 0.25 {}
+T {I2/40 (232 uA at typ)} 610 3560 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 3580 0 0 {name=MS2
 l=0.13u
 w=200u
@@ -501,8 +503,8 @@ C {lab_pin.sym} 1060 3580 0 1 {name=l140 sig_type=std_logic lab=VDD}
 T {second cut above the diode} 1130 3560 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 3580 0 0 {name=MC
 l=0.13u
-w=10.666u
-ng=2
+w=5.33u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -514,8 +516,8 @@ C {lab_pin.sym} 1580 3580 0 1 {name=l144 sig_type=std_logic lab=VSS}
 T {follower at M3 density, gate on VBF} 1650 3560 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2080 3580 0 0 {name=MR2
 l=0.13u
-w=9.6u
-ng=2
+w=4.8u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -524,7 +526,8 @@ C {lab_pin.sym} 2100 3550 0 1 {name=l145 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 2060 3580 0 0 {name=l146 sig_type=std_logic lab=VBA}
 C {lab_pin.sym} 2100 3610 0 1 {name=l147 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2100 3580 0 1 {name=l148 sig_type=std_logic lab=VSS}
-T {M2/20, mirrored at the RF_OUT level} 2170 3560 0 0 0.25 0.25 {}
+T {M2/40, drain held near the RF_OUT
+level by MC} 2170 3560 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 3580 0 0 {name=MZ2
 l=0.13u
 w=1u
@@ -568,6 +571,63 @@ C {lab_pin.sym} 540 4130 0 1 {name=l159 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 540 4100 0 1 {name=l160 sig_type=std_logic lab=VSS}
 T {VBF to VSS in power-down} 610 4080 0 0 0.25 0.25 {}
 T {----------------------------------------
+RF_OUT level
+----------------------------------------} -40 4200 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4300 0 0 {name=MPQ
+l=0.13u
+w=20u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 4270 0 1 {name=l900 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 4300 0 0 {name=l901 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 20 4330 0 1 {name=l902 sig_type=std_logic lab=vq}
+C {lab_pin.sym} 20 4300 0 1 {name=l903 sig_type=std_logic lab=VDD}
+T {switch, 3 mV at typ} 90 4280 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 4300 0 0 {name=MQ
+l=0.13u
+w=3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 540 4270 0 1 {name=l904 sig_type=std_logic lab=vq}
+C {lab_pin.sym} 500 4300 0 0 {name=l905 sig_type=std_logic lab=vq}
+C {lab_pin.sym} 540 4330 0 1 {name=l906 sig_type=std_logic lab=q}
+C {lab_pin.sym} 540 4300 0 1 {name=l907 sig_type=std_logic lab=VSS}
+T {M3 unit finger as a diode from VDD:
+the loop holds ro and RF_OUT at q, so
+M3 runs at 12 times the MO3 current} 610 4280 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 4300 0 0 {name=MQS
+l=1u
+w=8u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1060 4270 0 1 {name=l908 sig_type=std_logic lab=q}
+C {lab_pin.sym} 1020 4300 0 0 {name=l909 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 1060 4330 0 1 {name=l910 sig_type=std_logic lab=fq}
+C {lab_pin.sym} 1060 4300 0 1 {name=l911 sig_type=std_logic lab=VSS}
+T {twice MNA, 120 uA at typ} 1130 4280 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 4300 0 0 {name=MFQ
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1580 4270 0 1 {name=l912 sig_type=std_logic lab=fq}
+C {lab_pin.sym} 1540 4300 0 0 {name=l913 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 1580 4330 0 1 {name=l914 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1580 4300 0 1 {name=l915 sig_type=std_logic lab=VSS}
+T {footer} 1650 4280 0 0 0.25 0.25 {}
+T {----------------------------------------
 Output-branch replica
 ----------------------------------------} -40 4470 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 4620 0 0 {name=MHO
@@ -585,7 +645,7 @@ C {lab_pin.sym} 20 4620 0 1 {name=l164 sig_type=std_logic lab=VDD}
 T {MHF/12, the same header drop} 90 4600 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 4620 0 0 {name=MO5
 l=0.13u
-w=7u
+w=8u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -763,7 +823,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 540 5690 0 1 {name=l213 sig_type=std_logic lab=xb}
-C {lab_pin.sym} 500 5660 0 0 {name=l214 sig_type=std_logic lab=b2}
+C {lab_pin.sym} 500 5660 0 0 {name=l214 sig_type=std_logic lab=q}
 C {lab_pin.sym} 540 5630 0 1 {name=l215 sig_type=std_logic lab=tl}
 C {lab_pin.sym} 540 5660 0 1 {name=l216 sig_type=std_logic lab=tl}
 T {same as MIA} 610 5640 0 0 0.25 0.25 {}

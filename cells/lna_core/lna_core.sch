@@ -17,13 +17,14 @@ L 4 1940 1530 3900 1530 {}
 L 4 -850 -110 -450 -110 {}
 L 4 -850 -360 3900 -360 {}
 T {Input stage (common gate)} -60 -150 0 0 0.6 0.6 {}
-T {gm1' 13.9 mS at 1.09 mA (typ) sets
-the 50 ohm match with R_B. Width
-kept low for input capacitance.} 330 -34 0 0 0.25 0.25 {}
+T {gm1' 13.7 mS at 1.07 mA (typ) sets
+the match with R_B. Width kept low
+for input capacitance.} 330 -34 0 0 0.25 0.25 {}
 T {313 ohm. Gain to X, and R_L G_in
 of the cancellation.} 890 -34 0 0 0.25 0.25 {}
-T {283 ohm. DC return of RF_IN,
-which sits at 0.34 V at typ.} 1510 -34 0 0 0.25 0.25 {}
+T {332 ohm. DC return of RF_IN at
+0.39 V (typ). Raised for the noise
+at ss with bcs passives.} 1510 -34 0 0 0.25 0.25 {}
 T {Footer, 29 mV at 1.09 mA (typ).} 330 206 0 0 0.25 0.25 {}
 T {9.4 pF as eight 28 um units within
 the MIM plate limit. Holds the
@@ -36,10 +37,10 @@ negligible above 0.5 GHz.} 2890 -34 0 0 0.25 0.25 {}
 T {NMOS half of the R_GX bypass. With
 its PMOS half it stays under 5 kohm
 at 0.6 V, ss and -40 C.} 3570 -34 0 0 0.25 0.25 {}
-T {Driver gm 16.9 mS at 2.35 mA (typ).
-A_D near 1 with R_D.} 2330 206 0 0 0.25 0.25 {}
-T {57 ohm. Low driver noise, sets
-A_D for the cancellation.} 2890 206 0 0 0.25 0.25 {}
+T {Driver gm 11.2 mS at 1.71 mA (typ).
+Narrow, to keep the X pole high.} 2330 206 0 0 0.25 0.25 {}
+T {84 ohm. A_D 0.94 with M4, set by
+the cancellation.} 2890 206 0 0 0.25 0.25 {}
 T {Driver header, 30 mV drop at typ.} 3570 206 0 0 0.25 0.25 {}
 T {Auxiliary stage (common source)} -60 550 0 0 0.6 0.6 {}
 T {7.3 pF as six 28.5 um units. Couples
@@ -50,7 +51,7 @@ negligible above 0.5 GHz.} 890 666 0 0 0.25 0.25 {}
 T {NMOS half of the R_GA bypass. With
 its PMOS half it stays under 3 kohm
 at 0.6 V, ss and -40 C.} 1570 666 0 0 0.25 0.25 {}
-T {48 fingers of 4 um, 6:1 with M3 in
+T {48 fingers of 4 um, 4:1 with M3 in
 one common-centroid array. High
 current density for low input C.} 330 906 0 0 0.25 0.25 {}
 T {Combiner (source follower)} 1940 550 0 0 0.6 0.6 {}
@@ -60,13 +61,12 @@ T {20 kohm gate bias. Noise
 negligible above 0.5 GHz.} 2890 666 0 0 0.25 0.25 {}
 T {4u PMOS SETTLE switch, as G3 sits
 at VDD. Bypasses R_GY on wake-up.} 3570 666 0 0 0.25 0.25 {}
-T {Follower gm3 14 mS at 2.16 mA
-(typ). Sets the cancellation with
-A_D.} 2330 906 0 0 0.25 0.25 {}
-T {Supplies 7.0 mA of M2's current
-at high overdrive (typ). Wide
-enough for VBP at 0.07 V at
-slow_hot.} 2950 906 0 0 0.25 0.25 {}
+T {12 fingers of 4 um, 4:1 with M2.
+gm3 15.6 mS at 1.97 mA (typ), set
+by the replica through MQ.} 2330 906 0 0 0.25 0.25 {}
+T {24 fingers of 4 um. Supplies 7.6 mA
+of M2's current (typ). Wide enough
+for VBP at 79 mV at slow_hot.} 2950 906 0 0 0.25 0.25 {}
 T {Combiner header, 39 mV drop at
 typ and 47 mV at slow_hot.} 3570 906 0 0 0.25 0.25 {}
 T {20 kohm. With C_BP filters the
@@ -242,7 +242,7 @@ m=1
 value="expr(  ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m  )"}
 C {sg13g2_pr/rppd.sym} 1320 0 0 0 {name=RB
 w=2e-6
-l=1.92e-6
+l=2.3e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -286,14 +286,14 @@ model=sg13_lv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2080 240 0 0 {name=M4
 l=0.13u
-w=42u
-ng=12
+w=24u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 2700 240 0 0 {name=RD
 w=8e-6
-l=1.48e-6
+l=2.4e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -367,7 +367,7 @@ model=sg13_lv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 940 0 0 {name=M5
 l=0.13u
-w=84u
+w=96u
 ng=24
 m=1
 model=sg13_lv_pmos
