@@ -314,7 +314,7 @@ C {lab_pin.sym} 20 2280 0 1 {name=l86 sig_type=std_logic lab=VDD}
 T {0.5 um per uA, keeps MP1 triode state} 90 2260 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 2280 0 0 {name=MP1
 l=1u
-w=48.207u
+w=48.2u
 ng=10
 m=1
 model=sg13_lv_pmos
