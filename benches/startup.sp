@@ -22,7 +22,11 @@ cc    sn    rf_in  {cc}
 xdut  vdd 0 rf_in rf_out en settle guava_front
 xload rf_out 0 mixer_load
 
+* n1 is the gate of the reference's NMOS mirror, near 0.5 V while it runs and
+* at VSS in its zero-current state.
 .control
+set reference_node  = xdut.xbias.n1
+set reference_floor = 0.2
 set ramp_end = 100e-9
 set run_stop = 600e-9
 set final_start = 500e-9

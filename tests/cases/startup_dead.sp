@@ -8,6 +8,8 @@ vdd   vdd  0  dc 1.2 pwl(0 0 100n 1.2)
 vctl  ctl  0  dc 1 pwl(0 0 1 0)
 gload vdd  0  cur='1m * v(ctl)'
 .control
+set reference_node = ctl
+set reference_floor = 0.5
 set ramp_end = 100e-9
 set run_stop = 600e-9
 set final_start = 500e-9

@@ -8,6 +8,8 @@ vdd   vdd  0  dc 1.2 pwl(0 0 100n 1.2)
 rl    vdd  a  1k
 ll    a    0  50u
 .control
+set reference_node = vdd
+set reference_floor = 0.5
 set ramp_end = 100e-9
 set run_stop = 800e-9
 set final_start = 700e-9
