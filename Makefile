@@ -5,7 +5,7 @@
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 
-.PHONY: all test test-measures signoff clean
+.PHONY: all test test-measures signoff devices clean
 all: netlists seq-cosim
 
 include mk/xschem.mk
@@ -23,6 +23,12 @@ signoff: all
 	signoff run signoff/guava_front.toml
 
 test: all test-measures test-wake signoff
+
+# ---------------------------------------------------------------- device prints
+# Device currents and saturation margins of the ac headroom table, read by
+# device name, so only from the schematic
+devices: all
+	signoff sim signoff/guava_front.toml ac --schematic --corner typ --at probe_devices=1
 
 clean:
 	rm -rf build

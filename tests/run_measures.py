@@ -31,11 +31,13 @@ def expectations(deck):
                 missing.append(words[2])
             elif words[1] == "expect-fail":
                 fail = True
-            elif words[1] == "post" and len(words) == 3:
-                post = words[2]
+            elif words[1] == "post" and len(words) >= 3:
+                post = words[2:]
     return expect, missing, fail, post
 
 
+# A post script gets the run folder, the deck and the directive's own
+# arguments, which are paths in the project.
 def run(deck, folder, post):
     env = dict(os.environ, ROOT=str(ROOT))
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=env,
@@ -43,8 +45,9 @@ def run(deck, folder, post):
     output = result.stdout
     broken = result.returncode != 0 or re.search(r"^Error", result.stdout + result.stderr, re.M)
     if post:
-        script = subprocess.run([sys.executable, str(ROOT / post), folder], cwd=folder,
-                                capture_output=True, text=True, timeout=60)
+        command = [sys.executable, str(ROOT / post[0]), folder, str(deck)]
+        command += [str(ROOT / word) for word in post[1:]]
+        script = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=60)
         output += script.stdout
         broken = broken or script.returncode != 0
     figures = {}
