@@ -18,8 +18,5 @@ $(SEQ_BUILD)/params: seq-params
 	@mkdir -p $(SEQ_BUILD)
 	@echo '$(SEQ_PARAMS)' | cmp -s - $@ || echo '$(SEQ_PARAMS)' > $@
 
-# ngspice lowercases the image path that the d_cosim model line carries, so a
-# root with capitals builds an image that no bench can load.
 $(SEQ_IMAGE): rtl/guava_seq.sv $(SEQ_BUILD)/params
-	@case '$(CURDIR)' in *[A-Z]*) echo 'seq-cosim: the project root $(CURDIR) must be lowercase for d_cosim' >&2; exit 1;; esac
 	iverilog -g2012 -Wall -s guava_seq $(SEQ_PARAMS) -o $@ rtl/guava_seq.sv

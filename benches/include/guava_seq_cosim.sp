@@ -3,10 +3,11 @@
 * ============================================================================
 *
 * The deck must include the kit's standard-cell netlist (sg13g2_stdcell.spice),
-* and 'make seq-cosim' must have built the image. $ROOT is replaced by the
-* project root before ngspice reads this file, because ngspice expands no
-* variable inside a model string and lowercases it.
-*
+* and the Icarus image that 'make seq-cosim' builds must sit in the working
+* folder of ngspice as guava_seq.vvp. ngspice lowercases the model string, so
+* the image is named by a path with no folder in it, which a project root
+* with capitals cannot break. The bench runner links the image there.
+
 * libvvp runs one simulation per process. A deck therefore holds one instance
 * and runs one analysis, and a control block that calls run ends with quit.
 
@@ -35,7 +36,7 @@ ain     [clk_rel rst_n_rel en_rel]  [clk_d rst_n_d en_d]  seq_adc
 * Vector order follows the module's port order (clk rst_n en, ready settle).
 aseq    [clk_d rst_n_d en_d]  [ready_d settle_d]  seq_logic
 .model seq_logic d_cosim (simulation = "ivlng"
-+                         sim_args   = ["$ROOT/build/seq/guava_seq.vvp"]
++                         sim_args   = ["guava_seq.vvp"]
 +                         delay      = 1p)
 
 * ----------------------------------------------------------------------------
