@@ -2,11 +2,11 @@
 
 ## 1 Design
 
-The d_cosim model in the guava_seq_cosim harness names the Icarus image that `make seq-cosim` builds, as `$ROOT/build/seq/guava_seq.vvp`. The token `$ROOT` is replaced by the absolute project root before ngspice reads the harness. vvp opens the image relative to the working directory of ngspice, which is the run folder of the bench, so a path relative to the deck cannot work.
+The d_cosim model in the guava_seq_cosim harness names the Icarus image that `make seq-cosim` builds, `build/seq/guava_seq.vvp`. vvp opens the image relative to the working directory of ngspice, which is the run folder of the bench, so a path relative to the deck cannot work.
 
 ## 2 Failure
 
-Two cases were run with ngspice 45, and the table gives what vvp was asked to open.
+Two cases were run with ngspice 45, with the image named as `$ROOT/build/seq/guava_seq.vvp`, and the table gives what vvp was asked to open.
 
 | case | path handed to vvp |
 |---|---|
@@ -17,4 +17,6 @@ ngspice expands environment variables in `.include` paths but not inside a model
 
 ## 3 Fix
 
-`$ROOT` must be replaced in the text of the harness itself, not only in the deck that includes it. The project root must be lowercase, and `make seq-cosim` stops with a message when it is not. Because a missing image passes silently, every bench that uses the harness must check that the sequencer runs, by measuring a ready or settle edge or by reading settle at VDD while EN is low, so that a dead sequencer fails a measure.
+The harness names the image by its bare file name, `guava_seq.vvp`, which has no capitals, and the wake bench copies the image from `build/seq` into its run folder before ngspice starts. The run folder itself may then lie on any path. A clone of the project in `/tmp/Path_Case/guava` was built with `make` and ran `signoff sim signoff/guava_front.toml wake --corner typ`, and READY rose 220.4 ns after EN (239.4 ns with EN 0.5 ns after a clock edge), as in a lowercase root.
+
+Because a missing image passes silently, every bench that uses the harness must check that the sequencer runs, by measuring a ready or settle edge or by reading settle at VDD while EN is low, so that a dead sequencer fails a measure. The wake bench also stops with a message when the image has not been built.
