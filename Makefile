@@ -5,7 +5,7 @@
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 
-.PHONY: all test test-measures signoff devices clean
+.PHONY: all test test-measures signoff devices crossings clean
 all: netlists seq-cosim
 
 include mk/xschem.mk
@@ -29,6 +29,12 @@ test: all test-measures test-wake signoff
 # device name, so only from the schematic
 devices: all
 	signoff sim signoff/guava_front.toml ac --schematic --corner typ --at probe_devices=1
+
+# ---------------------------------------------------------------- crossings
+# Each block's shortest bench at the crossings of the specification's ranges,
+# two runs at a time, recorded in doc/crossings.md. Not part of the test.
+crossings: all
+	python3 crossings/crossings.py
 
 clean:
 	rm -rf build

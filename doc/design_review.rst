@@ -98,10 +98,11 @@ would fail and minor otherwise.
      - The startup row timed the 90% point against the same run's final
        current, so a reference that stays off passes at about 0 ns.
      - serious
-     - The enabled current comes from an operating point steered to the
-       running state, and no start_ns is printed unless the run ends within
-       10% of it.
-     - startup bench, its test cases startup_rl and startup_dead
+     - The enabled current comes from an operating point with EN high, which
+       is refused unless the reference's mirror gate n1 is above 0.2 V, and
+       no start_ns is printed unless the run ends within 10% of it.
+     - startup bench, its test cases startup_rl, startup_dead and
+       startup_not_running
    * - C2
      - The wake_gain reference was the late gain of the same 700 ns run,
        which hides a slow tail.
@@ -142,9 +143,10 @@ where each one stands in the design.
    * - synchroniser latency of one to two periods
      - READY at 220 ns to 240 ns, wake bench
    * - CI time and fault placement
-     - faults aimed at short benches (faults not built yet)
+     - faults aimed at short benches (startup_device at startup_en, about
+       8 s a corner, the other faults not built yet)
    * - supply ramp with a dead start-up device
-     - planted fault (not built yet)
+     - planted fault startup_device, caught by the startup_en row (see S3)
    * - READY undefined during the supply ramp
      - rst_n held low in the wake bench until VDD is up
    * - cubic terms of the model
@@ -155,3 +157,72 @@ where each one stands in the design.
      - datasheet states power-down current with no input signal
    * - follower body effect
      - kept in G_out by simulation
+
+3 Review of the first schematic and the layout plan
+===================================================
+
+The first schematic was read again and its benches were rerun at crossings
+of the specification's ranges, and the layout plan was reviewed against the
+landed netlists. The table gives the findings that the benches and their
+measurements answer, with the run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S3
+     - With the start-up device removed the reference still starts on a
+       100 ns and on a 10 us supply ramp, but stays at 0.59 mA instead of
+       14.2 mA when EN rises with VDD up, so the startup row cannot tell a
+       start-up circuit from none. startup.inc claimed a steered operating
+       point that no node set provided.
+     - serious
+     - The startup_en bench starts from power-down with VDD up, drives EN
+       and SETTLE through kit buffers and times EN to 90% of the enabled
+       current, with no time unless the run ends at that current. The
+       operating-point claim is replaced by a check of n1.
+     - startup_en row at every corner (27.6 ns to 75.4 ns on the schematic),
+       planted fault startup_device caught by it at every corner, test cases
+       startup_en_*
+   * - S4
+     - VBP, the replica loop's output, runs 20 mV to 58 mV above ground at
+       the slow corners, so a little more mismatch rails it and I3 is no
+       longer set.
+     - serious
+     - Loop headroom printed at every corner. The re-centring moves VBP off
+       its limit.
+     - ac bench headroom table (op_vbp_v, op_mng_vds_v and op_mfg_drop_v
+       at every corner and crossing), MNG's saturation margin
+       (op_mng_margin_v) from make devices
+   * - S7
+     - ac.sp read I3 from a device of lna_core by name, which an extracted
+       core does not have, so ngspice stopped and the gain, flatness and S11
+       rows had no value. The noise shares split into unnamed fingers.
+     - serious
+     - The headroom table reads node voltages and source currents only, and
+       the device currents come from a schematic run (make devices). The
+       noise shares group devices by kind and nets under their schematic
+       names.
+     - ac and noise benches on a stand-in extracted core (doc/notes,
+       extracted device prints), test cases noise_contributors_fingers and
+       noise_contributors_extracted
+
+The minor finding of the same review that the benches answer is given
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - finding
+     - where it stands
+   * - make failed on a project path with capitals, because ngspice
+       lowercases the d_cosim image path
+     - The image is copied into each run folder and named there by its bare
+       file name. make and the wake bench at typ ran from a clone in
+       /tmp/Path_Case/guava, with READY at 220.4 ns.
