@@ -39,7 +39,7 @@ The rows of the sign-off configuration that these benches feed have these values
 | nf_typ | dB | 3.20232 | 4.31658 | 4.67927 | 3.40588 | 3.11582 | 3.87185 |
 | stability |  | 1.02088 | 1.04761 | 1.03619 | 1.02953 | 1.0361 | 1.04642 |
 | startup | ns | 30.4693 | 17.9567 | 35.7912 | 50.0929 | 12.1725 | 10.2307 |
-| startup_en | ns | 44.3119 | 43.0608 | 59.2559 | 95.6097 | 32.0759 | 34.5046 |
+| startup_en | ns | 40.9472 | 43.0618 | 58.998 | 64.8409 | 32.0868 | 34.5052 |
 | replica_loop_pm | deg | 96.2832 | 89.3937 | 88.9204 | 83.3883 | 98.6131 | 100.345 |
 | replica_loop_gain | dB | 74.2106 | 50.141 | 32.1132 | 65.2081 | 72.7563 | 58.6274 |
 
@@ -53,7 +53,7 @@ row nf, missed on the schematic: 4.67927 dB (at most 4.5) at x_ss_hot_bcs; 6 val
 row nf_typ, missed on the schematic: 4.67927 dB (at most 3.5) at x_ss_hot_bcs; 6 values from 3.1158 to 4.6793, 3 outside
 row stability, met on the schematic: 1.02088 (at least 1) at x_ss_cold_hv; 6 values from 1.0209 to 1.0476
 row startup, met on the schematic: 50.0929 ns (at most 200) at x_ss_cold_bcs; 6 values from 10.231 to 50.093
-row startup_en, met on the schematic: 95.6097 ns (at most 200) at x_ss_cold_bcs; 6 values from 32.076 to 95.61
+row startup_en, met on the schematic: 64.8409 ns (at most 200) at x_ss_cold_bcs; 6 values from 32.087 to 64.841
 row replica_loop_pm, met on the schematic: 83.3883 deg (at least 60) at x_ss_cold_bcs; 6 values from 83.388 to 100.34
 row replica_loop_gain, met on the schematic: 32.1132 dB (at least 20) at x_ss_hot_bcs; 6 values from 32.113 to 74.211
 ```
@@ -146,12 +146,12 @@ The startup_en bench printed these figures.
 
 | figure | x_ss_cold_hv | x_ff_hot_lv | x_ss_hot_bcs | x_ss_cold_bcs | x_ff_cold_wcs | x_ff_hot_wcs |
 |---|---|---|---|---|---|---|
-| running_ma | 10.319 | 16.563 | 13.07 | 10.847 | 11.016 | 17.084 |
-| en_edge | 2.0588e-08 | 2.0613e-08 | 2.0749e-08 | 2.073e-08 | 2.0519e-08 | 2.0526e-08 |
-| final | 0.010326 | 0.016563 | 0.013071 | 0.010849 | 0.01102 | 0.017088 |
+| running_ma | 10.319 | 16.563 | 13.07 | 10.848 | 11.016 | 17.084 |
+| en_edge | 2.059e-08 | 2.0613e-08 | 2.0749e-08 | 2.0729e-08 | 2.052e-08 | 2.0526e-08 |
+| final | 0.010325 | 0.016563 | 0.013071 | 0.010848 | 0.01102 | 0.017088 |
 | final_ratio | 1.0006 | 1 | 1 | 1.0001 | 1.0004 | 1.0002 |
-| crossing | 6.49e-08 | 6.3674e-08 | 8.0005e-08 | 1.1634e-07 | 5.2595e-08 | 5.503e-08 |
-| start_ns | 44.312 | 43.061 | 59.256 | 95.61 | 32.076 | 34.505 |
+| crossing | 6.1538e-08 | 6.3675e-08 | 7.9747e-08 | 8.557e-08 | 5.2606e-08 | 5.5031e-08 |
+| start_ns | 40.947 | 43.062 | 58.998 | 64.841 | 32.087 | 34.505 |
 
 ### 4.7 loop
 
@@ -159,7 +159,7 @@ The loop bench printed these figures.
 
 | figure | x_ss_cold_hv | x_ff_hot_lv | x_ss_hot_bcs | x_ss_cold_bcs | x_ff_cold_wcs | x_ff_hot_wcs |
 |---|---|---|---|---|---|---|
-| loop_cpu_s | 1.1 | 0.85 | 0.96 | 1.16 | 1.42 | 1.14 |
+| loop_cpu_s | 1.02 | 0.75 | 1.1 | 1.09 | 0.99 | 0.91 |
 | dc_gain_db | 74.211 | 50.141 | 32.113 | 65.208 | 72.756 | 58.627 |
 | ugf_mhz | 77.725 | 49.406 | 14.405 | 73.698 | 60.625 | 52.264 |
 | pm_deg | 96.283 | 89.394 | 88.92 | 83.388 | 98.613 | 100.34 |
