@@ -32,30 +32,30 @@ The rows of the sign-off configuration that these benches feed have these values
 
 | row | unit | x_ss_cold_hv | x_ff_hot_lv | x_ss_hot_bcs | x_ss_cold_bcs | x_ff_cold_wcs | x_ff_hot_wcs |
 |---|---|---|---|---|---|---|---|
-| gain | dB | 14.616 | 12.2413 | 12.1644 | 13.1655 | 13.9076 | 14.1454 |
-| flatness | dB | 2.90682 | 1.73348 | 1.88439 | 2.12659 | 2.54043 | 2.34634 |
-| s11 | dB | -11.6922 | -10.6964 | -10.9665 | -11.4021 | -11.179 | -10.4692 |
-| nf | dB | 3.20232 | 4.31658 | 4.67927 | 3.40588 | 3.11582 | 3.87185 |
-| nf_typ | dB | 3.20232 | 4.31658 | 4.67927 | 3.40588 | 3.11582 | 3.87185 |
-| stability |  | 1.02088 | 1.04761 | 1.03619 | 1.02953 | 1.0361 | 1.04642 |
-| startup | ns | 30.4693 | 17.9567 | 35.7912 | 50.0929 | 12.1725 | 10.2307 |
-| startup_en | ns | 40.9472 | 43.0618 | 58.998 | 64.8409 | 32.0868 | 34.5052 |
-| replica_loop_pm | deg | 96.2832 | 89.3937 | 88.9204 | 83.3883 | 98.6131 | 100.345 |
-| replica_loop_gain | dB | 74.2106 | 50.141 | 32.1132 | 65.2081 | 72.7563 | 58.6274 |
+| gain | dB | 14.5351 | 12.4679 | 12.2676 | 13.1369 | 14.5222 | 14.4365 |
+| flatness | dB | 2.64221 | 1.59466 | 1.72858 | 1.93818 | 2.54307 | 2.205 |
+| s11 | dB | -11.465 | -10.4019 | -10.5794 | -11.1199 | -11.0506 | -10.2175 |
+| nf | dB | 3.1459 | 4.20576 | 4.55814 | 3.31424 | 3.07495 | 3.82646 |
+| nf_typ | dB | 3.1459 | 4.20576 | 4.55814 | 3.31424 | 3.07495 | 3.82646 |
+| stability |  | 1.02275 | 1.04167 | 1.03301 | 1.02856 | 1.02404 | 1.03377 |
+| startup | ns | 36.6677 | 14.5467 | 36.8118 | 55.101 | 17.0265 | 6.6676 |
+| startup_en | ns | 47.7009 | 38.6609 | 57.9967 | 69.3626 | 37.4285 | 33.0159 |
+| replica_loop_pm | deg | 95.6064 | 88.864 | 87.2882 | 85.2168 | 97.5494 | 99.5148 |
+| replica_loop_gain | dB | 72.1198 | 52.1453 | 40.7299 | 65.2696 | 73.648 | 58.3009 |
 
 signoff sim judged the rows as follows, over the 6 crossings.
 
 ```
-row gain, met on the schematic: 12.1644 dB (at least 12) at x_ss_hot_bcs; 6 values from 12.164 to 14.616
-row flatness, met on the schematic: 2.90682 dB (at most 3) at x_ss_cold_hv; 6 values from 1.7335 to 2.9068
-row s11, met on the schematic: -10.4692 dB (at most -10) at x_ff_hot_wcs; 6 values from -11.692 to -10.469
-row nf, missed on the schematic: 4.67927 dB (at most 4.5) at x_ss_hot_bcs; 6 values from 3.1158 to 4.6793, 1 outside
-row nf_typ, missed on the schematic: 4.67927 dB (at most 3.5) at x_ss_hot_bcs; 6 values from 3.1158 to 4.6793, 3 outside
-row stability, met on the schematic: 1.02088 (at least 1) at x_ss_cold_hv; 6 values from 1.0209 to 1.0476
-row startup, met on the schematic: 50.0929 ns (at most 200) at x_ss_cold_bcs; 6 values from 10.231 to 50.093
-row startup_en, met on the schematic: 64.8409 ns (at most 200) at x_ss_cold_bcs; 6 values from 32.087 to 64.841
-row replica_loop_pm, met on the schematic: 83.3883 deg (at least 60) at x_ss_cold_bcs; 6 values from 83.388 to 100.34
-row replica_loop_gain, met on the schematic: 32.1132 dB (at least 20) at x_ss_hot_bcs; 6 values from 32.113 to 74.211
+row gain, met on the schematic: 12.2676 dB (at least 12) at x_ss_hot_bcs; 6 values from 12.268 to 14.535
+row flatness, met on the schematic: 2.64221 dB (at most 3) at x_ss_cold_hv; 6 values from 1.5947 to 2.6422
+row s11, met on the schematic: -10.2175 dB (at most -10) at x_ff_hot_wcs; 6 values from -11.465 to -10.217
+row nf, missed on the schematic: 4.55814 dB (at most 4.5) at x_ss_hot_bcs; 6 values from 3.0749 to 4.5581, 1 outside
+row nf_typ, missed on the schematic: 4.55814 dB (at most 3.5) at x_ss_hot_bcs; 6 values from 3.0749 to 4.5581, 3 outside
+row stability, met on the schematic: 1.02275 (at least 1) at x_ss_cold_hv; 6 values from 1.0228 to 1.0417
+row startup, met on the schematic: 55.101 ns (at most 200) at x_ss_cold_bcs; 6 values from 6.6676 to 55.101
+row startup_en, met on the schematic: 69.3626 ns (at most 200) at x_ss_cold_bcs; 6 values from 33.016 to 69.363
+row replica_loop_pm, met on the schematic: 85.2168 deg (at least 60) at x_ss_cold_bcs; 6 values from 85.217 to 99.515
+row replica_loop_gain, met on the schematic: 40.7299 dB (at least 20) at x_ss_hot_bcs; 6 values from 40.73 to 73.648
 ```
 
 ## 4 Figures
@@ -68,26 +68,26 @@ The ac bench printed these figures.
 
 | figure | x_ss_cold_hv | x_ff_hot_lv | x_ss_hot_bcs | x_ss_cold_bcs | x_ff_cold_wcs | x_ff_hot_wcs |
 |---|---|---|---|---|---|---|
-| op_rf_in_v | 0.27975 | 0.33385 | 0.27458 | 0.23995 | 0.29896 | 0.44229 |
-| op_x_v | 1.031 | 0.75421 | 0.81539 | 0.84421 | 1.011 | 0.87011 |
-| op_x_minus_rf_in_v | 0.75126 | 0.42036 | 0.5408 | 0.60426 | 0.71205 | 0.42782 |
-| op_vb1_v | 0.91108 | 0.83753 | 0.85798 | 0.87245 | 0.83201 | 0.96964 |
-| op_y_v | 1.1922 | 0.90567 | 0.92928 | 0.9584 | 1.1881 | 1.1156 |
-| op_rf_out_v | 0.52259 | 0.36536 | 0.30897 | 0.30172 | 0.54943 | 0.51333 |
-| op_vbp_v | 0.36673 | 0.14439 | 0.019772 | 0.092738 | 0.54753 | 0.45145 |
-| op_mng_vds_v | 0.36612 | 0.14267 | 0.018347 | 0.091828 | 0.54683 | 0.45004 |
-| op_mfg_drop_v | 0.00060319 | 0.0017194 | 0.0014249 | 0.00090952 | 0.00069929 | 0.0014135 |
-| op_idd_ma | 10.319 | 16.563 | 13.07 | 10.848 | 11.016 | 17.084 |
-| op_mfb_drop_v | 0.018292 | 0.038883 | 0.035003 | 0.026092 | 0.019394 | 0.035879 |
-| op_mhd_drop_v | 0.020794 | 0.033171 | 0.039545 | 0.028772 | 0.015952 | 0.028028 |
-| op_mhf_drop_v | 0.026322 | 0.044451 | 0.053133 | 0.038061 | 0.01981 | 0.036015 |
-| gain_1g | 14.616 | 12.241 | 12.164 | 13.166 | 13.908 | 14.145 |
-| gain_hi | 15.318 | 12.601 | 12.571 | 13.636 | 14.491 | 14.675 |
-| gain_lo | 11.709 | 10.508 | 10.28 | 11.039 | 11.367 | 11.799 |
-| s11_max | -11.692 | -10.696 | -10.966 | -11.402 | -11.179 | -10.469 |
-| gain_db | 14.616 | 12.241 | 12.164 | 13.165 | 13.908 | 14.145 |
-| flat_db | 2.9068 | 1.7335 | 1.8844 | 2.1266 | 2.5404 | 2.3463 |
-| s11_db | -11.692 | -10.696 | -10.966 | -11.402 | -11.179 | -10.469 |
+| op_rf_in_v | 0.34495 | 0.37085 | 0.30612 | 0.27219 | 0.36956 | 0.50672 |
+| op_x_v | 1.0135 | 0.76596 | 0.82357 | 0.84761 | 0.99149 | 0.87657 |
+| op_x_minus_rf_in_v | 0.66857 | 0.3951 | 0.51746 | 0.57542 | 0.62193 | 0.36985 |
+| op_vb1_v | 0.99018 | 0.87708 | 0.89151 | 0.90805 | 0.91866 | 1.0441 |
+| op_y_v | 1.1845 | 0.90116 | 0.93079 | 0.95623 | 1.1784 | 1.1028 |
+| op_rf_out_v | 0.56553 | 0.43621 | 0.36125 | 0.34156 | 0.65098 | 0.65328 |
+| op_vbp_v | 0.39074 | 0.15266 | 0.040744 | 0.11535 | 0.51954 | 0.39771 |
+| op_mng_vds_v | 0.39014 | 0.15094 | 0.039321 | 0.11444 | 0.51884 | 0.39629 |
+| op_mfg_drop_v | 0.00060179 | 0.0017185 | 0.0014231 | 0.00090764 | 0.00070151 | 0.0014188 |
+| op_idd_ma | 10.294 | 16.684 | 13.148 | 10.835 | 11.205 | 17.43 |
+| op_mfb_drop_v | 0.019418 | 0.037434 | 0.033868 | 0.025701 | 0.020633 | 0.035354 |
+| op_mhd_drop_v | 0.015239 | 0.023758 | 0.028008 | 0.020933 | 0.011676 | 0.020258 |
+| op_mhf_drop_v | 0.027273 | 0.047398 | 0.056694 | 0.039981 | 0.021089 | 0.038964 |
+| gain_1g | 14.535 | 12.468 | 12.268 | 13.137 | 14.522 | 14.436 |
+| gain_hi | 15.145 | 12.79 | 12.63 | 13.551 | 15.101 | 14.921 |
+| gain_lo | 11.893 | 10.873 | 10.539 | 11.199 | 11.979 | 12.231 |
+| s11_max | -11.465 | -10.402 | -10.579 | -11.12 | -11.051 | -10.218 |
+| gain_db | 14.535 | 12.468 | 12.268 | 13.137 | 14.522 | 14.437 |
+| flat_db | 2.6422 | 1.5947 | 1.7286 | 1.9382 | 2.5431 | 2.205 |
+| s11_db | -11.465 | -10.402 | -10.579 | -11.12 | -11.051 | -10.217 |
 
 ### 4.2 noise
 
@@ -95,21 +95,24 @@ The noise bench printed these figures.
 
 | figure | x_ss_cold_hv | x_ff_hot_lv | x_ss_hot_bcs | x_ss_cold_bcs | x_ff_cold_wcs | x_ff_hot_wcs |
 |---|---|---|---|---|---|---|
-| nf_db | 3.2023 | 4.3166 | 4.6793 | 3.4059 | 3.1158 | 3.8718 |
-| share_1g_rs_pct | 51.09 | 38.83 | 35.75 | 47.69 | 51.84 | 43.76 |
-| share_1g_xdut_xcore_xm2_pct | 15.13 | 19.91 | 23.81 | 18.07 | 11.34 | 13.04 |
-| share_1g_xdut_xcore_xm5_pct | 10.81 | 12.82 | 13.75 | 11.66 | 7.72 | 7.93 |
-| share_1g_xdut_xcore_xrl_pct | 7.32 | 8.27 | 6.45 | 5.61 | 10.43 | 13.01 |
-| share_1g_xdut_xcore_xrb_pct | 5.83 | 7.19 | 6.43 | 5.85 | 5.93 | 7.37 |
-| share_1g_xdut_xcore_xm3_pct | 2.53 | 3.16 | 3.4 | 2.61 | 2.72 |  |
-| share_2g5_rs_pct | 47.84 | 37.01 | 34.05 | 45.65 | 48.8 | 41 |
-| share_2g5_xdut_xcore_xm2_pct | 17.2 | 21.73 | 25.54 | 19.65 | 13.38 | 15.27 |
-| share_2g5_xdut_xcore_xm5_pct | 11.76 | 13.01 | 13.86 | 12.04 | 8.82 | 8.78 |
-| share_2g5_xdut_xcore_xrl_pct | 6.24 | 7.41 | 5.67 | 4.94 | 9.23 | 11.67 |
-| share_2g5_xdut_xcore_xrb_pct | 5.45 | 6.85 | 6.12 | 5.6 | 5.57 | 6.9 |
-| share_2g5_xdut_xcore_xm3_pct | 2.89 | 3.44 | 3.65 | 2.84 | 3.22 |  |
-| share_1g_xdut_xcore_xm4_pct |  |  |  |  |  | 3.22 |
-| share_2g5_xdut_xcore_xm4_pct |  |  |  |  |  | 3.51 |
+| nf_db | 3.1459 | 4.2058 | 4.5581 | 3.3142 | 3.0749 | 3.8265 |
+| share_1g_rs_pct | 51.33 | 39.44 | 36.39 | 48.29 | 52.12 | 43.94 |
+| share_1g_xdut_xcore_xm2_pct | 13.53 | 18.61 | 21.84 | 16.49 | 12.79 | 14.59 |
+| share_1g_xdut_xcore_xm5_pct | 10.13 | 12.89 | 13.24 | 11.11 | 10.26 | 10.71 |
+| share_1g_xdut_xcore_xrl_pct | 7.9 | 8.04 | 6.53 | 5.91 | 8.21 | 10.65 |
+| share_1g_xdut_xcore_xrb_pct | 5.09 | 6.45 | 5.81 | 5.24 | 5.18 | 6.45 |
+| share_1g_xdut_xcore_xm4_pct | 2.71 | 2.95 |  |  | 2.66 | 3.55 |
+| share_2g5_rs_pct | 48.46 | 37.97 | 35.01 | 46.62 | 49.26 | 41.43 |
+| share_2g5_xdut_xcore_xm2_pct | 15.17 | 19.97 | 23.16 | 17.72 | 14.42 | 16.33 |
+| share_2g5_xdut_xcore_xm5_pct | 10.96 | 12.99 | 13.33 | 11.44 | 11.15 | 11.27 |
+| share_2g5_xdut_xcore_xrl_pct | 7.08 | 7.43 | 5.96 | 5.41 | 7.41 | 9.71 |
+| share_2g5_xdut_xcore_xrb_pct | 4.8 | 6.21 | 5.58 | 5.05 | 4.89 | 6.08 |
+| share_2g5_xdut_xcore_xrd_pct | 2.92 |  |  |  | 2.86 |  |
+| share_2g5_xdut_xcore_xm3_pct |  | 3.14 | 3.58 |  |  |  |
+| share_1g_xdut_xcore_xm3_pct |  |  | 3.36 |  |  |  |
+| share_1g_xdut_xcore_xmhf_pct |  |  |  | 2.68 |  |  |
+| share_2g5_xdut_xcore_xmhf_pct |  |  |  | 2.9 |  |  |
+| share_2g5_xdut_xcore_xm4_pct |  |  |  |  |  | 3.75 |
 
 ### 4.3 nc
 
@@ -117,8 +120,8 @@ The nc bench printed these figures.
 
 | figure | x_ss_cold_hv | x_ff_hot_lv | x_ss_hot_bcs | x_ss_cold_bcs | x_ff_cold_wcs | x_ff_hot_wcs |
 |---|---|---|---|---|---|---|
-| rejection_db | 17.951 | 26.266 | 19.796 | 19.747 | 10.2 | 10.851 |
-| rejection_2g5_db | 12.343 | 15.089 | 12.983 | 12.909 | 9.5275 | 10.185 |
+| rejection_db | 16.454 | 26.942 | 20.259 | 22.105 | 15.808 | 15.67 |
+| rejection_2g5_db | 13.075 | 16.399 | 14.285 | 14.878 | 13.034 | 13.327 |
 
 ### 4.4 stab
 
@@ -126,8 +129,8 @@ The stab bench printed these figures.
 
 | figure | x_ss_cold_hv | x_ff_hot_lv | x_ss_hot_bcs | x_ss_cold_bcs | x_ff_cold_wcs | x_ff_hot_wcs |
 |---|---|---|---|---|---|---|
-| mu_lowest | 1.0209 | 1.0476 | 1.0362 | 1.0295 | 1.0361 | 1.0464 |
-| mu_min | 1.0209 | 1.0476 | 1.0362 | 1.0295 | 1.0361 | 1.0464 |
+| mu_lowest | 1.0228 | 1.0417 | 1.033 | 1.0286 | 1.024 | 1.0338 |
+| mu_min | 1.0228 | 1.0417 | 1.033 | 1.0286 | 1.024 | 1.0338 |
 
 ### 4.5 startup
 
@@ -135,10 +138,10 @@ The startup bench printed these figures.
 
 | figure | x_ss_cold_hv | x_ff_hot_lv | x_ss_hot_bcs | x_ss_cold_bcs | x_ff_cold_wcs | x_ff_hot_wcs |
 |---|---|---|---|---|---|---|
-| final | 0.010319 | 0.016563 | 0.01307 | 0.010847 | 0.011016 | 0.017085 |
-| startup_final_ratio | 1 | 1 | 0.99999 | 0.99999 | 1 | 1 |
-| crossing | 1.3047e-07 | 1.1796e-07 | 1.3579e-07 | 1.5009e-07 | 1.1217e-07 | 1.1023e-07 |
-| start_ns | 30.469 | 17.957 | 35.791 | 50.093 | 12.172 | 10.231 |
+| final | 0.010294 | 0.016684 | 0.013147 | 0.010835 | 0.011206 | 0.017431 |
+| startup_final_ratio | 1 | 1 | 1 | 1 | 1 | 1 |
+| crossing | 1.3667e-07 | 1.1455e-07 | 1.3681e-07 | 1.551e-07 | 1.1703e-07 | 1.0667e-07 |
+| start_ns | 36.668 | 14.547 | 36.812 | 55.101 | 17.026 | 6.6676 |
 
 ### 4.6 startup_en
 
@@ -146,12 +149,12 @@ The startup_en bench printed these figures.
 
 | figure | x_ss_cold_hv | x_ff_hot_lv | x_ss_hot_bcs | x_ss_cold_bcs | x_ff_cold_wcs | x_ff_hot_wcs |
 |---|---|---|---|---|---|---|
-| running_ma | 10.319 | 16.563 | 13.07 | 10.848 | 11.016 | 17.084 |
-| en_edge | 2.059e-08 | 2.0613e-08 | 2.0749e-08 | 2.0729e-08 | 2.052e-08 | 2.0526e-08 |
-| final | 0.010325 | 0.016563 | 0.013071 | 0.010848 | 0.01102 | 0.017088 |
-| final_ratio | 1.0006 | 1 | 1 | 1.0001 | 1.0004 | 1.0002 |
-| crossing | 6.1538e-08 | 6.3675e-08 | 7.9747e-08 | 8.557e-08 | 5.2606e-08 | 5.5031e-08 |
-| start_ns | 40.947 | 43.062 | 58.998 | 64.841 | 32.087 | 34.505 |
+| running_ma | 10.294 | 16.684 | 13.148 | 10.835 | 11.205 | 17.43 |
+| en_edge | 2.0598e-08 | 2.0623e-08 | 2.0764e-08 | 2.0739e-08 | 2.0528e-08 | 2.0534e-08 |
+| final | 0.010309 | 0.016685 | 0.013148 | 0.010836 | 0.011215 | 0.017434 |
+| final_ratio | 1.0014 | 1.0001 | 1.0001 | 1.0001 | 1.0008 | 1.0002 |
+| crossing | 6.8299e-08 | 5.9284e-08 | 7.8761e-08 | 9.0102e-08 | 5.7957e-08 | 5.3549e-08 |
+| start_ns | 47.701 | 38.661 | 57.997 | 69.363 | 37.428 | 33.016 |
 
 ### 4.7 loop
 
@@ -159,10 +162,10 @@ The loop bench printed these figures.
 
 | figure | x_ss_cold_hv | x_ff_hot_lv | x_ss_hot_bcs | x_ss_cold_bcs | x_ff_cold_wcs | x_ff_hot_wcs |
 |---|---|---|---|---|---|---|
-| loop_cpu_s | 1.02 | 0.75 | 1.1 | 1.09 | 0.99 | 0.91 |
-| dc_gain_db | 74.211 | 50.141 | 32.113 | 65.208 | 72.756 | 58.627 |
-| ugf_mhz | 77.725 | 49.406 | 14.405 | 73.698 | 60.625 | 52.264 |
-| pm_deg | 96.283 | 89.394 | 88.92 | 83.388 | 98.613 | 100.34 |
+| loop_cpu_s | 1.25 | 0.98 | 0.94 | 1.41 | 1.01 | 0.73 |
+| dc_gain_db | 72.12 | 52.145 | 40.73 | 65.27 | 73.648 | 58.301 |
+| ugf_mhz | 55.584 | 44.438 | 22.926 | 55.102 | 68.13 | 55.447 |
+| pm_deg | 95.606 | 88.864 | 87.288 | 85.217 | 97.549 | 99.515 |
 
 ## 5 Messages
 
