@@ -175,6 +175,21 @@ measurements answer, with the run that covers each.
      - severity
      - fix
      - covered by
+   * - S1
+     - At ss, 1.08 V, 85 C with bcs passives NF was 4.71 dB and gain
+       12.10 dB, and at ff, 1.32 V, -40 C with wcs passives the rejection at
+       1 GHz was 10.1 dB, because the follower current I3 was the difference
+       of three mirrors at unequal ratios.
+     - serious
+     - Output-branch replica at exactly 1/12 in unit devices, and the replica
+       node held at the level of MQ, a unit M3 finger fed from the
+       reference, so I3 follows the constant-gm current (doc/notes, follower
+       current). R_B raised to 332 ohm for the noise at the bcs crossing.
+       The rejection is now 15.7 dB to 28.6 dB at 1 GHz over the corners and
+       crossings. NF at ss, 1.08 V, 85 C, bcs stays at 4.56 dB (schematic),
+       listed in the pending list with its attempts.
+     - make crossings (doc/crossings.md); rows nc_crossing at the two ff,
+       wcs crossings in the lna_core configuration
    * - S3
      - With the start-up device removed the reference still starts on a
        100 ns and on a 10 us supply ramp, but stays at 0.59 mA instead of
@@ -194,8 +209,11 @@ measurements answer, with the run that covers each.
        the slow corners, so a little more mismatch rails it and I3 is no
        longer set.
      - serious
-     - Loop headroom printed at every corner. The re-centring moves VBP off
-       its limit.
+     - Loop headroom printed at every corner and crossing. With the
+       follower current set by MQ, VBP is 79 mV at slow_hot and 41 mV at ss,
+       1.08 V, 85 C, bcs (schematic), and the loop's DC gain there is
+       50.9 dB and 40.7 dB. VBP is still within 0.1 V of its limit at the
+       slow, hot corners.
      - ac bench headroom table (op_vbp_v, op_mng_vds_v and op_mfg_drop_v
        at every corner and crossing), MNG's saturation margin
        (op_mng_margin_v) from make devices
