@@ -11,6 +11,7 @@ all: netlists seq-cosim
 include mk/xschem.mk
 include mk/seq.mk
 include mk/test-wake.mk
+include mk/layout.mk
 
 # ---------------------------------------------------------------- tests
 test-measures:
@@ -19,7 +20,8 @@ test-measures:
 
 # The sign-off tool is the verdict. SIGNOFF OPEN exits 0 only while every
 # failing item stands on signoff/pending.
-signoff: all
+signoff: all layout
+	signoff run signoff/lna_core.toml
 	signoff run signoff/guava_front.toml
 
 test: all test-measures test-wake signoff

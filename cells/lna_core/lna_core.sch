@@ -86,25 +86,7 @@ T {SETTLEB inverter. Drives the PMOS
 halves of the four bypasses.} 330 1846 0 0 0.25 0.25 {}
 T {SETTLEB inverter, PMOS at twice
 the NMOS width.} 950 1846 0 0 0.25 0.25 {}
-T {Estimated wire loads} 1940 1490 0 0 0.6 0.6 {}
-T {Estimated, until the core is
-drawn.} 2270 1606 0 0 0.25 0.25 {}
-T {Estimated, until the core is
-drawn.} 2890 1606 0 0 0.25 0.25 {}
-T {Estimated, until the core is
-drawn.} 3510 1606 0 0 0.25 0.25 {}
-T {Estimated, until the core is
-drawn.} 2270 1846 0 0 0.25 0.25 {}
-T {Estimated, until the core is
-drawn.} 2890 1846 0 0 0.25 0.25 {}
-T {Estimated, until the core is
-drawn.} 3510 1846 0 0 0.25 0.25 {}
-T {Estimated, until the core is
-drawn.} 2270 2086 0 0 0.25 0.25 {}
-T {Estimated, until the core is
-drawn.} 2890 2086 0 0 0.25 0.25 {}
-T {Estimated, until the core is
-drawn.} 3510 2086 0 0 0.25 0.25 {}
+T {Wire loads come from the extraction of layout/lna_core.tcl.} 1940 1490 0 0 0.4 0.4 {}
 T {Ports} -850 -150 0 0 0.6 0.6 {}
 T {lna_core    noise-cancelling LNA core} -850 -420 0 0 0.9 0.9 {}
 N 100 -30 100 -50 {lab=X}
@@ -195,24 +177,6 @@ N 720 1910 720 1930 {lab=SETTLEB}
 N 680 1880 660 1880 {lab=SETTLE}
 N 720 1850 720 1830 {lab=VDD}
 N 720 1880 780 1880 {lab=VDD}
-N 2080 1610 2080 1590 {lab=RF_IN}
-N 2080 1670 2080 1690 {lab=VSS}
-N 2700 1610 2700 1590 {lab=X}
-N 2700 1670 2700 1690 {lab=VSS}
-N 3320 1610 3320 1590 {lab=Y}
-N 3320 1670 3320 1690 {lab=VSS}
-N 2080 1850 2080 1830 {lab=G2}
-N 2080 1910 2080 1930 {lab=VSS}
-N 2700 1850 2700 1830 {lab=G3}
-N 2700 1910 2700 1930 {lab=VSS}
-N 3320 1850 3320 1830 {lab=G4}
-N 3320 1910 3320 1930 {lab=VSS}
-N 2080 2090 2080 2070 {lab=RF_OUT}
-N 2080 2150 2080 2170 {lab=VSS}
-N 2700 2090 2700 2070 {lab=HF}
-N 2700 2150 2700 2170 {lab=VSS}
-N 3320 2090 3320 2070 {lab=HD}
-N 3320 2150 3320 2170 {lab=VSS}
 C {iopin.sym} -700 0 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -700 40 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -700 80 0 0 {name=p3 lab=RF_IN}
@@ -429,42 +393,6 @@ ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 2080 1640 0 0 {name=W1
-model=cparasitic
-C=20f
-spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 2700 1640 0 0 {name=W2
-model=cparasitic
-C=10f
-spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 3320 1640 0 0 {name=W3
-model=cparasitic
-C=10f
-spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 2080 1880 0 0 {name=W4
-model=cparasitic
-C=20f
-spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 2700 1880 0 0 {name=W5
-model=cparasitic
-C=5f
-spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 3320 1880 0 0 {name=W6
-model=cparasitic
-C=5f
-spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 2080 2120 0 0 {name=W7
-model=cparasitic
-C=20f
-spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 2700 2120 0 0 {name=W8
-model=cparasitic
-C=10f
-spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 3320 2120 0 0 {name=W9
-model=cparasitic
-C=5f
-spiceprefix=X}
 C {lab_pin.sym} 100 -50 0 1 {name=l1 lab=X}
 C {lab_pin.sym} 40 0 0 0 {name=l2 lab=VB1}
 C {lab_pin.sym} 100 50 0 1 {name=l3 lab=RF_IN}
@@ -553,24 +481,6 @@ C {lab_pin.sym} 720 1930 0 1 {name=l85 lab=SETTLEB}
 C {lab_pin.sym} 660 1880 0 0 {name=l86 lab=SETTLE}
 C {lab_pin.sym} 720 1830 0 1 {name=l87 lab=VDD}
 C {lab_pin.sym} 780 1880 0 1 {name=l88 lab=VDD}
-C {lab_pin.sym} 2080 1590 0 0 {name=l89 lab=RF_IN}
-C {lab_pin.sym} 2080 1690 0 0 {name=l90 lab=VSS}
-C {lab_pin.sym} 2700 1590 0 0 {name=l91 lab=X}
-C {lab_pin.sym} 2700 1690 0 0 {name=l92 lab=VSS}
-C {lab_pin.sym} 3320 1590 0 0 {name=l93 lab=Y}
-C {lab_pin.sym} 3320 1690 0 0 {name=l94 lab=VSS}
-C {lab_pin.sym} 2080 1830 0 0 {name=l95 lab=G2}
-C {lab_pin.sym} 2080 1930 0 0 {name=l96 lab=VSS}
-C {lab_pin.sym} 2700 1830 0 0 {name=l97 lab=G3}
-C {lab_pin.sym} 2700 1930 0 0 {name=l98 lab=VSS}
-C {lab_pin.sym} 3320 1830 0 0 {name=l99 lab=G4}
-C {lab_pin.sym} 3320 1930 0 0 {name=l100 lab=VSS}
-C {lab_pin.sym} 2080 2070 0 0 {name=l101 lab=RF_OUT}
-C {lab_pin.sym} 2080 2170 0 0 {name=l102 lab=VSS}
-C {lab_pin.sym} 2700 2070 0 0 {name=l103 lab=HF}
-C {lab_pin.sym} 2700 2170 0 0 {name=l104 lab=VSS}
-C {lab_pin.sym} 3320 2070 0 0 {name=l105 lab=HD}
-C {lab_pin.sym} 3320 2170 0 0 {name=l106 lab=VSS}
 T {SETTLE bypass, PMOS halves} -60 2400 0 0 0.6 0.6 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 80 2650 0 0 {name=SAP
 l=0.13u
