@@ -441,14 +441,10 @@ proc cap_array {base columns x y direction top_side} {
         }
     }
     if {$direction < 0} {set edge $y} else {set edge $y2}
-    # Tabs leave the unit nearest the channel, over its own top plate
-    if {$top_side eq "west"} {
-        set tab_x1 $x
-        set tab_x2 [expr {$x + $plate}]
-    } else {
-        set tab_x1 [expr {$x2 - $plate}]
-        set tab_x2 $x2
-    }
+    # The top plate leaves from the end unit on its side, the merged bottom
+    # plate from the far end
+    set tab_x1 $x
+    set tab_x2 $x2
     cap_tabs $tab_x1 $tab_x2 $edge $direction $top $bottom $top_side
     return [list $x $y $x2 $y2]
 }
@@ -670,8 +666,8 @@ drc off
 # array, the follower supply, the follower's VBP filter and the inverters.
 set row_plan {
     res RB  res RL  mos M1  mos MFB
-    cap CX  res RGX mos SX  mos M4  res RD  well {SXP MHD}
-    cap CY  res RGY res RGA mos SA  well {SY SAP}
+    cap CX  res RGX mos SX  mos M4  res RD  cap CY  well {SXP MHD}
+    res RGY res RGA mos SA  well {SY SAP}
     array M2
     ring {M5 MHF}
     res RFP mos SP  mos IEN mos ISN well {SPP IEP ISP}
