@@ -311,6 +311,8 @@ proc row_mos {name x y} {
         set drain_x2 [lane $drain $drain_x1 [expr {$mid - 0.105}]]
         set band_x2 [expr {max($last + 0.145, $drain_x2)}]
         band $strips 0 [expr {$mid + 0.105}] $sy2 [expr {$first - 0.145}] $band_x2
+        global source_bands
+        dict set source_bands $name [list [expr {$first - 0.145}] [expr {$mid + 0.105}] $sy2]
         band $strips 1 $sy1 [expr {$mid - 0.105}] [expr {$first - 0.145}] $band_x2
         via 3 $source_x1 [expr {$mid + 0.155}] $source_x2 [expr {$sy2 - 0.05}]
         via 3 $drain_x1 [expr {$sy1 + 0.05}] $drain_x2 [expr {$mid - 0.155}]
@@ -519,7 +521,8 @@ proc m2m3_array {x y} {
     set out [pin M2 0]
     set vss [pin M2 2]
 
-    set vss_w [net_width $vss]
+    # Collectors twice the width of other VSS lanes, for the M2 source strap
+    set vss_w [expr {2 * [net_width $vss]}]
     set west_vss $x
     set west_g2 [expr {$west_vss + $vss_w + 0.4}]
     set g2_w 0.6
@@ -665,7 +668,7 @@ drc off
 # West to east: input, driver, follower gate bias, auxiliary bias, the M2/M3
 # array, the follower supply, the follower's VBP filter and the inverters.
 set row_plan {
-    res RB  res RL  mos M1  mos MFB
+    mos M1  res RB  res RL  mos MFB
     cap CX  res RGX mos SX  mos M4  res RD  cap CY  well {SXP MHD}
     res RGY res RGA mos SA  well {SY SAP}
     array M2
@@ -675,6 +678,7 @@ set row_plan {
 
 set cursor 0.0
 set row_top 0.0
+set source_bands [dict create]
 set wells {}
 set rings {}
 set array_info {}
@@ -848,6 +852,10 @@ tap_ties $west_edge $east_edge $vss_mid
 # Labels
 # ----------------------------------------------------------------------------
 
+# RF_IN enters on M1's source band itself, the shortest strap to the input
+lassign [dict get $source_bands M1] m1_x1 m1_y1 m1_y2
+rect m3 $west_edge $m1_y1 $m1_x1 $m1_y2
+
 set port_order {VDD VSS RF_IN RF_OUT EN SETTLE VB1 VBA VBD VBF VBP}
 set index 1
 foreach net $port_order {
@@ -856,6 +864,7 @@ foreach net $port_order {
         label $net n m4
     } else {
         lassign [dict get $tracks $net] y1 y2
+        if {$net eq "RF_IN"} {lassign [list $m1_y1 $m1_y2] y1 y2}
         if {[lsearch $west_ports $net] >= 0} {
             box values [snap $west_edge] [snap $y1] [snap [expr {$west_edge + 0.5}]] [snap $y2]
             label $net w m3
