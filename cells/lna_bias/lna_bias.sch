@@ -353,7 +353,7 @@ C {lab_pin.sym} 1580 2280 0 1 {name=l98 sig_type=std_logic lab=VSS}
 T {M1/4 at its 5 um finger} 1650 2260 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 2080 2280 0 0 {name=RB1
 w=2.5e-6
-l=11.6e-6
+l=12.5e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -443,7 +443,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1580 3030 0 1 {name=l121 sig_type=std_logic lab=VBD}
 C {lab_pin.sym} 1540 3060 0 0 {name=l122 sig_type=std_logic lab=VBD}
-C {lab_pin.sym} 1580 3090 0 1 {name=l123 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1580 3090 0 1 {name=l123 sig_type=std_logic lab=s4r}
 C {lab_pin.sym} 1580 3060 0 1 {name=l124 sig_type=std_logic lab=VSS}
 T {M4/12 diode, half of its 4 um finger} 1650 3040 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2080 3060 0 0 {name=MZ4
@@ -1096,3 +1096,15 @@ C {sg13g2_pr/cap_cpara.sym} 520 7220 0 0 {name=CWP model=cparasitic C=20f spicep
 C {lab_pin.sym} 520 7190 3 0 {name=l271 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 520 7250 1 0 {name=l272 sig_type=std_logic lab=VSS}
 T {estimated wire load} 610 7200 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 2700 3250 0 0 {name=RR4
+w=1e-6
+l=1.5e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 2700 3220 0 1 {name=l930 sig_type=std_logic lab=s4r}
+C {lab_pin.sym} 2700 3280 0 1 {name=l931 sig_type=std_logic lab=VSS}
+T {12 R_S4, M4's degeneration in the replica} 2770 3230 0 0 0.25 0.25 {}

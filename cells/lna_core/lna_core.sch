@@ -206,7 +206,7 @@ m=1
 value="expr(  ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m  )"}
 C {sg13g2_pr/rppd.sym} 1320 0 0 0 {name=RB
 w=2e-6
-l=2.3e-6
+l=2.1e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -243,8 +243,8 @@ m=1
 value="expr(  ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m  )"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3320 0 0 0 {name=SX
 l=0.13u
-w=8u
-ng=2
+w=4u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -257,7 +257,7 @@ model=sg13_lv_nmos
 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 2700 240 0 0 {name=RD
 w=8e-6
-l=2.4e-6
+l=3.45e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -288,8 +288,8 @@ m=1
 value="expr(  ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m  )"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1320 700 0 0 {name=SA
 l=0.13u
-w=16u
-ng=4
+w=8u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -417,7 +417,7 @@ C {lab_pin.sym} 3340 50 0 1 {name=l21 lab=VBD}
 C {lab_pin.sym} 3400 0 0 1 {name=l22 lab=VSS}
 C {lab_pin.sym} 2100 190 0 1 {name=l23 lab=Y}
 C {lab_pin.sym} 2040 240 0 0 {name=l24 lab=G4}
-C {lab_pin.sym} 2100 290 0 1 {name=l25 lab=VSS}
+C {lab_pin.sym} 2100 290 0 1 {name=l25 lab=S4}
 C {lab_pin.sym} 2160 240 0 1 {name=l26 lab=VSS}
 C {lab_pin.sym} 2700 190 0 0 {name=l27 lab=HD}
 C {lab_pin.sym} 2700 290 0 0 {name=l28 lab=Y}
@@ -484,8 +484,8 @@ C {lab_pin.sym} 780 1880 0 1 {name=l88 lab=VDD}
 T {SETTLE bypass, PMOS halves} -60 2400 0 0 0.6 0.6 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 80 2650 0 0 {name=SAP
 l=0.13u
-w=32u
-ng=8
+w=16u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -502,8 +502,8 @@ Carries the gate near 0.6 V where
 the NMOS half is weak at ss and cold.} 330 2616 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1320 2650 0 0 {name=SXP
 l=0.13u
-w=16u
-ng=4
+w=8u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -536,3 +536,27 @@ C {lab_pin.sym} 2640 2650 0 1 {name=l_SPP_vdd lab=VDD}
 T {PMOS half of the R_FP bypass.
 Passes VBP while it is still near
 VDD early in wake-up.} 2810 2616 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 2400 460 0 0 {name=RS4
+w=8e-6
+l=0.92e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 2400 430 0 1 {name=l900 lab=S4}
+C {lab_pin.sym} 2400 490 0 1 {name=l901 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 2700 460 0 0 {name=CS4[1:0]
+model=cap_cmim
+w=22e-6
+l=22e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 2700 430 0 1 {name=l902 lab=S4}
+C {lab_pin.sym} 2700 490 0 1 {name=l903 lab=VSS}
+T {36 ohm. Degenerates M4 to a third
+at low frequency.} 2470 440 0 0 0.25 0.25 {}
+T {1.45 pF as two 22 um units. Lifts A_D
+above 3 GHz against the X pole, for the
+flatness and the cancellation.} 2770 440 0 0 0.25 0.25 {}
