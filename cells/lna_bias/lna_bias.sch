@@ -324,7 +324,7 @@ C {lab_pin.sym} 540 2310 0 1 {name=l87 sig_type=std_logic lab=a1}
 C {lab_pin.sym} 500 2280 0 0 {name=l88 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 540 2250 0 1 {name=l89 sig_type=std_logic lab=h1}
 C {lab_pin.sym} 540 2280 0 1 {name=l90 sig_type=std_logic lab=VDD}
-T {I1/3.7 (289 uA at typ), charges C_B1 fast} 610 2260 0 0 0.25 0.25 {}
+T {I1/4.2 (280 uA at typ), charges C_B1 fast} 610 2260 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 2280 0 0 {name=MS1
 l=0.13u
 w=150u
@@ -362,8 +362,8 @@ m=1
 }
 C {lab_pin.sym} 2080 2250 3 0 {name=l99 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 2080 2310 1 0 {name=l100 sig_type=std_logic lab=f1}
-T {3.7 R_B, so I1 is 3.7 I_MP1 and VB1
-stays 0.18 V under VDD at slow_hot} 2170 2260 0 0 0.25 0.25 {}
+T {4.3 R_B, so I1 is 4.2 I_MP1 and VB1
+stays 0.17 V under VDD at slow_hot} 2170 2260 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 2280 0 0 {name=MF1
 l=0.13u
 w=6u

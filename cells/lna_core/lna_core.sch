@@ -17,14 +17,14 @@ L 4 1940 1530 3900 1530 {}
 L 4 -850 -110 -450 -110 {}
 L 4 -850 -360 3900 -360 {}
 T {Input stage (common gate)} -60 -150 0 0 0.6 0.6 {}
-T {gm1' 13.7 mS at 1.07 mA (typ) sets
+T {gm1' 14.6 mS at 1.16 mA (typ) sets
 the match with R_B. Width kept low
 for input capacitance.} 330 -34 0 0 0.25 0.25 {}
 T {313 ohm. Gain to X, and R_L G_in
 of the cancellation.} 890 -34 0 0 0.25 0.25 {}
-T {332 ohm. DC return of RF_IN at
-0.39 V (typ). Raised for the noise
-at ss with bcs passives.} 1510 -34 0 0 0.25 0.25 {}
+T {305 ohm. DC return of RF_IN at
+0.39 V (typ). Above 5 R_S for the
+noise, below it for S11 at slow_hot.} 1510 -34 0 0 0.25 0.25 {}
 T {Footer, 29 mV at 1.09 mA (typ).} 330 206 0 0 0.25 0.25 {}
 T {9.4 pF as eight 28 um units within
 the MIM plate limit. Holds the
@@ -34,13 +34,13 @@ T {0.49 pF coupling. Corner below
 30 MHz with R_GX.} 2270 -34 0 0 0.25 0.25 {}
 T {20 kohm gate bias. Noise
 negligible above 0.5 GHz.} 2890 -34 0 0 0.25 0.25 {}
-T {NMOS half of the R_GX bypass. With
-its PMOS half it stays under 5 kohm
-at 0.6 V, ss and -40 C.} 3570 -34 0 0 0.25 0.25 {}
-T {Driver gm 11.2 mS at 1.71 mA (typ).
+T {NMOS half of the R_GX bypass, at half
+the first width to keep its junctions
+off G4. Wake-up still settles.} 3570 -34 0 0 0.25 0.25 {}
+T {Driver gm 10.5 mS at 1.56 mA (typ).
 Narrow, to keep the X pole high.} 2330 206 0 0 0.25 0.25 {}
-T {84 ohm. A_D 0.94 with M4, set by
-the cancellation.} 2890 206 0 0 0.25 0.25 {}
+T {About 118 ohm. A_D 0.86 with M4 and
+R_S4, set by the cancellation.} 2890 206 0 0 0.25 0.25 {}
 T {Driver header, 30 mV drop at typ.} 3570 206 0 0 0.25 0.25 {}
 T {Auxiliary stage (common source)} -60 550 0 0 0.6 0.6 {}
 T {7.3 pF as six 28.5 um units. Couples
@@ -48,9 +48,9 @@ RF_IN to M2 with little loss against
 M2's gate and Miller capacitance.} 270 666 0 0 0.25 0.25 {}
 T {10 kohm gate bias. Noise
 negligible above 0.5 GHz.} 890 666 0 0 0.25 0.25 {}
-T {NMOS half of the R_GA bypass. With
-its PMOS half it stays under 3 kohm
-at 0.6 V, ss and -40 C.} 1570 666 0 0 0.25 0.25 {}
+T {NMOS half of the R_GA bypass, at half
+the first width to keep its junctions
+off RF_IN. Wake-up still settles.} 1570 666 0 0 0.25 0.25 {}
 T {48 fingers of 4 um, 4:1 with M3 in
 one common-centroid array. High
 current density for low input C.} 330 906 0 0 0.25 0.25 {}
