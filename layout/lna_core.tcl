@@ -20,19 +20,23 @@ set lane_width    0.3     ;# Metal4 lanes from terminals into the channel
 set lane_space    0.4
 set track_width   0.5     ;# Metal3 tracks in the channel
 set track_space   0.4
+set rf_space      1.2     ;# around the tracks of the signal nets
 set island_gap    0.49    ;# between diffusion islands of the M2/M3 array
 set cap_gap       2.0     ;# between MIM units of one array (TopMetal1 plates)
 set tap_width     1.0     ;# ntap and ptap strips
 
 # Nets that carry the stage currents or the RF input get wide lanes and tracks
-set wide_nets {VSS 2.0 VDD 2.0 RF_IN 2.0 HF 1.0 RF_OUT 1.0 X 0.6 Y 0.6 HD 1.0}
+set wide_nets {VSS 2.0 VDD 2.0 RF_IN 1.0 HF 1.0 RF_OUT 1.0 X 0.6 Y 0.6 HD 1.0}
 
 # Channel tracks from the device row down to the MIM row. VSS lies on the
-# ptap strip under the device row, and G2 sits at the far side from RF_OUT.
+# ptap strip under the device row. The signal nets come next, so that their
+# lanes stay short, with G2 and RF_IN nearest the bias tracks that C_A's lanes
+# cross. G2 is kept three tracks away from RF_OUT.
 set track_order {
-    VSS RF_OUT HF X Y G4 G3 HD P5 FB ENB SETTLEB VDD
-    EN SETTLE VB1 VBA VBD VBF VBP RF_IN G2
+    VSS X Y G4 G3 RF_OUT HF RF_IN G2 HD P5 FB ENB SETTLEB VDD
+    EN SETTLE VB1 VBA VBD VBF VBP
 }
+set signal_nets {RF_IN G2 X Y G3 G4 RF_OUT}
 set west_ports {RF_IN}
 set east_ports {VDD VSS EN SETTLE VB1 VBA VBD VBF VBP}
 
@@ -224,8 +228,10 @@ proc lane {net x1 ystart} {
 
 proc mos_params {name topc botc} {
     set nf [fingers $name]
-    return [list w [expr {[size $name w] / $nf}] l [size $name l] nf $nf m 1 \
+    set params [list w [expr {[size $name w] / $nf}] l [size $name l] nf $nf m 1 \
         guard 0 topc $topc botc $botc conn_gates [expr {$nf > 1}] doports 0]
+    if {$nf > 1} {lappend params viasrc 0 viadrn 0}
+    return $params
 }
 
 proc mos_model {name} {
@@ -253,12 +259,20 @@ proc mos_geometry {extent name} {
     return [dict create strips $strips pitch $pitch bottom $diff_bottom top $diff_top w $w]
 }
 
-# Metal3 band over the strips of one parity, with Via2 on each of them
+# Via1 and Via2 on one strip, only under the band that collects it. The
+# generator's full-length Metal2 strips are left out because, side by side,
+# they double the source to drain wiring capacitance of every finger.
+proc strip_via {x ylow yhigh} {
+    via 1 [expr {$x - 0.1}] $ylow [expr {$x + 0.1}] $yhigh
+    via 2 [expr {$x - 0.1}] $ylow [expr {$x + 0.1}] $yhigh
+}
+
+# Metal3 band over the strips of one parity
 proc band {strips parity ylow yhigh xlow xhigh} {
     rect m3 $xlow $ylow $xhigh $yhigh
     set k 0
     foreach x $strips {
-        if {$k % 2 == $parity} {via 2 [expr {$x - 0.1}] $ylow [expr {$x + 0.1}] $yhigh}
+        if {$k % 2 == $parity} {strip_via $x $ylow $yhigh}
         incr k
     }
 }
@@ -312,7 +326,7 @@ proc row_mos {name x y} {
         set band_x2 [expr {max($last + 0.145, $drain_x2)}]
         band $strips 0 [expr {$mid + 0.105}] $sy2 [expr {$first - 0.145}] $band_x2
         global source_bands
-        dict set source_bands $name [list [expr {$first - 0.145}] [expr {$mid + 0.105}] $sy2]
+        dict set source_bands $name [list [expr {$first - 0.145}] [expr {$mid + 0.105}] $sy2 $band_x2]
         band $strips 1 $sy1 [expr {$mid - 0.105}] [expr {$first - 0.145}] $band_x2
         via 3 $source_x1 [expr {$mid + 0.155}] $source_x2 [expr {$sy2 - 0.05}]
         via 3 $drain_x1 [expr {$sy1 + 0.05}] $drain_x2 [expr {$mid - 0.155}]
@@ -456,10 +470,11 @@ proc cap_array {base columns x y direction top_side} {
 # ----------------------------------------------------------------------------
 
 # Place one diffusion island with its diffusion bottom at y
-proc island {instance name nf topc botc x y} {
+proc island {instance name nf topc botc x y {generator_vias 0}} {
     set unit [expr {[size $name w] / [fingers $name]}]
     set params [list w $unit l [size $name l] nf $nf m 1 guard 0 topc $topc botc $botc \
         conn_gates [expr {$nf > 1}] doports 0]
+    if {!$generator_vias} {lappend params viasrc 0 viadrn 0}
     set extent [place $instance sg13g2::[mos_model $name] $params $x $y]
     if {$topc} {
         set bottom [expr {[lindex $extent 1] + 0.18}]
@@ -547,7 +562,8 @@ proc m2m3_array {x y} {
         foreach {kind nf} $pattern {
             set name [expr {$kind eq "DUMMY" ? "M2" : $kind}]
             set topc [expr {$kind ne "M2"}]
-            set island [island "A${row}_$count" $name $nf $topc [expr {!$topc}] $cursor $bottom]
+            set island [island "A${row}_$count" $name $nf $topc [expr {!$topc}] $cursor $bottom \
+                [expr {$kind eq "DUMMY"}]]
             dict set island kind $kind
             lappend islands $island
             set cursor [expr {[lindex [dict get $island extent] 2] + $island_gap}]
@@ -569,15 +585,13 @@ proc m2m3_array {x y} {
             lassign [dict get $island extent] ix1 iy1 ix2 iy2
             set k 0
             foreach sx $strips {
-                set vx1 [expr {$sx - 0.1}]
-                set vx2 [expr {$sx + 0.1}]
                 switch [dict get $island kind] {
-                    DUMMY {via 2 $vx1 $sy1 $vx2 $vss_y2}
+                    DUMMY {via 2 [expr {$sx - 0.1}] $sy1 [expr {$sx + 0.1}] $vss_y2}
                     M2 {
-                        if {$k % 2 == 0} {via 2 $vx1 $sy1 $vx2 $vss_y2} else {via 2 $vx1 $out_y1 $vx2 $sy2}
+                        if {$k % 2 == 0} {strip_via $sx $sy1 $vss_y2} else {strip_via $sx $out_y1 $sy2}
                     }
                     M3 {
-                        if {$k % 2 == 0} {via 2 $vx1 $out_y1 $vx2 $sy2} else {via 2 $vx1 $hf_y1 $vx2 $hf_y2}
+                        if {$k % 2 == 0} {strip_via $sx $out_y1 $sy2} else {strip_via $sx $hf_y1 $hf_y2}
                     }
                 }
                 incr k
@@ -591,12 +605,12 @@ proc m2m3_array {x y} {
                 M3 {
                     set centre [expr {($ix1 + $ix2) / 2.0}]
                     rect m3 [expr {$ix1 - 0.045}] $hf_y1 [expr {$ix2 + 0.045}] $hf_y2
-                    set hf_x1 [expr {$centre - 0.6}]
+                    set hf_x1 [expr {$centre - 0.95}]
                     via 3 $hf_x1 [expr {$hf_y1 + 0.05}] [expr {$hf_x1 + 0.4}] [expr {$hf_y2 - 0.05}]
                     via 4 $hf_x1 [expr {$hf_y1 + 0.05}] [expr {$hf_x1 + 0.4}] [expr {$hf_y2 - 0.05}]
                     rect m4 [expr {$hf_x1 - 0.05}] $hf_y1 [expr {$hf_x1 + 0.45}] $hf_y2
                     lane_fixed $hf $hf_x1 [expr {$hf_x1 + 0.4}] $hf_y2 5
-                    set g3_x1 [expr {$centre + 0.1}]
+                    set g3_x1 [expr {$centre + 0.45}]
                     foreach level {2 3 4} {
                         via $level $g3_x1 [expr {$top + 0.12}] [expr {$g3_x1 + 0.4}] [expr {$top + 0.32}]
                     }
@@ -631,7 +645,7 @@ proc m2m3_array {x y} {
     lane_fixed $g2 $west_g2 [expr {$west_g2 + $g2_w}] [expr {$low - 0.05}] 4
     lane_fixed $out $east_out [expr {$east_out + $out_w}] [expr {$low - 0.05}] 4
     lane_fixed $vss $east_vss [expr {$east_vss + $vss_w}] $high 4
-    return [list $x $low [expr {$east_vss + $vss_w}] [expr {$high + 0.5}] $east_out $out_w]
+    return [list $x $low [expr {$east_vss + $vss_w}] [expr {$high + 0.5}] $east_out $out_w $west_g2 $g2_w]
 }
 
 # ----------------------------------------------------------------------------
@@ -665,15 +679,17 @@ load lna_core -force
 units microns
 drc off
 
-# West to east: input, driver, follower gate bias, auxiliary bias, the M2/M3
-# array, the follower supply, the follower's VBP filter and the inverters.
+# West to east in signal order: input, driver with its gate bias, follower
+# gate bias, auxiliary gate bias, the M2/M3 array and the follower supply.
+# The VBP filter, the R_B footer and the inverters carry no signal and close
+# the row.
 set row_plan {
-    mos M1  res RB  res RL  mos MFB
-    cap CX  res RGX mos SX  mos M4  res RD  cap CY  well {SXP MHD}
-    res RGY res RGA mos SA  well {SY SAP}
+    mos M1  res RB  res RL
+    cap CX  res RGX mos SX  well {SXP}  mos M4  res RD  well {MHD}
+    cap CY  res RGY well {SY SAP}  res RGA mos SA
     array M2
     ring {M5 MHF}
-    res RFP mos SP  mos IEN mos ISN well {SPP IEP ISP}
+    res RFP mos SP  mos MFB mos IEN mos ISN well {SPP IEP ISP}
 }
 
 set cursor 0.0
@@ -762,10 +778,12 @@ rect m4 $row_east $rail_y1 [expr {$row_east + 2.0}] $rail_y2
 via 3 [expr {$row_east + 0.05}] [expr {$rail_y1 + 0.05}] [expr {$row_east + 1.95}] [expr {$rail_y2 - 0.05}]
 rect m3 $row_east $rail_y1 [expr {$row_east + 2.0}] $rail_y2
 
-# RF_OUT leaves on the north edge
+# RF_OUT leaves on the north edge on Metal5, above the rail and its lanes
 lassign $array_info ax1 ay1 ax2 ay2 out_x out_w
 set north_edge [expr {$rail_y2 + 2.0}]
-rect m4 $out_x [expr {$ay2 - 0.5}] [expr {$out_x + $out_w}] $north_edge
+via 4 $out_x [expr {$ay2 - 0.45}] [expr {$out_x + $out_w}] [expr {$ay2 - 0.05}]
+rect m4 $out_x [expr {$ay2 - 0.5}] [expr {$out_x + $out_w}] $ay2
+rect m5 $out_x [expr {$ay2 - 0.5}] [expr {$out_x + $out_w}] $north_edge
 
 # ----------------------------------------------------------------------------
 # MIM row
@@ -777,12 +795,17 @@ foreach entry $lanes {lappend used_nets [lindex $entry 0]}
 foreach net {RF_IN G2 VB1 VSS VDD P5} {lappend used_nets $net}
 set track_y [expr {-4.0}]
 set tracks [dict create]
+set last_space $track_space
 foreach net $track_order {
     if {[lsearch $used_nets $net] < 0} continue
     set width [net_width $net $track_width]
+    set space [expr {[lsearch $signal_nets $net] >= 0 ? $rf_space : $track_space}]
+    if {[dict size $tracks] > 0} {set track_y [expr {$track_y - max($space, $last_space)}]}
     dict set tracks $net [list [expr {$track_y - $width}] $track_y]
-    set track_y [expr {$track_y - $width - $track_space}]
+    set track_y [expr {$track_y - $width}]
+    set last_space $space
 }
+set track_y [expr {$track_y - $track_space}]
 foreach net [lsort -unique $used_nets] {
     if {![dict exists $tracks $net]} {error "lna_core: net $net has no channel track"}
 }
@@ -793,7 +816,12 @@ lassign [dict get $tracks VSS] vss_y1 vss_y2
 set vss_mid [expr {($vss_y1 + $vss_y2) / 2.0}]
 
 set cap_top [expr {$channel_bottom - 1.0 - 3.6}]
-set cap_x 0.0
+# C_A ends under the array's G2 collector, so that its bottom-plate lane and
+# the collector lane are one straight line through the channel
+lassign $array_info ax1 ay1 ax2 ay2 out_x out_w g2_x g2_w
+set ca_plate [expr {[size [lindex [array_units CA] 0] w] + 1.2}]
+set ca_width [expr {2 * ($ca_plate + $cap_gap - 1.6) + $ca_plate}]
+set cap_x [expr {$g2_x + $g2_w + 1.0 - $ca_width}]
 set mim_plan {CA 3 west CB1 4 east CBP 1 east}
 foreach {base columns side} $mim_plan {
     set first [lindex [array_units $base] 0]
@@ -803,6 +831,7 @@ foreach {base columns side} $mim_plan {
     set height [expr {($rows - 1) * $pitch + $plate}]
     set extent [cap_array $base $columns $cap_x [expr {$cap_top - $height}] 1 $side]
     set cap_x [expr {[lindex $extent 2] + 4.0}]
+    if {$base eq "CA"} {set cap_x [expr {max($cap_x, $out_x + $out_w + 4.0)}]}
 }
 
 # ----------------------------------------------------------------------------
@@ -852,16 +881,24 @@ tap_ties $west_edge $east_edge $vss_mid
 # Labels
 # ----------------------------------------------------------------------------
 
-# RF_IN enters on M1's source band itself, the shortest strap to the input
-lassign [dict get $source_bands M1] m1_x1 m1_y1 m1_y2
+# RF_IN enters on M1's source band itself, the shortest strap to the input.
+# Metal5 doubles the lead, and Metal4 and Metal5 the band, for a strap under
+# 0.2 ohm. The lead has no Metal4 because M1's gate lane crosses it there.
+lassign [dict get $source_bands M1] m1_x1 m1_y1 m1_y2 m1_x2
 rect m3 $west_edge $m1_y1 $m1_x1 $m1_y2
+rect m4 $m1_x1 $m1_y1 $m1_x2 $m1_y2
+rect m5 $west_edge $m1_y1 $m1_x2 $m1_y2
+for {set x [expr {$m1_x1 + 0.1}]} {$x + 0.5 < $m1_x2} {set x [expr {$x + 1.0}]} {
+    via 3 $x [expr {$m1_y1 + 0.05}] [expr {$x + 0.4}] [expr {$m1_y2 - 0.05}]
+    via 4 $x [expr {$m1_y1 + 0.05}] [expr {$x + 0.4}] [expr {$m1_y2 - 0.05}]
+}
 
 set port_order {VDD VSS RF_IN RF_OUT EN SETTLE VB1 VBA VBD VBF VBP}
 set index 1
 foreach net $port_order {
     if {$net eq "RF_OUT"} {
         box values [snap $out_x] [snap [expr {$north_edge - 0.5}]] [snap [expr {$out_x + $out_w}]] [snap $north_edge]
-        label $net n m4
+        label $net n m5
     } else {
         lassign [dict get $tracks $net] y1 y2
         if {$net eq "RF_IN"} {lassign [list $m1_y1 $m1_y2] y1 y2}
