@@ -2,57 +2,68 @@
 
 ## 1 Layout
 
-lna_core is drawn by layout/lna_core.tcl with the kit's Magic device generators, and `make layout` writes build/layout/lna_core.gds. Every device size is read from the xschem netlist, and each device is placed from the drawn extent of its neighbour, so a re-sized schematic needs no edit of the script. The core measures 274.2 um by 141.3 um (38,735 um²). The picture doc/lna_core_layout.png is made from the GDS by `make layout-png`.
+lna_core is drawn by layout/lna_core.tcl with the kit's Magic device generators, and `make layout` writes build/layout/lna_core.gds. Every device size is read from the xschem netlist, and each device is placed from the drawn extent of its neighbour, so a re-sized schematic needs no edit of the script. The core measures 323.9 um by 147.5 um (47,770 um²). The picture doc/lna_core_layout.png is made from the GDS by `make layout-png`.
 
-The devices stand in one row along the north side, west to east in signal order. Each terminal drops on its own Metal4 lane into a channel of Metal3 tracks, one track per net, and the MIM arrays lie south of the channel with their tabs on lanes from the other side. The regions are listed below.
+The devices stand in one row along the north side, west to east in signal order. Each terminal drops on its own Metal4 lane into a channel of Metal3 tracks, one track per net, and the MIM arrays lie south of the channel with their tabs on lanes from the other side. The tracks of the signal nets (X, Y, G4, G3, RF_OUT, RF_IN, G2) lie at the top of the channel, just under the VSS track, with 1.2 um of space on each side, so their lanes are a few um long. The bias and control tracks lie below them. C_A is placed so that its east end lies under the G2 collector of the M2/M3 array, and its G2 lane continues the collector's lane straight through the channel. The regions are listed below (x from the west edge of the core).
 
 | region | contents | x (um) | size (um) |
 |---|---|---|---|
-| input | M1, R_B, R_L, MFB | -3 to 25 | 28 x 6 |
-| driver | C_X, R_GX, SX, M4, R_D, C_Y, n-well with SXP and MHD | 26 to 118 | 92 x 41 |
-| gate bias | R_GY, R_GA, SA, n-well with SY and SAP | 118 to 140 | 22 x 41 |
-| auxiliary and combiner | M2/M3 array with four dummies and its collectors | 141 to 173 | 32 x 12 |
-| follower supply | M5 and MHF in their own n-well with an n+ tap ring | 174 to 243 | 69 x 10 |
-| VBP filter and inverters | R_FP, SP, IEN, ISN, n-well with SPP, IEP and ISP | 244 to 267 | 23 x 41 |
-| channel | 22 Metal3 tracks | -3 to 271 | 274 x 26 |
-| MIM row | C_A (3 x 2 units), C_B1 (4 x 2), C_BP (1 x 2) | 0 to 245 | 245 x 60 |
+| input | M1, R_B, R_L | -3 to 19 | 22 x 6 |
+| driver | C_X, R_GX, SX, n-well with SXP, M4, R_D, n-well with MHD | 19 to 90 | 71 x 41 |
+| gate bias | C_Y, R_GY, n-well with SY and SAP, R_GA, SA | 90 to 133 | 43 x 41 |
+| auxiliary and combiner | M2/M3 array with four dummies and its collectors | 134 to 166 | 32 x 12 |
+| follower supply | M5 and MHF in their own n-well with an n+ tap ring | 168 to 238 | 70 x 10 |
+| VBP filter, R_B footer and inverters | R_FP, SP, MFB, IEN, ISN, n-well with SPP, IEP and ISP | 239 to 268 | 29 x 41 |
+| channel | 22 Metal3 tracks | -3 to 321 | 324 x 33 |
+| MIM row | C_A (3 x 2 units), C_B1 (4 x 2), C_BP (1 x 2) | 49 to 317 | 268 x 60 |
 
 The VDD rail runs on Metal3 along the north edge, and every n-well is tied 1 um above its devices. The VSS track is the northmost track of the channel and lies on a p+ tap strip over the whole width, so VSS is the one net that taps the substrate.
 
+The multi-finger devices and the array are drawn without the generator's Metal2 strips. Each source and drain strip gets Via1 and Via2 only under the Metal3 band that collects it, so source and drain meet side by side on Metal1 alone. With full-length Metal2 strips beside each other the wiring capacitance between source and drain was twice as large (1.1 fF per finger of 4 um).
+
 ## 2 Ports
 
-Every port is labelled on metal in the top cell. RF_IN enters on the west edge, on M1's own source band, and RF_OUT leaves on the north edge from the array's RF_OUT collector. The other ports end on the east edge, on their tracks.
+Every port is labelled on metal in the top cell. RF_IN enters on the west edge, on M1's own source band, and RF_OUT leaves on the north edge on Metal5 from the array's RF_OUT collector. The other ports end on the east edge, on their tracks.
 
 | port | edge | layer |
 |---|---|---|
 | RF_IN | west | Metal3 |
-| RF_OUT | north | Metal4 |
+| RF_OUT | north | Metal5 |
 | VDD, VSS, EN, SETTLE, VB1, VBA, VBD, VBF, VBP | east | Metal3 |
 
 ## 3 M2/M3 array
 
-M2 and M3 are one array of equal 4 um fingers in two identical rows. Each row reads, west to east, dummy, 6 M2, 2 M3, 12 M2, 2 M3, 6 M2, dummy, so the pattern is symmetric about the centre of each row and of the array. M2 takes 48 fingers against 8 of M3 because the cancellation needs g_m2 = g_m3·A_D·R_L·G_in, which the schematic sets at 6:1. Every M2 island ends in VSS on both sides and shares its RF_OUT strips between neighbouring fingers. Each dummy has its gate, source and drain on VSS, and LVS drops it.
+M2 and M3 are one array of equal 4 um fingers in two identical rows. Each row reads, west to east, dummy, 6 M2, 3 M3, 12 M2, 3 M3, 6 M2, dummy, so the pattern is symmetric about the centre of each row and of the array. M2 takes 48 fingers against 12 of M3 because the cancellation needs g_m2 = g_m3·A_D·R_L·G_in, which the schematic sets at 4:1. Every M2 island ends in VSS on both sides and shares its RF_OUT strips between neighbouring fingers. Each dummy has its gate, source and drain on VSS, and LVS drops it.
 
-From north to south a row holds the G3 gate straps (M3 islands only), the RF_OUT band, the HF band (M3 islands only), the VSS band on Metal3 and Metal4, and the G2 gate line. G2 is collected on the west end of the array and RF_OUT on the east end, with the VSS band between them in every row. G3 and HF leave each M3 island on Metal5 straight down to the channel.
+From north to south a row holds the G3 gate straps (M3 islands only), the RF_OUT band, the HF band (M3 islands only), the VSS band on Metal3 and Metal4, and the G2 gate line. G2 is collected on the west end of the array and RF_OUT on the east end, with the VSS band between them in every row. G3 and HF leave each M3 island on Metal5 lanes 1 um apart, straight down to the channel.
 
 ## 4 Main nets
 
-The lengths below are those of the channel tracks, from the extents of their labels. The capacitances are the sums of every capacitor on each net in the extracted netlist, to ground and to other nets.
+The capacitances below are the sums of every capacitor on each net in the extracted netlist, to ground and to other nets. The first layout's figures are given for comparison, both on the same schematic.
 
-| net | track length (um) | capacitance (fF) | of which to VSS (fF) |
+| net | capacitance (fF) | of which to VSS (fF) | first layout (fF) | target (fF) |
+|---|---|---|---|---|
+| RF_IN | 67.5 | 20.4 | 76.2 | at most 50 |
+| G2 | 114.7 | 67.1 | 128.5 | at most 70 |
+| RF_OUT | 81.1 | 42.3 | 132.2 | at most 60 |
+| X | 30.3 | 8.3 | 42.7 | at most 20 |
+| Y | 20.6 | 15.5 | 24.9 | at most 20 |
+| G3 | 31.9 | 14.1 | 41.7 | at most 20 |
+| G4 | 27.3 | 11.9 | 37.2 | at most 20 |
+| HF | 151.0 | 10.9 | 245.5 | |
+| HD | 43.7 | 5.5 | 70.3 | |
+| P5 | 78.6 | 27.7 | 62.2 | |
+
+The couplings that matter are given next.
+
+| pair | capacitance (fF) | first layout (fF) | limit (fF) |
 |---|---|---|---|
-| RF_IN | 12 (the band to the west edge) | 76.2 | 17.6 |
-| X | 41 | 42.7 | 7.8 |
-| Y | 35 | 31.9 | 23.4 |
-| G2 | 57 | 128.2 | 69.2 |
-| G3 | 87 | 40.2 | 13.3 |
-| G4 | 69 | 39.3 | 13.4 |
-| RF_OUT | 36 (the north exit) | 123.2 | 73.5 |
-| HF | 43 | 230.8 | 7.9 |
-| HD | 38 | 69.8 | 5.4 |
-| P5 | 81 | 60.8 | 25.7 |
+| G2 to RF_OUT | 3.8 | 5.0 | at most 5 |
+| RF_IN to X | 16.8 | 28.5 | |
+| G2 to RF_IN | 20.2 | 20.3 | |
+| G2 to VBA | 17.8 | 25.1 | |
 
-The coupling between G2 and RF_OUT is 5.0 fF, which appears about six times larger at RF_IN. Most of G2's load is the Metal5 bottom plate of C_A over the substrate, and most of RF_OUT's is the array's own bands. HF couples 163 fF to VDD through the bands of MHF. The figures were produced by
+Most of what is left is in the devices themselves. Extracted alone, C_A gives 45.6 fF from its bottom plate (G2) to the substrate and 18.4 fF of fringe between its plates, so G2 carries 64 fF and RF_IN 30 fF before any wire. The fringe lies in parallel with C_A and costs nothing. The Metal1 strips of the 48 M2 fingers give 34 fF between RF_OUT and VSS, and those of M3 and M5 about 20 fF between RF_OUT and HF. M1's strips give most of the coupling from RF_IN to X, and SAP and SA about 10 fF of that from G2 to VBA. G2, RF_OUT and RF_IN therefore miss their targets by about the amount that the devices hold. The figures were produced by
 
 ```
 signoff extract signoff/lna_core.toml
@@ -69,12 +80,19 @@ The strap resistances are computed from the typical sheet resistances of Magic's
 | M2 source, VSS band of each row | Metal3 and Metal4 in parallel, 1.21 um x 20 um, both ends | 0.088 ohm per row, 0.044 ohm for the array | |
 | M2 source, collectors to the VSS track | Metal4, 4 um x 10 um, two in parallel | 0.11 ohm | |
 | M2 source to the VSS track, total | | 0.15 ohm | at most 0.2 ohm, met |
-| RF_IN, west edge to M1's sources | Metal3, 2.2 um x 3.7 um lead and 8.5 um over M1, one end | 0.26 ohm | at most 0.2 ohm, missed |
+| RF_IN, lead from the west edge | Metal3 and Metal5 in parallel, 2.2 um x 3.6 um | 0.07 ohm | |
+| RF_IN, band over M1's sources | Metal3, Metal4 and Metal5 in parallel, 2.2 um x 8.6 um, one end | 0.04 ohm | |
+| RF_IN, west edge to M1's sources | | 0.11 ohm | at most 0.2 ohm, met |
 | RF_OUT band of each row | Metal3, 1.02 um x 20 um, one end | 0.58 ohm per row, 0.29 ohm for the array | |
+| RF_OUT exit to the north edge | Metal5, 1 um x 35 um | 3.1 ohm | |
 
-The RF_IN strap misses its target by 0.06 ohm. Doubling M1's source band on Metal4, which the drain lane now crosses, would bring it to about 0.14 ohm. The VSS track itself runs 274 um on 2 um of Metal3 to the east edge, so the level above should join VSS near the array.
+The VSS track runs 324 um on 2 um of Metal3 to the east edge, so the level above should join VSS near the array. The RF_OUT exit is in series with the mixer input only.
 
-## 6 Sign-off
+## 6 Adding a device
+
+A device of the core is added to the schematic and then to `row_plan` in layout/lna_core.tcl, at the place in the row where its nets are. A MOSFET is listed as `mos NAME`, an rppd as `res NAME`, a single MIM as `cap NAME`, and PMOS devices that may share an n-well as `well {NAME ...}`. An array of MIM units (an xschem bus instance such as XCA[5:0]) goes in `mim_plan` with its number of columns and the side of its top-plate tab. A new net needs a place in `track_order`, and in `signal_nets` when it carries the signal, and the script stops with 'net NAME has no channel track' until it has one. Sizes are never written in the script. The switches (SA, SAP, SX, SXP, SY, SP, SPP) can shrink or grow in the schematic with no edit, and a MOSFET of more than one finger needs fingers of at least 3 um for its two bands.
+
+## 7 Sign-off
 
 The table gives the results of `signoff run signoff/lna_core.toml` on the extracted core.
 
@@ -82,8 +100,20 @@ The table gives the results of `signoff run signoff/lna_core.toml` on the extrac
 |---|---|
 | DRC, kit KLayout deck | no violation (antennas and density not run) |
 | LVS, Magic and netgen | match |
-| extraction | 1209 fF of wiring capacitance |
-| nc_extracted, 20 mismatch samples at typ | worst 17.78 dB (limit at least 12 dB), best 20.07 dB |
+| extraction | 1110 fF of wiring capacitance |
+| nc_extracted, 20 mismatch samples at typ | worst 11.99 dB (sample 7, limit at least 12 dB), best 22.85 dB, failed |
 | fault array_g2_via | caught by LVS |
 
-On the macro, with lna_core extracted and lna_bias as its schematic, `signoff sim signoff/guava_front.toml nc --corner typ` gives 17.78 dB to 20.07 dB over the 20 samples (10.29 dB to 11.53 dB at 2.5 GHz), and `signoff sim signoff/guava_front.toml noise --corner typ` gives an NF of 3.94 dB, against 3.66 dB on the schematic with its estimated wire loads. The ac bench reads a device of the schematic by name, so gain, flatness and S11 are not yet run on the extracted core.
+The rejection without mismatch is 17.17 dB at 1 GHz (`signoff sim signoff/lna_core.toml nc --corner typ --samples 0`). The first layout gives 11.07 dB on sample 12 on the same schematic, so the miss comes with the re-centred schematic (M3 of 12 fingers, M4 of 24 um), and the lighter wiring moves it up by 0.9 dB.
+
+The macro's rows on the extracted core, with lna_bias as its schematic, were run one corner at a time with `signoff sim signoff/guava_front.toml ac noise stab --corner CORNER`. The table gives them for this layout and, in parentheses, for the first layout on the same schematic.
+
+| row | limit | typ | slow_hot | slow_cold |
+|---|---|---|---|---|
+| gain at 1 GHz (dB) | at least 12 | 13.40 (13.21) | 13.06 (12.88) | 13.87 (13.68) |
+| flatness (dB) | at most 3 | 2.48 (2.64) | 2.86 (3.03) | 3.44 (3.62) |
+| S11 (dB) | at most -10 | -10.09 (-10.19) | -9.47 (-9.47) | -10.17 (-10.15) |
+| NF (dB) | at most 4.5 | 3.87 (3.96) | 4.62 (4.72) | 3.65 (3.73) |
+| mu, 10 MHz to 20 GHz | at least 1 | 1.005 (1.002) | 0.9995 (0.997) | 0.994 (0.992) |
+
+S11 peaks at 2.5 GHz and barely moves, because the wiring taken off RF_IN and G2 is small against M2's gate capacitance with its Miller part, which grows with the gain at 2.5 GHz. The flatness at slow_cold is the droop to 2.5 GHz.
