@@ -33,10 +33,10 @@ set wide_nets {VSS 2.0 VDD 2.0 RF_IN 1.0 HF 1.0 RF_OUT 1.0 X 0.6 Y 0.6 HD 1.0}
 # lanes stay short, with G2 and RF_IN nearest the bias tracks that C_A's lanes
 # cross. G2 is kept three tracks away from RF_OUT.
 set track_order {
-    VSS X Y G4 G3 RF_OUT HF RF_IN G2 HD P5 FB ENB SETTLEB VDD
+    VSS X Y G4 S4 G3 RF_OUT HF RF_IN G2 HD P5 FB ENB SETTLEB VDD
     EN SETTLE VB1 VBA VBD VBF VBP
 }
-set signal_nets {RF_IN G2 X Y G3 G4 RF_OUT}
+set signal_nets {RF_IN G2 X Y G3 G4 S4 RF_OUT}
 set west_ports {RF_IN}
 set east_ports {VDD VSS EN SETTLE VB1 VBA VBD VBF VBP}
 
@@ -685,7 +685,7 @@ drc off
 # the row.
 set row_plan {
     mos M1  res RB  res RL
-    cap CX  res RGX mos SX  well {SXP}  mos M4  res RD  well {MHD}
+    cap CX  res RGX mos SX  well {SXP}  mos M4  res RS4 res RD  well {MHD}
     cap CY  res RGY well {SY SAP}  res RGA mos SA
     array M2
     ring {M5 MHF}
@@ -822,7 +822,7 @@ lassign $array_info ax1 ay1 ax2 ay2 out_x out_w g2_x g2_w
 set ca_plate [expr {[size [lindex [array_units CA] 0] w] + 1.2}]
 set ca_width [expr {2 * ($ca_plate + $cap_gap - 1.6) + $ca_plate}]
 set cap_x [expr {$g2_x + $g2_w + 1.0 - $ca_width}]
-set mim_plan {CA 3 west CB1 4 east CBP 1 east}
+set mim_plan {CA 3 west CB1 4 east CBP 1 east CS4 1 east}
 foreach {base columns side} $mim_plan {
     set first [lindex [array_units $base] 0]
     set plate [expr {[size $first w] + 1.2}]
