@@ -43,9 +43,9 @@ T {About 118 ohm. A_D 0.86 with M4 and
 R_S4, set by the cancellation.} 2890 206 0 0 0.25 0.25 {}
 T {Driver header, 30 mV drop at typ.} 3570 206 0 0 0.25 0.25 {}
 T {Auxiliary stage (common source)} -60 550 0 0 0.6 0.6 {}
-T {7.3 pF as six 28.5 um units. Couples
-RF_IN to M2 with little loss against
-M2's gate and Miller capacitance.} 270 666 0 0 0.25 0.25 {}
+T {4.9 pF as four 28.5 um units. Loses
+0.8 dB against M2's gate, and keeps
+its bottom plate off RF_IN for S11.} 270 666 0 0 0.25 0.25 {}
 T {10 kohm gate bias. Noise
 negligible above 0.5 GHz.} 890 666 0 0 0.25 0.25 {}
 T {NMOS half of the R_GA bypass, at half
@@ -271,7 +271,7 @@ ng=32
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 80 700 0 0 {name=CA[5:0]
+C {sg13g2_pr/cap_cmim.sym} 80 700 0 0 {name=CA[3:0]
 model=cap_cmim
 w=28.5e-6
 l=28.5e-6
