@@ -35,7 +35,7 @@ devices: all
 # ---------------------------------------------------------------- crossings
 # Each block's shortest bench at the crossings of the specification's ranges,
 # two runs at a time, recorded in doc/crossings.md. Not part of the test.
-crossings: all
+crossings: all layout
 	python3 crossings/crossings.py
 
 clean:

@@ -11,7 +11,7 @@ Each bench ran once at each crossing, two runs at a time, in the run below.
 | date | 2026-12-21 |
 | command | `signoff sim crossings/guava_front-crossings.toml ac noise nc stab startup startup_en loop --corner x_ss_cold_hv,x_ff_hot_lv,x_ss_hot_bcs,x_ss_cold_bcs,x_ff_cold_wcs,x_ff_hot_wcs --samples 0 -j 2 --out build/crossings` |
 | exit status | 1 |
-| netlists | Schematic of sg13g2_buf_1, lna_core, lna_bias, sg13g2_buf_2; runs in build/crossings/spec |
+| netlists | Schematic of sg13g2_buf_1, lna_bias, sg13g2_buf_2; runs in build/crossings/spec |
 
 ## 2 Crossings
 
@@ -32,29 +32,29 @@ The rows of the sign-off configuration that these benches feed have these values
 
 | row | unit | x_ss_cold_hv | x_ff_hot_lv | x_ss_hot_bcs | x_ss_cold_bcs | x_ff_cold_wcs | x_ff_hot_wcs |
 |---|---|---|---|---|---|---|---|
-| gain | dB | 14.5351 | 12.4679 | 12.2676 | 13.1369 | 14.5222 | 14.4365 |
-| flatness | dB | 2.64221 | 1.59466 | 1.72858 | 1.93818 | 2.54307 | 2.205 |
-| s11 | dB | -11.465 | -10.4019 | -10.5794 | -11.1199 | -11.0506 | -10.2175 |
-| nf | dB | 3.1459 | 4.20576 | 4.55814 | 3.31424 | 3.07495 | 3.82646 |
-| nf_typ | dB | 3.1459 | 4.20576 | 4.55814 | 3.31424 | 3.07495 | 3.82646 |
-| stability |  | 1.02275 | 1.04167 | 1.03301 | 1.02856 | 1.02404 | 1.03377 |
-| startup | ns | 36.6677 | 14.5467 | 36.8118 | 55.101 | 17.0265 | 6.6676 |
-| startup_en | ns | 47.7009 | 38.6609 | 57.9967 | 69.3626 | 37.4285 | 33.0159 |
-| replica_loop_pm | deg | 95.6064 | 88.864 | 87.2882 | 85.2168 | 97.5494 | 99.5148 |
-| replica_loop_gain | dB | 72.1198 | 52.1453 | 40.7299 | 65.2696 | 73.648 | 58.3009 |
+| gain | dB | 13.6487 | 11.5217 | 11.4258 | 12.217 | 13.5968 | 13.4391 |
+| flatness | dB | 2.62606 | 1.57983 | 1.82108 | 1.99152 | 2.45469 | 2.04871 |
+| s11 | dB | -11.3688 | -10.2435 | -10.4677 | -11.0228 | -10.9689 | -9.89378 |
+| nf | dB | 3.37777 | 4.59137 | 4.91113 | 3.60743 | 3.29925 | 4.07646 |
+| nf_typ | dB | 3.37777 | 4.59137 | 4.91113 | 3.60743 | 3.29925 | 4.07646 |
+| stability |  | 1.01287 | 1.02723 | 1.01968 | 1.01637 | 1.01441 | 1.02109 |
+| startup | ns | 31.1298 | 12.57 | 33.4237 | 50.3563 | 11.7944 | 4.3295 |
+| startup_en | ns | 42.1687 | 36.1589 | 52.5526 | 64.5459 | 31.9813 | 30.1808 |
+| replica_loop_pm | deg | 94.9687 | 88.4166 | 87.0865 | 84.5848 | 96.8107 | 98.9635 |
+| replica_loop_gain | dB | 72.1197 | 52.1453 | 40.7299 | 65.2696 | 73.6479 | 58.3009 |
 
 signoff sim judged the rows as follows, over the 6 crossings.
 
 ```
-row gain, met on the schematic: 12.2676 dB (at least 12) at x_ss_hot_bcs; 6 values from 12.268 to 14.535
-row flatness, met on the schematic: 2.64221 dB (at most 3) at x_ss_cold_hv; 6 values from 1.5947 to 2.6422
-row s11, met on the schematic: -10.2175 dB (at most -10) at x_ff_hot_wcs; 6 values from -11.465 to -10.217
-row nf, missed on the schematic: 4.55814 dB (at most 4.5) at x_ss_hot_bcs; 6 values from 3.0749 to 4.5581, 1 outside
-row nf_typ, missed on the schematic: 4.55814 dB (at most 3.5) at x_ss_hot_bcs; 6 values from 3.0749 to 4.5581, 3 outside
-row stability, met on the schematic: 1.02275 (at least 1) at x_ss_cold_hv; 6 values from 1.0228 to 1.0417
-row startup, met on the schematic: 55.101 ns (at most 200) at x_ss_cold_bcs; 6 values from 6.6676 to 55.101
-row startup_en, met on the schematic: 69.3626 ns (at most 200) at x_ss_cold_bcs; 6 values from 33.016 to 69.363
-row replica_loop_pm, met on the schematic: 85.2168 deg (at least 60) at x_ss_cold_bcs; 6 values from 85.217 to 99.515
+row gain, missed on the schematic: 11.4258 dB (at least 12) at x_ss_hot_bcs; 6 values from 11.426 to 13.649, 2 outside
+row flatness, met on the schematic: 2.62606 dB (at most 3) at x_ss_cold_hv; 6 values from 1.5798 to 2.6261
+row s11, missed on the schematic: -9.89378 dB (at most -10) at x_ff_hot_wcs; 6 values from -11.369 to -9.8938, 1 outside
+row nf, missed on the schematic: 4.91113 dB (at most 4.5) at x_ss_hot_bcs; 6 values from 3.2992 to 4.9111, 2 outside
+row nf_typ, missed on the schematic: 4.91113 dB (at most 3.5) at x_ss_hot_bcs; 6 values from 3.2992 to 4.9111, 4 outside
+row stability, met on the schematic: 1.01287 (at least 1) at x_ss_cold_hv; 6 values from 1.0129 to 1.0272
+row startup, met on the schematic: 50.3563 ns (at most 200) at x_ss_cold_bcs; 6 values from 4.3295 to 50.356
+row startup_en, met on the schematic: 64.5459 ns (at most 200) at x_ss_cold_bcs; 6 values from 30.181 to 64.546
+row replica_loop_pm, met on the schematic: 84.5848 deg (at least 60) at x_ss_cold_bcs; 6 values from 84.585 to 98.963
 row replica_loop_gain, met on the schematic: 40.7299 dB (at least 20) at x_ss_hot_bcs; 6 values from 40.73 to 73.648
 ```
 
@@ -68,26 +68,26 @@ The ac bench printed these figures.
 
 | figure | x_ss_cold_hv | x_ff_hot_lv | x_ss_hot_bcs | x_ss_cold_bcs | x_ff_cold_wcs | x_ff_hot_wcs |
 |---|---|---|---|---|---|---|
-| op_rf_in_v | 0.34495 | 0.37085 | 0.30612 | 0.27219 | 0.36956 | 0.50672 |
-| op_x_v | 1.0135 | 0.76596 | 0.82357 | 0.84761 | 0.99149 | 0.87657 |
-| op_x_minus_rf_in_v | 0.66857 | 0.3951 | 0.51746 | 0.57542 | 0.62193 | 0.36985 |
-| op_vb1_v | 0.99018 | 0.87708 | 0.89151 | 0.90805 | 0.91866 | 1.0441 |
-| op_y_v | 1.1845 | 0.90116 | 0.93079 | 0.95623 | 1.1784 | 1.1028 |
-| op_rf_out_v | 0.56553 | 0.43621 | 0.36125 | 0.34156 | 0.65098 | 0.65328 |
+| op_rf_in_v | 0.35633 | 0.37153 | 0.30675 | 0.27406 | 0.38256 | 0.51087 |
+| op_x_v | 0.97829 | 0.74192 | 0.80414 | 0.82874 | 0.95292 | 0.83752 |
+| op_x_minus_rf_in_v | 0.62196 | 0.37039 | 0.49739 | 0.55468 | 0.57036 | 0.32665 |
+| op_vb1_v | 1.013 | 0.88686 | 0.89998 | 0.91677 | 0.94454 | 1.061 |
+| op_y_v | 1.1534 | 0.86506 | 0.90304 | 0.93075 | 1.146 | 1.0523 |
+| op_rf_out_v | 0.56553 | 0.43621 | 0.36125 | 0.34156 | 0.65098 | 0.65329 |
 | op_vbp_v | 0.39074 | 0.15266 | 0.040744 | 0.11535 | 0.51954 | 0.39771 |
 | op_mng_vds_v | 0.39014 | 0.15094 | 0.039321 | 0.11444 | 0.51884 | 0.39629 |
 | op_mfg_drop_v | 0.00060179 | 0.0017185 | 0.0014231 | 0.00090764 | 0.00070151 | 0.0014188 |
-| op_idd_ma | 10.294 | 16.684 | 13.148 | 10.835 | 11.205 | 17.43 |
-| op_mfb_drop_v | 0.019418 | 0.037434 | 0.033868 | 0.025701 | 0.020633 | 0.035354 |
-| op_mhd_drop_v | 0.015239 | 0.023758 | 0.028008 | 0.020933 | 0.011676 | 0.020258 |
+| op_idd_ma | 10.282 | 16.552 | 13.05 | 10.78 | 11.182 | 17.336 |
+| op_mfb_drop_v | 0.021693 | 0.040404 | 0.036567 | 0.027881 | 0.023087 | 0.038532 |
+| op_mhd_drop_v | 0.01387 | 0.021276 | 0.025142 | 0.019085 | 0.010526 | 0.018318 |
 | op_mhf_drop_v | 0.027273 | 0.047398 | 0.056694 | 0.039981 | 0.021089 | 0.038964 |
-| gain_1g | 14.535 | 12.468 | 12.268 | 13.137 | 14.522 | 14.436 |
-| gain_hi | 15.145 | 12.79 | 12.63 | 13.551 | 15.101 | 14.921 |
-| gain_lo | 11.893 | 10.873 | 10.539 | 11.199 | 11.979 | 12.231 |
-| s11_max | -11.465 | -10.402 | -10.579 | -11.12 | -11.051 | -10.218 |
-| gain_db | 14.535 | 12.468 | 12.268 | 13.137 | 14.522 | 14.437 |
-| flat_db | 2.6422 | 1.5947 | 1.7286 | 1.9382 | 2.5431 | 2.205 |
-| s11_db | -11.465 | -10.402 | -10.579 | -11.12 | -11.051 | -10.217 |
+| gain_1g | 13.649 | 11.522 | 11.426 | 12.217 | 13.597 | 13.439 |
+| gain_hi | 14.19 | 11.823 | 11.797 | 12.628 | 14.083 | 13.813 |
+| gain_lo | 11.023 | 9.9419 | 9.6047 | 10.225 | 11.142 | 11.39 |
+| s11_max | -11.369 | -10.243 | -10.468 | -11.023 | -10.969 | -9.8938 |
+| gain_db | 13.649 | 11.522 | 11.426 | 12.217 | 13.597 | 13.439 |
+| flat_db | 2.6261 | 1.5798 | 1.8211 | 1.9915 | 2.4547 | 2.0487 |
+| s11_db | -11.369 | -10.243 | -10.468 | -11.023 | -10.969 | -9.8938 |
 
 ### 4.2 noise
 
@@ -95,24 +95,20 @@ The noise bench printed these figures.
 
 | figure | x_ss_cold_hv | x_ff_hot_lv | x_ss_hot_bcs | x_ss_cold_bcs | x_ff_cold_wcs | x_ff_hot_wcs |
 |---|---|---|---|---|---|---|
-| nf_db | 3.1459 | 4.2058 | 4.5581 | 3.3142 | 3.0749 | 3.8265 |
-| share_1g_rs_pct | 51.33 | 39.44 | 36.39 | 48.29 | 52.12 | 43.94 |
-| share_1g_xdut_xcore_xm2_pct | 13.53 | 18.61 | 21.84 | 16.49 | 12.79 | 14.59 |
-| share_1g_xdut_xcore_xm5_pct | 10.13 | 12.89 | 13.24 | 11.11 | 10.26 | 10.71 |
-| share_1g_xdut_xcore_xrl_pct | 7.9 | 8.04 | 6.53 | 5.91 | 8.21 | 10.65 |
-| share_1g_xdut_xcore_xrb_pct | 5.09 | 6.45 | 5.81 | 5.24 | 5.18 | 6.45 |
-| share_1g_xdut_xcore_xm4_pct | 2.71 | 2.95 |  |  | 2.66 | 3.55 |
-| share_2g5_rs_pct | 48.46 | 37.97 | 35.01 | 46.62 | 49.26 | 41.43 |
-| share_2g5_xdut_xcore_xm2_pct | 15.17 | 19.97 | 23.16 | 17.72 | 14.42 | 16.33 |
-| share_2g5_xdut_xcore_xm5_pct | 10.96 | 12.99 | 13.33 | 11.44 | 11.15 | 11.27 |
-| share_2g5_xdut_xcore_xrl_pct | 7.08 | 7.43 | 5.96 | 5.41 | 7.41 | 9.71 |
-| share_2g5_xdut_xcore_xrb_pct | 4.8 | 6.21 | 5.58 | 5.05 | 4.89 | 6.08 |
-| share_2g5_xdut_xcore_xrd_pct | 2.92 |  |  |  | 2.86 |  |
-| share_2g5_xdut_xcore_xm3_pct |  | 3.14 | 3.58 |  |  |  |
-| share_1g_xdut_xcore_xm3_pct |  |  | 3.36 |  |  |  |
-| share_1g_xdut_xcore_xmhf_pct |  |  |  | 2.68 |  |  |
-| share_2g5_xdut_xcore_xmhf_pct |  |  |  | 2.9 |  |  |
-| share_2g5_xdut_xcore_xm4_pct |  |  |  |  |  | 3.75 |
+| nf_db | 3.3778 | 4.5914 | 4.9111 | 3.6074 | 3.2992 | 4.0765 |
+| share_1g_rs_pct | 48.38 | 36.17 | 33.5 | 44.96 | 49.08 | 40.9 |
+| share_1g_xdut_xcore_xm2_pct | 14.78 | 20.16 | 23.09 | 17.84 | 14.13 | 16.3 |
+| share_1g_xdut_xcore_xm5_pct | 11.06 | 13.93 | 13.96 | 12 | 11.33 | 11.96 |
+| share_1g_xdut_xcore_xrl_pct | 6.53 | 6.32 | 5.3 | 4.78 | 6.68 | 8.49 |
+| share_1g_xdut_xcore_xrb_pct | 5.14 | 6.27 | 5.65 | 5.17 | 5.23 | 6.43 |
+| share_1g_xdut_xcore_xrd_pct | 3.73 | 3.68 | 3.64 | 3.16 | 3.71 | 4.06 |
+| share_2g5_rs_pct | 45.94 | 35.08 | 32.29 | 43.58 | 46.78 | 39.12 |
+| share_2g5_xdut_xcore_xm2_pct | 16.04 | 21.36 | 24.42 | 18.99 | 15.29 | 17.43 |
+| share_2g5_xdut_xcore_xm5_pct | 11.56 | 13.84 | 13.99 | 12.22 | 11.8 | 11.98 |
+| share_2g5_xdut_xcore_xrl_pct | 6.29 | 6.11 | 4.99 | 4.55 | 6.52 | 8.39 |
+| share_2g5_xdut_xcore_xrb_pct | 4.88 | 6.08 | 5.44 | 5 | 4.98 | 6.14 |
+| share_2g5_xdut_xcore_xrd_pct | 3.72 | 3.69 |  |  | 3.69 | 3.96 |
+| share_2g5_xdut_xcore_xmhf_pct |  |  | 3.83 | 3.21 |  |  |
 
 ### 4.3 nc
 
@@ -120,8 +116,8 @@ The nc bench printed these figures.
 
 | figure | x_ss_cold_hv | x_ff_hot_lv | x_ss_hot_bcs | x_ss_cold_bcs | x_ff_cold_wcs | x_ff_hot_wcs |
 |---|---|---|---|---|---|---|
-| rejection_db | 16.454 | 26.942 | 20.259 | 22.105 | 15.808 | 15.67 |
-| rejection_2g5_db | 13.075 | 16.399 | 14.285 | 14.878 | 13.034 | 13.327 |
+| rejection_db | 22.265 | 19.601 | 16.52 | 17.291 | 22.081 | 22.375 |
+| rejection_2g5_db | 14.011 | 15.315 | 13.031 | 13.672 | 14.44 | 15.259 |
 
 ### 4.4 stab
 
@@ -129,8 +125,8 @@ The stab bench printed these figures.
 
 | figure | x_ss_cold_hv | x_ff_hot_lv | x_ss_hot_bcs | x_ss_cold_bcs | x_ff_cold_wcs | x_ff_hot_wcs |
 |---|---|---|---|---|---|---|
-| mu_lowest | 1.0228 | 1.0417 | 1.033 | 1.0286 | 1.024 | 1.0338 |
-| mu_min | 1.0228 | 1.0417 | 1.033 | 1.0286 | 1.024 | 1.0338 |
+| mu_lowest | 1.0129 | 1.0272 | 1.0197 | 1.0164 | 1.0144 | 1.0211 |
+| mu_min | 1.0129 | 1.0272 | 1.0197 | 1.0164 | 1.0144 | 1.0211 |
 
 ### 4.5 startup
 
@@ -138,10 +134,10 @@ The startup bench printed these figures.
 
 | figure | x_ss_cold_hv | x_ff_hot_lv | x_ss_hot_bcs | x_ss_cold_bcs | x_ff_cold_wcs | x_ff_hot_wcs |
 |---|---|---|---|---|---|---|
-| final | 0.010294 | 0.016684 | 0.013147 | 0.010835 | 0.011206 | 0.017431 |
-| startup_final_ratio | 1 | 1 | 1 | 1 | 1 | 1 |
-| crossing | 1.3667e-07 | 1.1455e-07 | 1.3681e-07 | 1.551e-07 | 1.1703e-07 | 1.0667e-07 |
-| start_ns | 36.668 | 14.547 | 36.812 | 55.101 | 17.026 | 6.6676 |
+| final | 0.010282 | 0.016552 | 0.01305 | 0.01078 | 0.011182 | 0.017336 |
+| startup_final_ratio | 1 | 1 | 1 | 0.99999 | 1 | 1 |
+| crossing | 1.3113e-07 | 1.1257e-07 | 1.3342e-07 | 1.5036e-07 | 1.1179e-07 | 1.0433e-07 |
+| start_ns | 31.13 | 12.57 | 33.424 | 50.356 | 11.794 | 4.3295 |
 
 ### 4.6 startup_en
 
@@ -149,12 +145,12 @@ The startup_en bench printed these figures.
 
 | figure | x_ss_cold_hv | x_ff_hot_lv | x_ss_hot_bcs | x_ss_cold_bcs | x_ff_cold_wcs | x_ff_hot_wcs |
 |---|---|---|---|---|---|---|
-| running_ma | 10.294 | 16.684 | 13.148 | 10.835 | 11.205 | 17.43 |
-| en_edge | 2.0598e-08 | 2.0623e-08 | 2.0764e-08 | 2.0739e-08 | 2.0528e-08 | 2.0534e-08 |
-| final | 0.010309 | 0.016685 | 0.013148 | 0.010836 | 0.011215 | 0.017434 |
-| final_ratio | 1.0014 | 1.0001 | 1.0001 | 1.0001 | 1.0008 | 1.0002 |
-| crossing | 6.8299e-08 | 5.9284e-08 | 7.8761e-08 | 9.0102e-08 | 5.7957e-08 | 5.3549e-08 |
-| start_ns | 47.701 | 38.661 | 57.997 | 69.363 | 37.428 | 33.016 |
+| running_ma | 10.282 | 16.552 | 13.05 | 10.78 | 11.182 | 17.336 |
+| en_edge | 2.0648e-08 | 2.067e-08 | 2.0849e-08 | 2.0816e-08 | 2.0559e-08 | 2.0567e-08 |
+| final | 0.010287 | 0.016552 | 0.01305 | 0.01078 | 0.011186 | 0.017337 |
+| final_ratio | 1.0005 | 1 | 1 | 1 | 1.0004 | 1.0001 |
+| crossing | 6.2817e-08 | 5.6829e-08 | 7.3402e-08 | 8.5362e-08 | 5.2541e-08 | 5.0748e-08 |
+| start_ns | 42.169 | 36.159 | 52.553 | 64.546 | 31.981 | 30.181 |
 
 ### 4.7 loop
 
@@ -162,10 +158,10 @@ The loop bench printed these figures.
 
 | figure | x_ss_cold_hv | x_ff_hot_lv | x_ss_hot_bcs | x_ss_cold_bcs | x_ff_cold_wcs | x_ff_hot_wcs |
 |---|---|---|---|---|---|---|
-| loop_cpu_s | 1.25 | 0.98 | 0.94 | 1.41 | 1.01 | 0.73 |
+| loop_cpu_s | 5.47 | 3.52 | 3.19 | 4.3 | 4.57 | 2.89 |
 | dc_gain_db | 72.12 | 52.145 | 40.73 | 65.27 | 73.648 | 58.301 |
-| ugf_mhz | 55.584 | 44.438 | 22.926 | 55.102 | 68.13 | 55.447 |
-| pm_deg | 95.606 | 88.864 | 87.288 | 85.217 | 97.549 | 99.515 |
+| ugf_mhz | 55.584 | 44.444 | 22.929 | 55.101 | 68.134 | 55.453 |
+| pm_deg | 94.969 | 88.417 | 87.087 | 84.585 | 96.811 | 98.963 |
 
 ## 5 Messages
 

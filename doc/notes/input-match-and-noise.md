@@ -21,6 +21,19 @@ Each attempt was run on the schematic at the binding corners with the ac, noise 
 
 Attempts 2, 3 and 4 were reverted. Attempt 1 stays, with the driver change of the note on the X pole.
 
+The same trade was worked again on the extracted core (second layout, with the driver's degeneration), with `signoff sim signoff/guava_front.toml ac noise nc --corner slow_hot` (and fast_hot) after `make layout`, and the crossings with crossings/guava_front-crossings.toml.
+
+| attempt | change | S11 slow_hot | S11 fast_hot | NF slow_hot |
+|---|---|---|---|---|
+| 5 | starting point, C_A six units, R_B 305 ohm | -9.90 dB | -9.85 dB | 4.58 dB |
+| 6 | C_A four units (4.9 pF) | -10.10 dB | -10.16 dB | 4.64 dB |
+| 7 | as 6, R_L 20% up and R_D 20% down, which lowers the driver's and R_L's noise | -9.82 dB | -9.55 dB | 4.57 dB |
+| 8 | as 6, R_S4 and R_D lowered, which lightens the degeneration | -10.11 dB | -10.24 dB | 4.67 dB |
+| 9 | as 6, SA and SAP halved again | -10.13 dB | -10.19 dB | 4.63 dB |
+| 10 | as 6, the follower current 25% lower (MQS 6 um) | -10.16 dB | -10.18 dB | 4.63 dB, VBP at 8 mV at ss, bcs, 85 C |
+
+Attempt 6 is the design. Splitting the input capacitance at slow_hot and 2.5 GHz on the schematic (M2's gate buffered, or its drain grounded) gave about 230 fF for M2's gate, 185 fF for its Miller part and 235 fF for the rest (M1, C_A's plate, the switches and the wiring), so M2's gate, which the gain needs, holds two thirds of it.
+
 ## 4 Result
 
-S11 at slow_hot is -10.12 dB and the noise figure at the ss, bcs, 85 C crossing 4.56 dB on the schematic. The crossing's noise figure stays listed as unmet in the pending list, with these records. Closing both needs less capacitance at RF_IN, which in this topology is M2's Miller capacitance.
+On the extracted core S11 is -10.10 dB at slow_hot and -10.16 dB at fast_hot, and the noise figure at slow_hot is 4.64 dB against the specification's 4.5 dB. The noise row at slow_hot stays in the pending list with these records. Closing it needs less capacitance at RF_IN or more transconductance for the same current, which in this topology means M2's gate.

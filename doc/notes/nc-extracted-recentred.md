@@ -10,4 +10,4 @@ The first layout was signed off on a GDS drawn from the netlist before the re-ce
 
 ## 3 Fix
 
-Not fixed. The lighter wiring of the second layout raises the worst sample to 11.99 dB (sample 7) and the rejection without mismatch to 17.17 dB, which is still 0.01 dB short. The balance is set by the schematic (g_m2 against g_m3·A_D·R_L·G_in), so the margin must come from there. `make layout` must run before `signoff run signoff/lna_core.toml`, as the signoff target of the Makefile does.
+The second layout raised the worst sample to 11.99 dB (sample 7), still short. The miss came from the main path's lag at X, which the auxiliary path does not have: the driver now has a source resistor R_S4 (36 ohm) bypassed by C_S4 (1.45 pF), whose zero near 3 GHz lifts A_D where the X pole takes it away, with R_D raised to keep the balance. With C_A at four units the rejection on the extracted core is 30.1 dB at typ without mismatch and 17.0 dB to 30.2 dB over the 20 samples (`signoff sim signoff/guava_front.toml nc --corner typ`). `make layout` must run before `signoff run signoff/lna_core.toml`, as the signoff target of the Makefile does, because `signoff run` judges what lies in build/ and does not rebuild it.
