@@ -822,7 +822,7 @@ lassign $array_info ax1 ay1 ax2 ay2 out_x out_w g2_x g2_w
 set ca_plate [expr {[size [lindex [array_units CA] 0] w] + 1.2}]
 set ca_width [expr {2 * ($ca_plate + $cap_gap - 1.6) + $ca_plate}]
 set cap_x [expr {$g2_x + $g2_w + 1.0 - $ca_width}]
-set mim_plan {CA 2 west CB1 4 east CBP 1 east CS4 1 east}
+set mim_plan {CA 2 west CB1 4 east CBP 1 east}
 foreach {base columns side} $mim_plan {
     set first [lindex [array_units $base] 0]
     set plate [expr {[size $first w] + 1.2}]

@@ -547,16 +547,16 @@ m=1
 }
 C {lab_pin.sym} 2400 430 0 1 {name=l900 lab=S4}
 C {lab_pin.sym} 2400 490 0 1 {name=l901 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2700 460 0 0 {name=CS4[1:0]
+C {sg13g2_pr/cap_cmim.sym} 2700 460 0 0 {name=CS4
 model=cap_cmim
-w=22e-6
-l=22e-6
+w=30e-6
+l=30e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 2700 430 0 1 {name=l902 lab=S4}
 C {lab_pin.sym} 2700 490 0 1 {name=l903 lab=VSS}
 T {36 ohm. Degenerates M4 to a third
 at low frequency.} 2470 440 0 0 0.25 0.25 {}
-T {1.45 pF as two 22 um units. Lifts A_D
-above 3 GHz against the X pole, for the
-flatness and the cancellation.} 2770 440 0 0 0.25 0.25 {}
+T {1.4 pF, one 30 um unit drawn beside M4,
+lifts A_D above 3 GHz against the X pole,
+for the flatness and the cancellation.} 2770 440 0 0 0.25 0.25 {}
