@@ -26,17 +26,23 @@ set cap_gap       2.0     ;# between MIM units of one array (TopMetal1 plates)
 set tap_width     1.0     ;# ntap and ptap strips
 
 # Nets that carry the stage currents or the RF input get wide lanes and tracks
-set wide_nets {VSS 2.0 VDD 2.0 RF_IN 1.0 HF 1.0 RF_OUT 1.0 X 0.6 Y 0.6 HD 1.0}
+set wide_nets {VSS 2.0 VDD 2.0 RF_IN 1.0 HF 1.0 RF_OUT 1.0 X 0.6 Y 0.6 HD 1.0 S4 2.0}
 
 # Channel tracks from the device row down to the MIM row. VSS lies on the
 # ptap strip under the device row. The signal nets come next, so that their
 # lanes stay short, with G2 and RF_IN nearest the bias tracks that C_A's lanes
 # cross. G2 is kept three tracks away from RF_OUT.
 set track_order {
-    VSS X Y G4 S4 G3 RF_OUT HF RF_IN G2 HD P5 FB ENB SETTLEB VDD
+    VSS X Y G4 G3 RF_OUT HF RF_IN G2 HD P5 FB ENB SETTLEB VDD
     EN SETTLE VB1 VBA VBD VBF VBP
 }
-set signal_nets {RF_IN G2 X Y G3 G4 S4 RF_OUT}
+set signal_nets {RF_IN G2 X Y G3 G4 RF_OUT}
+
+# Nets of neighbouring devices, joined on Metal3 between the device row and
+# the VSS track rather than in the channel. S4 must stay a few ohm from M4's
+# sources to R_S4 and C_S4, which a channel track with its lanes is not.
+set local_nets {S4}
+set local_top -1.4
 set west_ports {RF_IN}
 set east_ports {VDD VSS EN SETTLE VB1 VBA VBD VBF VBP}
 
@@ -336,7 +342,7 @@ proc row_mos {name x y} {
 
 # An rppd of the device row, upright: the first pin at the bottom head
 proc row_res {name x y} {
-    global lane_space
+    global lane_space local_nets local_top
     lassign [dict get [device $name] pins] low high body
     set params [list w [size $name w] l [size $name l] m 1 nx 1 guard 0 bar 0 doports 0]
     set extent [place $name sg13g2::rppd $params $x $y]
@@ -354,9 +360,15 @@ proc row_res {name x y} {
     rect m2 [expr {$centre - max($half, 0.25)}] [expr {$head_low - 0.2}] [expr {$centre + max($half, 0.25)}] [expr {$head_low + 0.2}]
     rect m2 [expr {$centre - max($half, 0.25)}] [expr {$head_high - 0.2}] [expr {$centre + max($half, 0.25)}] [expr {$head_high + 0.2}]
     via 2 [expr {$centre - $half}] [expr {$head_low - 0.1}] [expr {$centre + $half}] [expr {$head_low + 0.1}]
-    rect m3 [expr {$centre - max($half, $low_w / 2.0) - 0.045}] [expr {$head_low - 0.2}] \
+
+    # The low pad reaches 1 um below the resistor, so that Via3 to the lane
+    # has rows of cuts rather than the one row that the head holds. On a
+    # local net it reaches down to the strap, with no via in between.
+    set pad_bottom [expr {$y1 - 1.0}]
+    if {[lsearch $local_nets $low] >= 0} {set pad_bottom [expr {$local_top - $low_w}]}
+    rect m3 [expr {$centre - max($half, $low_w / 2.0) - 0.045}] $pad_bottom \
         [expr {$centre + max($half, $low_w / 2.0) + 0.045}] [expr {$head_low + 0.2}]
-    via 3 [expr {$centre - $low_w / 2.0}] [expr {$head_low - 0.1}] [expr {$centre + $low_w / 2.0}] [expr {$head_low + 0.1}]
+    via 3 [expr {$centre - $low_w / 2.0}] [expr {$y1 - 0.95}] [expr {$centre + $low_w / 2.0}] [expr {$head_low + 0.1}]
     lane $low [expr {$centre - $low_w / 2.0}] [expr {$head_low + 0.145}]
 
     set high_x1 [expr {$x2 + $lane_space}]
@@ -368,12 +380,13 @@ proc row_res {name x y} {
     return [list $x1 $y1 $high_x2 $y2]
 }
 
-# A single MIM capacitor of the device row, tabs south
-proc row_cap {name x y} {
+# A single MIM capacitor of the device row, tabs south, the top plate's tab
+# on the side given
+proc row_cap {name x y {top_side east}} {
     lassign [dict get [device $name] pins] top bottom
     set extent [place $name sg13g2::cap_cmim [list w [size $name w] l [size $name l] doports 0] $x [expr {$y + 4.0}]]
     lassign $extent x1 y1 x2 y2
-    cap_tabs $x1 $x2 $y1 -1 $top $bottom east
+    cap_tabs $x1 $x2 $y1 -1 $top $bottom $top_side
     return [list $x1 $y $x2 $y2]
 }
 
@@ -407,18 +420,21 @@ proc cap_tabs {x1 x2 edge direction top bottom top_side} {
             error "lna_core: MIM tabs of $top and $bottom overlap"
         }
     }
+    # Four TopVia1 cuts and four rows of Via4 on the landing, since one
+    # TopVia1 alone is 2.2 ohm in series with the plate
     rect m6 $tx1 [expr {$edge - $d * 2.0}] $tx2 [expr {$edge + $d * 3.6}]
     rect m5 $tx1 [expr {$edge + $d * 1.6}] $tx2 [expr {$edge + $d * 3.6}]
-    via 5 [expr {$tx1 + 0.35}] [expr {$edge + $d * 2.0}] [expr {$tx1 + 0.97}] [expr {$edge + $d * 2.62}]
-    via 4 $lane_x1 [expr {$edge + $d * 3.0}] $tx2 [expr {$edge + $d * 3.5}]
-    lane $top $lane_x1 [expr {$edge + $d * 3.0}]
+    via 5 [expr {$tx1 + 0.26}] [expr {$edge + $d * 2.0}] [expr {$tx2 - 0.26}] [expr {$edge + $d * 3.5}]
+    via 4 $lane_x1 [expr {$edge + $d * 1.7}] $tx2 [expr {$edge + $d * 3.5}]
+    lane $top $lane_x1 [expr {$edge + $d * 1.7}]
 }
 
 # An array of MIM units on one merged bottom plate, top plates bridged on
 # TopMetal1. Returns the extent.
 proc cap_array {base columns x y direction top_side} {
-    global cap_gap
+    global cap_gap drawn
     set units [array_units $base]
+    lappend drawn {*}$units
     set first [lindex $units 0]
     lassign [dict get [device $first] pins] top bottom
     set side [size $first w]
@@ -521,7 +537,8 @@ proc array_pattern {} {
 # (Metal3 and Metal4), and the G2 gate line. G2 is collected on the west end,
 # RF_OUT on the east end, and VSS on both ends outside them.
 proc m2m3_array {x y} {
-    global island_gap
+    global island_gap drawn
+    lappend drawn M2 M3
     set unit [expr {[size M2 w] / [fingers M2]}]
     if {abs($unit - [size M3 w] / [fingers M3]) > 1e-6 || [size M2 l] != [size M3 l]} {
         error "lna_core: M2 and M3 fingers differ"
@@ -685,7 +702,7 @@ drc off
 # the row.
 set row_plan {
     mos M1  res RB  res RL
-    cap CX  res RGX mos SX  well {SXP}  mos M4  res RS4 res RD  well {MHD}
+    cap CX  res RGX mos SX  well {SXP}  mos M4  res RS4 cap {CS4 west}  res RD  well {MHD}
     cap CY  res RGY well {SY SAP}  res RGA mos SA
     array M2
     ring {M5 MHF}
@@ -694,13 +711,15 @@ set row_plan {
 
 set cursor 0.0
 set row_top 0.0
+set drawn {}
 set source_bands [dict create]
 set wells {}
 set rings {}
 set array_info {}
 
 proc row_item {kind name} {
-    global cursor row_top device_gap lane_space
+    global cursor row_top device_gap lane_space drawn
+    lappend drawn [lindex $name 0]
     switch $kind {
         mos {
             set x [expr {$cursor + [net_width [pin $name 1]] + $lane_space}]
@@ -710,7 +729,7 @@ proc row_item {kind name} {
             set extent [row_res $name [expr {$cursor + 0.5}] 0.0]
         }
         cap {
-            set extent [row_cap $name $cursor 0.0]
+            set extent [row_cap [lindex $name 0] $cursor 0.0 {*}[lrange $name 1 end]]
         }
     }
     set cursor [expr {[lindex $extent 2] + $device_gap}]
@@ -806,6 +825,25 @@ foreach net $track_order {
     set last_space $space
 }
 set track_y [expr {$track_y - $track_space}]
+
+# Local straps over the west to east span of their lanes
+set local_spans {}
+foreach net $local_nets {
+    if {[lsearch $used_nets $net] < 0} continue
+    set width [net_width $net $track_width]
+    if {$local_top - $width < -4.0 + $track_space} {error "lna_core: local strap of $net needs more room above VSS"}
+    set xs {}
+    foreach entry $lanes {if {[lindex $entry 0] eq $net} {lappend xs [lindex $entry 1] [lindex $entry 2]}}
+    set xs [lsort -real $xs]
+    foreach other $local_spans {
+        lassign $other other_net ox1 ox2
+        if {[lindex $xs 0] < $ox2 + 1.0 && [lindex $xs end] > $ox1 - 1.0} {
+            error "lna_core: local strap of $net meets the strap of $other_net"
+        }
+    }
+    lappend local_spans [list $net [lindex $xs 0] [lindex $xs end]]
+    dict set tracks $net [list [expr {$local_top - $width}] $local_top]
+}
 foreach net [lsort -unique $used_nets] {
     if {![dict exists $tracks $net]} {error "lna_core: net $net has no channel track"}
 }
@@ -816,13 +854,15 @@ lassign [dict get $tracks VSS] vss_y1 vss_y2
 set vss_mid [expr {($vss_y1 + $vss_y2) / 2.0}]
 
 set cap_top [expr {$channel_bottom - 1.0 - 3.6}]
-# C_A ends under the array's G2 collector, so that its bottom-plate lane and
-# the collector lane are one straight line through the channel
-lassign $array_info ax1 ay1 ax2 ay2 out_x out_w g2_x g2_w
-set ca_plate [expr {[size [lindex [array_units CA] 0] w] + 1.2}]
-set ca_width [expr {2 * ($ca_plate + $cap_gap - 1.6) + $ca_plate}]
-set cap_x [expr {$g2_x + $g2_w + 1.0 - $ca_width}]
 set mim_plan {CA 2 west CB1 4 east CBP 1 east}
+
+# C_A ends under the array's G2 collector, so that its bottom-plate lane
+# continues the collector lane straight through the channel
+lassign $array_info ax1 ay1 ax2 ay2 out_x out_w g2_x g2_w
+set ca_columns [lindex $mim_plan [expr {[lsearch -exact $mim_plan CA] + 1}]]
+set ca_plate [expr {[size [lindex [array_units CA] 0] w] + 1.2}]
+set ca_width [expr {($ca_columns - 1) * ($ca_plate + $cap_gap - 1.6) + $ca_plate}]
+set cap_x [expr {$g2_x + $g2_w + 1.0 - $ca_width}]
 foreach {base columns side} $mim_plan {
     set first [lindex [array_units $base] 0]
     set plate [expr {[size $first w] + 1.2}]
@@ -832,6 +872,11 @@ foreach {base columns side} $mim_plan {
     set extent [cap_array $base $columns $cap_x [expr {$cap_top - $height}] 1 $side]
     set cap_x [expr {[lindex $extent 2] + 4.0}]
     if {$base eq "CA"} {set cap_x [expr {max($cap_x, $out_x + $out_w + 4.0)}]}
+}
+
+# A device left out of both plans would otherwise pass silently until LVS
+foreach name [dict keys $devices] {
+    if {[lsearch -exact $drawn $name] < 0} {error "lna_core: $name has no place in row_plan or mim_plan"}
 }
 
 # ----------------------------------------------------------------------------
@@ -915,7 +960,7 @@ foreach net $port_order {
 }
 
 # Inner nets, for probes and for the extraction's names
-foreach net {X Y G2 G3 G4 HF HD P5 FB ENB SETTLEB} {
+foreach net {X Y G2 G3 G4 S4 HF HD P5 FB ENB SETTLEB} {
     if {![dict exists $tracks $net]} continue
     lassign [dict get $tracks $net] y1 y2
     set xs {}
