@@ -227,9 +227,10 @@ measurements answer, with the run that covers each.
      - serious
      - Loop headroom printed at every corner and crossing. With the
        follower current set by MQ, VBP is 79 mV at slow_hot and 41 mV at ss,
-       1.08 V, 85 C, bcs (schematic), and the loop's DC gain there is
-       50.9 dB and 40.7 dB. VBP is still within 0.1 V of its limit at the
-       slow, hot corners.
+       1.08 V, 85 C, bcs (operating point, the same on the extracted core),
+       and the loop's DC gain there is 50.9 dB and 40.7 dB. VBP is still
+       within 0.1 V of its limit at the slow, hot corners, which a wider M5
+       would relieve at the cost of its noise.
      - ac bench headroom table (op_vbp_v, op_mng_vds_v and op_mfg_drop_v
        at every corner and crossing), MNG's saturation margin
        (op_mng_margin_v) from make devices
@@ -265,8 +266,8 @@ measurements answer, with the run that covers each.
        extracted device prints), test cases noise_contributors_fingers and
        noise_contributors_extracted
 
-The minor finding of the same review that the benches answer is given
-below.
+The minor findings of the same review, and the remaining items of the
+layout plan, are given below.
 
 .. list-table::
    :header-rows: 1
@@ -279,3 +280,31 @@ below.
      - The image is copied into each run folder and named there by its bare
        file name. make and the wake bench at typ ran from a clone in
        /tmp/Path_Case/guava, with READY at 220.4 ns.
+   * - the wake transient's CPU time grows with the extracted core
+     - Measured before the whole run: 157 s to 161 s of CPU for each wake
+       transient at slow_cold on the extracted core, against about 50 s on
+       the schematic, so the eleven wake runs take about 30 minutes of CPU.
+       The whole CI run's time is given in the README.
+   * - kit mismatch has no position, and the replica's small devices
+       matched poorly
+     - The replica is built from unit devices (MO2 four, MO3 one and MO5
+       two fingers of the core's devices, twelve mixer resistors in
+       series), and MQ is a 3 um finger at M3's length. The nc_mismatch and
+       nc_extracted rows judge the whole over 20 samples. The centroid is
+       shown by the layout script and picture, which no check can judge.
+   * - capacitance-only extraction misses wire resistance
+     - Straps sized by hand and listed in doc/floorplan.md section 5: M2's
+       source 0.15 ohm and RF_IN 0.11 ohm, both within 0.2 ohm. The S4
+       strap to C_S4 was first 65 ohm, found by that table, and is now short
+       (doc/notes, S4 strap).
+   * - extracted MOS lines with as=0
+     - Read in the extracted netlist: every signal device carries as, ad,
+       ps and pd. Three of the four dummies extract with as=0, and all
+       their terminals are on VSS.
+   * - trimmed sizes off the drawing grid
+     - Every size is on the 5 nm grid (MP1 48.207 um became 48.2 um), and
+       the replica's trims are replaced by unit ratios, judged over
+       mismatch by nc_mismatch and nc_extracted.
+   * - RF_OUT's DC level over the corners
+     - The port table in the README gives it from the ac bench's headroom
+       table on the extracted core.

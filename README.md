@@ -1,16 +1,16 @@
 # guava-front
 
-guava-front is a wideband, inductorless, noise-cancelling low-noise amplifier hard macro in IHP SG13G2 for a sub-3 GHz receiver. It is built only with sg13_lv devices. A common-gate input stage sets the 50 ohm match, a common-source auxiliary stage senses the same input, and a source-follower combiner subtracts the two paths so that the channel noise of the common-gate device cancels at the output. An inverting driver between the common-gate drain and the follower gate gives the two signals the same sign. A constant-gm bias with start-up feeds every stage and powers the macro down from EN. A synchronous sequencer, guava_seq, raises READY a fixed number of 50 MHz periods after EN and holds the coupled gates on their bias lines while they settle.
+guava-front is a wideband, inductorless, noise-cancelling low-noise amplifier hard macro in IHP SG13G2 for a sub-3 GHz receiver. It is built only with sg13_lv devices. A common-gate input stage sets the 50 ohm match, a common-source auxiliary stage senses the same input, and a source-follower combiner subtracts the two paths so that the channel noise of the common-gate device cancels at the output. An inverting driver between the common-gate drain and the follower gate gives the two signals the same sign, and its capacitor-bypassed source resistor lifts its gain above 3 GHz against the pole at the common-gate drain. A constant-gm bias with start-up feeds every stage and powers the macro down from EN. A synchronous sequencer, guava_seq, raises READY a fixed number of 50 MHz periods after EN and holds the coupled gates on their bias lines while they settle.
 
 The macro drives the mixer, which is modelled as 1 kOhm of rppd in parallel with 0.5 pF of cap_cmim. Gain is 2 Vout/Vs from a 50 ohm source into that load.
 
 ```
- board C_C              +------------------+    X    +------------------+    Y    +----------------+
- RS --||-- RF_IN ---+-->| input (CG)       |-------->| driver (CS, inv) |-------->| combiner (SF)  |--+--> RF_OUT
-                    |   | M1, R_L, R_B     |   C_X   | M4, R_D          |   C_Y   | M3, M5         |  |
-                    |   +------------------+         +------------------+         +-------^--------+  mixer model
-                    |   +------------------+                                              |
-                    +C_A| auxiliary (CS)   |-------- drain on the follower source --------+
+ board C_C              +------------------+    X    +---------------------+    Y    +----------------+
+ RS --||-- RF_IN ---+-->| input (CG)       |-------->| driver (CS, inv)    |-------->| combiner (SF)  |--+--> RF_OUT
+                    |   | M1, R_L, R_B     |   C_X   | M4, R_D, R_S4||C_S4 |   C_Y   | M3, M5         |  |
+                    |   +------------------+         +---------------------+         +-------^--------+  mixer model
+                    |   +------------------+                                                 |
+                    +C_A| auxiliary (CS)   |-------- drain on the follower source -----------+
                         | M2, R_GA         |
                         +------------------+
  EN -------+--> lna_bias: constant-gm reference, start-up, replicas, VBP loop --> VB1 VBA VBD VBF VBP
@@ -25,8 +25,8 @@ The macro guava_front has these ports.
 |---|---|---|
 | VDD | supply | 1.08 V to 1.32 V |
 | VSS | ground | substrate and return |
-| RF_IN | input | 50 ohm RF input, biased inside at about 0.34 V, so it needs a board coupling capacitor C_C of 56 pF to 300 pF (the benches use 100 pF) |
-| RF_OUT | output | drives the mixer input, DC level 0.31 V to 0.54 V over the corners |
+| RF_IN | input | 50 ohm RF input, biased inside at RFIN_RANGE over the corners (RFIN_TYP V at typ), so it needs a board coupling capacitor C_C of 56 pF to 300 pF (the benches use 100 pF) |
+| RF_OUT | output | drives the mixer input, DC level RFOUT_RANGE over the corners (RFOUT_TYP V at typ) |
 | EN | input | CMOS level, high enables the amplifier, low powers it down |
 | SETTLE | input | from guava_seq through a kit buffer, high closes the gate-bias bypass switches |
 
@@ -72,17 +72,19 @@ Every open item, with its reason, is listed in `signoff/pending`.
 
 ## 3 Tools
 
-The project needs the installed sign-off command `signoff`, which judges every row. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list. The benches run in ngspice 45 with the kit's models, the cells are netlisted by xschem with the kit's xschemrc, and the sequencer runs in Icarus Verilog through ngspice's d_cosim. The kit is IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2`.
+The project needs the installed sign-off command `signoff`, which judges every row, the drawn core's DRC and LVS, and the planted faults. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list. The benches run in ngspice 45 with the kit's models, the cells are netlisted by xschem with the kit's xschemrc, the core is drawn by Magic with the kit's device generators, and the sequencer runs in Icarus Verilog through ngspice's d_cosim. A Python with the klayout module (`$PYTHON_EXE`, else `python3`) adds the resistor blocking layer to the GDS and draws the layout picture. The kit is IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2`.
 
 ## 4 Build and test
 
-`make` netlists the xschem cells into `build/netlist/` and compiles the sequencer image for d_cosim. The test command is
+`make` netlists the xschem cells into `build/netlist/` and compiles the sequencer image for d_cosim, and `make layout` draws lna_core into `build/layout/`. The test command is
 
 ```
 make test
 ```
 
-It runs the known-answer tests of the bench measurements (`tests/run_measures.py`, `tests/run_wake.py`) and then `signoff run signoff/guava_front.toml` on every bench at every corner. CI runs `.ci/run`, which prints the pending list and calls the same command.
+It runs the known-answer tests of the bench measurements (`tests/run_measures.py`, `tests/run_loop_break.py`, `tests/run_wake.py`), draws the core, and then runs `signoff run signoff/lna_core.toml` (DRC, LVS, extraction, the rejection over mismatch on the extracted core, the crossing rows and the layout fault) and `signoff run signoff/guava_front.toml` (every row at every corner with the extracted core, and the start-up fault). CI runs `.ci/run`, which prints the pending list and calls the same command.
+
+Three targets stay outside the test. `make crossings` runs the short benches at the six crossings of the specification's ranges and rewrites `doc/crossings.md`. `make devices` prints the device currents of the headroom table from the schematic. `make layout-png` redraws `doc/lna_core_layout.png`.
 
 ## 5 Contents
 
@@ -93,9 +95,13 @@ The table lists where each part lies.
 | `cells/lna_core` | xschem leaf cell of the input, driver, auxiliary and combiner stages |
 | `cells/lna_bias` | xschem leaf cell of the constant-gm bias, start-up, replicas and VBP loop |
 | `netlist/guava_front.spice` | hand-written top level over the two cells |
+| `layout/` | Magic script of lna_core, the GDS post-step and the picture script |
 | `rtl/guava_seq.sv` | wake-up sequencer |
 | `benches/` | ngspice benches, their measurements in `benches/measure/` and the d_cosim harness |
-| `tests/` | known-answer tests of the measurements, with their cases in `tests/cases/` |
-| `signoff/` | locked limits, the sign-off configuration and the pending list |
+| `crossings/` | configuration and script of the crossing runs |
+| `tests/` | known-answer tests of the measurements, with their cases in `tests/cases/` and the planted faults in `tests/faults/` |
+| `signoff/` | locked limits, the two sign-off configurations and the pending list |
+| `doc/floorplan.md` | floorplan, net capacitances and strap resistances of the drawn core |
+| `doc/crossings.md` | figures of the last crossing run (generated) |
 | `doc/design_review.rst` | review findings and the runs that cover them |
 | `doc/notes/` | design failures met, each with its cause and fix |
