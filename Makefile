@@ -24,7 +24,7 @@ signoff: all layout
 	signoff run signoff/lna_core.toml
 	signoff run signoff/guava_front.toml
 
-test: all test-measures test-wake signoff
+test: all test-measures test-wake test-straps signoff
 
 # ---------------------------------------------------------------- device prints
 # Device currents and saturation margins of the ac headroom table, read by

@@ -46,6 +46,9 @@ set local_top -1.4
 set west_ports {RF_IN}
 set east_ports {VDD VSS EN SETTLE VB1 VBA VBD VBF VBP}
 
+# Devices whose sources must stay a fraction of an ohm from their port
+set plated_devices {M1}
+
 # ----------------------------------------------------------------------------
 # Netlist
 # ----------------------------------------------------------------------------
@@ -160,6 +163,16 @@ proc via {level x1 y1 x2 y2} {
         5 {sg13g2::via5_draw}
     }
     units microns
+}
+
+# Via array over a whole overlap of two metals, drawn as columns one cut
+# wide. Magic spaces the cuts of a wider via box by 0.29 um both ways, while
+# the kit's array rule needs 0.29 um in one direction only, so columns 0.48
+# um apart with cuts 0.41 um apart along each hold 17% more cuts.
+proc via_columns {level x1 y1 x2 y2} {
+    for {set x $x1} {$x + 0.2 <= $x2 + 1e-6} {set x [expr {$x + 0.48}]} {
+        via $level $x $y1 [expr {$x + 0.2}] $y2
+    }
 }
 
 # Stack of vias centred on a point, from Metal(from) up to Metal(to)
@@ -286,7 +299,7 @@ proc band {strips parity ylow yhigh xlow xhigh} {
 # A MOSFET of the device row: source on the even strips, drain on the odd
 # ones, gate contacted on top, each terminal dropped on its own lane.
 proc row_mos {name x y} {
-    global lane_space
+    global lane_space plated_devices
     lassign [dict get [device $name] pins] drain gate source bulk
     set extent [place $name [concat sg13g2::[mos_model $name]] [mos_params $name 1 0] $x $y]
     set g [mos_geometry $extent $name]
@@ -322,6 +335,44 @@ proc row_mos {name x y} {
             via 3 [expr {$x - 0.1}] [expr {$sy1 + 0.05}] [expr {$x + 0.1}] [expr {$sy2 - 0.05}]
             lane_fixed $net [expr {$x - 0.15}] [expr {$x + 0.15}] [expr {$sy2 - 0.05}] 4
         }
+    } elseif {[lsearch $plated_devices $name] >= 0} {
+        # Sources on a plate of Metal2 to Metal5 with Via1 along each whole
+        # strip, drains on a Metal1 bar below the diffusion
+        set plate_x1 [expr {$first - 0.145}]
+        set plate_x2 [expr {$last + 0.145}]
+        set plate_y1 [expr {$bottom + 0.07}]
+        set plate_y2 [expr {$gate_y - 0.385}]
+        set k 0
+        foreach x $strips {
+            if {$k % 2 == 0} {via 1 [expr {$x - 0.1}] [expr {$bottom + 0.12}] [expr {$x + 0.1}] $plate_y2}
+            incr k
+        }
+        foreach layer {m2 m3 m4 m5} {rect $layer $plate_x1 $plate_y1 $plate_x2 $plate_y2}
+        foreach level {2 3 4} {
+            via_columns $level [expr {$plate_x1 + 0.05}] [expr {$plate_y1 + 0.05}] \
+                [expr {$plate_x2 - 0.05}] [expr {$plate_y2 - 0.05}]
+        }
+        global source_bands
+        dict set source_bands $name [list $plate_x1 $plate_y1 $plate_y2 $plate_x2]
+
+        set bar_y2 [expr {$bottom - 0.3}]
+        set bar_y1 [expr {$bar_y2 - 0.8}]
+        rect m1 [expr {$first - 0.13}] $bar_y1 [expr {$last + 0.13}] $bar_y2
+        set k 0
+        foreach x $strips {
+            if {$k % 2 == 1} {rect m1 [expr {$x - 0.13}] $bar_y1 [expr {$x + 0.13}] [expr {$bottom + 0.1}]}
+            incr k
+        }
+        set source_x1 [expr {$first - 0.1}]
+        set source_x2 [lane $source $source_x1 [expr {$plate_y2 - 0.05}]]
+        set drain_x1 [expr {$source_x2 + $lane_space}]
+        set drain_x2 [lane $drain $drain_x1 [expr {$bar_y2 - 0.05}]]
+        set via_y1 [expr {$bar_y1 + 0.09}]
+        set via_y2 [expr {$bar_y2 - 0.09}]
+        via 1 $drain_x1 $via_y1 [expr {$drain_x1 + 1.4}] $via_y2
+        via 2 $drain_x1 $via_y1 [expr {$drain_x1 + 1.4}] $via_y2
+        via 3 $drain_x1 $via_y1 [expr {$drain_x1 + 0.62}] $via_y2
+        set band_x2 [expr {max($plate_x2, $drain_x1 + 1.45)}]
     } else {
         if {[dict get $g w] < 3.0} {error "lna_core: $name needs fingers of 3 um or more for two bands"}
         # Source and drain lanes under the bands, the bands extended to reach them
@@ -537,7 +588,7 @@ proc array_pattern {} {
 # (Metal3 and Metal4), and the G2 gate line. G2 is collected on the west end,
 # RF_OUT on the east end, and VSS on both ends outside them.
 proc m2m3_array {x y} {
-    global island_gap drawn
+    global island_gap drawn m2_boxes
     lappend drawn M2 M3
     set unit [expr {[size M2 w] / [fingers M2]}]
     if {abs($unit - [size M3 w] / [fingers M3]) > 1e-6 || [size M2 l] != [size M3 l]} {
@@ -596,7 +647,26 @@ proc m2m3_array {x y} {
         rect m3 [expr {$first_x - 0.1}] $sy1 [expr {$east_end + 0.1}] $vss_y2
         rect m3 [lindex [dict get [lindex $islands 1] extent] 0] $out_y1 $east_out $sy2
         rect m4 $west_vss $sy1 [expr {$east_vss + $vss_w}] $vss_y2
-        via 3 [expr {$first_x - 0.05}] [expr {$sy1 + 0.05}] [expr {$east_end + 0.05}] [expr {$vss_y2 - 0.05}]
+
+        # The M2 islands have no HF band, so their VSS bands reach up to the
+        # RF_OUT band for more cuts on every source strip
+        set vss_top [expr {$out_y1 - 0.35}]
+        set m2_spans {}
+        foreach island $islands {
+            if {[dict get $island kind] ne "M2"} continue
+            lassign [dict get $island extent] ix1 iy1 ix2 iy2
+            rect m3 $ix1 $vss_y2 $ix2 $vss_top
+            rect m4 $ix1 $vss_y2 $ix2 $vss_top
+            lappend m2_spans [list $ix1 $ix2]
+            lappend m2_boxes [list $ix1 $bottom $ix2 $top]
+        }
+        for {set vx [expr {$first_x - 0.05}]} {$vx + 0.2 <= $east_end + 0.05} {set vx [expr {$vx + 0.48}]} {
+            set column_top $vss_y2
+            foreach span $m2_spans {
+                if {$vx >= [lindex $span 0] + 0.05 && $vx + 0.2 <= [lindex $span 1] - 0.05} {set column_top $vss_top}
+            }
+            via 3 $vx [expr {$sy1 + 0.05}] [expr {$vx + 0.2}] [expr {$column_top - 0.05}]
+        }
         foreach island $islands {
             set strips [dict get $island strips]
             lassign [dict get $island extent] ix1 iy1 ix2 iy2
@@ -605,7 +675,7 @@ proc m2m3_array {x y} {
                 switch [dict get $island kind] {
                     DUMMY {via 2 [expr {$sx - 0.1}] $sy1 [expr {$sx + 0.1}] $vss_y2}
                     M2 {
-                        if {$k % 2 == 0} {strip_via $sx $sy1 $vss_y2} else {strip_via $sx $out_y1 $sy2}
+                        if {$k % 2 == 0} {strip_via $sx $sy1 $vss_top} else {strip_via $sx $out_y1 $sy2}
                     }
                     M3 {
                         if {$k % 2 == 0} {strip_via $sx $out_y1 $sy2} else {strip_via $sx $hf_y1 $hf_y2}
@@ -643,12 +713,20 @@ proc m2m3_array {x y} {
         set last_m2 [lindex [dict get [lindex $islands end-1] extent] 2]
         rect m2 $west_g2 [expr {$bottom - 0.365}] $last_m2 [expr {$bottom - 0.075}]
         via 2 $west_g2 [expr {$bottom - 0.32}] [expr {$west_g2 + $g2_w}] [expr {$bottom - 0.12}]
-        lappend rows [list $bottom $top $east_out $east_vss $sy1 $sy2]
+        lappend rows [list $bottom $top $east_out $east_vss $sy1 $sy2 $vss_top $first_x $east_end]
     }
 
+    # Straps over the M2 islands join the VSS band of the north row to the
+    # south row, which the channel section joins to the VSS track
+    lassign [lindex $rows 0] bottom0 - - - sy1_0 - vss_top0 first_x east_end
+    lassign [lindex $rows 1] bottom1 top1 east_out east_vss sy1_1
+    foreach span $m2_spans {
+        rect m4 [lindex $span 0] $vss_top0 [lindex $span 1] $sy1_1
+    }
+    global array_sheet
+    set array_sheet [list $first_x $east_end $sy1_0]
+
     # Collectors
-    lassign [lindex $rows 0] bottom0
-    lassign [lindex $rows 1] bottom1 top1 east_out east_vss
     set low [expr {$bottom0 - 0.6}]
     set high [expr {$top1 + 0.6}]
     rect m4 $west_vss $low [expr {$west_vss + $vss_w}] $high
@@ -716,6 +794,7 @@ set source_bands [dict create]
 set wells {}
 set rings {}
 set array_info {}
+set m2_boxes {}
 
 proc row_item {kind name} {
     global cursor row_top device_gap lane_space drawn
@@ -919,6 +998,13 @@ foreach entry $lanes {
     via 3 $vx1 $vy1 $vx2 $vy2
 }
 
+# VSS sheet from the array's south row down to the VSS track, on a Metal3
+# apron that widens the track under the array
+lassign $array_sheet sheet_x1 sheet_x2 sheet_y2
+rect m4 $sheet_x1 $vss_y1 $sheet_x2 $sheet_y2
+rect m3 $sheet_x1 $vss_y1 $sheet_x2 $ay1
+via_columns 3 [expr {$sheet_x1 + 0.05}] [expr {$vss_y1 + 0.05}] [expr {$sheet_x2 - 0.05}] [expr {$ay1 - 0.05}]
+
 tap p $west_edge [expr {$vss_mid - $tap_width / 2.0}] $east_edge [expr {$vss_mid + $tap_width / 2.0}]
 tap_ties $west_edge $east_edge $vss_mid
 
@@ -926,16 +1012,21 @@ tap_ties $west_edge $east_edge $vss_mid
 # Labels
 # ----------------------------------------------------------------------------
 
-# RF_IN enters on M1's source band itself, the shortest strap to the input.
-# Metal5 doubles the lead, and Metal4 and Metal5 the band, for a strap under
-# 0.2 ohm. The lead has no Metal4 because M1's gate lane crosses it there.
+# RF_IN enters on M1's source plate itself, the shortest strap to the input.
+# The lead is Metal2, Metal3 and Metal5 in parallel, with a Metal4 pad at
+# the edge to join them, since M1's gate lane crosses the lead on Metal4.
 lassign [dict get $source_bands M1] m1_x1 m1_y1 m1_y2 m1_x2
-rect m3 $west_edge $m1_y1 $m1_x1 $m1_y2
-rect m4 $m1_x1 $m1_y1 $m1_x2 $m1_y2
-rect m5 $west_edge $m1_y1 $m1_x2 $m1_y2
-for {set x [expr {$m1_x1 + 0.1}]} {$x + 0.5 < $m1_x2} {set x [expr {$x + 1.0}]} {
-    via 3 $x [expr {$m1_y1 + 0.05}] [expr {$x + 0.4}] [expr {$m1_y2 - 0.05}]
-    via 4 $x [expr {$m1_y1 + 0.05}] [expr {$x + 0.4}] [expr {$m1_y2 - 0.05}]
+set pad_x2 $m1_x1
+foreach entry $lanes {
+    lassign $entry lane_net x1
+    if {$x1 > $west_edge && $x1 < $pad_x2} {set pad_x2 $x1}
+}
+set pad_x2 [expr {$pad_x2 - 0.3}]
+foreach layer {m2 m3 m5} {rect $layer $west_edge $m1_y1 $m1_x1 $m1_y2}
+rect m4 $west_edge $m1_y1 $pad_x2 $m1_y2
+via_columns 2 [expr {$west_edge + 0.05}] [expr {$m1_y1 + 0.05}] [expr {$m1_x1 - 0.24}] [expr {$m1_y2 - 0.05}]
+foreach level {3 4} {
+    via_columns $level [expr {$west_edge + 0.05}] [expr {$m1_y1 + 0.05}] [expr {$pad_x2 - 0.05}] [expr {$m1_y2 - 0.05}]
 }
 
 set port_order {VDD VSS RF_IN RF_OUT EN SETTLE VB1 VBA VBD VBF VBP}
@@ -969,6 +1060,23 @@ foreach net {X Y G2 G3 G4 S4 HF HD P5 FB ENB SETTLEB} {
     box values [snap $x] [snap $y1] [snap [expr {$x + 0.3}]] [snap $y2]
     label $net c m3
 }
+
+# ----------------------------------------------------------------------------
+# Strap description for layout/strap_resistance.py
+# ----------------------------------------------------------------------------
+
+set straps [open "[file rootname [file rootname $gds_file]].straps" w]
+puts $straps "strap RF_IN"
+puts $straps "probe m3 [expr {$west_edge + 0.05}] [expr {($m1_y1 + $m1_y2) / 2.0}]"
+puts $straps "window $west_edge [expr {$m1_y1 - 2.0}] [expr {$m1_x2 + 2.0}] [expr {$m1_y2 + 2.0}]"
+puts $straps "terminal m1 $m1_x1 [expr {$m1_y1 - 0.1}] $m1_x2 [expr {$m1_y2 + 0.2}]"
+puts $straps "destination m3 $west_edge $m1_y1 [expr {$west_edge + 0.1}] $m1_y2"
+puts $straps "strap M2_source"
+puts $straps "probe m3 [expr {$sheet_x1 + 1.0}] $vss_mid"
+puts $straps "window [expr {$ax1 - 1.0}] $vss_y1 [expr {$ax2 + 1.0}] [expr {$ay2 + 1.0}]"
+foreach box $m2_boxes {puts $straps "terminal m1 $box"}
+puts $straps "destination m3 [expr {$ax1 - 1.0}] $vss_y1 [expr {$ax2 + 1.0}] $vss_y2"
+close $straps
 
 select top cell
 puts "lna_core: [box values] um"

@@ -5,10 +5,11 @@
 LAYOUT_BUILD  := build/layout
 LAYOUT_GDS    := $(LAYOUT_BUILD)/lna_core.gds
 LAYOUT_PNG    := doc/lna_core_layout.png
+LAYOUT_STRAPS := $(LAYOUT_BUILD)/lna_core.straps
 MAGIC_RC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: layout layout-png
+.PHONY: layout layout-png straps test-straps
 
 layout: $(LAYOUT_GDS)
 
@@ -28,3 +29,11 @@ $(LAYOUT_GDS): layout/lna_core.tcl layout/extblock.py $(NETLIST_DIR)/lna_core.sp
 # The picture is committed; this target rebuilds it from the GDS.
 layout-png: $(LAYOUT_GDS)
 	klayout -zz -r layout/plot_layout.py -rd gds=$(LAYOUT_GDS) -rd png=$(LAYOUT_PNG) -rd width=900
+
+# Resistance of the RF_IN and M2 source straps on the drawn metal, with the
+# terminals and windows that the layout script writes beside the GDS
+straps: $(LAYOUT_GDS)
+	OMP_NUM_THREADS=1 $(LAYOUT_PYTHON) layout/strap_resistance.py $(LAYOUT_GDS) $(LAYOUT_STRAPS)
+
+test-straps:
+	OMP_NUM_THREADS=1 $(LAYOUT_PYTHON) tests/run_straps.py

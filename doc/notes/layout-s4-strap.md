@@ -16,4 +16,4 @@ C_S4 is one 30 um unit in the device row, beside R_S4, with its top-plate tab on
 
 Counted by hand with every cut, the wiring is 3.9 ohm from M4's sources to R_S4 and 5.2 ohm to C_S4, most of it in vias. Magic's resistance extraction, which also counts the diffusion contacts, gives 5.2 ohm and 5.6 ohm. S4 carries 22.3 fF instead of 48.8 fF. The resistance is still outside every simulation.
 
-Counting the cuts also moved the RF_IN strap to 0.51 ohm and M2's source to 0.52 ohm, above their targets of 0.2 ohm (floorplan, strap resistance).
+Counting the cuts also moved the RF_IN strap to 0.51 ohm and M2's source to 0.52 ohm, above their targets of 0.2 ohm (floorplan, strap resistance). Both were then redrawn with more cuts (doc/notes, strap vias).
