@@ -248,7 +248,7 @@ measurements answer, with the run that covers each.
        fingers that cannot fill VSS-ended strips.
      - serious
      - Every MIM above 30 um is an array of units (C_A four of 28.5 um,
-       C_B1 eight and C_BP two of 28 um, C_S4 two of 22 um), C_A's top
+       C_B1 eight and C_BP two of 28 um), C_S4 one unit of 30 um, C_A's top
        plate on RF_IN, M2 and M3 at 48 and 12 fingers of 4 um with dummies
        whose gate, source and drain are on VSS.
      - drc and lvs of the lna_core configuration, planted fault
