@@ -293,10 +293,11 @@ layout plan, are given below.
        nc_extracted rows judge the whole over 20 samples. The centroid is
        shown by the layout script and picture, which no check can judge.
    * - capacitance-only extraction misses wire resistance
-     - Straps sized by hand and listed in doc/floorplan.md section 5: M2's
-       source 0.15 ohm and RF_IN 0.11 ohm, both within 0.2 ohm. The S4
-       strap to C_S4 was first 65 ohm, found by that table, and is now short
-       (doc/notes, S4 strap).
+     - Strap resistances solved on the drawn metal with Magic's sheet and
+       via values (make straps, layout/strap_resistance.py with its
+       known-answer tests): M2's source 0.162 ohm and RF_IN 0.180 ohm, both
+       within 0.2 ohm (doc/floorplan.md section 5). The S4 strap to C_S4
+       was first 98 ohm and is now about 6 ohm (doc/notes, S4 strap).
    * - extracted MOS lines with as=0
      - Read in the extracted netlist: every signal device carries as, ad,
        ps and pd. Three of the four dummies extract with as=0, and all
