@@ -32,3 +32,14 @@ def tally(results):
             print(f"pass {name}")
     print(f"{passed} passed, {failed} failed")
     return 1 if failed else 0
+
+
+# Problems of a run's figures against the expected values and tolerances
+def compare(figures, expect):
+    problems = []
+    for name, (value, tolerance) in expect.items():
+        if name not in figures:
+            problems.append(f"{name} not printed")
+        elif abs(figures[name] - value) > tolerance:
+            problems.append(f"{name} = {figures[name]:.6g}, expected {value} +- {tolerance}")
+    return problems

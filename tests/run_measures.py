@@ -10,7 +10,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from caselist import run_all
+from caselist import compare, run_all
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -71,11 +71,7 @@ def check(deck):
         return problems
     if broken:
         problems.append("ngspice reported an error")
-    for name, (value, tolerance) in expect.items():
-        if name not in figures:
-            problems.append(f"{name} not printed")
-        elif abs(figures[name] - value) > tolerance:
-            problems.append(f"{name} = {figures[name]:.5g}, expected {value} +- {tolerance}")
+    problems += compare(figures, expect)
     for name in missing:
         if name in figures:
             problems.append(f"{name} printed ({figures[name]:.5g}) but must not be")

@@ -11,7 +11,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from caselist import tally
+from caselist import compare, tally
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -79,11 +79,7 @@ def check(path):
     problems = []
     if result.returncode != 0:
         problems.append(f"solver failed: {result.stderr.strip()}")
-    for name, (value, tolerance) in expect.items():
-        if name not in figures:
-            problems.append(f"{name} not printed")
-        elif abs(figures[name] - value) > tolerance:
-            problems.append(f"{name} = {figures[name]:.5g}, expected {value} +- {tolerance}")
+    problems += compare(figures, expect)
     return problems
 
 

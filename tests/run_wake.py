@@ -10,7 +10,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from caselist import run_all
+from caselist import compare, run_all
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -97,11 +97,7 @@ def check(deck):
         problems.append(f"exit code {code}")
     if re.search(r"^Error", output, re.M):
         problems.append("ngspice reported an error")
-    for name, (value, tolerance) in case["expect"].items():
-        if name not in figures:
-            problems.append(f"{name} not printed")
-        elif abs(figures[name] - value) > tolerance:
-            problems.append(f"{name} = {figures[name]:.6g}, expected {value} +- {tolerance}")
+    problems += compare(figures, case["expect"])
     return problems
 
 
