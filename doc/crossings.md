@@ -32,29 +32,29 @@ The rows of the sign-off configuration that these benches feed have these values
 
 | row | unit | x_ss_cold_hv | x_ff_hot_lv | x_ss_hot_bcs | x_ss_cold_bcs | x_ff_cold_wcs | x_ff_hot_wcs |
 |---|---|---|---|---|---|---|---|
-| gain | dB | 13.6487 | 11.5217 | 11.4258 | 12.217 | 13.5968 | 13.4391 |
-| flatness | dB | 2.62606 | 1.57983 | 1.82108 | 1.99152 | 2.45469 | 2.04871 |
-| s11 | dB | -11.3688 | -10.2435 | -10.4677 | -11.0228 | -10.9689 | -9.89378 |
-| nf | dB | 3.37777 | 4.59137 | 4.91113 | 3.60743 | 3.29925 | 4.07646 |
-| nf_typ | dB | 3.37777 | 4.59137 | 4.91113 | 3.60743 | 3.29925 | 4.07646 |
-| stability |  | 1.01287 | 1.02723 | 1.01968 | 1.01637 | 1.01441 | 1.02109 |
-| startup | ns | 31.1298 | 12.57 | 33.4237 | 50.3563 | 11.7944 | 4.3295 |
-| startup_en | ns | 42.1687 | 36.1589 | 52.5526 | 64.5459 | 31.9813 | 30.1808 |
-| replica_loop_pm | deg | 94.9687 | 88.4166 | 87.0865 | 84.5848 | 96.8107 | 98.9635 |
-| replica_loop_gain | dB | 72.1197 | 52.1453 | 40.7299 | 65.2696 | 73.6479 | 58.3009 |
+| gain | dB | 13.6286 | 11.5157 | 11.4201 | 12.21 | 13.5762 | 13.4187 |
+| flatness | dB | 2.66169 | 1.61592 | 1.85458 | 2.02801 | 2.4912 | 2.08735 |
+| s11 | dB | -11.2724 | -10.1673 | -10.3913 | -10.9372 | -10.8794 | -9.82051 |
+| nf | dB | 3.39025 | 4.58944 | 4.92314 | 3.61966 | 3.31218 | 4.09185 |
+| nf_typ | dB | 3.39025 | 4.58944 | 4.92314 | 3.61966 | 3.31218 | 4.09185 |
+| stability |  | 1.01317 | 1.02756 | 1.02001 | 1.01672 | 1.01472 | 1.02141 |
+| startup | ns | 31.132 | 12.571 | 33.4244 | 50.3579 | 11.8 | 4.3321 |
+| startup_en | ns | 42.1642 | 36.1528 | 52.5401 | 64.5379 | 31.9799 | 30.179 |
+| replica_loop_pm | deg | 95.0557 | 88.48 | 87.1199 | 84.6744 | 96.9077 | 99.0381 |
+| replica_loop_gain | dB | 72.1198 | 52.1453 | 40.7299 | 65.2696 | 73.6479 | 58.3009 |
 
 signoff sim judged the rows as follows, over the 6 crossings.
 
 ```
-row gain, missed on the schematic: 11.4258 dB (at least 12) at x_ss_hot_bcs; 6 values from 11.426 to 13.649, 2 outside
-row flatness, met on the schematic: 2.62606 dB (at most 3) at x_ss_cold_hv; 6 values from 1.5798 to 2.6261
-row s11, missed on the schematic: -9.89378 dB (at most -10) at x_ff_hot_wcs; 6 values from -11.369 to -9.8938, 1 outside
-row nf, missed on the schematic: 4.91113 dB (at most 4.5) at x_ss_hot_bcs; 6 values from 3.2992 to 4.9111, 2 outside
-row nf_typ, missed on the schematic: 4.91113 dB (at most 3.5) at x_ss_hot_bcs; 6 values from 3.2992 to 4.9111, 4 outside
-row stability, met on the schematic: 1.01287 (at least 1) at x_ss_cold_hv; 6 values from 1.0129 to 1.0272
-row startup, met on the schematic: 50.3563 ns (at most 200) at x_ss_cold_bcs; 6 values from 4.3295 to 50.356
-row startup_en, met on the schematic: 64.5459 ns (at most 200) at x_ss_cold_bcs; 6 values from 30.181 to 64.546
-row replica_loop_pm, met on the schematic: 84.5848 deg (at least 60) at x_ss_cold_bcs; 6 values from 84.585 to 98.963
+row gain, missed on the schematic: 11.4201 dB (at least 12) at x_ss_hot_bcs; 6 values from 11.42 to 13.629, 2 outside
+row flatness, met on the schematic: 2.66169 dB (at most 3) at x_ss_cold_hv; 6 values from 1.6159 to 2.6617
+row s11, missed on the schematic: -9.82051 dB (at most -10) at x_ff_hot_wcs; 6 values from -11.272 to -9.8205, 1 outside
+row nf, missed on the schematic: 4.92314 dB (at most 4.5) at x_ss_hot_bcs; 6 values from 3.3122 to 4.9231, 2 outside
+row nf_typ, missed on the schematic: 4.92314 dB (at most 3.5) at x_ss_hot_bcs; 6 values from 3.3122 to 4.9231, 4 outside
+row stability, met on the schematic: 1.01317 (at least 1) at x_ss_cold_hv; 6 values from 1.0132 to 1.0276
+row startup, met on the schematic: 50.3579 ns (at most 200) at x_ss_cold_bcs; 6 values from 4.3321 to 50.358
+row startup_en, met on the schematic: 64.5379 ns (at most 200) at x_ss_cold_bcs; 6 values from 30.179 to 64.538
+row replica_loop_pm, met on the schematic: 84.6744 deg (at least 60) at x_ss_cold_bcs; 6 values from 84.674 to 99.038
 row replica_loop_gain, met on the schematic: 40.7299 dB (at least 20) at x_ss_hot_bcs; 6 values from 40.73 to 73.648
 ```
 
@@ -81,13 +81,13 @@ The ac bench printed these figures.
 | op_mfb_drop_v | 0.021693 | 0.040404 | 0.036567 | 0.027881 | 0.023087 | 0.038532 |
 | op_mhd_drop_v | 0.01387 | 0.021276 | 0.025142 | 0.019085 | 0.010526 | 0.018318 |
 | op_mhf_drop_v | 0.027273 | 0.047398 | 0.056694 | 0.039981 | 0.021089 | 0.038964 |
-| gain_1g | 13.649 | 11.522 | 11.426 | 12.217 | 13.597 | 13.439 |
-| gain_hi | 14.19 | 11.823 | 11.797 | 12.628 | 14.083 | 13.813 |
-| gain_lo | 11.023 | 9.9419 | 9.6047 | 10.225 | 11.142 | 11.39 |
-| s11_max | -11.369 | -10.243 | -10.468 | -11.023 | -10.969 | -9.8938 |
-| gain_db | 13.649 | 11.522 | 11.426 | 12.217 | 13.597 | 13.439 |
-| flat_db | 2.6261 | 1.5798 | 1.8211 | 1.9915 | 2.4547 | 2.0487 |
-| s11_db | -11.369 | -10.243 | -10.468 | -11.023 | -10.969 | -9.8938 |
+| gain_1g | 13.629 | 11.516 | 11.42 | 12.21 | 13.576 | 13.419 |
+| gain_hi | 14.196 | 11.831 | 11.803 | 12.635 | 14.089 | 13.819 |
+| gain_lo | 10.967 | 9.8998 | 9.5656 | 10.182 | 11.085 | 11.331 |
+| s11_max | -11.272 | -10.167 | -10.391 | -10.937 | -10.879 | -9.8205 |
+| gain_db | 13.629 | 11.516 | 11.42 | 12.21 | 13.576 | 13.419 |
+| flat_db | 2.6617 | 1.6159 | 1.8546 | 2.028 | 2.4912 | 2.0873 |
+| s11_db | -11.272 | -10.167 | -10.391 | -10.937 | -10.879 | -9.8205 |
 
 ### 4.2 noise
 
@@ -95,20 +95,20 @@ The noise bench printed these figures.
 
 | figure | x_ss_cold_hv | x_ff_hot_lv | x_ss_hot_bcs | x_ss_cold_bcs | x_ff_cold_wcs | x_ff_hot_wcs |
 |---|---|---|---|---|---|---|
-| nf_db | 3.3778 | 4.5914 | 4.9111 | 3.6074 | 3.2992 | 4.0765 |
-| share_1g_rs_pct | 48.38 | 36.17 | 33.5 | 44.96 | 49.08 | 40.9 |
-| share_1g_xdut_xcore_xm2_pct | 14.78 | 20.16 | 23.09 | 17.84 | 14.13 | 16.3 |
-| share_1g_xdut_xcore_xm5_pct | 11.06 | 13.93 | 13.96 | 12 | 11.33 | 11.96 |
-| share_1g_xdut_xcore_xrl_pct | 6.53 | 6.32 | 5.3 | 4.78 | 6.68 | 8.49 |
-| share_1g_xdut_xcore_xrb_pct | 5.14 | 6.27 | 5.65 | 5.17 | 5.23 | 6.43 |
-| share_1g_xdut_xcore_xrd_pct | 3.73 | 3.68 | 3.64 | 3.16 | 3.71 | 4.06 |
-| share_2g5_rs_pct | 45.94 | 35.08 | 32.29 | 43.58 | 46.78 | 39.12 |
-| share_2g5_xdut_xcore_xm2_pct | 16.04 | 21.36 | 24.42 | 18.99 | 15.29 | 17.43 |
-| share_2g5_xdut_xcore_xm5_pct | 11.56 | 13.84 | 13.99 | 12.22 | 11.8 | 11.98 |
-| share_2g5_xdut_xcore_xrl_pct | 6.29 | 6.11 | 4.99 | 4.55 | 6.52 | 8.39 |
-| share_2g5_xdut_xcore_xrb_pct | 4.88 | 6.08 | 5.44 | 5 | 4.98 | 6.14 |
-| share_2g5_xdut_xcore_xrd_pct | 3.72 | 3.69 |  |  | 3.69 | 3.96 |
-| share_2g5_xdut_xcore_xmhf_pct |  |  | 3.83 | 3.21 |  |  |
+| nf_db | 3.3902 | 4.5894 | 4.9231 | 3.6197 | 3.3122 | 4.0918 |
+| share_1g_rs_pct | 48.33 | 36.16 | 33.49 | 44.95 | 49.02 | 40.84 |
+| share_1g_xdut_xcore_xm2_pct | 14.81 | 20.16 | 23.09 | 17.84 | 14.16 | 16.34 |
+| share_1g_xdut_xcore_xm5_pct | 11.08 | 13.93 | 13.96 | 12 | 11.36 | 11.99 |
+| share_1g_xdut_xcore_xrl_pct | 6.51 | 6.33 | 5.3 | 4.78 | 6.66 | 8.46 |
+| share_1g_xdut_xcore_xrb_pct | 5.14 | 6.27 | 5.65 | 5.17 | 5.22 | 6.42 |
+| share_1g_xdut_xcore_xrd_pct | 3.74 | 3.69 | 3.65 | 3.16 | 3.73 | 4.07 |
+| share_2g5_rs_pct | 45.81 | 34.97 | 32.19 | 43.45 | 46.64 | 38.98 |
+| share_2g5_xdut_xcore_xm2_pct | 16.15 | 21.44 | 24.49 | 19.06 | 15.41 | 17.57 |
+| share_2g5_xdut_xcore_xm5_pct | 11.64 | 13.9 | 14.04 | 12.27 | 11.89 | 12.08 |
+| share_2g5_xdut_xcore_xrl_pct | 6.21 | 6.05 | 4.94 | 4.51 | 6.43 | 8.27 |
+| share_2g5_xdut_xcore_xrb_pct | 4.86 | 6.06 | 5.42 | 4.99 | 4.96 | 6.12 |
+| share_2g5_xdut_xcore_xrd_pct | 3.75 | 3.71 |  |  | 3.72 | 4 |
+| share_2g5_xdut_xcore_xmhf_pct |  |  | 3.84 | 3.22 |  |  |
 
 ### 4.3 nc
 
@@ -116,8 +116,8 @@ The nc bench printed these figures.
 
 | figure | x_ss_cold_hv | x_ff_hot_lv | x_ss_hot_bcs | x_ss_cold_bcs | x_ff_cold_wcs | x_ff_hot_wcs |
 |---|---|---|---|---|---|---|
-| rejection_db | 22.265 | 19.601 | 16.52 | 17.291 | 22.081 | 22.375 |
-| rejection_2g5_db | 14.011 | 15.315 | 13.031 | 13.672 | 14.44 | 15.259 |
+| rejection_db | 22.21 | 19.562 | 16.507 | 17.267 | 22.066 | 22.381 |
+| rejection_2g5_db | 14.101 | 15.126 | 12.902 | 13.513 | 14.551 | 15.381 |
 
 ### 4.4 stab
 
@@ -125,8 +125,8 @@ The stab bench printed these figures.
 
 | figure | x_ss_cold_hv | x_ff_hot_lv | x_ss_hot_bcs | x_ss_cold_bcs | x_ff_cold_wcs | x_ff_hot_wcs |
 |---|---|---|---|---|---|---|
-| mu_lowest | 1.0129 | 1.0272 | 1.0197 | 1.0164 | 1.0144 | 1.0211 |
-| mu_min | 1.0129 | 1.0272 | 1.0197 | 1.0164 | 1.0144 | 1.0211 |
+| mu_lowest | 1.0132 | 1.0276 | 1.02 | 1.0167 | 1.0147 | 1.0214 |
+| mu_min | 1.0132 | 1.0276 | 1.02 | 1.0167 | 1.0147 | 1.0214 |
 
 ### 4.5 startup
 
@@ -136,8 +136,8 @@ The startup bench printed these figures.
 |---|---|---|---|---|---|---|
 | final | 0.010282 | 0.016552 | 0.01305 | 0.01078 | 0.011182 | 0.017336 |
 | startup_final_ratio | 1 | 1 | 1 | 0.99999 | 1 | 1 |
-| crossing | 1.3113e-07 | 1.1257e-07 | 1.3342e-07 | 1.5036e-07 | 1.1179e-07 | 1.0433e-07 |
-| start_ns | 31.13 | 12.57 | 33.424 | 50.356 | 11.794 | 4.3295 |
+| crossing | 1.3113e-07 | 1.1257e-07 | 1.3342e-07 | 1.5036e-07 | 1.118e-07 | 1.0433e-07 |
+| start_ns | 31.132 | 12.571 | 33.424 | 50.358 | 11.8 | 4.3321 |
 
 ### 4.6 startup_en
 
@@ -146,11 +146,11 @@ The startup_en bench printed these figures.
 | figure | x_ss_cold_hv | x_ff_hot_lv | x_ss_hot_bcs | x_ss_cold_bcs | x_ff_cold_wcs | x_ff_hot_wcs |
 |---|---|---|---|---|---|---|
 | running_ma | 10.282 | 16.552 | 13.05 | 10.78 | 11.182 | 17.336 |
-| en_edge | 2.0648e-08 | 2.067e-08 | 2.0849e-08 | 2.0816e-08 | 2.0559e-08 | 2.0567e-08 |
+| en_edge | 2.0639e-08 | 2.0662e-08 | 2.0834e-08 | 2.0803e-08 | 2.0553e-08 | 2.0561e-08 |
 | final | 0.010287 | 0.016552 | 0.01305 | 0.01078 | 0.011186 | 0.017337 |
 | final_ratio | 1.0005 | 1 | 1 | 1 | 1.0004 | 1.0001 |
-| crossing | 6.2817e-08 | 5.6829e-08 | 7.3402e-08 | 8.5362e-08 | 5.2541e-08 | 5.0748e-08 |
-| start_ns | 42.169 | 36.159 | 52.553 | 64.546 | 31.981 | 30.181 |
+| crossing | 6.2803e-08 | 5.6814e-08 | 7.3374e-08 | 8.534e-08 | 5.2533e-08 | 5.074e-08 |
+| start_ns | 42.164 | 36.153 | 52.54 | 64.538 | 31.98 | 30.179 |
 
 ### 4.7 loop
 
@@ -158,10 +158,10 @@ The loop bench printed these figures.
 
 | figure | x_ss_cold_hv | x_ff_hot_lv | x_ss_hot_bcs | x_ss_cold_bcs | x_ff_cold_wcs | x_ff_hot_wcs |
 |---|---|---|---|---|---|---|
-| loop_cpu_s | 5.47 | 3.52 | 3.19 | 4.3 | 4.57 | 2.89 |
+| loop_cpu_s | 4.61 | 3.6 | 4 | 4.99 | 4.19 | 3.06 |
 | dc_gain_db | 72.12 | 52.145 | 40.73 | 65.27 | 73.648 | 58.301 |
-| ugf_mhz | 55.584 | 44.444 | 22.929 | 55.101 | 68.134 | 55.453 |
-| pm_deg | 94.969 | 88.417 | 87.087 | 84.585 | 96.811 | 98.963 |
+| ugf_mhz | 55.588 | 44.446 | 22.929 | 55.105 | 68.138 | 55.455 |
+| pm_deg | 95.056 | 88.48 | 87.12 | 84.674 | 96.908 | 99.038 |
 
 ## 5 Messages
 

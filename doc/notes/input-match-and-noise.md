@@ -36,4 +36,4 @@ Attempt 6 is the design. Splitting the input capacitance at slow_hot and 2.5 GHz
 
 ## 4 Result
 
-On the extracted core S11 is -10.10 dB at slow_hot and -10.16 dB at fast_hot, and the noise figure at slow_hot is 4.64 dB against the specification's 4.5 dB. The noise row at slow_hot stays in the pending list with these records. Closing it needs less capacitance at RF_IN or more transconductance for the same current, which in this topology means M2's gate.
+Attempts 5 to 10 were run on the second layout. After the last layout changes (C_S4 beside M4, the strap via arrays), S11 on the extracted core is -10.03 dB at slow_hot and -10.09 dB at fast_hot, and the noise figure at slow_hot is 4.65 dB against the specification's 4.5 dB. The noise row at slow_hot stays in the pending list with these records. Closing it needs less capacitance at RF_IN or more transconductance for the same current, which in this topology means M2's gate.
