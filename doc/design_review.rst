@@ -281,10 +281,10 @@ layout plan, are given below.
        file name. make and the wake bench at typ ran from a clone in
        /tmp/Path_Case/guava, with READY at 220.4 ns.
    * - the wake transient's CPU time grows with the extracted core
-     - Measured before the whole run: 157 s to 161 s of CPU for each wake
-       transient at slow_cold on the extracted core, against about 50 s on
-       the schematic, so the eleven wake runs take about 30 minutes of CPU.
-       The whole CI run's time is given in the README.
+     - Measured before the whole run: 129 s to 159 s of CPU for each wake
+       transient on the extracted core (three at a time on 8 cores),
+       against about 50 s on the schematic, so the eleven wake runs of the
+       sign-off take about 27 minutes of CPU. No wake run was cut.
    * - kit mismatch has no position, and the replica's small devices
        matched poorly
      - The replica is built from unit devices (MO2 four, MO3 one and MO5

@@ -25,8 +25,8 @@ The macro guava_front has these ports.
 |---|---|---|
 | VDD | supply | 1.08 V to 1.32 V |
 | VSS | ground | substrate and return |
-| RF_IN | input | 50 ohm RF input, biased inside at RFIN_RANGE over the corners (RFIN_TYP V at typ), so it needs a board coupling capacitor C_C of 56 pF to 300 pF (the benches use 100 pF) |
-| RF_OUT | output | drives the mixer input, DC level RFOUT_RANGE over the corners (RFOUT_TYP V at typ) |
+| RF_IN | input | 50 ohm RF input, biased inside at 0.27 V to 0.51 V over the corners (0.39 V at typ), so it needs a board coupling capacitor C_C of 56 pF to 300 pF (the benches use 100 pF) |
+| RF_OUT | output | drives the mixer input, DC level 0.36 V to 0.63 V over the corners (0.49 V at typ) |
 | EN | input | CMOS level, high enables the amplifier, low powers it down |
 | SETTLE | input | from guava_seq through a kit buffer, high closes the gate-bias bypass switches |
 
@@ -42,31 +42,37 @@ The sequencer guava_seq is synthesisable SystemVerilog and is placed beside the 
 
 ## 2 Results
 
-The table gives each row of the specification with its value at every corner. All values come from the schematic (xschem netlists of lna_core and lna_bias, with estimated wire loads), from the run of `signoff run signoff/guava_front.toml` on 2026-12-21, the sign-off step of `make test`. No layout is drawn yet, so no row is met on an extracted netlist, and the specification's extracted rows stay open until it is.
+The table gives each row of the specification with its value at every corner. lna_core is drawn and extracted (capacitance only), and lna_bias stays schematic, so "extracted" below means the extracted core under the schematic bias. The figures come from `signoff sim signoff/guava_front.toml BENCH --corner typ,slow_hot,slow_cold,fast_cold,fast_hot` on 2026-12-21 with the committed cells and layout (the short benches with `--samples 0`, nc with its 20 samples at typ), and the same rows are judged by `signoff run` in `make test`.
 
 | row | limit | typ | slow_hot | slow_cold | fast_cold | fast_hot | status |
 |---|---|---|---|---|---|---|---|
-| gain at 1 GHz (dB) | >= 12 | 13.82 | 13.19 | 13.90 | 13.47 | 13.20 | met, schematic |
-| flatness 0.3 GHz to 2.5 GHz (dB) | <= 3 | 2.23 | 2.56 | 2.99 | 1.90 | 1.72 | met, schematic |
-| S11 0.3 GHz to 2.5 GHz (dB) | <= -10 | -11.10 | -10.64 | -11.31 | -11.32 | -10.71 | met, schematic |
-| NF 0.5 GHz to 2.5 GHz (dB) | <= 4.5 | 3.66 | 4.48 | 3.45 | 3.05 | 3.93 | met, schematic |
-| NF at typ, stretch (dB) | <= 3.5 | 3.66 | | | | | missed, schematic |
-| stability factor mu, 10 MHz to 20 GHz | >= 1 | 1.036 | 1.024 | 1.017 | 1.053 | 1.067 | met, schematic |
-| power at typ (mW) | <= 18 | 17.06 | | | | | met, schematic |
-| READY after EN (ns) | <= 300 | 220.4 | 220.4 | 220.5 | 220.4 | 220.4 | met, schematic |
-| gain error at READY (dB) | <= 1 | 0.02 | 0.04 | 0.15 | 0.01 | 0.01 | met, schematic |
-| gain after wake-up, whole circuit (dB) | >= 12 | 13.82 | 13.18 | 13.89 | 13.47 | 13.19 | met, schematic |
-| power-down current at fast_hot (uA) | <= 2 | | | | | 0.52 | met, schematic |
-| start-up after a supply ramp (ns) | <= 200 | 27 | 44 | 61 | 10 | 8 | met, schematic |
-| rejection at 1 GHz, 20 mismatch samples at typ (dB) | >= 12 | 15.6 (worst sample) | | | | | met, schematic |
+| gain at 1 GHz (dB) | >= 12 | 12.88 | 12.54 | 13.07 | 12.68 | 12.19 | met, extracted |
+| flatness 0.3 GHz to 2.5 GHz (dB) | <= 3 | 2.04 | 2.45 | 2.84 | 1.80 | 1.51 | met, extracted |
+| S11 0.3 GHz to 2.5 GHz (dB) | <= -10 | -10.49 | -10.03 | -10.86 | -10.79 | -10.09 | met, extracted |
+| NF 0.5 GHz to 2.5 GHz (dB) | <= 4.5 | 3.87 | 4.65 | 3.61 | 3.35 | 4.30 | missed at slow_hot, extracted, pending |
+| NF at typ, stretch (dB) | <= 3.5 | 3.87 | | | | | missed, extracted |
+| stability factor mu, 10 MHz to 20 GHz | >= 1 | 1.020 | 1.010 | 1.008 | 1.029 | 1.038 | met, extracted |
+| power at typ (mW) | <= 18 | 16.93 | | | | | met, extracted |
+| READY after EN (ns) | <= 300 | 220.4 | 220.4 | 220.4 | 220.3 | 220.4 | met, extracted |
+| gain error at READY (dB) | <= 1 | 0.02 | 0.02 | 0.09 | 0.02 | 0.01 | met, extracted |
+| gain after wake-up, whole circuit (dB) | >= 12 | 12.88 | 12.53 | 13.06 | 12.67 | 12.18 | met, extracted |
+| power-down current at fast_hot (uA) | <= 2 | | | | | 0.53 | met, extracted |
+| start-up after a supply ramp (ns) | <= 200 | 22.7 | 41.8 | 62.7 | 6.4 | 0.3 | met, extracted |
+| rejection at 1 GHz, 20 mismatch samples at typ (dB) | >= 12 | 19.0 (worst sample) | | | | | met, extracted |
 | model gain against transistors (dB) | <= 0.5 | | | | | | open, model not built |
 | model IIP3 at 1 GHz, stretch (dBm) | >= -5 | | | | | | open, model not built |
 | sequencer bench failures, reset unknowns | 0 | | | | | | open, not built |
 | flow violations and slack | 0, >= 0 | | | | | | open, not built |
 
-The project's own configuration adds four rows, all met on the schematic in the same run. Two rerun the wake bench: with EN 0.5 ns after a clock edge READY rises after 239.4 ns at typ, and with the largest allowed board capacitor (300 pF) the gain error at READY is at most 0.49 dB (slow_cold). Two judge the VBP replica loop, broken at its amplifier input: the phase margin is 88 to 96 degrees (at least 60) and the DC loop gain 47.6 dB to 74.5 dB (at least 20 dB).
+The noise figure at slow_hot peaks at 2.5 GHz (4.38 dB at 1 GHz). It trades against S11 at the same corner through the input resistance and M2's gate capacitance, and the records of ten attempts are in doc/notes (input match against noise).
 
-The noise cancellation is shown by the nc bench. Without mismatch, a current across the common-gate channel reaches the output 20.3 dB weaker at typ than the same current injected into RF_IN at 1 GHz (18.8 dB to 20.9 dB over the five corners, `signoff sim signoff/guava_front.toml nc --samples 0` on 2026-12-21, schematic). At 2.5 GHz the rejection is 11.8 dB to 15.5 dB.
+The project's own rows, from the same runs, are met at every corner. With EN rising from power-down and VDD up, the supply current reaches 90% of its enabled value 25.8 ns to 76.7 ns after EN (startup_en), and the planted fault that removes the start-up device fails that row. With EN 0.5 ns after a clock edge READY rises after 239.4 ns at typ, and with the largest allowed board capacitor (300 pF) the gain error at READY is at most 0.35 dB (slow_cold). The VBP replica loop, broken at its amplifier input, has a phase margin of 88 to 94 degrees and a DC gain of 50.9 dB to 74.5 dB.
+
+The drawn core has its own configuration, signoff/lna_core.toml, of kind analog: DRC and LVS of the layout, the rejection over 20 mismatch samples at typ on the extracted core (nc_extracted, worst sample 19.0 dB, `signoff sim signoff/lna_core.toml nc --corner typ`), the rejection at the two crossings of fast transistors with slow passives (nc_crossing, 22.1 dB and 22.4 dB), and the planted layout fault, which LVS catches. The core measures about 364 um by 148 um, and its floorplan, net capacitances and strap resistances are in doc/floorplan.md.
+
+The noise cancellation is shown by the nc bench. Without mismatch, a current across the common-gate channel reaches the output 29.3 dB weaker at typ than the same current injected into RF_IN at 1 GHz (24.2 dB to 29.3 dB over the five corners, extracted), and 13.4 dB to 18.1 dB weaker at 2.5 GHz.
+
+The short benches were also run once at the six crossings of the specification's ranges that the five corners miss (`make crossings`, doc/crossings.md, extracted). The rejection stays at 16.5 dB or more there. The gain (11.42 dB and 11.52 dB) and the noise figure (4.92 dB and 4.59 dB) at the hot, low-supply crossings with fast passives, and S11 (-9.82 dB) at ff, 1.32 V, 85 C with slow passives, miss the specification's limits and stand in the pending list.
 
 Every open item, with its reason, is listed in `signoff/pending`.
 

@@ -127,23 +127,15 @@ A new net needs a place in `track_order`, and in `signal_nets` when it carries t
 
 ## 7 Sign-off
 
-The table gives the results of `signoff run signoff/lna_core.toml` on the extracted core. DRC, LVS, extraction and the fault were run on this layout (`--only drc,lvs,pex` and `--only faults`). The rejection over mismatch was not rerun, and its line is from the previous layout.
+The table gives the checks of signoff/lna_core.toml on this layout. DRC, LVS, extraction and the fault are from `signoff run signoff/lna_core.toml --only drc,lvs,pex` and `--only faults`, and the rejection rows from `signoff sim signoff/lna_core.toml nc --corner typ,x_ff_cold_wcs,x_ff_hot_wcs` on 2026-12-21. The whole configuration runs in `make test`.
 
 | check | result |
 |---|---|
 | DRC, kit KLayout deck | no violation (antennas and density not run) |
 | LVS, Magic and netgen | match |
 | extraction | 1137 fF of wiring capacitance |
-| nc_extracted, 20 mismatch samples at typ, previous layout | worst 11.99 dB (sample 7, limit at least 12 dB), best 22.85 dB, failed |
+| nc_extracted, 20 mismatch samples at typ | worst 19.0 dB, best 29.9 dB (limit at least 12 dB), met |
+| nc_crossing, no mismatch | 22.1 dB at ff, 1.32 V, -40 C, wcs and 22.4 dB at ff, 1.32 V, 85 C, wcs, met |
 | fault array_g2_via | caught by LVS |
 
-The macro's rows on the extracted core, with lna_bias as its schematic, were run at slow_hot with `signoff sim signoff/guava_front.toml ac noise --corner slow_hot`. The other corners and the stability row were not rerun for this layout.
-
-| row | limit | slow_hot |
-|---|---|---|
-| gain at 1 GHz (dB) | at least 12 | 12.54 |
-| flatness (dB) | at most 3 | 2.45 |
-| S11 (dB) | at most -10 | -10.03 |
-| NF (dB) | at most 4.5 | 4.65 |
-
-The NF row is missed at slow_hot and stands on the pending list. S11 peaks at 2.5 GHz, where the wiring at RF_IN and G2 is small against M2's gate capacitance with its Miller part.
+The macro's rows on this extracted core, with lna_bias as its schematic, are given at every corner in the README. At slow_hot the gain is 12.54 dB, the flatness 2.45 dB, S11 -10.03 dB and NF 4.65 dB, which misses the specification's 4.5 dB and stands on the pending list. S11 peaks at 2.5 GHz, where the wiring at RF_IN and G2 is small against M2's gate capacitance with its Miller part.
