@@ -284,7 +284,9 @@ layout plan, are given below.
      - Measured before the whole run: 129 s to 159 s of CPU for each wake
        transient on the extracted core (three at a time on 8 cores),
        against about 50 s on the schematic, so the eleven wake runs of the
-       sign-off take about 27 minutes of CPU. No wake run was cut.
+       sign-off take about 27 minutes of CPU. No wake run was cut: a
+       clean .ci/run took 35.6 minutes of CPU in all (5 min 44 s on 8
+       cores).
    * - kit mismatch has no position, and the replica's small devices
        matched poorly
      - The replica is built from unit devices (MO2 four, MO3 one and MO5

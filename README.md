@@ -88,7 +88,7 @@ The project needs the installed sign-off command `signoff`, which judges every r
 make test
 ```
 
-It runs the known-answer tests of the bench measurements (`tests/run_measures.py`, `tests/run_loop_break.py`, `tests/run_wake.py`) and of the strap resistance solver (`tests/run_straps.py`), draws the core, and then runs `signoff run signoff/lna_core.toml` (DRC, LVS, extraction, the rejection over mismatch on the extracted core, the crossing rows and the layout fault) and `signoff run signoff/guava_front.toml` (every row at every corner with the extracted core, and the start-up fault). CI runs `.ci/run`, which prints the pending list and calls the same command.
+It runs the known-answer tests of the bench measurements (`tests/run_measures.py`, `tests/run_loop_break.py`, `tests/run_wake.py`) and of the strap resistance solver (`tests/run_straps.py`), draws the core, and then runs `signoff run signoff/lna_core.toml` (DRC, LVS, extraction, the rejection over mismatch on the extracted core, the crossing rows and the layout fault) and `signoff run signoff/guava_front.toml` (every row at every corner with the extracted core, and the start-up fault). CI runs `.ci/run`, which prints the pending list and calls the same command. A clean run of `.ci/run` on 2026-12-21 took 5 min 44 s on 8 cores and 35.6 min of CPU, most of it the wake transients on the extracted core, so a 2-core machine needs about 18 minutes.
 
 Four targets stay outside the test. `make straps` solves the resistance of the RF_IN and M2 source straps on the drawn metal. `make crossings` runs the short benches at the six crossings of the specification's ranges and rewrites `doc/crossings.md`. `make devices` prints the device currents of the headroom table from the schematic. `make layout-png` redraws `doc/lna_core_layout.png`.
 
