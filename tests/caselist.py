@@ -2,7 +2,11 @@
 # caselist.py    Shared loop of the known-answer test runners
 # ============================================================================
 
+import re
 import shutil
+
+# A figure line of a run: 'name = number'
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 def run_all(decks, check, label):
@@ -43,3 +47,13 @@ def compare(figures, expect):
         elif abs(figures[name] - value) > tolerance:
             problems.append(f"{name} = {figures[name]:.6g}, expected {value} +- {tolerance}")
     return problems
+
+
+# The figures that a run printed, by name
+def figures_in(text, pattern=FIGURE):
+    figures = {}
+    for line in text.splitlines():
+        match = pattern.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures

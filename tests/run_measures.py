@@ -10,11 +10,10 @@ import sys
 import tempfile
 from pathlib import Path
 
-from caselist import compare, run_all
+from caselist import compare, figures_in, run_all
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 # The wake cases have their own runner
 PREFIXES = ("ac_", "noise_", "nc_", "stab_", "supply_", "startup_", "loop_")
@@ -50,11 +49,7 @@ def run(deck, folder, post):
         script = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=60)
         output += script.stdout
         broken = broken or script.returncode != 0
-    figures = {}
-    for line in output.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
+    figures = figures_in(output)
     return figures, bool(broken)
 
 

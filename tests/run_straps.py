@@ -5,18 +5,16 @@
 #
 # $PYTHON_EXE tests/run_straps.py
 
-import re
 import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
-from caselist import compare, tally
+from caselist import compare, figures_in, tally
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 SOLVER = ROOT / "layout" / "strap_resistance.py"
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 LAYERS = {"m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0),
           "v3": (49, 0), "m4": (50, 0), "v4": (66, 0), "m5": (67, 0),
           "tv1": (125, 0), "tm1": (126, 0)}
@@ -67,11 +65,7 @@ def check(path):
         description.write_text("\n".join(straps) + "\n")
         result = subprocess.run([sys.executable, str(SOLVER), str(gds), str(description)],
                                 capture_output=True, text=True, timeout=300)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
+    figures = figures_in(result.stdout)
     if fail:
         if result.returncode == 0 or figures:
             return [f"expected a failure, got {figures}"]

@@ -10,7 +10,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from caselist import compare, run_all
+from caselist import compare, figures_in, run_all
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -62,11 +62,7 @@ def simulate(deck, case, folder):
     for log in sorted(Path(folder).glob("*.log")):
         output += log.read_text(errors="replace")
 
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
+    figures = figures_in(result.stdout, FIGURE)
     return result.returncode, output, figures
 
 
