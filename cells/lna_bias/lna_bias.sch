@@ -585,7 +585,7 @@ C {lab_pin.sym} 20 4270 0 1 {name=l900 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 4300 0 0 {name=l901 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 20 4330 0 1 {name=l902 sig_type=std_logic lab=vq}
 C {lab_pin.sym} 20 4300 0 1 {name=l903 sig_type=std_logic lab=VDD}
-T {switch, 3 mV at typ} 90 4280 0 0 0.25 0.25 {}
+T {switch, 11 mV at typ} 90 4280 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 4300 0 0 {name=MQ
 l=0.13u
 w=3u
@@ -719,7 +719,7 @@ C {lab_pin.sym} 20 4850 0 1 {name=l181 sig_type=std_logic lab=fo}
 C {lab_pin.sym} -20 4880 0 0 {name=l182 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 20 4910 0 1 {name=l183 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 4880 0 1 {name=l184 sig_type=std_logic lab=VSS}
-T {cuts the mixer replica, 10 mV drop} 90 4860 0 0 0.25 0.25 {}
+T {cuts the mixer replica, 13 mV drop at typ} 90 4860 0 0 0.25 0.25 {}
 T {----------------------------------------
 VBP amplifier
 ----------------------------------------} -40 5250 0 0 0.4 0.4 {}

@@ -25,7 +25,7 @@ of the cancellation.} 890 -34 0 0 0.25 0.25 {}
 T {305 ohm. DC return of RF_IN at
 0.39 V (typ). Above 5 R_S for the
 noise, below it for S11 at slow_hot.} 1510 -34 0 0 0.25 0.25 {}
-T {Footer, 29 mV at 1.09 mA (typ).} 330 206 0 0 0.25 0.25 {}
+T {Footer, 31 mV at 1.16 mA (typ).} 330 206 0 0 0.25 0.25 {}
 T {9.4 pF as eight 28 um units within
 the MIM plate limit. Holds the
 common-gate gate at AC ground.} 890 206 0 0 0.25 0.25 {}
@@ -41,7 +41,7 @@ T {Driver gm 10.5 mS at 1.56 mA (typ).
 Narrow, to keep the X pole high.} 2330 206 0 0 0.25 0.25 {}
 T {About 118 ohm. A_D 0.86 with M4 and
 R_S4, set by the cancellation.} 2890 206 0 0 0.25 0.25 {}
-T {Driver header, 30 mV drop at typ.} 3570 206 0 0 0.25 0.25 {}
+T {Driver header, 20 mV drop at typ.} 3570 206 0 0 0.25 0.25 {}
 T {Auxiliary stage (common source)} -60 550 0 0 0.6 0.6 {}
 T {4.9 pF as four 28.5 um units. Loses
 0.8 dB against M2's gate, and keeps
@@ -67,8 +67,8 @@ by the replica through MQ.} 2330 906 0 0 0.25 0.25 {}
 T {24 fingers of 4 um. Supplies 7.6 mA
 of M2's current (typ). Wide enough
 for VBP at 79 mV at slow_hot.} 2950 906 0 0 0.25 0.25 {}
-T {Combiner header, 39 mV drop at
-typ and 47 mV at slow_hot.} 3570 906 0 0 0.25 0.25 {}
+T {Combiner header, 41 mV drop at
+typ and 51 mV at slow_hot.} 3570 906 0 0 0.25 0.25 {}
 T {20 kohm. With C_BP filters the
 replica loop noise off the M5
 gate.} 2270 1146 0 0 0.25 0.25 {}
