@@ -31,6 +31,17 @@ def crossings():
         return tomllib.load(stream)["corner"]
 
 
+# Cells that the configuration, through its includes, gives a layout, so that
+# signoff simulates them extracted
+def drawn_cells(path=ROOT / CONFIG):
+    with open(path, "rb") as stream:
+        config = tomllib.load(stream)
+    cells = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    if "include" in config:
+        cells += drawn_cells(ROOT / config["include"])
+    return cells
+
+
 def command(corners):
     names = ",".join(corner["name"] for corner in corners)
     return ["signoff", "sim", CONFIG, *BENCHES, "--corner", names, "--samples", "0", "-j", "2",
@@ -95,13 +106,15 @@ def document(corners, argv, code, output, figures, rows, verdicts, messages):
         "",
         "## 1 Run",
         "",
-        "Each bench ran once at each crossing, two runs at a time, in the run below.",
+        "Each bench ran once at each crossing, two runs at a time, in the run below. "
+        "The netlists line is signoff's, and the cells in the extracted line were simulated from their drawn layout.",
         "",
         table(["item", "value"], [
             ["date", date],
             ["command", "`" + shlex.join(argv) + "`"],
             ["exit status", str(code)],
             ["netlists", netlists],
+            ["extracted", ", ".join(drawn_cells()) or "none"],
         ]),
         "",
         "## 2 Crossings",
