@@ -10,6 +10,7 @@ all: netlists seq-cosim
 
 include mk/xschem.mk
 include mk/seq.mk
+include mk/seq-test.mk
 include mk/test-wake.mk
 include mk/layout.mk
 
