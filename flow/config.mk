@@ -33,7 +33,9 @@ export CTS_BUF_DISTANCE  = 100
 export HOLD_SLACK_MARGIN = 0.1
 
 # ---------------------------------------------------------------- finish
-# Decap cells are left out of the fill, so only fill cells go in before routing
+# Filler cells only, no decap cells
 export FILL_CELLS            = sg13g2_fill_1 sg13g2_fill_2
+
+# Metal fill, which clears the TopMetal density rules
 export USE_FILL              = 1
 export POST_FINAL_REPORT_TCL = $(GUAVA_ROOT)/flow/corner_slack.tcl

@@ -49,7 +49,7 @@ module guava_seq_tb;
     // Reference model
     // ------------------------------------------------------------------------
 
-    // The clear is en & rst_n, low at any width. After it is released the
+    // en & rst_n low clears everything, at any width. After it is released the
     // first rising edge sets the first synchroniser flop and the second
     // synchronises en. READY rises WAKE_CYCLES periods after that edge and
     // SETTLE falls SETTLE_CYCLES periods after it.
