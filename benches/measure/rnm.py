@@ -1,0 +1,238 @@
+# ============================================================================
+# rnm.py    Fits and tone measurements of the model bench
+# ============================================================================
+
+import cmath
+import math
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Tables
+# ----------------------------------------------------------------------------
+
+# Reads the columns of an ngspice wrdata file. A row that is not all numbers,
+# or a table with fewer rows than needed, is refused.
+def read_table(path, columns, rows_needed=2):
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}")
+    table = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a row of numbers")
+        if len(values) < columns:
+            raise MeasureError(f"{path}:{number}: {len(values)} columns, {columns} needed")
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: a value is not finite")
+        table.append(values)
+    if len(table) < rows_needed:
+        raise MeasureError(f"{path}: {len(table)} rows, {rows_needed} needed")
+    return table
+
+
+def solve(matrix, vector):
+    size = len(vector)
+    rows = [list(row) + [vector[i]] for i, row in enumerate(matrix)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda r: abs(rows[r][column]))
+        if abs(rows[pivot][column]) < 1e-300:
+            raise MeasureError("singular fit")
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for row in range(size):
+            if row != column:
+                factor = rows[row][column] / rows[column][column]
+                for k in range(column, size + 1):
+                    rows[row][k] -= factor * rows[column][k]
+    return [rows[i][size] / rows[i][i] for i in range(size)]
+
+
+def least_squares(equations):
+    """equations: (coefficients, right-hand side) pairs"""
+    size = len(equations[0][0])
+    matrix = [[0.0] * size for _ in range(size)]
+    vector = [0.0] * size
+    for row, value in equations:
+        for i in range(size):
+            vector[i] += row[i] * value
+            for j in range(size):
+                matrix[i][j] += row[i] * row[j]
+    return solve(matrix, vector)
+
+
+# ----------------------------------------------------------------------------
+# Transfer curves
+# ----------------------------------------------------------------------------
+
+# Degree 5 over +-30 mV about the bias point. At reltol 1e-6 the cubic term
+# of the nearly linear driver still stands some twenty times above the
+# solver's scatter, and the fifth-order term keeps the curvature further out
+# from leaking into it (fits over +-20 mV and +-30 mV agree within 1%, over
+# +-50 mV the input stage's cubic came out 5% low).
+CURVE_HALF_RANGE = 0.03
+CURVE_DEGREE = 5
+
+
+def fit_curve(offsets, values, half_range=CURVE_HALF_RANGE, degree=CURVE_DEGREE):
+    """Polynomial coefficients [a0, a1, ...] of values against offsets from
+    the bias point, over a range symmetric about it."""
+    points = [(x, y) for x, y in zip(offsets, values) if abs(x) <= half_range * (1 + 1e-9)]
+    below = sum(1 for x, _ in points if x < -half_range / 2)
+    above = sum(1 for x, _ in points if x > half_range / 2)
+    if len(points) < degree + 3 or below < 2 or above < 2:
+        raise MeasureError(f"the sweep does not cover +-{half_range * 1e3:.0f} mV about the bias point")
+    scaled = [(x / half_range, y) for x, y in points]
+    coefficients = least_squares([([u ** i for i in range(degree + 1)], y) for u, y in scaled])
+    return [c / half_range ** i for i, c in enumerate(coefficients)]
+
+
+# ----------------------------------------------------------------------------
+# Node ratios against frequency
+# ----------------------------------------------------------------------------
+
+# Levy's linearised fits, H(f) (1 + a1 s + a2 s^2) = b0 + b1 s, over the band
+# of the table. Each point gives a real and an imaginary equation.
+def fit_pole(points):
+    """points: (frequency, complex ratio). Returns (gain, pole in Hz) of
+    gain / (1 + j f / pole)."""
+    equations = []
+    for frequency, ratio in points:
+        omega = 2 * math.pi * frequency
+        equations.append(([1.0, omega * ratio.imag], ratio.real))
+        equations.append(([0.0, -omega * ratio.real], ratio.imag))
+    gain, tau = least_squares(equations)
+    if tau <= 0:
+        raise MeasureError("the ratio has no pole in the band")
+    return gain, 1 / (2 * math.pi * tau)
+
+
+def fit_lead(points):
+    """Returns (gain, zero, lead pole, second pole) in Hz of
+    gain (1 + s/wz) / ((1 + s/wp1) (1 + s/wp2)), wp1 the pole nearer the zero."""
+    equations = []
+    for frequency, ratio in points:
+        s = 2j * math.pi * frequency
+        terms = [s * ratio, s * s * ratio, -1.0, -s]
+        equations.append(([t.real for t in terms], -ratio.real))
+        equations.append(([t.imag for t in terms], -ratio.imag))
+    a1, a2, b0, b1 = least_squares(equations)
+    if a2 <= 0 or b1 == 0 or b0 == 0:
+        raise MeasureError("the ratio is not a lead with two poles")
+    discriminant = a1 * a1 - 4 * a2
+    if discriminant < 0:
+        raise MeasureError("the fitted poles are complex")
+    roots = [(-a1 + sign * math.sqrt(discriminant)) / (2 * a2) for sign in (1, -1)]
+    poles = [-root / (2 * math.pi) for root in roots]
+    zero = (b0 / b1) / (2 * math.pi)
+    if min(poles) <= 0 or zero <= 0:
+        raise MeasureError("a fitted pole or the zero lies in the right half-plane")
+    poles.sort(key=lambda pole: abs(math.log(pole / zero)))
+    return b0, zero, poles[0], poles[1]
+
+
+# ----------------------------------------------------------------------------
+# Tones
+# ----------------------------------------------------------------------------
+
+SOURCE_OHMS = 50.0
+
+
+def available_dbm(amplitude):
+    """Available power of a source of this peak open-circuit voltage"""
+    if amplitude <= 0:
+        raise MeasureError("a tone of no amplitude")
+    return 10 * math.log10(amplitude ** 2 / (8 * SOURCE_OHMS) / 1e-3)
+
+
+def phasor(samples, frequency, step):
+    """Peak amplitude phasor of one frequency over the whole record, which must
+    hold a whole number of its periods."""
+    count = len(samples)
+    cycles = frequency * count * step
+    if count < 16 or abs(cycles - round(cycles)) > 1e-6 * max(1.0, cycles):
+        raise MeasureError(f"{frequency:.6g} Hz is not periodic in {count} samples of {step:.3g} s")
+    total = 0j
+    for index, value in enumerate(samples):
+        total += value * cmath.exp(-2j * math.pi * frequency * index * step)
+    return 2 * total / count
+
+
+def read_samples(text):
+    """Input and output samples from the bench's 'sample N in out' lines,
+    which must be numbered without a gap."""
+    inputs, outputs = [], []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] != "sample":
+            continue
+        try:
+            index = int(words[1])
+            source, output = float(words[2]), float(words[3])
+        except (IndexError, ValueError):
+            raise MeasureError(f"garbled sample line: {line.strip()}")
+        if index != len(inputs) or len(words) != 4:
+            raise MeasureError(f"sample {len(inputs)} missing or garbled")
+        if not (math.isfinite(source) and math.isfinite(output)):
+            raise MeasureError(f"sample {index} is not finite")
+        inputs.append(source)
+        outputs.append(output)
+    if not inputs:
+        raise MeasureError("no samples")
+    return inputs, outputs
+
+
+def gain_db(inputs, outputs, frequency, step):
+    """2 Vout / Vs, in dB, at one frequency"""
+    source = abs(phasor(inputs, frequency, step))
+    if source == 0:
+        raise MeasureError("the source has no tone at the gain frequency")
+    return 20 * math.log10(2 * abs(phasor(outputs, frequency, step)) / source)
+
+
+def two_tone(inputs, outputs, low, high, step):
+    """Per-tone input power (dBm), the weaker fundamental and the stronger
+    third-order product at the output (dB of a volt)."""
+    spacing = high - low
+    tones = [abs(phasor(inputs, frequency, step)) for frequency in (low, high)]
+    fundamentals = [abs(phasor(outputs, frequency, step)) for frequency in (low, high)]
+    products = [abs(phasor(outputs, frequency, step)) for frequency in (low - spacing, high + spacing)]
+    if min(fundamentals) <= 0 or max(products) <= 0:
+        raise MeasureError("a fundamental or both third-order products are missing")
+    power = available_dbm(min(tones))
+    return power, 20 * math.log10(min(fundamentals)), 20 * math.log10(max(products))
+
+
+def slope(points):
+    count = len(points)
+    mean_x = sum(x for x, _ in points) / count
+    mean_y = sum(y for _, y in points) / count
+    spread = sum((x - mean_x) ** 2 for x, _ in points)
+    if spread == 0:
+        raise MeasureError("the levels are not distinct")
+    return sum((x - mean_x) * (y - mean_y) for x, y in points) / spread
+
+
+# The intercept is read only where the products rise 3 dB for each dB of
+# input and the fundamentals 1 dB, so a run past compression or on a noise
+# floor prints no figure.
+def iip3_dbm(levels):
+    """levels: (input dBm, fundamental dB, product dB) at two or more input
+    levels. Returns (IIP3 in dBm at the lowest level, product slope,
+    fundamental slope)."""
+    if len(levels) < 2:
+        raise MeasureError("IIP3 needs two or more input levels")
+    product_slope = slope([(power, product) for power, _, product in levels])
+    fundamental_slope = slope([(power, fundamental) for power, fundamental, _ in levels])
+    if abs(product_slope - 3) > 0.1 or abs(fundamental_slope - 1) > 0.03:
+        raise MeasureError(f"slopes {product_slope:.3f} and {fundamental_slope:.3f} dB/dB, "
+                           "not a small-signal third-order product")
+    power, fundamental, product = min(levels)
+    return power + (fundamental - product) / 2, product_slope, fundamental_slope

@@ -1,0 +1,251 @@
+#!/usr/bin/env python3
+# ============================================================================
+# model.py    Model bench: block runs, fit, real-number model
+# ============================================================================
+
+import math
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+from deckrun import ROOT, assemble, simulate
+
+sys.path.insert(0, str(ROOT / "benches" / "measure"))
+import rnm  # noqa: E402
+from rnm import MeasureError  # noqa: E402
+
+DECKS = ROOT / "benches" / "model"
+SOURCES = [ROOT / "rtl" / "model" / "guava_front_rnm.sv",
+           ROOT / "rtl" / "model" / "guava_front_rnm_tb.sv"]
+
+FIT_BAND = (0.3e9, 3.0e9)
+GAIN_HZ = 1.0e9
+TONE_LOW, TONE_HIGH = 1.00e9, 1.02e9
+GAIN_LEVEL_DBM = -40.0
+TWO_TONE_DBM = (-40.0, -35.0, -30.0)
+STEP_PS = 2
+WINDOW_NS = 50
+
+
+# ----------------------------------------------------------------------------
+# Transistor runs
+# ----------------------------------------------------------------------------
+
+def run_deck(name, control=""):
+    code, figures, cpu = simulate(f"model_{name}", assemble(DECKS / f"{name}.sp", control), "model:")
+    print(f"{name}_cpu_s = {cpu:.2f}")
+    if code != 0:
+        raise MeasureError(f"the {name} run failed (exit {code}), see model_{name}.log")
+    return figures
+
+
+def figure(figures, name, deck):
+    if name not in figures:
+        raise MeasureError(f"the {deck} run printed no {name}, see model_{deck}.log")
+    return float(figures[name])
+
+
+def curve(path, column, center=0.0):
+    table = rnm.read_table(path, column + 1, rows_needed=8)
+    return rnm.fit_curve([row[0] - center for row in table], [row[column] for row in table])
+
+
+def ratios(path, count):
+    table = rnm.read_table(path, 3 * count, rows_needed=8)
+    columns = []
+    for vector in range(count):
+        columns.append([(row[3 * vector], complex(row[3 * vector + 1], row[3 * vector + 2]))
+                        for row in table])
+    return columns
+
+
+def at_frequency(points, frequency):
+    for point_frequency, value in points:
+        if abs(point_frequency - frequency) <= 1e-6 * frequency:
+            return value
+    raise MeasureError(f"the ratio table has no point at {frequency:.4g} Hz")
+
+
+def in_band(points):
+    selected = [(f, value) for f, value in points if FIT_BAND[0] <= f <= FIT_BAND[1]]
+    if len(selected) < 6:
+        raise MeasureError("the ratio table does not cover the fit band")
+    return selected
+
+
+def block_parameters(folder):
+    small = run_deck("small_signal")
+    rf_in_op = figure(small, "rf_in_op_v", "small_signal")
+    rf_out_op = figure(small, "rf_out_op_v", "small_signal")
+    gain_tr = figure(small, "gain_tr_db", "small_signal")
+    y_out = complex(figure(small, "y_out_re", "small_signal"),
+                    figure(small, "y_out_im", "small_signal"))
+
+    run_deck("curves", f"set rf_in_op = {rf_in_op!r}\nset rf_out_op = {rf_out_op!r}")
+    wake = run_deck("wake")
+    start_ns = figure(wake, "start_ns", "wake")
+    rf_out_pd = figure(wake, "rf_out_pd_v", "wake")
+
+    # Transfer curves
+    input_x = curve(folder / "input_source.txt", 1, rf_in_op)
+    input_i = curve(folder / "input_source.txt", 3, rf_in_op)
+    gate_x = curve(folder / "input_gate.txt", 1)
+    gate_i = curve(folder / "input_gate.txt", 3)
+    driver = curve(folder / "driver.txt", 1)
+    auxiliary = curve(folder / "auxiliary.txt", 1)
+    follower = curve(folder / "follower.txt", 1)
+
+    # M1's gate current reaches RF_IN and X alike, so their ratio is R_L
+    if gate_i[1] == 0:
+        raise MeasureError("the gate sweep of M1 moves no current")
+    r_l = -gate_x[1] / gate_i[1]
+    g_m1 = input_x[1] / r_l
+    g_input = -input_i[1]
+    if r_l <= 0 or g_m1 <= 0 or g_input <= g_m1:
+        raise MeasureError(f"input stage curves out of sense: R_L {r_l:.4g}, "
+                           f"g_m1' {g_m1:.4g}, input conductance {g_input:.4g}")
+
+    # Node ratios with RF_OUT held
+    h_in, h_x, k_x, h_d, k_y, k_a, y_in = ratios(folder / "ratios.txt", 7)
+    a1, f_x = rnm.fit_pole(in_band(h_x))
+    a_d, f_zd, f_pd, f_y = rnm.fit_lead(in_band([(f, -value) for f, value in h_d]))
+
+    # The voltage gains are the RF node ratios, and each curve lends its
+    # cubic in proportion. VB1 follows RF_IN by about 2% above 20 MHz, so A1
+    # at RF is below the slope of the DC curve.
+    parameters = {
+        "R_B": 1 / (g_input - g_m1),
+        "G_M1": g_m1,
+        "C_IN": at_frequency(y_in, GAIN_HZ).imag / (2 * math.pi * GAIN_HZ),
+        "A1": a1,
+        "F_X": f_x,
+        "A3_IN": input_x[3] * a1 / input_x[1],
+        "K_X": abs(at_frequency(k_x, GAIN_HZ)),
+        "A_D": a_d,
+        "A3_D": driver[3] * a_d / -driver[1],
+        "F_ZD": f_zd,
+        "F_PD": f_pd,
+        "F_Y": f_y,
+        "K_Y": abs(at_frequency(k_y, GAIN_HZ)),
+        "K_A": abs(at_frequency(k_a, GAIN_HZ)),
+        "G_M2": -auxiliary[1],
+        "A3_M2": -auxiliary[3],
+        "G_M3": follower[1],
+        "A3_M3": follower[3],
+        "G_OUT": y_out.real,
+        "C_OUT": y_out.imag / (2 * math.pi * GAIN_HZ),
+        "V_OUT_OP": rf_out_op,
+        "V_OUT_PD": rf_out_pd,
+        "T_WAKE": start_ns * 1e-9,
+    }
+    report = {
+        "r_l_ohm": r_l,
+        "a1_dc": input_x[1],
+        "a_d_dc": -driver[1],
+        "h_in_1g": abs(at_frequency(h_in, GAIN_HZ)),
+    }
+    return parameters, report, gain_tr
+
+
+# ----------------------------------------------------------------------------
+# Model runs
+# ----------------------------------------------------------------------------
+
+def write_parameters(folder, parameters):
+    lines = ["`timescale 1ps / 1fs", "module guava_front_rnm_params;"]
+    for name, value in parameters.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is not finite")
+        lines.append(f"    defparam guava_front_rnm_tb.dut.{name} = {value!r};")
+    lines += ["endmodule", ""]
+    path = folder / "guava_front_rnm_params.sv"
+    path.write_text("\n".join(lines))
+    return path
+
+
+def amplitude(dbm):
+    return math.sqrt(8 * rnm.SOURCE_OHMS * 1e-3 * 10 ** (dbm / 10))
+
+
+def run_model(folder, parameter_file, name, tones, level_dbm, vdd):
+    image = folder / f"{name}.vvp"
+    settings = {"TONES": tones, "AMPLITUDE": amplitude(level_dbm), "VDD_LEVEL": vdd,
+                "STEP_PS": STEP_PS, "WINDOW_NS": WINDOW_NS,
+                "TONE_1": TONE_LOW, "TONE_2": TONE_HIGH}
+    command = ["iverilog", "-g2012", "-o", str(image),
+               "-s", "guava_front_rnm_tb", "-s", "guava_front_rnm_params"]
+    command += [f"-Pguava_front_rnm_tb.{key}={value!r}" for key, value in settings.items()]
+    command += [str(path) for path in SOURCES] + [str(parameter_file)]
+    log = folder / f"{name}.log"
+    with open(log, "w") as stream:
+        if subprocess.call(command, stdout=stream, stderr=subprocess.STDOUT) != 0:
+            raise MeasureError(f"iverilog failed, see {log.name}")
+        result = subprocess.run(["vvp", "-n", str(image)], cwd=folder, capture_output=True,
+                                text=True, stdin=subprocess.DEVNULL, timeout=300)
+        stream.write(result.stderr)
+    if result.returncode != 0:
+        raise MeasureError(f"vvp failed (exit {result.returncode}), see {log.name}")
+    return rnm.read_samples(result.stdout)
+
+
+def model_figures(folder, parameters, vdd):
+    parameter_file = write_parameters(folder, parameters)
+    step = STEP_PS * 1e-12
+
+    inputs, outputs = run_model(folder, parameter_file, "model_gain", 1, GAIN_LEVEL_DBM, vdd)
+    gain = rnm.gain_db(inputs, outputs, GAIN_HZ, step)
+
+    levels = []
+    for level in TWO_TONE_DBM:
+        inputs, outputs = run_model(folder, parameter_file, f"model_two_tone_{-level:.0f}",
+                                    2, level, vdd)
+        levels.append(rnm.two_tone(inputs, outputs, TONE_LOW, TONE_HIGH, step))
+    iip3, product_slope, _ = rnm.iip3_dbm(levels)
+    return gain, iip3, product_slope
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+UNITS = {"R_B": ("r_b_ohm", 1), "G_M1": ("g_m1_ms", 1e3), "C_IN": ("c_in_ff", 1e15),
+         "A1": ("a1", 1), "F_X": ("f_x_ghz", 1e-9), "A3_IN": ("a3_in", 1),
+         "K_X": ("k_x", 1), "A_D": ("a_d", 1), "A3_D": ("a3_d", 1),
+         "F_ZD": ("f_zd_ghz", 1e-9), "F_PD": ("f_pd_ghz", 1e-9), "F_Y": ("f_y_ghz", 1e-9),
+         "K_Y": ("k_y", 1), "K_A": ("k_a", 1), "G_M2": ("g_m2_ms", 1e3),
+         "A3_M2": ("a3_m2_ma", 1e3), "G_M3": ("g_m3_ms", 1e3), "A3_M3": ("a3_m3_ma", 1e3),
+         "G_OUT": ("g_out_ms", 1e3), "C_OUT": ("c_out_ff", 1e15),
+         "V_OUT_OP": ("v_out_op", 1), "V_OUT_PD": ("v_out_pd", 1), "T_WAKE": ("t_wake_ns", 1e9)}
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    try:
+        parameters, report, gain_tr = block_parameters(folder)
+        for name, value in parameters.items():
+            label, scale = UNITS[name]
+            print(f"{label} = {value * scale:.6g}")
+        for label, value in report.items():
+            print(f"{label} = {value:.6g}")
+        gain, iip3, product_slope = model_figures(folder, parameters, vdd)
+    except MeasureError as error:
+        print(f"model: {error}")
+        return 1
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    cpu = usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
+    print(f"im3_slope = {product_slope:.4f}")
+    print(f"gain_tr_db = {gain_tr:.4f}")
+    print(f"gain_db = {gain:.4f}")
+    print(f"gain_error_db = {abs(gain - gain_tr):.4f}")
+    print(f"iip3_dbm = {iip3:.3f}")
+    print(f"cpu_s = {cpu:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,182 @@
+// ============================================================================
+// guava_front_rnm.sv    Real-number model of the LNA macro
+// ============================================================================
+
+`timescale 1ps / 1fs
+
+module guava_front_rnm #(
+    // Defaults are the first-cut targets at typ, never fitted values. The
+    // model bench overrides every one from transistor runs of its corner.
+
+    // input match
+    parameter real R_SOURCE = 50.0,      // source behind RF_IN (ohm)
+    parameter real R_B      = 250.0,     // input bias resistor (ohm)
+    parameter real G_M1     = 16.0e-3,   // g_m1' of the common-gate device (S)
+    parameter real C_IN     = 0.7e-12,   // input capacitance budget (F)
+
+    // main path
+    parameter real A1       = 4.48,      // v_x / v_in, g_m1' * R_L with R_L = 280 ohm
+    parameter real F_X      = 8.0e9,     // X pole (Hz)
+    parameter real A3_IN    = 0.0,       // cubic of v_x(v_in) (V/V^3), no first cut
+    parameter real K_X      = 1.0,       // v_g4 / v_x across C_X
+    parameter real A_D      = 0.6,       // driver gain, inverting
+    parameter real A3_D     = 0.0,       // cubic of v_y(v_g4) (V/V^3), no first cut
+    parameter real F_ZD     = 10.0e9,    // driver lead zero (Hz)
+    parameter real F_PD     = 10.0e9,    // driver lead pole (Hz), equal to the zero: no lead
+    parameter real F_Y      = 8.0e9,     // Y pole (Hz)
+    parameter real K_Y      = 1.0,       // v_g3 / v_y across C_Y
+
+    // auxiliary path and combiner
+    parameter real K_A      = 1.0,       // v_g2 / v_in across C_A
+    parameter real G_M2     = 75.0e-3,   // auxiliary transconductance (S)
+    parameter real A3_M2    = 0.0,       // cubic of i2(v_g2) (A/V^3), no first cut
+    parameter real G_M3     = 18.6e-3,   // follower, from the cancellation condition (S)
+    parameter real A3_M3    = 0.0,       // cubic of i3(v_gs3) (A/V^3), no first cut
+    parameter real G_OUT    = 25.0e-3,   // output conductance, mixer model included (S)
+    parameter real C_OUT    = 0.8e-12,   // mixer 0.5 pF plus devices (F)
+
+    // levels and wake-up
+    parameter real V_OUT_OP = 0.40,      // RF_OUT operating level (V)
+    parameter real V_OUT_PD = 0.0,       // RF_OUT level in power-down (V)
+    parameter real T_WAKE   = 60.0e-9,   // EN to 90% of the bias (s)
+    parameter real VDD_MIN  = 1.08       // lowest working supply (V)
+) (
+    input  real  VDD,
+    input  real  VSS,
+    input  real  RF_IN,
+    output real  RF_OUT,
+    input  logic EN,
+    input  logic SETTLE
+);
+
+    localparam real PI = 3.14159265358979;
+
+    // ------------------------------------------------------------------------
+    // Time constants
+    // ------------------------------------------------------------------------
+
+    localparam real G_SOURCE = 1.0 / R_SOURCE;
+    localparam real G_IN     = 1.0 / R_B + G_M1;
+    localparam real H_IN     = G_SOURCE / (G_SOURCE + G_IN);
+    localparam real TAU_IN   = C_IN / (G_SOURCE + G_IN);
+    localparam real TAU_X    = 1.0 / (2.0 * PI * F_X);
+    localparam real TAU_PD   = 1.0 / (2.0 * PI * F_PD);
+    localparam real TAU_Y    = 1.0 / (2.0 * PI * F_Y);
+    localparam real TAU_OUT  = C_OUT / G_OUT;
+    localparam real TAU_WAKE = T_WAKE / 2.302585092994046;
+
+    // Lead (1 + s/wz) / (1 + s/wp) split into a direct part and a low-pass
+    localparam real LEAD     = F_PD / F_ZD;
+
+    // ------------------------------------------------------------------------
+    // State
+    // ------------------------------------------------------------------------
+
+    real v_source;      // RF_IN held since the last event
+    real v_in;
+    real v_x;
+    real v_lead;        // low-pass part of the driver lead
+    real v_y;
+    real v_out;
+    real bias;
+    real t_last;
+    real t_enable;
+    logic awake;
+
+    initial begin
+        v_source = 0.0;
+        v_in     = 0.0;
+        v_x      = 0.0;
+        v_lead   = 0.0;
+        v_y      = 0.0;
+        v_out    = 0.0;
+        bias     = 0.0;
+        t_last   = 0.0;
+        t_enable = 0.0;
+        awake    = 1'b0;
+        RF_OUT   = 0.0;
+    end
+
+    // ------------------------------------------------------------------------
+    // Exact step of a first-order section whose target is held over dt
+    // ------------------------------------------------------------------------
+
+    function automatic real settle_to(input real state, input real target,
+                                      input real dt, input real tau);
+        if (tau <= 0.0)
+            return target;
+        return target + (state - target) * $exp(-dt / tau);
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Event update
+    // ------------------------------------------------------------------------
+
+    // The sources of every section are the values held since the last event,
+    // so each step is exact for a piecewise-constant RF_IN.
+    task automatic update();
+        real now;
+        real dt;
+        real x_target;
+        real g4;
+        real drive;
+        real y_target;
+        real g3;
+        real g2;
+        real gate_source;
+        real i2;
+        real i3;
+        logic on;
+        logic held;
+
+        now = $realtime * 1.0e-12;
+        dt  = now - t_last;
+        on  = (EN === 1'b1) && (VDD - VSS >= VDD_MIN);
+
+        if (!on) begin
+            awake  = 1'b0;
+            bias   = 0.0;
+            v_in   = 0.0;
+            v_x    = 0.0;
+            v_lead = 0.0;
+            v_y    = 0.0;
+            v_out  = 0.0;
+        end else begin
+            if (!awake) begin
+                awake    = 1'b1;
+                t_enable = now;
+            end
+            bias = 1.0 - $exp(-(now - t_enable) / TAU_WAKE);
+
+            // stage targets from the held values
+            held     = (SETTLE !== 1'b0);
+            x_target = A1 * v_in + A3_IN * v_in * v_in * v_in;
+            g4       = held ? 0.0 : K_X * v_x;
+            drive    = -A_D * g4 + A3_D * g4 * g4 * g4;
+            y_target = LEAD * drive + (1.0 - LEAD) * v_lead;
+            g3       = held ? 0.0 : K_Y * v_y;
+            g2       = held ? 0.0 : K_A * v_in;
+
+            // Combiner node C_OUT dv/dt = i3(g3 - v_out) - i2(g2) - G_REST v_out.
+            // The linear part of i3 in v_out joins G_REST to make G_OUT, and
+            // the cubic parts are taken at the held output.
+            gate_source = g3 - v_out;
+            i3 = G_M3 * g3 + A3_M3 * gate_source * gate_source * gate_source;
+            i2 = G_M2 * g2 + A3_M2 * g2 * g2 * g2;
+
+            v_out  = settle_to(v_out, bias * (i3 - i2) / G_OUT, dt, TAU_OUT);
+            v_y    = settle_to(v_y, y_target, dt, TAU_Y);
+            v_lead = settle_to(v_lead, drive, dt, TAU_PD);
+            v_x    = settle_to(v_x, x_target, dt, TAU_X);
+            v_in   = settle_to(v_in, H_IN * v_source, dt, TAU_IN);
+        end
+
+        v_source = RF_IN;
+        t_last   = now;
+        RF_OUT   = VSS + (on ? V_OUT_PD + bias * (V_OUT_OP - V_OUT_PD) + v_out : V_OUT_PD);
+    endtask
+
+    always @(RF_IN or EN or SETTLE or VDD or VSS)
+        update();
+
+endmodule
