@@ -12,6 +12,7 @@ include mk/xschem.mk
 include mk/seq.mk
 include mk/test-wake.mk
 include mk/layout.mk
+include mk/model.mk
 
 # ---------------------------------------------------------------- tests
 test-measures:
@@ -24,7 +25,7 @@ signoff: all layout
 	signoff run signoff/lna_core.toml
 	signoff run signoff/guava_front.toml
 
-test: all test-measures test-wake test-straps signoff
+test: all test-measures test-wake test-model test-straps signoff
 
 # ---------------------------------------------------------------- device prints
 # Device currents and saturation margins of the ac headroom table, read by

@@ -192,9 +192,10 @@ def read_samples(text):
 def gain_db(inputs, outputs, frequency, step):
     """2 Vout / Vs, in dB, at one frequency"""
     source = abs(phasor(inputs, frequency, step))
-    if source == 0:
-        raise MeasureError("the source has no tone at the gain frequency")
-    return 20 * math.log10(2 * abs(phasor(outputs, frequency, step)) / source)
+    output = abs(phasor(outputs, frequency, step))
+    if source == 0 or output == 0:
+        raise MeasureError("no tone at the gain frequency")
+    return 20 * math.log10(2 * output / source)
 
 
 def two_tone(inputs, outputs, low, high, step):
