@@ -114,27 +114,63 @@ def fit_pole(points):
     return gain, 1 / (2 * math.pi * tau)
 
 
-def fit_lead(points):
-    """Returns (gain, zero, lead pole, second pole) in Hz of
-    gain (1 + s/wz) / ((1 + s/wp1) (1 + s/wp2)), wp1 the pole nearer the zero."""
+def lead_residual(points, tau_1, tau_2):
+    """Least-squares gain and zero for two set poles, and the rms error of the
+    fit relative to the ratio's mean magnitude"""
     equations = []
     for frequency, ratio in points:
         s = 2j * math.pi * frequency
-        terms = [s * ratio, s * s * ratio, -1.0, -s]
-        equations.append(([t.real for t in terms], -ratio.real))
-        equations.append(([t.imag for t in terms], -ratio.imag))
-    a1, a2, b0, b1 = least_squares(equations)
-    if a2 <= 0 or b1 == 0 or b0 == 0:
-        raise MeasureError("the ratio is not a lead with two poles")
-    discriminant = a1 * a1 - 4 * a2
-    if discriminant < 0:
-        raise MeasureError("the fitted poles are complex")
-    roots = [(-a1 + sign * math.sqrt(discriminant)) / (2 * a2) for sign in (1, -1)]
-    poles = [-root / (2 * math.pi) for root in roots]
+        denominator = (1 + s * tau_1) * (1 + s * tau_2)
+        for part in (lambda z: z.real, lambda z: z.imag):
+            equations.append(([part(1 / denominator), part(s / denominator)], part(ratio)))
+    b0, b1 = least_squares(equations)
+    error = 0.0
+    for frequency, ratio in points:
+        s = 2j * math.pi * frequency
+        error += abs((b0 + b1 * s) / ((1 + s * tau_1) * (1 + s * tau_2)) - ratio) ** 2
+    scale = sum(abs(ratio) for _, ratio in points) / len(points)
+    return math.sqrt(error / len(points)) / scale, b0, b1
+
+
+# The two poles are searched on a grid of real values from 1 GHz to 1 THz
+# and then refined by a pattern search in log frequency. A free fit of the
+# denominator gave a complex pair at the fast corners, which a chain of real
+# first-order sections cannot follow.
+LEAD_POLE_RANGE = (1e9, 1e12)
+LEAD_MAX_ERROR = 0.005
+
+
+def fit_lead(points):
+    """Returns (gain, zero, lead pole, second pole) in Hz of
+    gain (1 + s/wz) / ((1 + s/wp1) (1 + s/wp2)), wp1 the pole nearer the zero."""
+    def trial(first, second):
+        taus = [1 / (2 * math.pi * 10 ** value) for value in (first, second)]
+        return lead_residual(points, *taus) + (first, second)
+
+    low, high = (math.log10(limit) for limit in LEAD_POLE_RANGE)
+    grid = [low + (high - low) * k / 30 for k in range(31)]
+    best = min((trial(first, second) for i, first in enumerate(grid) for second in grid[i:]),
+               key=lambda result: result[0])
+
+    step = (high - low) / 30
+    while step > 1e-7:
+        moved = False
+        for delta_first, delta_second in ((step, 0), (-step, 0), (0, step), (0, -step)):
+            first = min(max(best[3] + delta_first, low), high)
+            second = min(max(best[4] + delta_second, low), high)
+            result = trial(first, second)
+            if result[0] < best[0]:
+                best, moved = result, True
+        if not moved:
+            step /= 2
+
+    error, b0, b1, first, second = best
+    if error > LEAD_MAX_ERROR:
+        raise MeasureError(f"the ratio is not a lead with two real poles ({error:.2%} rms error)")
+    if b0 == 0 or b1 == 0 or b0 / b1 <= 0:
+        raise MeasureError("the fitted zero lies in the right half-plane or nowhere")
     zero = (b0 / b1) / (2 * math.pi)
-    if min(poles) <= 0 or zero <= 0:
-        raise MeasureError("a fitted pole or the zero lies in the right half-plane")
-    poles.sort(key=lambda pole: abs(math.log(pole / zero)))
+    poles = sorted((10 ** first, 10 ** second), key=lambda pole: abs(math.log(pole / zero)))
     return b0, zero, poles[0], poles[1]
 
 

@@ -43,8 +43,8 @@ module guava_front_rnm #(
 ) (
     input  real  VDD,
     input  real  VSS,
-    input  real  RF_IN,
-    output real  RF_OUT,
+    input  real  RF_IN,     // open-circuit voltage of the 50 ohm source, signal only
+    output real  RF_OUT,    // pin voltage into the mixer model, level plus signal
     input  logic EN,
     input  logic SETTLE
 );
