@@ -13,6 +13,7 @@ include mk/seq.mk
 include mk/seq-test.mk
 include mk/test-wake.mk
 include mk/layout.mk
+include mk/model.mk
 
 # ---------------------------------------------------------------- tests
 test-measures:
@@ -25,7 +26,7 @@ signoff: all layout
 	signoff run signoff/lna_core.toml
 	signoff run signoff/guava_front.toml
 
-test: all test-measures test-wake test-straps signoff
+test: all test-measures test-wake test-model test-straps signoff
 
 # ---------------------------------------------------------------- device prints
 # Device currents and saturation margins of the ac headroom table, read by
