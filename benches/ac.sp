@@ -6,7 +6,9 @@
 .include $ROOT/benches/include/fixture.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param cc = 100p
+.param cc        = 100p
+.param plot_data = 0
+.csparam plot_data = {plot_data}
 
 * ----------------------------------------------------------------------------
 * Supply, source and load
@@ -75,5 +77,24 @@ end
 .endc
 
 .include $ROOT/benches/measure/ac.inc
+
+* ----------------------------------------------------------------------------
+* Datasheet curves
+* ----------------------------------------------------------------------------
+
+* With plot_data = 1 a wider sweep is written to plot_ac.txt in the run
+* folder, after the figures, so that they stay as they were.
+.control
+if plot_data > 0.5
+  ac lin 491 0.1e9 5e9
+  let gain = db(2 * v(rf_out) / v(src))
+  let zin = v(sn) * 50 / (v(src) - v(sn))
+  let s11 = db(abs((zin - 50) / (zin + 50)))
+  set wr_singlescale
+  set wr_vecnames
+  wrdata plot_ac.txt gain s11
+  echo "plots: wrote plot_ac.txt"
+end
+.endc
 
 .end

@@ -6,7 +6,9 @@
 .include $ROOT/benches/include/fixture.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param cc = 100p
+.param cc        = 100p
+.param plot_data = 0
+.csparam plot_data = {plot_data}
 
 vdd   vdd   0  {vdd}
 vctl  vctl  0  {vdd}
@@ -24,5 +26,27 @@ ich   xdut.xcore.x  rf_in  dc 0 ac 0
 iin   0             rf_in  dc 0 ac 0
 
 .include $ROOT/benches/measure/nc.inc
+
+* ----------------------------------------------------------------------------
+* Datasheet curves
+* ----------------------------------------------------------------------------
+
+* With plot_data = 1 the rejection over a wider band is written to
+* plot_nc.txt, after the figures. nc.inc leaves iin on and ich off.
+.control
+if plot_data > 0.5
+  ac lin 99 0.1e9 5e9
+  let signal_wide = vm(rf_out)
+  set signal_plot = $curplot
+  alter iin ac = 0
+  alter ich ac = 1
+  ac lin 99 0.1e9 5e9
+  let rejection = 20 * log10({$signal_plot}.signal_wide / vm(rf_out))
+  set wr_singlescale
+  set wr_vecnames
+  wrdata plot_nc.txt rejection
+  echo "plots: wrote plot_nc.txt"
+end
+.endc
 
 .end
