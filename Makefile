@@ -12,6 +12,7 @@ include mk/xschem.mk
 include mk/seq.mk
 include mk/test-wake.mk
 include mk/layout.mk
+include mk/plots.mk
 
 # ---------------------------------------------------------------- tests
 test-measures:

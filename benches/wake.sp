@@ -9,8 +9,10 @@
 
 * The clock rises through VDD/2 at 10 ns + k*20 ns. The default EN time is
 * 0.5 ns before the edge at 110 ns.
-.param cc  = 100p
-.param ten = 109.5n
+.param cc        = 100p
+.param ten       = 109.5n
+.param plot_data = 0
+.csparam plot_data = {plot_data}
 
 * ----------------------------------------------------------------------------
 * Supply, source and load
@@ -49,6 +51,9 @@ xseq  clk rst_n en ready settle vctl 0 guava_seq_cosim
 .control
 set wake_stop     = 700e-9
 set wake_max_step = 20e-12
+if plot_data > 0.5
+  set wake_plot_file = plot_wake.txt
+end
 .endc
 
 .include $ROOT/benches/measure/wake.inc

@@ -6,6 +6,9 @@
 * vdd, and the nodes en, ready and settle. The control variables are wake_stop
 * and wake_max_step (s), and wake_ac_gain_db, the gain of the .ac run at the
 * enabled operating point. Gain is 2*V(rf_out)/V(src).
+*
+* With wake_plot_file set, the waveforms and the current of the supply source
+* vdd are written to that file for the datasheet.
 
 .control
 set num_threads=1
@@ -20,6 +23,9 @@ set window    = 1000
 set half_lag  = 100
 
 save v(src) v(rf_out) v(vdd) v(en) v(ready) v(settle)
+if $?wake_plot_file
+  save i(vdd)
+end
 tran $grid $wake_stop 0 $wake_max_step
 
 * ----------------------------------------------------------------------------
@@ -37,6 +43,13 @@ foreach node src rf_out vdd en ready settle
 end
 if wake_ok < 1
   quit 1
+end
+
+if $?wake_plot_file
+  set wr_singlescale
+  set wr_vecnames
+  wrdata $wake_plot_file v(en) v(settle) v(ready) v(vdd) v(src) v(rf_out) i(vdd)
+  echo "plots: wrote $wake_plot_file"
 end
 
 let vhalf = mean(v(vdd)) / 2
