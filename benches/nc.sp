@@ -35,12 +35,12 @@ iin   0             rf_in  dc 0 ac 0
 * plot_nc.txt, after the figures. nc.inc leaves iin on and ich off.
 .control
 if plot_data > 0.5
-  ac lin 99 0.1e9 5e9
+  ac lin 491 0.1e9 5e9
   let signal_wide = vm(rf_out)
   set signal_plot = $curplot
   alter iin ac = 0
   alter ich ac = 1
-  ac lin 99 0.1e9 5e9
+  ac lin 491 0.1e9 5e9
   let rejection = 20 * log10({$signal_plot}.signal_wide / vm(rf_out))
   set wr_singlescale
   set wr_vecnames

@@ -36,8 +36,9 @@ def simulate():
     return result.returncode, result.stdout + result.stderr, cpu, wall
 
 
-# The figures come from the deck's own log at full precision, and each
-# transient's CPU time from ngspice's rusage line after it.
+# The figures come from the deck's own log at full precision. ngspice's
+# transient time after each run is a running total, so each run's own CPU
+# time is the difference.
 def read_log():
     logs = sorted((ROOT / FOLDER / "spec" / "twotone").glob("*/run.log"))
     if len(logs) != 1:
@@ -52,6 +53,7 @@ def read_log():
             tran_cpu.append(float(match.group(1)))
         if line.startswith("twotone:") or line.startswith("Error"):
             messages.append(line)
+    tran_cpu = [total - previous for total, previous in zip(tran_cpu, [0.0] + tran_cpu)]
     return figures, tran_cpu, messages
 
 
