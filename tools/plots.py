@@ -192,7 +192,7 @@ def band(axes, edges, label):
     axes.axvspan(edges[0] / 1e9, edges[1] / 1e9, color="0.93", zorder=0, label=label)
 
 
-def corner_curves(axes, curves, name):
+def corner_curves(axes, curves):
     for corner in CORNERS:
         frequency, values = curves[corner]
         axes.plot(frequency / 1e9, values, color=COLOURS[corner], linewidth=1.2, label=corner)
@@ -201,7 +201,7 @@ def corner_curves(axes, curves, name):
 def draw_gain(pyplot, rows, curves):
     fig, axes = figure(pyplot, "Gain 2 Vout/Vs, extracted core", "frequency (GHz)", "gain (dB)")
     band(axes, BAND, "0.3 to 2.5 GHz")
-    corner_curves(axes, curves, "gain")
+    corner_curves(axes, curves)
     axes.axhline(rows["gain"]["min"], color="tab:green", linestyle="--", linewidth=1,
                  label=f"{rows['gain']['min']} dB minimum at 1 GHz")
     axes.set_xlim(0, 5)
@@ -212,7 +212,7 @@ def draw_gain(pyplot, rows, curves):
 def draw_s11(pyplot, rows, curves):
     fig, axes = figure(pyplot, "Input reflection S11, extracted core", "frequency (GHz)", "S11 (dB)")
     band(axes, BAND, "0.3 to 2.5 GHz")
-    corner_curves(axes, curves, "s11")
+    corner_curves(axes, curves)
     axes.hlines(rows["s11"]["max"], BAND[0] / 1e9, BAND[1] / 1e9, color="tab:green",
                 linestyle="--", linewidth=1, label=f"{rows['s11']['max']} dB maximum")
     axes.set_xlim(0, 5)
@@ -223,7 +223,7 @@ def draw_s11(pyplot, rows, curves):
 def draw_nf(pyplot, rows, curves):
     fig, axes = figure(pyplot, "Noise figure, extracted core", "frequency (GHz)", "NF (dB)")
     band(axes, NF_BAND, "0.5 to 2.5 GHz")
-    corner_curves(axes, curves, "nf")
+    corner_curves(axes, curves)
     axes.hlines(rows["nf"]["max"], NF_BAND[0] / 1e9, NF_BAND[1] / 1e9, color="tab:green",
                 linestyle="--", linewidth=1, label=f"{rows['nf']['max']} dB maximum")
     axes.hlines(rows["nf_typ"]["max"], NF_BAND[0] / 1e9, NF_BAND[1] / 1e9, color="tab:green",
