@@ -14,6 +14,7 @@ include mk/seq-test.mk
 include mk/test-wake.mk
 include mk/layout.mk
 include mk/model.mk
+include mk/plots.mk
 
 # ---------------------------------------------------------------- tests
 test-measures:
