@@ -80,7 +80,9 @@ would fail and minor otherwise.
      - serious
      - SETTLE closes switches across R_GA, R_GX, R_GY and the VBP filter
        while EN is low and for SETTLE_CYCLES after it.
-     - wake bench (ready and wake_gain rows) at every corner
+     - wake bench (ready and wake_gain rows) at every corner, and the seq
+       bench's READY check with the model's wake-up time at the
+       specification's 200 ns start-up limit
    * - R9
      - The board coupling capacitor was missing from the benches and the
        wake-up budget.
@@ -93,7 +95,10 @@ would fail and minor otherwise.
      - serious
      - en & rst_n clears both synchroniser flops, the counter, ready and
        settle, and the first flop's D is tied high.
-     - sequencer bench (not built yet, listed in signoff/pending)
+     - seq bench (EN at 20 phases around each clock edge, EN-low pulses
+       between and across edges, EN toggling with the clock stopped, reset
+       in every state), planted fault sync_clear_reset_only caught by the
+       seq_bench row
    * - C1
      - The startup row timed the 90% point against the same run's final
        current, so a reference that stays off passes at about 0 ns.
@@ -143,14 +148,22 @@ where each one stands in the design.
    * - synchroniser latency of one to two periods
      - READY at 220 ns to 240 ns, wake bench
    * - CI time and fault placement
-     - faults aimed at short benches (startup_device at startup_en, about
-       8 s a corner, the other faults not built yet)
+     - faults aimed at short benches: startup_device at startup_en, about
+       8 s a corner, driver_load_length at the ac bench, sync_clear_reset_only
+       at the seq bench (about 4 s), array_g2_via at LVS
    * - supply ramp with a dead start-up device
      - planted fault startup_device, caught by the startup_en row (see S3)
    * - READY undefined during the supply ramp
      - rst_n held low in the wake bench until VDD is up
-   * - cubic terms of the model
-     - model not built yet
+   * - cubic terms of the model, since a DC sweep of RF_IN sees neither C_A
+       nor the follower path
+     - model bench: each stage's transfer curve around its bias point, swept
+       through an offset source in its bias line with SETTLE high and RF_OUT
+       held, fitted at degree 5 over +-30 mV; iip3 row at every corner
+   * - the model woke instantly
+     - model bench takes the wake-up time of each corner from the startup_en
+       transient on the extracted core, and the model's bias envelope
+       reaches 90% at that time
    * - the EN-fall transient through C_X
      - pdown read from the EN-low operating point
    * - a blocker in power-down

@@ -42,7 +42,7 @@ The sequencer guava_seq is synthesisable SystemVerilog and is placed beside the 
 
 ## 2 Results
 
-The table gives each row of the specification with its value at every corner. lna_core is drawn and extracted (capacitance only), and lna_bias stays schematic, so "extracted" below means the extracted core under the schematic bias. The figures come from `signoff sim signoff/guava_front.toml BENCH --corner typ,slow_hot,slow_cold,fast_cold,fast_hot` on 2026-12-21 with the committed cells and layout (the short benches with `--samples 0`, nc with its 20 samples at typ), and the same rows are judged by `signoff run` in `make test`.
+The table gives each row of the specification with its value at every corner. lna_core is drawn and extracted (capacitance only), and lna_bias stays schematic, so "extracted" below means the extracted core under the schematic bias. The figures come from `signoff sim signoff/guava_front.toml BENCH --corner typ,slow_hot,slow_cold,fast_cold,fast_hot` on 2026-12-21 with the committed cells and layout (the short benches with `--samples 0`, nc with its 20 samples at typ), and the same rows are judged by `signoff run` in `make test`. The model rows come from `signoff sim signoff/guava_front.toml model --corner C --samples 0` at each corner, and the sequencer and flow rows from `signoff sim signoff/guava_front.toml seq flow --corner typ`, both on 2026-12-22. The datasheet, doc/datasheet.md, gives the same figures with the curves.
 
 | row | limit | typ | slow_hot | slow_cold | fast_cold | fast_hot | status |
 |---|---|---|---|---|---|---|---|
@@ -59,10 +59,12 @@ The table gives each row of the specification with its value at every corner. ln
 | power-down current at fast_hot (uA) | <= 2 | | | | | 0.53 | met, extracted |
 | start-up after a supply ramp (ns) | <= 200 | 22.7 | 41.8 | 62.7 | 6.4 | 0.3 | met, extracted |
 | rejection at 1 GHz, 20 mismatch samples at typ (dB) | >= 12 | 19.0 (worst sample) | | | | | met, extracted |
-| model gain against transistors (dB) | <= 0.5 | | | | | | open, model not built |
-| model IIP3 at 1 GHz, stretch (dBm) | >= -5 | | | | | | open, model not built |
-| sequencer bench failures, reset unknowns | 0 | | | | | | open, not built |
-| flow violations and slack | 0, >= 0 | | | | | | open, not built |
+| model gain against transistors at 1 GHz (dB) | <= 0.5 | 0.022 | 0.015 | 0.034 | 0.045 | 0.015 | met, model against extracted |
+| model IIP3 at 1 GHz, stretch (dBm) | >= -5 | 2.93 | 3.88 | 2.77 | 3.08 | 1.26 | met, model |
+| sequencer bench failures | 0 | 0 | | | | | met, Icarus |
+| unknown outputs after reset | 0 | 0 | | | | | met, Icarus |
+| flow routing and DRC violations | 0 | 0 | | | | | met, OpenROAD flow |
+| flow worst slack at the slow and fast corners, 5% derate (ns) | >= 0 | 0.395 and 0.101 | | | | | met, OpenROAD flow |
 
 The noise figure at slow_hot peaks at 2.5 GHz (4.38 dB at 1 GHz). It trades against S11 at the same corner through the input resistance and M2's gate capacitance, and the records of ten attempts are in doc/notes (input match against noise).
 
@@ -74,11 +76,15 @@ The noise cancellation is shown by the nc bench. Without mismatch, a current acr
 
 The short benches were also run once at the six crossings of the specification's ranges that the five corners miss (`make crossings`, doc/crossings.md, extracted). The rejection stays at 16.5 dB or more there. The gain (11.42 dB and 11.52 dB) and the noise figure (4.92 dB and 4.59 dB) at the hot, low-supply crossings with fast passives, and S11 (-9.82 dB) at ff, 1.32 V, 85 C with slow passives, miss the specification's limits and stand in the pending list.
 
+The real-number model guava_front_rnm takes its parameters from transistor runs of the extracted core at each corner and agrees with the transistor gain at 1 GHz within 0.045 dB. Its IIP3 (1.26 dBm to 3.88 dBm) comes from static stage curves with cubic terms only, and at typ it reads 4.1 dB above the transistor two-tone run (-1.17 dBm, `make linearity`, doc/plots/linearity.md), so the transistor figure is the one to plan with. The planted driver-load slip (R_D 2.45 um long instead of 3.45 um) lowers the transistor and the model gain alike by about 0.65 dB and fails the gain row at slow_hot and fast_hot.
+
+The sequencer's self-checking bench runs guava_seq around the model with 36,131 checks and no failure, and the planted synchroniser slip (its flops cleared by rst_n alone) fails it. The reset test finds no unknown output in 18 reset cases. The stock OpenROAD flow routes guava_seq with no violation and with 0.395 ns and 0.101 ns of hold slack at the slow and fast corners under a 5% derate. Its KLayout DRC also lists 13 chip-level density items, printed apart as flow.drc_density_items, which the chip's fill must meet.
+
 Every open item, with its reason, is listed in `signoff/pending`.
 
 ## 3 Tools
 
-The project needs the installed sign-off command `signoff`, which judges every row, the drawn core's DRC and LVS, and the planted faults. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list. The benches run in ngspice 45 with the kit's models, the cells are netlisted by xschem with the kit's xschemrc, the core is drawn by Magic with the kit's device generators, and the sequencer runs in Icarus Verilog through ngspice's d_cosim. A Python with the klayout module (`$PYTHON_EXE`, else `python3`) adds the resistor blocking layer to the GDS and draws the layout picture. The kit is IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2`.
+The project needs the installed sign-off command `signoff`, which judges every row, the drawn core's DRC and LVS, and the planted faults. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list. The benches run in ngspice 45 with the kit's models, the cells are netlisted by xschem with the kit's xschemrc, the core is drawn by Magic with the kit's device generators, and the sequencer runs in Icarus Verilog through ngspice's d_cosim. A Python with the klayout module (`$PYTHON_EXE`, else `python3`) adds the resistor blocking layer to the GDS and draws the layout picture. The real-number model and the sequencer benches run in Icarus Verilog, and the sequencer goes through the stock OpenROAD flow under `$FLOW_HOME` (Yosys, OpenROAD and KLayout). The datasheet curves need matplotlib, which `make plots` installs from PyPI into a virtual environment under build/. The kit is IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2`.
 
 ## 4 Build and test
 
@@ -88,9 +94,9 @@ The project needs the installed sign-off command `signoff`, which judges every r
 make test
 ```
 
-It runs the known-answer tests of the bench measurements (`tests/run_measures.py`, `tests/run_loop_break.py`, `tests/run_wake.py`) and of the strap resistance solver (`tests/run_straps.py`), draws the core, and then runs `signoff run signoff/lna_core.toml` (DRC, LVS, extraction, the rejection over mismatch on the extracted core, the crossing rows and the layout fault) and `signoff run signoff/guava_front.toml` (every row at every corner with the extracted core, and the start-up fault). CI runs `.ci/run`, which prints the pending list and calls the same command. A clean run of `.ci/run` on 2026-12-21 took 5 min 44 s on 8 cores and 35.6 min of CPU, most of it the wake transients on the extracted core, so a 2-core machine needs about 18 minutes.
+It runs the known-answer tests of the bench measurements (`tests/run_measures.py`, `tests/run_loop_break.py`, `tests/run_wake.py`), of the model bench's fits and tone measurements (`tests/run_model.py`), of the sequencer benches and the flow report reader (`tests/run_seq.py`, `tests/run_flow.py`), of the two-tone measurement (`tests/run_linearity.py`) and of the strap resistance solver (`tests/run_straps.py`), draws the core, and then runs `signoff run signoff/lna_core.toml` (DRC, LVS, extraction, the rejection over mismatch on the extracted core, the crossing rows and the layout fault) and `signoff run signoff/guava_front.toml` (every row at every corner with the extracted core, the model bench, the sequencer benches and flow, and the start-up, driver-load and synchroniser faults). CI runs `.ci/run`, which prints the pending list and calls the same command. A clean run of `.ci/run` on 2026-12-21 took 5 min 44 s on 8 cores and 35.6 min of CPU, most of it the wake transients on the extracted core, so a 2-core machine needs about 18 minutes.
 
-Four targets stay outside the test. `make straps` solves the resistance of the RF_IN and M2 source straps on the drawn metal. `make crossings` runs the short benches at the six crossings of the specification's ranges and rewrites `doc/crossings.md`. `make devices` prints the device currents of the headroom table from the schematic. `make layout-png` redraws `doc/lna_core_layout.png`.
+Several targets stay outside the test. `make straps` solves the resistance of the RF_IN and M2 source straps on the drawn metal. `make crossings` runs the short benches at the six crossings of the specification's ranges and rewrites `doc/crossings.md`. `make devices` prints the device currents of the headroom table from the schematic. `make layout-png` redraws `doc/lna_core_layout.png`. `make plots` reruns the benches with curve output and redraws the datasheet's pictures in `doc/plots/` (about 3 minutes), and `make linearity` runs the two-tone transistor run at typ and rewrites `doc/plots/linearity.md` (about 4 minutes). `make seq-bench` and `make seq-flow` run the sequencer benches and the flow into build/.
 
 ## 5 Contents
 
@@ -103,10 +109,15 @@ The table lists where each part lies.
 | `netlist/guava_front.spice` | hand-written top level over the two cells |
 | `layout/` | Magic script of lna_core, the GDS post-step and the picture script |
 | `rtl/guava_seq.sv` | wake-up sequencer |
+| `rtl/model/` | real-number model guava_front_rnm, its tone testbench and its description |
+| `rtl/tb/` | sequencer testbenches (self-checking, reset, READY against the model) and their runner |
+| `flow/` | stock OpenROAD flow script of guava_seq, its configuration, constraints and report reader |
+| `tools/` | datasheet curves and the linearity record |
 | `benches/` | ngspice benches, their measurements in `benches/measure/` and the d_cosim harness |
 | `crossings/` | configuration and script of the crossing runs |
 | `tests/` | known-answer tests of the measurements, with their cases in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | locked limits, the two sign-off configurations and the pending list |
+| `doc/datasheet.md` | datasheet, with its curves in `doc/plots/` (generated by `tools/plots.py`) |
 | `doc/floorplan.md` | floorplan, net capacitances and strap resistances of the drawn core |
 | `doc/crossings.md` | figures of the last crossing run (generated) |
 | `doc/design_review.rst` | review findings and the runs that cover them |
