@@ -27,6 +27,7 @@ GAIN_LEVEL_DBM = -40.0
 TWO_TONE_DBM = (-40.0, -35.0, -30.0)
 STEP_PS = 2
 WINDOW_NS = 50
+SETTLE_HELD_NS = 100000
 
 
 # ----------------------------------------------------------------------------
@@ -80,6 +81,7 @@ def block_parameters(folder):
     rf_in_op = figure(small, "rf_in_op_v", "small_signal")
     rf_out_op = figure(small, "rf_out_op_v", "small_signal")
     gain_tr = figure(small, "gain_tr_db", "small_signal")
+    gain_settle_tr = figure(small, "gain_settle_tr_db", "small_signal")
     y_out = complex(figure(small, "y_out_re", "small_signal"),
                     figure(small, "y_out_im", "small_signal"))
 
@@ -112,6 +114,16 @@ def block_parameters(folder):
     a1, f_x = rnm.fit_pole(in_band(h_x))
     a_d, f_zd, f_pd, f_y = rnm.fit_lead(in_band([(f, -value) for f, value in h_d]))
 
+    # Gate couplings, through the gate resistors and through the closed
+    # switches, the second against the first at the same frequency
+    couplings = ratios(folder / "ratios_coupling.txt", 3)
+    settled = ratios(folder / "ratios_settle.txt", 3)
+    taus = {}
+    for gate, coupling, held, normal in zip("AXY", couplings, settled, (k_a, k_x, k_y)):
+        taus[f"coupling_gain_{gate.lower()}"], taus[f"TAU_G{gate}"] = rnm.fit_high_pass(coupling)
+        relative = [(f, value / at_frequency(normal, f)) for f, value in held]
+        taus[f"TAU_S{gate}"], taus[f"settle_fit_db_{gate.lower()}"] = rnm.fit_settle(relative)
+
     # The voltage gains are the RF node ratios, and each curve lends its
     # cubic in proportion. VB1 follows RF_IN by about 2% above 20 MHz, so A1
     # at RF is below the slope of the DC curve.
@@ -140,13 +152,15 @@ def block_parameters(folder):
         "V_OUT_PD": rf_out_pd,
         "T_WAKE": start_ns * 1e-9,
     }
+    parameters.update({name: value for name, value in taus.items() if name.startswith("TAU_")})
     report = {
         "r_l_ohm": r_l,
         "a1_dc": input_x[1],
         "a_d_dc": -driver[1],
         "h_in_1g": abs(at_frequency(h_in, GAIN_HZ)),
     }
-    return parameters, report, gain_tr
+    report.update({name: value for name, value in taus.items() if not name.startswith("TAU_")})
+    return parameters, report, gain_tr, gain_settle_tr
 
 
 # ----------------------------------------------------------------------------
@@ -169,11 +183,13 @@ def amplitude(dbm):
     return math.sqrt(8 * rnm.SOURCE_OHMS * 1e-3 * 10 ** (dbm / 10))
 
 
-def run_model(folder, parameter_file, name, tones, level_dbm, vdd):
+def run_model(folder, parameter_file, name, tones, level_dbm, vdd, settle_ns=None):
     image = folder / f"{name}.vvp"
     settings = {"TONES": tones, "AMPLITUDE": amplitude(level_dbm), "VDD_LEVEL": vdd,
                 "STEP_PS": STEP_PS, "WINDOW_NS": WINDOW_NS,
                 "TONE_1": TONE_LOW, "TONE_2": TONE_HIGH}
+    if settle_ns is not None:
+        settings["SETTLE_NS"] = settle_ns
     command = ["iverilog", "-g2012", "-o", str(image),
                "-s", "guava_front_rnm_tb", "-s", "guava_front_rnm_params"]
     command += [f"-Pguava_front_rnm_tb.{key}={value!r}" for key, value in settings.items()]
@@ -197,13 +213,18 @@ def model_figures(folder, parameters, vdd):
     inputs, outputs = run_model(folder, parameter_file, "model_gain", 1, GAIN_LEVEL_DBM, vdd)
     gain = rnm.gain_db(inputs, outputs, GAIN_HZ, step)
 
+    # SETTLE stays high past the record
+    inputs, outputs = run_model(folder, parameter_file, "model_gain_settle", 1, GAIN_LEVEL_DBM,
+                                vdd, SETTLE_HELD_NS)
+    gain_settle = rnm.gain_db(inputs, outputs, GAIN_HZ, step)
+
     levels = []
     for level in TWO_TONE_DBM:
         inputs, outputs = run_model(folder, parameter_file, f"model_two_tone_{-level:.0f}",
                                     2, level, vdd)
         levels.append(rnm.two_tone(inputs, outputs, TONE_LOW, TONE_HIGH, step))
     iip3, product_slope, _ = rnm.iip3_dbm(levels)
-    return gain, iip3, product_slope
+    return gain, gain_settle, iip3, product_slope
 
 
 # ----------------------------------------------------------------------------
@@ -217,20 +238,22 @@ UNITS = {"R_B": ("r_b_ohm", 1), "G_M1": ("g_m1_ms", 1e3), "C_IN": ("c_in_ff", 1e
          "K_Y": ("k_y", 1), "K_A": ("k_a", 1), "G_M2": ("g_m2_ms", 1e3),
          "A3_M2": ("a3_m2_ma", 1e3), "G_M3": ("g_m3_ms", 1e3), "A3_M3": ("a3_m3_ma", 1e3),
          "G_OUT": ("g_out_ms", 1e3), "C_OUT": ("c_out_ff", 1e15),
-         "V_OUT_OP": ("v_out_op", 1), "V_OUT_PD": ("v_out_pd", 1), "T_WAKE": ("t_wake_ns", 1e9)}
+         "V_OUT_OP": ("v_out_op", 1), "V_OUT_PD": ("v_out_pd", 1), "T_WAKE": ("t_wake_ns", 1e9),
+         "TAU_GA": ("tau_ga_ns", 1e9), "TAU_GX": ("tau_gx_ns", 1e9), "TAU_GY": ("tau_gy_ns", 1e9),
+         "TAU_SA": ("tau_sa_ps", 1e12), "TAU_SX": ("tau_sx_ps", 1e12), "TAU_SY": ("tau_sy_ps", 1e12)}
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     try:
-        parameters, report, gain_tr = block_parameters(folder)
+        parameters, report, gain_tr, gain_settle_tr = block_parameters(folder)
         for name, value in parameters.items():
             label, scale = UNITS[name]
             print(f"{label} = {value * scale:.6g}")
         for label, value in report.items():
             print(f"{label} = {value:.6g}")
-        gain, iip3, product_slope = model_figures(folder, parameters, vdd)
+        gain, gain_settle, iip3, product_slope = model_figures(folder, parameters, vdd)
     except MeasureError as error:
         print(f"model: {error}")
         return 1
@@ -242,6 +265,9 @@ def main():
     print(f"gain_tr_db = {gain_tr:.4f}")
     print(f"gain_db = {gain:.4f}")
     print(f"gain_error_db = {abs(gain - gain_tr):.4f}")
+    print(f"gain_settle_tr_db = {gain_settle_tr:.4f}")
+    print(f"gain_settle_db = {gain_settle:.4f}")
+    print(f"gain_settle_error_db = {abs(gain_settle - gain_settle_tr):.4f}")
     print(f"iip3_dbm = {iip3:.3f}")
     print(f"cpu_s = {cpu:.1f}")
     return 0

@@ -81,8 +81,10 @@ def response(case, frequency):
     value = complex(gain)
     for zero in numbers(case, "zeros") if "zeros" in case["settings"] else []:
         value *= 1 + s / (2 * math.pi * zero)
-    for pole in numbers(case, "poles"):
+    for pole in numbers(case, "poles") if "poles" in case["settings"] else []:
         value /= 1 + s / (2 * math.pi * pole)
+    for corner in numbers(case, "high_pass") if "high_pass" in case["settings"] else []:
+        value *= (s / (2 * math.pi * corner)) / (1 + s / (2 * math.pi * corner))
     for pair in [numbers(case, "resonance")] if "resonance" in case["settings"] else []:
         natural, quality = pair
         w = 2 * math.pi * natural
@@ -91,17 +93,30 @@ def response(case, frequency):
 
 
 def ratio_case(case, folder):
-    """A ratio table as wrdata writes it (frequency, real, imaginary), in the
-    fit band of the bench"""
-    frequencies = [1e8 * 10 ** (k / 20) for k in range(41)]
-    rows = []
-    for frequency in frequencies:
-        value = response(case, frequency)
-        rows.append(f" {frequency:.10e}  {value.real:.10e}  {value.imag:.10e} ")
+    """A ratio table as wrdata writes it (frequency, real, imaginary), 20
+    points a decade over the span (by default the bench's 0.1 GHz to 10 GHz),
+    or rows given as they stand"""
     table = folder / "ratio.txt"
-    table.write_text("\n".join(rows) + "\n")
+    if case["lines"]:
+        table.write_text("\n".join(case["lines"]) + "\n")
+    elif "gain" in case["settings"]:
+        low, high = numbers(case, "span") if "span" in case["settings"] else (1e8, 1e10)
+        count = round(20 * math.log10(high / low))
+        rows = []
+        for k in range(count + 1):
+            frequency = low * 10 ** (k / 20)
+            value = response(case, frequency)
+            rows.append(f" {frequency:.10e}  {value.real:.10e}  {value.imag:.10e} ")
+        table.write_text("\n".join(rows) + "\n")
     (points,) = model.ratios(table, 1)
-    if case["settings"]["kind"][0] == "pole":
+    kind = case["settings"]["kind"][0]
+    if kind == "coupling":
+        gain, tau = rnm.fit_high_pass(points)
+        return {"gain": gain, "tau_ns": tau * 1e9}
+    if kind == "settle":
+        tau, error = rnm.fit_settle(points)
+        return {"tau_ps": tau * 1e12, "error_db": error}
+    if kind == "pole":
         gain, pole = rnm.fit_pole(model.in_band(points))
         return {"gain": gain, "pole_ghz": pole * 1e-9}
     gain, zero, lead, second = rnm.fit_lead(model.in_band(points))
@@ -161,8 +176,9 @@ def rnm_case(case, folder):
     parameters = {name[6:]: float(values[0]) for name, values in case["settings"].items()
                   if name.startswith("param.")}
     vdd = numbers(case, "vdd")[0] if "vdd" in case["settings"] else 1.2
-    gain, iip3, product_slope = model.model_figures(folder, parameters, vdd)
-    return {"gain_db": gain, "iip3_dbm": iip3, "im3_slope": product_slope}
+    gain, gain_settle, iip3, product_slope = model.model_figures(folder, parameters, vdd)
+    return {"gain_db": gain, "gain_settle_db": gain_settle, "iip3_dbm": iip3,
+            "im3_slope": product_slope}
 
 
 def bench_case(case, folder):
@@ -179,6 +195,7 @@ def bench_case(case, folder):
 
 
 KINDS = {"curve": curve_case, "pole": ratio_case, "lead": ratio_case,
+         "coupling": ratio_case, "settle": ratio_case,
          "tones": tones_case, "rnm": rnm_case, "bench": bench_case}
 
 

@@ -175,6 +175,84 @@ def fit_lead(points):
 
 
 # ----------------------------------------------------------------------------
+# Gate couplings
+# ----------------------------------------------------------------------------
+
+# Each coupled gate is a high-pass of its source, gain s tau / (1 + s tau),
+# with tau the coupling capacitance against the gate resistor, or against the
+# bypass switch while SETTLE is high.
+COUPLING_MAX_ERROR = 0.02
+SETTLE_BAND = (0.7e9, 1.42e9)
+SETTLE_MAX_ERROR_DB = 1.0
+SETTLE_TAU_RANGE = (1e-12, 1e-7)
+
+
+def fit_high_pass(points):
+    """points: (frequency, complex ratio). Returns (gain, tau) of
+    gain s tau / (1 + s tau), refined by reweighting the linearised fit."""
+    if len(points) < 4:
+        raise MeasureError("the coupling table holds fewer than four points")
+    tau = None
+    for _ in range(4):
+        equations = []
+        for frequency, ratio in points:
+            omega = 2 * math.pi * frequency
+            weight = 1.0 if tau is None else 1 / abs(1 + 1j * omega * tau)
+            equations.append(([0.0, weight * omega * ratio.imag], weight * ratio.real))
+            equations.append(([weight * omega, -weight * omega * ratio.real], weight * ratio.imag))
+        product, tau = least_squares(equations)
+        if tau <= 0:
+            raise MeasureError("the coupling has no high-pass corner in the band")
+    gain = product / tau
+    error = 0.0
+    for frequency, ratio in points:
+        s = 2j * math.pi * frequency
+        error += abs(gain * s * tau / (1 + s * tau) - ratio) ** 2
+    error = math.sqrt(error / len(points)) / abs(gain)
+    if gain <= 0 or error > COUPLING_MAX_ERROR:
+        raise MeasureError(f"the coupling is not a first-order high-pass ({error:.2%} rms error)")
+    return gain, tau
+
+
+def settle_magnitude_error(points, tau):
+    total = 0.0
+    for frequency, ratio in points:
+        omega_tau = 2 * math.pi * frequency * tau
+        model = omega_tau / math.sqrt(1 + omega_tau ** 2)
+        total += (20 * math.log10(abs(ratio) / model)) ** 2
+    return math.sqrt(total / len(points))
+
+
+# The switch's ratio is not a clean first-order section, because the bias line
+# behind it adds its own impedance. Tau is therefore fitted to the magnitude
+# over half an octave each side of 1 GHz, where the gain is read.
+def fit_settle(points):
+    """points: (frequency, complex ratio of the gate's coupling with SETTLE
+    high to the same with SETTLE low). Returns (tau, rms error in dB) of
+    s tau / (1 + s tau) in magnitude over SETTLE_BAND."""
+    band = [(f, ratio) for f, ratio in points if SETTLE_BAND[0] * (1 - 1e-6) <= f <= SETTLE_BAND[1] * (1 + 1e-6)]
+    if len(band) < 4:
+        raise MeasureError("the SETTLE ratio does not cover 0.7 GHz to 1.4 GHz")
+    if any(abs(ratio) == 0 or abs(ratio) > 1.02 for _, ratio in band):
+        raise MeasureError("the SETTLE ratio is not a high-pass below one")
+    low, high = (math.log10(limit) for limit in SETTLE_TAU_RANGE)
+    for _ in range(200):
+        first, second = low + (high - low) * 0.382, low + (high - low) * 0.618
+        if settle_magnitude_error(band, 10 ** first) < settle_magnitude_error(band, 10 ** second):
+            high = second
+        else:
+            low = first
+    tau = 10 ** ((low + high) / 2)
+    error = settle_magnitude_error(band, tau)
+    limits = [math.log10(limit) for limit in SETTLE_TAU_RANGE]
+    if min(abs(math.log10(tau) - limit) for limit in limits) < 1e-3:
+        raise MeasureError("the SETTLE fit ran to the end of its range")
+    if error > SETTLE_MAX_ERROR_DB:
+        raise MeasureError(f"the SETTLE ratio is not a first-order high-pass ({error:.2f} dB rms)")
+    return tau, error
+
+
+# ----------------------------------------------------------------------------
 # Tones
 # ----------------------------------------------------------------------------
 

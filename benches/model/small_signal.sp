@@ -14,7 +14,13 @@
 
 vdd   vdd   0  {vdd}
 vctl  vctl  0  {vdd}
-xctl  vctl  0  en  settle  control_static
+ren   vctl  en  1k
+
+* SETTLE through a kit buffer, as control_static drives it, with the buffer
+* input on a source that the control block raises for the SETTLE-high runs
+vset  set_level  0  dc 0
+rset  set_level  settle_in  1k
+xset  settle  settle_in  vctl  0  sg13g2_buf_1
 
 vs    src   0  dc 0 ac 1
 rs    src   sn 50
@@ -30,7 +36,7 @@ chold rf_out 0 1e-18
 
 .control
 set num_threads=1
-save v(src) v(sn) v(rf_in) v(rf_out) v(xdut.xcore.x) v(xdut.xcore.g4) v(xdut.xcore.y) v(xdut.xcore.g3) v(xdut.xcore.g2)
+save v(vdd) v(src) v(sn) v(rf_in) v(rf_out) v(xdut.xcore.x) v(xdut.xcore.g4) v(xdut.xcore.y) v(xdut.xcore.g3) v(xdut.xcore.g2)
 
 * ----------------------------------------------------------------------------
 * Operating point and loaded gain
@@ -39,6 +45,7 @@ save v(src) v(sn) v(rf_in) v(rf_out) v(xdut.xcore.x) v(xdut.xcore.g4) v(xdut.xco
 op
 echo "rf_in_op_v = $&v(rf_in)"
 echo "rf_out_op_v = $&v(rf_out)"
+set vdd_level = "$&v(vdd)"
 
 ac lin 1 1e9 1e9
 let gain = db(2 * v(rf_out) / v(src))
@@ -61,6 +68,13 @@ let k_a  = v(xdut.xcore.g2) / v(rf_in)
 let y_in = (v(src) - v(sn)) / 50 / v(rf_in)
 wrdata ratios.txt h_in h_x k_x h_d k_y k_a y_in
 
+* The gate resistors set the coupling corners near 3 MHz to 15 MHz
+ac dec 4 1e5 1e8
+let k_a = v(xdut.xcore.g2) / v(rf_in)
+let k_x = v(xdut.xcore.g4) / v(xdut.xcore.x)
+let k_y = v(xdut.xcore.g3) / v(xdut.xcore.y)
+wrdata ratios_coupling.txt k_a k_x k_y
+
 * ----------------------------------------------------------------------------
 * Output admittance with the source quiet
 * ----------------------------------------------------------------------------
@@ -74,6 +88,24 @@ let g_out = real(y_out)
 let b_out = imag(y_out)
 echo "y_out_re = $&g_out"
 echo "y_out_im = $&b_out"
+
+* ----------------------------------------------------------------------------
+* SETTLE high with the bias settled
+* ----------------------------------------------------------------------------
+
+alter vset dc = $vdd_level
+alter @vs[acmag] = 1
+alter @iout[acmag] = 0
+ac lin 1 1e9 1e9
+let gain_settle = db(2 * v(rf_out) / v(src))
+echo "gain_settle_tr_db = $&gain_settle"
+
+alter chold = 1
+ac dec 20 5.01187e8 1.99527e9
+let k_a = v(xdut.xcore.g2) / v(rf_in)
+let k_x = v(xdut.xcore.g4) / v(xdut.xcore.x)
+let k_y = v(xdut.xcore.g3) / v(xdut.xcore.y)
+wrdata ratios_settle.txt k_a k_x k_y
 .endc
 
 .end

@@ -35,6 +35,14 @@ module guava_front_rnm #(
     parameter real G_OUT    = 25.0e-3,   // output conductance, mixer model included (S)
     parameter real C_OUT    = 0.8e-12,   // mixer 0.5 pF plus devices (F)
 
+    // coupling corners, gate resistor or closed switch against its capacitor
+    parameter real TAU_GA   = 50.0e-9,   // R_GA 10.4 kohm, C_A 4.9 pF (s)
+    parameter real TAU_GX   = 10.0e-9,   // R_GX 20.8 kohm, C_X 0.49 pF (s)
+    parameter real TAU_GY   = 10.0e-9,   // R_GY 20.8 kohm, C_Y 0.49 pF (s)
+    parameter real TAU_SA   = 1.0e-9,    // SA and SAP closed, C_A (s)
+    parameter real TAU_SX   = 0.3e-9,    // SX and SXP closed, C_X (s)
+    parameter real TAU_SY   = 0.3e-9,    // SY closed, C_Y (s)
+
     // levels and wake-up
     parameter real V_OUT_OP = 0.40,      // RF_OUT operating level (V)
     parameter real V_OUT_PD = 0.0,       // RF_OUT level in power-down (V)
@@ -78,6 +86,9 @@ module guava_front_rnm #(
     real v_lead;        // low-pass part of the driver lead
     real v_y;
     real v_out;
+    real w_a;           // low-pass parts of the three gate couplings
+    real w_x;
+    real w_y;
     real bias;
     real t_last;
     real t_enable;
@@ -90,6 +101,9 @@ module guava_front_rnm #(
         v_lead   = 0.0;
         v_y      = 0.0;
         v_out    = 0.0;
+        w_a      = 0.0;
+        w_x      = 0.0;
+        w_y      = 0.0;
         bias     = 0.0;
         t_last   = 0.0;
         t_enable = 0.0;
@@ -126,6 +140,9 @@ module guava_front_rnm #(
         real gate_source;
         real i2;
         real i3;
+        real in_held;
+        real x_held;
+        real y_held;
         logic on;
         logic held;
 
@@ -141,6 +158,9 @@ module guava_front_rnm #(
             v_lead = 0.0;
             v_y    = 0.0;
             v_out  = 0.0;
+            w_a    = 0.0;
+            w_x    = 0.0;
+            w_y    = 0.0;
         end else begin
             if (!awake) begin
                 awake    = 1'b1;
@@ -151,11 +171,11 @@ module guava_front_rnm #(
             // stage targets from the held values
             held     = (SETTLE !== 1'b0);
             x_target = A1 * v_in + A3_IN * v_in * v_in * v_in;
-            g4       = held ? 0.0 : K_X * v_x;
+            g4       = K_X * (v_x - w_x);
             drive    = -A_D * g4 + A3_D * g4 * g4 * g4;
             y_target = LEAD * drive + (1.0 - LEAD) * v_lead;
-            g3       = held ? 0.0 : K_Y * v_y;
-            g2       = held ? 0.0 : K_A * v_in;
+            g3       = K_Y * (v_y - w_y);
+            g2       = K_A * (v_in - w_a);
 
             // Combiner node C_OUT dv/dt = i3(g3 - v_out) - i2(g2) - G_REST v_out.
             // The linear part of i3 in v_out joins G_REST to make G_OUT, and
@@ -164,11 +184,32 @@ module guava_front_rnm #(
             i3 = G_M3 * g3 + A3_M3 * gate_source * gate_source * gate_source;
             i2 = G_M2 * g2 + A3_M2 * g2 * g2 * g2;
 
+            in_held = v_in;
+            x_held  = v_x;
+            y_held  = v_y;
+
             v_out  = settle_to(v_out, bias * (i3 - i2) / G_OUT, dt, TAU_OUT);
             v_y    = settle_to(v_y, y_target, dt, TAU_Y);
             v_lead = settle_to(v_lead, drive, dt, TAU_PD);
             v_x    = settle_to(v_x, x_target, dt, TAU_X);
             v_in   = settle_to(v_in, H_IN * v_source, dt, TAU_IN);
+
+            // The switches' high-pass takes the mean source over the step.
+            // A held source lags half a step, which at 2 ps and 1 GHz moves
+            // the gain at the corner by 0.05 dB.
+            // With SETTLE low the couplings are flat at RF, and what the
+            // closed switches left on each capacitor bleeds away through the
+            // gate resistor. Tracking the source there as well would leave a
+            // slow offset from every tone start in the two-tone records.
+            if (held) begin
+                w_a = settle_to(w_a, 0.5 * (in_held + v_in), dt, TAU_SA);
+                w_x = settle_to(w_x, 0.5 * (x_held + v_x), dt, TAU_SX);
+                w_y = settle_to(w_y, 0.5 * (y_held + v_y), dt, TAU_SY);
+            end else begin
+                w_a = settle_to(w_a, 0.0, dt, TAU_GA);
+                w_x = settle_to(w_x, 0.0, dt, TAU_GX);
+                w_y = settle_to(w_y, 0.0, dt, TAU_GY);
+            end
         end
 
         v_source = RF_IN;

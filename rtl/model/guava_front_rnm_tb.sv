@@ -13,7 +13,8 @@ module guava_front_rnm_tb #(
     parameter int  STEP_PS   = 2,
     parameter int  START_NS  = 1000,     // first printed sample, after the wake-up
     parameter int  LEAD_NS   = 10,       // tone before the first sample
-    parameter int  WINDOW_NS = 50
+    parameter int  WINDOW_NS = 50,
+    parameter int  SETTLE_NS = 141       // SETTLE falls, 140 ns after EN
 );
 
     localparam real PI = 3.14159265358979;
@@ -46,7 +47,7 @@ module guava_front_rnm_tb #(
         settle = 1'b1;
         #1000;
         en = 1'b1;
-        #140000;
+        #((SETTLE_NS - 1) * 1000);
         settle = 1'b0;
     end
 
@@ -54,8 +55,11 @@ module guava_front_rnm_tb #(
     // Tones and samples
     // ------------------------------------------------------------------------
 
+    // The tones fade in over the lead, so that a run with SETTLE high starts
+    // the switches' high-pass with no offset on the gates
     initial begin : tones
         real t;
+        real envelope;
         int  steps;
         int  first;
 
@@ -65,9 +69,11 @@ module guava_front_rnm_tb #(
 
         for (int k = 0; k < steps; k++) begin
             t = $realtime * 1.0e-12;
+            envelope = (k >= first) ? 1.0 : 0.5 - 0.5 * $cos(PI * k / first);
             rf_in = AMPLITUDE * $sin(2.0 * PI * TONE_1 * t);
             if (TONES > 1)
                 rf_in = rf_in + AMPLITUDE * $sin(2.0 * PI * TONE_2 * t);
+            rf_in = envelope * rf_in;
             #1;
             if (k >= first)
                 $display("sample %0d %.15e %.15e", k - first, rf_in, rf_out);
