@@ -125,7 +125,7 @@ def block_parameters(folder):
         taus[f"TAU_S{gate}"], taus[f"settle_fit_db_{gate.lower()}"] = rnm.fit_settle(relative)
 
     # The voltage gains are the RF node ratios, and each curve lends its
-    # cubic in proportion. VB1 follows RF_IN by about 2% above 20 MHz, so A1
+    # square and cubic in proportion. VB1 follows RF_IN by about 2% above 20 MHz, so A1
     # at RF is below the slope of the DC curve.
     parameters = {
         "R_B": 1 / (g_input - g_m1),
@@ -133,9 +133,11 @@ def block_parameters(folder):
         "C_IN": at_frequency(y_in, GAIN_HZ).imag / (2 * math.pi * GAIN_HZ),
         "A1": a1,
         "F_X": f_x,
+        "A2_IN": input_x[2] * a1 / input_x[1],
         "A3_IN": input_x[3] * a1 / input_x[1],
         "K_X": abs(at_frequency(k_x, GAIN_HZ)),
         "A_D": a_d,
+        "A2_D": driver[2] * a_d / -driver[1],
         "A3_D": driver[3] * a_d / -driver[1],
         "F_ZD": f_zd,
         "F_PD": f_pd,
@@ -143,8 +145,10 @@ def block_parameters(folder):
         "K_Y": abs(at_frequency(k_y, GAIN_HZ)),
         "K_A": abs(at_frequency(k_a, GAIN_HZ)),
         "G_M2": -auxiliary[1],
+        "A2_M2": -auxiliary[2],
         "A3_M2": -auxiliary[3],
         "G_M3": follower[1],
+        "A2_M3": follower[2],
         "A3_M3": follower[3],
         "G_OUT": y_out.real,
         "C_OUT": y_out.imag / (2 * math.pi * GAIN_HZ),
@@ -232,11 +236,12 @@ def model_figures(folder, parameters, vdd):
 # ----------------------------------------------------------------------------
 
 UNITS = {"R_B": ("r_b_ohm", 1), "G_M1": ("g_m1_ms", 1e3), "C_IN": ("c_in_ff", 1e15),
-         "A1": ("a1", 1), "F_X": ("f_x_ghz", 1e-9), "A3_IN": ("a3_in", 1),
-         "K_X": ("k_x", 1), "A_D": ("a_d", 1), "A3_D": ("a3_d", 1),
+         "A1": ("a1", 1), "F_X": ("f_x_ghz", 1e-9), "A2_IN": ("a2_in", 1), "A3_IN": ("a3_in", 1),
+         "K_X": ("k_x", 1), "A_D": ("a_d", 1), "A2_D": ("a2_d", 1), "A3_D": ("a3_d", 1),
          "F_ZD": ("f_zd_ghz", 1e-9), "F_PD": ("f_pd_ghz", 1e-9), "F_Y": ("f_y_ghz", 1e-9),
          "K_Y": ("k_y", 1), "K_A": ("k_a", 1), "G_M2": ("g_m2_ms", 1e3),
-         "A3_M2": ("a3_m2_ma", 1e3), "G_M3": ("g_m3_ms", 1e3), "A3_M3": ("a3_m3_ma", 1e3),
+         "A2_M2": ("a2_m2_ma", 1e3), "A3_M2": ("a3_m2_ma", 1e3), "G_M3": ("g_m3_ms", 1e3),
+         "A2_M3": ("a2_m3_ma", 1e3), "A3_M3": ("a3_m3_ma", 1e3),
          "G_OUT": ("g_out_ms", 1e3), "C_OUT": ("c_out_ff", 1e15),
          "V_OUT_OP": ("v_out_op", 1), "V_OUT_PD": ("v_out_pd", 1), "T_WAKE": ("t_wake_ns", 1e9),
          "TAU_GA": ("tau_ga_ns", 1e9), "TAU_GX": ("tau_gx_ns", 1e9), "TAU_GY": ("tau_gy_ns", 1e9),

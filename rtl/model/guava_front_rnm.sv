@@ -17,9 +17,11 @@ module guava_front_rnm #(
     // main path
     parameter real A1       = 4.48,      // v_x / v_in, g_m1' * R_L with R_L = 280 ohm
     parameter real F_X      = 8.0e9,     // X pole (Hz)
+    parameter real A2_IN    = 0.0,       // square of v_x(v_in) (V/V^2), no first cut
     parameter real A3_IN    = 0.0,       // cubic of v_x(v_in) (V/V^3), no first cut
     parameter real K_X      = 1.0,       // v_g4 / v_x across C_X
     parameter real A_D      = 0.6,       // driver gain, inverting
+    parameter real A2_D     = 0.0,       // square of v_y(v_g4) (V/V^2), no first cut
     parameter real A3_D     = 0.0,       // cubic of v_y(v_g4) (V/V^3), no first cut
     parameter real F_ZD     = 10.0e9,    // driver lead zero (Hz)
     parameter real F_PD     = 10.0e9,    // driver lead pole (Hz), equal to the zero: no lead
@@ -29,8 +31,10 @@ module guava_front_rnm #(
     // auxiliary path and combiner
     parameter real K_A      = 1.0,       // v_g2 / v_in across C_A
     parameter real G_M2     = 75.0e-3,   // auxiliary transconductance (S)
+    parameter real A2_M2    = 0.0,       // square of i2(v_g2) (A/V^2), no first cut
     parameter real A3_M2    = 0.0,       // cubic of i2(v_g2) (A/V^3), no first cut
     parameter real G_M3     = 18.6e-3,   // follower, from the cancellation condition (S)
+    parameter real A2_M3    = 0.0,       // square of i3(v_gs3) (A/V^2), no first cut
     parameter real A3_M3    = 0.0,       // cubic of i3(v_gs3) (A/V^3), no first cut
     parameter real G_OUT    = 25.0e-3,   // output conductance, mixer model included (S)
     parameter real C_OUT    = 0.8e-12,   // mixer 0.5 pF plus devices (F)
@@ -170,19 +174,19 @@ module guava_front_rnm #(
 
             // stage targets from the held values
             held     = (SETTLE !== 1'b0);
-            x_target = A1 * v_in + A3_IN * v_in * v_in * v_in;
+            x_target = A1 * v_in + (A2_IN + A3_IN * v_in) * v_in * v_in;
             g4       = K_X * (v_x - w_x);
-            drive    = -A_D * g4 + A3_D * g4 * g4 * g4;
+            drive    = -A_D * g4 + (A2_D + A3_D * g4) * g4 * g4;
             y_target = LEAD * drive + (1.0 - LEAD) * v_lead;
             g3       = K_Y * (v_y - w_y);
             g2       = K_A * (v_in - w_a);
 
             // Combiner node C_OUT dv/dt = i3(g3 - v_out) - i2(g2) - G_REST v_out.
             // The linear part of i3 in v_out joins G_REST to make G_OUT, and
-            // the cubic parts are taken at the held output.
+            // the curved parts are taken at the held output.
             gate_source = g3 - v_out;
-            i3 = G_M3 * g3 + A3_M3 * gate_source * gate_source * gate_source;
-            i2 = G_M2 * g2 + A3_M2 * g2 * g2 * g2;
+            i3 = G_M3 * g3 + (A2_M3 + A3_M3 * gate_source) * gate_source * gate_source;
+            i2 = G_M2 * g2 + (A2_M2 + A3_M2 * g2) * g2 * g2;
 
             in_held = v_in;
             x_held  = v_x;
