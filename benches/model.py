@@ -69,6 +69,10 @@ def at_frequency(points, frequency):
     raise MeasureError(f"the ratio table has no point at {frequency:.4g} Hz")
 
 
+def product(*columns):
+    return [(points[0][0], math.prod(value for _, value in points)) for points in zip(*columns)]
+
+
 def in_band(points):
     selected = [(f, value) for f, value in points if FIT_BAND[0] <= f <= FIT_BAND[1]]
     if len(selected) < 6:
@@ -114,15 +118,19 @@ def block_parameters(folder):
     a1, f_x = rnm.fit_pole(in_band(h_x))
     a_d, f_zd, f_pd, f_y = rnm.fit_lead(in_band([(f, -value) for f, value in h_d]))
 
-    # Gate couplings, through the gate resistors and through the closed
-    # switches, the second against the first at the same frequency
+    # Gate couplings through the gate resistors, then each path with the
+    # switches closed against the same path with SETTLE low: RF_IN to G2,
+    # the source to G4 and G4 to G3
     couplings = ratios(folder / "ratios_coupling.txt", 3)
     settled = ratios(folder / "ratios_settle.txt", 3)
+    paths = (product(h_in, k_a), product(h_in, h_x, k_x), product(h_d, k_y))
     taus = {}
-    for gate, coupling, held, normal in zip("AXY", couplings, settled, (k_a, k_x, k_y)):
+    for gate, coupling, held, normal in zip("AXY", couplings, settled, paths):
         taus[f"coupling_gain_{gate.lower()}"], taus[f"TAU_G{gate}"] = rnm.fit_high_pass(coupling)
         relative = [(f, value / at_frequency(normal, f)) for f, value in held]
-        taus[f"TAU_S{gate}"], taus[f"settle_fit_db_{gate.lower()}"] = rnm.fit_settle(relative)
+        low, high, tau, error = rnm.fit_settle(relative)
+        taus.update({f"KL_S{gate}": low, f"KH_S{gate}": high, f"TAU_S{gate}": tau,
+                     f"settle_fit_error_{gate.lower()}": error})
 
     # The voltage gains are the RF node ratios, and each curve lends its
     # square and cubic in proportion. VB1 follows RF_IN by about 2% above 20 MHz, so A1
@@ -156,14 +164,14 @@ def block_parameters(folder):
         "V_OUT_PD": rf_out_pd,
         "T_WAKE": start_ns * 1e-9,
     }
-    parameters.update({name: value for name, value in taus.items() if name.startswith("TAU_")})
+    parameters.update({name: value for name, value in taus.items() if name[:3] in ("TAU", "KL_", "KH_")})
     report = {
         "r_l_ohm": r_l,
         "a1_dc": input_x[1],
         "a_d_dc": -driver[1],
         "h_in_1g": abs(at_frequency(h_in, GAIN_HZ)),
     }
-    report.update({name: value for name, value in taus.items() if not name.startswith("TAU_")})
+    report.update({name: value for name, value in taus.items() if name not in parameters})
     return parameters, report, gain_tr, gain_settle_tr
 
 
@@ -245,7 +253,9 @@ UNITS = {"R_B": ("r_b_ohm", 1), "G_M1": ("g_m1_ms", 1e3), "C_IN": ("c_in_ff", 1e
          "G_OUT": ("g_out_ms", 1e3), "C_OUT": ("c_out_ff", 1e15),
          "V_OUT_OP": ("v_out_op", 1), "V_OUT_PD": ("v_out_pd", 1), "T_WAKE": ("t_wake_ns", 1e9),
          "TAU_GA": ("tau_ga_ns", 1e9), "TAU_GX": ("tau_gx_ns", 1e9), "TAU_GY": ("tau_gy_ns", 1e9),
-         "TAU_SA": ("tau_sa_ps", 1e12), "TAU_SX": ("tau_sx_ps", 1e12), "TAU_SY": ("tau_sy_ps", 1e12)}
+         "TAU_SA": ("tau_sa_ps", 1e12), "TAU_SX": ("tau_sx_ps", 1e12), "TAU_SY": ("tau_sy_ps", 1e12),
+         "KL_SA": ("kl_sa", 1), "KH_SA": ("kh_sa", 1), "KL_SX": ("kl_sx", 1),
+         "KH_SX": ("kh_sx", 1), "KL_SY": ("kl_sy", 1), "KH_SY": ("kh_sy", 1)}
 
 
 def main():

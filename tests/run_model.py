@@ -85,6 +85,8 @@ def response(case, frequency):
         value /= 1 + s / (2 * math.pi * pole)
     for corner in numbers(case, "high_pass") if "high_pass" in case["settings"] else []:
         value *= (s / (2 * math.pi * corner)) / (1 + s / (2 * math.pi * corner))
+    for low, high, corner in [numbers(case, "shelf")] if "shelf" in case["settings"] else []:
+        value *= (low + s / (2 * math.pi * corner) * high) / (1 + s / (2 * math.pi * corner))
     for pair in [numbers(case, "resonance")] if "resonance" in case["settings"] else []:
         natural, quality = pair
         w = 2 * math.pi * natural
@@ -114,8 +116,8 @@ def ratio_case(case, folder):
         gain, tau = rnm.fit_high_pass(points)
         return {"gain": gain, "tau_ns": tau * 1e9}
     if kind == "settle":
-        tau, error = rnm.fit_settle(points)
-        return {"tau_ps": tau * 1e12, "error_db": error}
+        low, high, tau, error = rnm.fit_settle(points)
+        return {"low": low, "high": high, "tau_ps": tau * 1e12, "error": error}
     if kind == "pole":
         gain, pole = rnm.fit_pole(model.in_band(points))
         return {"gain": gain, "pole_ghz": pole * 1e-9}

@@ -179,11 +179,10 @@ def fit_lead(points):
 # ----------------------------------------------------------------------------
 
 # Each coupled gate is a high-pass of its source, gain s tau / (1 + s tau),
-# with tau the coupling capacitance against the gate resistor, or against the
-# bypass switch while SETTLE is high.
+# with tau the coupling capacitance against the gate resistor.
 COUPLING_MAX_ERROR = 0.02
 SETTLE_BAND = (0.7e9, 1.42e9)
-SETTLE_MAX_ERROR_DB = 1.0
+SETTLE_MAX_ERROR = 0.03
 SETTLE_TAU_RANGE = (1e-12, 1e-7)
 
 
@@ -214,42 +213,61 @@ def fit_high_pass(points):
     return gain, tau
 
 
-def settle_magnitude_error(points, tau):
-    total = 0.0
+def settle_residual(points, tau):
+    """Least-squares low- and high-frequency gains of (low + s tau high) /
+    (1 + s tau) for a set tau, and the rms error relative to the mean ratio.
+    The low-frequency gain is held at zero or above."""
+    equations = []
     for frequency, ratio in points:
-        omega_tau = 2 * math.pi * frequency * tau
-        model = omega_tau / math.sqrt(1 + omega_tau ** 2)
-        total += (20 * math.log10(abs(ratio) / model)) ** 2
-    return math.sqrt(total / len(points))
+        s = 2j * math.pi * frequency
+        for part in (lambda z: z.real, lambda z: z.imag):
+            equations.append(([part(1 / (1 + s * tau)), part(s * tau / (1 + s * tau))], part(ratio)))
+    low, high = least_squares(equations)
+    if low < 0:
+        low = 0.0
+        (high,) = least_squares([([row[1]], value) for row, value in equations])
+    error = 0.0
+    for frequency, ratio in points:
+        s = 2j * math.pi * frequency
+        error += abs((low + s * tau * high) / (1 + s * tau) - ratio) ** 2
+    scale = sum(abs(ratio) for _, ratio in points) / len(points)
+    return math.sqrt(error / len(points)) / scale, low, high
 
 
-# The switch's ratio is not a clean first-order section, because the bias line
-# behind it adds its own impedance. Tau is therefore fitted to the magnitude
-# over half an octave each side of 1 GHz, where the gain is read.
+# With SETTLE high the closed switch both shunts the gate and loads the node
+# that drives it through the coupling capacitor, so the ratio keeps a floor
+# below the corner and stays under one above it. A plain high-pass fitted to
+# the magnitude left 10 to 14 degrees of extra lead at 1 GHz, and the two
+# paths then summed wrongly. The ratio is fitted in complex form over half an
+# octave each side of 1 GHz, with tau searched in log steps and the two gains
+# solved at each. A free low-frequency gain ran negative on the nearly flat
+# auxiliary path, with tau at the end of its range, so it is held at zero or
+# above.
 def fit_settle(points):
-    """points: (frequency, complex ratio of the gate's coupling with SETTLE
-    high to the same with SETTLE low). Returns (tau, rms error in dB) of
-    s tau / (1 + s tau) in magnitude over SETTLE_BAND."""
+    """points: (frequency, complex ratio of a path with SETTLE high to the same
+    with SETTLE low). Returns (low, high, tau, rms error) of
+    (low + s tau high) / (1 + s tau) over SETTLE_BAND."""
     band = [(f, ratio) for f, ratio in points if SETTLE_BAND[0] * (1 - 1e-6) <= f <= SETTLE_BAND[1] * (1 + 1e-6)]
     if len(band) < 4:
         raise MeasureError("the SETTLE ratio does not cover 0.7 GHz to 1.4 GHz")
     if any(abs(ratio) == 0 or abs(ratio) > 1.02 for _, ratio in band):
-        raise MeasureError("the SETTLE ratio is not a high-pass below one")
-    low, high = (math.log10(limit) for limit in SETTLE_TAU_RANGE)
-    for _ in range(200):
-        first, second = low + (high - low) * 0.382, low + (high - low) * 0.618
-        if settle_magnitude_error(band, 10 ** first) < settle_magnitude_error(band, 10 ** second):
-            high = second
+        raise MeasureError("the SETTLE ratio is not a loss below one")
+    low_limit, high_limit = (math.log10(limit) for limit in SETTLE_TAU_RANGE)
+    grid = [low_limit + (high_limit - low_limit) * k / 100 for k in range(101)]
+    best = min(grid, key=lambda value: settle_residual(band, 10 ** value)[0])
+    step = (high_limit - low_limit) / 100
+    while step > 1e-7:
+        trials = [min(max(best + delta, low_limit), high_limit) for delta in (-step, step)]
+        better = [value for value in trials
+                  if settle_residual(band, 10 ** value)[0] < settle_residual(band, 10 ** best)[0]]
+        if better:
+            best = better[0]
         else:
-            low = first
-    tau = 10 ** ((low + high) / 2)
-    error = settle_magnitude_error(band, tau)
-    limits = [math.log10(limit) for limit in SETTLE_TAU_RANGE]
-    if min(abs(math.log10(tau) - limit) for limit in limits) < 1e-3:
-        raise MeasureError("the SETTLE fit ran to the end of its range")
-    if error > SETTLE_MAX_ERROR_DB:
-        raise MeasureError(f"the SETTLE ratio is not a first-order high-pass ({error:.2f} dB rms)")
-    return tau, error
+            step /= 2
+    error, low, high = settle_residual(band, 10 ** best)
+    if error > SETTLE_MAX_ERROR:
+        raise MeasureError(f"the SETTLE ratio is not a first-order section ({error:.2%} rms error)")
+    return low, high, 10 ** best, error
 
 
 # ----------------------------------------------------------------------------

@@ -100,12 +100,14 @@ ac lin 1 1e9 1e9
 let gain_settle = db(2 * v(rf_out) / v(src))
 echo "gain_settle_tr_db = $&gain_settle"
 
+* The closed switches load RF_IN, X and Y through the coupling capacitors,
+* so the SETTLE-high ratios span the stage before each coupling as well.
 alter chold = 1
 ac dec 20 5.01187e8 1.99527e9
-let k_a = v(xdut.xcore.g2) / v(rf_in)
-let k_x = v(xdut.xcore.g4) / v(xdut.xcore.x)
-let k_y = v(xdut.xcore.g3) / v(xdut.xcore.y)
-wrdata ratios_settle.txt k_a k_x k_y
+let s_a = v(xdut.xcore.g2) / v(src)
+let s_x = v(xdut.xcore.g4) / v(src)
+let s_y = v(xdut.xcore.g3) / v(xdut.xcore.g4)
+wrdata ratios_settle.txt s_a s_x s_y
 .endc
 
 .end

@@ -47,6 +47,14 @@ module guava_front_rnm #(
     parameter real TAU_SX   = 0.3e-9,    // SX and SXP closed, C_X (s)
     parameter real TAU_SY   = 0.3e-9,    // SY closed, C_Y (s)
 
+    // path gains with the switches closed, below and above TAU_S
+    parameter real KL_SA    = 0.0,
+    parameter real KH_SA    = 1.0,
+    parameter real KL_SX    = 0.0,
+    parameter real KH_SX    = 1.0,
+    parameter real KL_SY    = 0.0,
+    parameter real KH_SY    = 1.0,
+
     // levels and wake-up
     parameter real V_OUT_OP = 0.40,      // RF_OUT operating level (V)
     parameter real V_OUT_PD = 0.0,       // RF_OUT level in power-down (V)
@@ -175,11 +183,11 @@ module guava_front_rnm #(
             // stage targets from the held values
             held     = (SETTLE !== 1'b0);
             x_target = A1 * v_in + (A2_IN + A3_IN * v_in) * v_in * v_in;
-            g4       = K_X * (v_x - w_x);
+            g4       = K_X * ((held ? KH_SX : 1.0) * v_x - w_x);
             drive    = -A_D * g4 + (A2_D + A3_D * g4) * g4 * g4;
             y_target = LEAD * drive + (1.0 - LEAD) * v_lead;
-            g3       = K_Y * (v_y - w_y);
-            g2       = K_A * (v_in - w_a);
+            g3       = K_Y * ((held ? KH_SY : 1.0) * v_y - w_y);
+            g2       = K_A * ((held ? KH_SA : 1.0) * v_in - w_a);
 
             // Combiner node C_OUT dv/dt = i3(g3 - v_out) - i2(g2) - G_REST v_out.
             // The linear part of i3 in v_out joins G_REST to make G_OUT, and
@@ -205,10 +213,13 @@ module guava_front_rnm #(
             // closed switches left on each capacitor bleeds away through the
             // gate resistor. Tracking the source there as well would leave a
             // slow offset from every tone start in the two-tone records.
+            // The closed switches also load X, Y and RF_IN through the
+            // coupling capacitors, so each path keeps KL below its corner
+            // and KH above it rather than a plain high-pass.
             if (held) begin
-                w_a = settle_to(w_a, 0.5 * (in_held + v_in), dt, TAU_SA);
-                w_x = settle_to(w_x, 0.5 * (x_held + v_x), dt, TAU_SX);
-                w_y = settle_to(w_y, 0.5 * (y_held + v_y), dt, TAU_SY);
+                w_a = settle_to(w_a, (KH_SA - KL_SA) * 0.5 * (in_held + v_in), dt, TAU_SA);
+                w_x = settle_to(w_x, (KH_SX - KL_SX) * 0.5 * (x_held + v_x), dt, TAU_SX);
+                w_y = settle_to(w_y, (KH_SY - KL_SY) * 0.5 * (y_held + v_y), dt, TAU_SY);
             end else begin
                 w_a = settle_to(w_a, 0.0, dt, TAU_GA);
                 w_x = settle_to(w_x, 0.0, dt, TAU_GX);
