@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-guava_front_rnm is a SystemVerilog real-number model of the guava-front macro for a chip's simulations in Icarus Verilog (`iverilog -g2012`) and Verilator. It follows the signal path of the architecture: a common-gate input with R_B sets the input divider, the main path runs through X and the inverting driver to the follower gate, the auxiliary transconductance senses RF_IN, and the combiner node sums both currents into the output conductance and capacitance. Each stage carries a cubic term taken from its transfer curve. The model advances on each change of RF_IN, EN, SETTLE, VDD or VSS by the time since the last change, with exact exponential steps for every pole, so it holds no delay, timing check or fork.
+guava_front_rnm is a SystemVerilog real-number model of the guava-front macro for a chip's simulations in Icarus Verilog (`iverilog -g2012`) and Verilator. It follows the signal path of the architecture: a common-gate input with R_B sets the input divider, the main path runs through X and the inverting driver to the follower gate, the auxiliary transconductance senses RF_IN, and the combiner node sums both currents into the output conductance and capacitance. Each stage carries a square and a cubic term taken from its transfer curve. The model advances on each change of RF_IN, EN, SETTLE, VDD or VSS by the time since the last change, with exact exponential steps for every pole, so it holds no delay, timing check or fork.
 
 ## 2 Ports
 
@@ -25,19 +25,21 @@ The signal voltages below are deviations from the operating point. The source dr
 
     v_in = v_s G_S / (G_S + 1/R_B + G_M1 + s C_IN)
 
-The main path is v_x = (A1 v_in + A3_IN v_in^3) / (1 + s/w_X), v_g4 = K_X (v_x - w_x), and the driver gives v_y = (-A_D v_g4 + A3_D v_g4^3) (1 + s/w_ZD) / ((1 + s/w_PD)(1 + s/w_Y)) with the lead of its bypassed source resistor. The follower gate is v_g3 = K_Y (v_y - w_y), and the auxiliary gate v_g2 = K_A (v_in - w_a). Each w is the charge state of a coupling capacitor, described below, and is zero in steady operation. The combiner node is
+The main path is v_x = (A1 v_in + A2_IN v_in^2 + A3_IN v_in^3) / (1 + s/w_X), v_g4 = K_X (v_x - w_x), and the driver gives v_y = (-A_D v_g4 + A2_D v_g4^2 + A3_D v_g4^3) (1 + s/w_ZD) / ((1 + s/w_PD)(1 + s/w_Y)) with the lead of its bypassed source resistor. The follower gate is v_g3 = K_Y (v_y - w_y), and the auxiliary gate v_g2 = K_A (v_in - w_a). Each w is the charge state of a coupling capacitor, described below, and is zero in steady operation. The combiner node is
 
     C_OUT dv_out/dt = i3(v_g3 - v_out) - i2(v_g2) - (G_OUT - G_M3) v_out
 
-with i3(u) = G_M3 u + A3_M3 u^3 and i2(v) = G_M2 v + A3_M2 v^3, so that the linear limit is v_out = (G_M3 v_g3 - G_M2 v_g2) / G_OUT. RF_OUT = VSS + V_OUT_OP + v_out when the model is awake.
+with i3(u) = G_M3 u + A2_M3 u^2 + A3_M3 u^3 and i2(v) = G_M2 v + A2_M2 v^2 + A3_M2 v^3, so that the linear limit is v_out = (G_M3 v_g3 - G_M2 v_g2) / G_OUT.
+
+The square terms matter as much as the cubic ones. In cascade, the second-order products of one stage pass the next stage's square term and return at 2f1 - f2 and 2f2 - f1. The same happens at the combiner, where M2's second-order current reaches RF_OUT and then M3's v_gs = v_g3 - v_out. Without the squares the model's IIP3 at typ was 4.1 dB above the transistors' two-tone figure. The couplings are flat at RF with SETTLE low, so the difference-frequency products (20 MHz for the tones of the bench) pass them unattenuated, although C_X and C_Y with their gate resistors have corners near 13 MHz. RF_OUT = VSS + V_OUT_OP + v_out when the model is awake.
 
 With EN low or VDD - VSS below VDD_MIN, RF_OUT is VSS + V_OUT_PD and every state is cleared. After EN rises, the signal currents and the DC level follow a bias envelope 1 - exp(-t/tau) that reaches 90% at T_WAKE.
 
-While SETTLE is high (or unknown), the closed switches tie G2, G4 and G3 to their bias lines through their on-resistance, so each coupled gate is a first-order high-pass of its source. The w states are then low-passes of the sources,
+While SETTLE is high (or unknown), the closed switches tie G2, G4 and G3 to their bias lines through their on-resistance. Each coupled gate then becomes a high-pass of its source, and the switch also loads the node that drives it through the coupling capacitor (RF_IN through C_A, X through C_X and Y through C_Y). Each path is therefore a first-order section with a gain KL below its corner and KH above it. The w states are low-passes of the sources,
 
-    TAU_SA dw_a/dt = v_in - w_a,   TAU_SX dw_x/dt = v_x - w_x,   TAU_SY dw_y/dt = v_y - w_y
+    TAU_SA dw_a/dt = (KH_SA - KL_SA) v_in - w_a,   and likewise for w_x and w_y
 
-so that v_g2 = K_A v_in s TAU_SA / (1 + s TAU_SA), and likewise for G4 and G3. At 1 GHz and typ this costs about 2 dB of gain (10.9 dB with the transistors against 12.9 dB). When SETTLE falls, each w keeps its value, as the charge on the capacitor does, and decays to zero with the gate resistor's time constant (TAU_GA dw_a/dt = -w_a, and likewise). The couplings are otherwise taken as flat, because their corners through R_GA, R_GX and R_GY lie between 3 MHz and 15 MHz. The charge that the switches inject when they open is not modelled, so the short step that the transistors show at SETTLE falling is missing.
+and the gates are v_g2 = K_A (KH_SA v_in - w_a), v_g4 = K_X (KH_SX v_x - w_x) and v_g3 = K_Y (KH_SY v_y - w_y), so that v_g2 = K_A v_in (KL_SA + s TAU_SA KH_SA) / (1 + s TAU_SA). At 1 GHz and typ the closed switches cost 2.0 dB of gain (10.87 dB with the transistors against 12.88 dB). Most of it is the loading and not the gates' own high-pass. With RF_OUT held, the ratio v_x/v_in falls by 1.66 dB, v_y/v_g4 by 0.83 dB and v_in/v_s by 0.42 dB, while the three gate ratios alone account for a fall of only 1.07 dB in the short-circuit output current, against 1.62 dB on the transistors. When SETTLE falls, each w keeps its value, as the charge on the capacitor does, and decays to zero with the gate resistor's time constant (TAU_GA dw_a/dt = -w_a, and likewise), while the path gain returns from KH to 1 at once. The couplings are otherwise taken as flat, because their corners through R_GA, R_GX and R_GY lie between 3 MHz and 15 MHz. The charge that the switches inject when they open is not modelled, so the short step that the transistors show at SETTLE falling is missing.
 
 ## 4 Parameters
 
@@ -51,37 +53,57 @@ Every parameter is a real with a default at the first-cut target of the architec
 | C_IN | 0.7e-12 | F | input admittance at 1 GHz with RF_OUT held |
 | A1 | 4.48 | V/V | one-pole fit of v_x/v_in, 0.3 GHz to 3 GHz |
 | F_X | 8e9 | Hz | same fit |
+| A2_IN | 0 | V/V^2 | square of the v_x curve, scaled to A1 |
 | A3_IN | 0 | V/V^3 | cubic of the v_x curve, scaled to A1 |
 | K_X | 1 | | v_g4/v_x at 1 GHz |
 | A_D | 0.6 | V/V | lead fit of -v_y/v_g4, 0.3 GHz to 3 GHz |
+| A2_D | 0 | V/V^2 | square of the v_y curve, scaled to A_D |
 | A3_D | 0 | V/V^3 | cubic of the v_y curve, scaled to A_D |
 | F_ZD, F_PD | 10e9, 10e9 | Hz | zero and nearer pole of the same fit (equal: no lead) |
 | F_Y | 8e9 | Hz | other pole of the same fit |
 | K_Y | 1 | | v_g3/v_y at 1 GHz |
 | K_A | 1 | | v_g2/v_in at 1 GHz |
 | G_M2 | 75e-3 | S | slope of M2's current against its gate |
+| A2_M2 | 0 | A/V^2 | square of the same curve |
 | A3_M2 | 0 | A/V^3 | cubic of the same curve |
 | G_M3 | 18.6e-3 | S | slope of M3's current against its gate |
+| A2_M3 | 0 | A/V^2 | square of the same curve |
 | A3_M3 | 0 | A/V^3 | cubic of the same curve |
 | G_OUT | 25e-3 | S | real part of the output admittance at 1 GHz |
 | C_OUT | 0.8e-12 | F | imaginary part of the same admittance over w |
 | TAU_GA, TAU_GX, TAU_GY | 50e-9, 10e-9, 10e-9 | s | high-pass fit of v_g2/v_in, v_g4/v_x and v_g3/v_y from 0.1 MHz to 100 MHz |
-| TAU_SA, TAU_SX, TAU_SY | 1e-9, 0.3e-9, 0.3e-9 | s | magnitude fit of the same ratios with SETTLE high, over those with SETTLE low, from 0.7 GHz to 1.4 GHz |
+| TAU_SA, TAU_SX, TAU_SY | 1e-9, 0.3e-9, 0.3e-9 | s | complex fit of v_g2/v_s, v_g4/v_s and v_g3/v_g4 with SETTLE high, over the same with SETTLE low, from 0.7 GHz to 1.4 GHz |
+| KL_SA, KL_SX, KL_SY | 0, 0, 0 | | low-frequency gain of the same fit, zero or above |
+| KH_SA, KH_SX, KH_SY | 1, 1, 1 | | high-frequency gain of the same fit |
 | V_OUT_OP | 0.40 | V | RF_OUT at the operating point |
 | V_OUT_PD | 0 | V | RF_OUT in power-down |
 | T_WAKE | 60e-9 | s | EN to 90% of the enabled supply current (startup_en) |
 | VDD_MIN | 1.08 | V | fixed |
 
-The defaults with no first-cut target (the cubic terms) are zero, and the coupling factors are 1. G_M3 follows from the cancellation condition at the other first-cut values. TAU_GA to TAU_GY are the drawn gate resistors against the coupling capacitors, and TAU_SA to TAU_SY assume a few hundred ohms of switch resistance.
+The defaults with no first-cut target (the square and cubic terms) are zero, the coupling factors are 1, and KL and KH default to a plain high-pass. G_M3 follows from the cancellation condition at the other first-cut values. TAU_GA to TAU_GY are the drawn gate resistors against the coupling capacitors, and TAU_SA to TAU_SY assume a few hundred ohms of switch resistance.
 
-The ratios with SETTLE high are not clean first-order sections, because the bias line behind each switch adds its own impedance (at typ the apparent time constant of G3 falls from 0.58 ns at 0.1 GHz to 0.30 ns at 10 GHz). The time constants are therefore fitted to the magnitude near 1 GHz, where the gain is read, and a fit worse than 1 dB rms there is refused.
+The SETTLE-high ratios are fitted in complex form near 1 GHz, where the gain is read, because the output is the sum of two paths and a phase error moves the sum. The time constant is searched in log steps from 1 ps to 100 ns, with KL and KH solved by least squares at each, and a fit worse than 3% rms is refused. KL is held at zero or above, because a free fit of the nearly flat auxiliary path ran it to -14 with the time constant at the end of its range.
 
 ## 5 Model bench
 
-The model bench (`signoff sim signoff/guava_front.toml model --corner typ`) runs three decks of benches/model on the extracted core under the bias schematic, one ngspice thread each. small_signal.sp takes the operating point, the transistor gain at 1 GHz, the forward node ratios from 0.1 GHz to 10 GHz with RF_OUT held at AC ground by a 1 F capacitor, the gate couplings from 0.1 MHz to 100 MHz, and the output admittance with the source quiet. It then raises SETTLE through the kit buffer and takes the gain at 1 GHz and the gate couplings from 0.5 GHz to 2 GHz again, with the bias settled. The ratios are taken with RF_OUT held because RF_OUT feeds back into G3 and G2, and the output admittance already holds that feedback. curves.sp sweeps each stage's input by +-30 mV in 3 mV steps about its bias point, with SETTLE high and an offset source in the bias line of the swept gate, and with RF_IN and RF_OUT held at their operating levels. wake.sp is the startup_en bench with the power-down level of RF_OUT added.
+The model bench (`signoff sim signoff/guava_front.toml model --corner typ`) runs three decks of benches/model on the extracted core under the bias schematic, one ngspice thread each. small_signal.sp takes the operating point, the transistor gain at 1 GHz, the forward node ratios from 0.1 GHz to 10 GHz with RF_OUT held at AC ground by a 1 F capacitor, the gate couplings from 0.1 MHz to 100 MHz, and the output admittance with the source quiet. It then raises SETTLE through the kit buffer and takes the gain at 1 GHz and the paths v_g2/v_s, v_g4/v_s and v_g3/v_g4 from 0.5 GHz to 2 GHz, with the bias settled. The ratios are taken with RF_OUT held because RF_OUT feeds back into G3 and G2, and the output admittance already holds that feedback. curves.sp sweeps each stage's input by +-30 mV in 3 mV steps about its bias point, with SETTLE high and an offset source in the bias line of the swept gate, and with RF_IN and RF_OUT held at their operating levels. wake.sp is the startup_en bench with the power-down level of RF_OUT added.
 
 The curves are fitted at degree 5 over the whole +-30 mV. The cubic term of the nearly linear driver is then about twenty times the scatter of the solver at reltol 1e-6, while the fifth-order term keeps the curvature further out from biasing it. The model then runs in Icarus with a fixed 2 ps step, starting 1 us after EN so that the bias envelope has settled, with a 1 GHz tone at -40 dBm for the gain and two tones at 1.00 GHz and 1.02 GHz at -40, -35 and -30 dBm each for IIP3. Input power is the available power of the source, V_s^2/(8 x 50 ohm) for a peak source voltage V_s. Each record is a 50 ns window, a whole number of periods of every tone and product. IIP3 is read at the lowest level from the weaker fundamental and the stronger third-order product, and only when the products rise 3 +- 0.1 dB and the fundamentals 1 +- 0.03 dB per dB of input.
 
 The gain with SETTLE high is read from a third model run that keeps SETTLE high past the record. The tones fade in over the 10 ns before the record, so that the high-pass starts with no offset on the gates.
 
 The bench prints gain_db (model), gain_tr_db (transistors), gain_error_db and iip3_dbm, with every fitted parameter. It also prints the gain at 1 GHz with SETTLE high, gain_settle_db (model) and gain_settle_tr_db (transistors), and their difference gain_settle_error_db. This difference is a datasheet figure and has no limit. It exits non-zero when a run fails, a figure is missing, a fit is out of sense or the slopes are wrong.
+
+## 6 Figures
+
+The figures below come from `signoff sim signoff/guava_front.toml model --corner C --samples 0`, one corner at a time, with the extracted core under the bias schematic. CPU is the bench's own figure (ngspice and Icarus together), and the transistor two-tone run at typ (doc/plots/linearity.md) gives an IIP3 of -1.17 dBm.
+
+| corner | gain, transistors (dB) | gain, model (dB) | gain_error_db | gain with SETTLE high, transistors (dB) | gain with SETTLE high, model (dB) | gain_settle_error_db | iip3_dbm, model | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| typ | 12.88 | 12.86 | 0.023 | 10.87 | 10.91 | 0.037 | -1.04 | 52.6 |
+| slow_hot | 12.54 | 12.52 | 0.016 | 11.06 | 11.08 | 0.016 | -0.96 | 50.5 |
+| slow_cold | 13.07 | 13.03 | 0.035 | 11.64 | 11.65 | 0.005 | -3.32 | 57.5 |
+| fast_cold | 12.68 | 12.63 | 0.046 | 9.88 | 9.94 | 0.058 | -1.06 | 50.0 |
+| fast_hot | 12.19 | 12.17 | 0.016 | 9.27 | 9.35 | 0.073 | 0.07 | 50.0 |
+
+The third-order products rise 2.994 to 2.996 dB per dB of input at every corner.
