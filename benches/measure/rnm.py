@@ -237,7 +237,7 @@ def settle_residual(points, tau):
 # With SETTLE high the closed switch both shunts the gate and loads the node
 # that drives it through the coupling capacitor, so the ratio keeps a floor
 # below the corner and stays under one above it. A plain high-pass fitted to
-# the magnitude left 10 to 14 degrees of extra lead at 1 GHz, and the two
+# the magnitude left 8 to 15 degrees of extra lead at 1 GHz, and the two
 # paths then summed wrongly. The ratio is fitted in complex form over half an
 # octave each side of 1 GHz, with tau searched in log steps and the two gains
 # solved at each. A free low-frequency gain ran negative on the nearly flat

@@ -26,4 +26,15 @@ The cubic terms alone give 0.40 of the product. The square terms give the rest, 
 
 The model carries A2_IN, A2_D, A2_M2 and A2_M3 from the same curve fits, scaled to the RF gains as the cubic terms are. The IIP3 at typ is then -1.04 dBm against -1.17 dBm on the transistors, and the gain does not move (12.86 dB).
 
-The model's couplings are flat with SETTLE low, so the 20 MHz difference products pass C_X and C_Y unattenuated, whereas on the transistors the gate resistors set corners near 13 MHz. A trial with true high-passes there, which needed a 400 ns fade-in of the tones to keep the offsets of the tone start out of the record, lowered the model's products by 1.0 dB to 1.4 dB, so about 0.6 dB of IIP3. The close agreement at typ therefore rests partly on an opposite error of about that size elsewhere (the nonlinear input conductance, M2's drain conductance at RF_OUT and the nonlinear capacitances are not modelled). The fade-in would have cost about eight times the Icarus steps of each two-tone run, so the couplings stay flat. A transistor two-tone run with a stage made linear was not made, because the extracted core has no such switch.
+The agreement at typ is closer than the model's physics supports. Further terms were read from DC sweeps at typ and tried in a copy of the model, one group at a time on top of the squares. None of them was kept, because together they move the IIP3 away from the transistors.
+
+| added to the model with squares | IIP3 at typ (dBm) |
+|---|---|
+| nothing (the model as kept) | -1.04 |
+| input conductance, -33.7 mA/V^2 and -54.9 mA/V^3 at RF_IN | 0.83 |
+| output current against RF_OUT with the gates held, beyond M3's own terms (10.8 mA/V^2 and -17.1 mA/V^3) | -1.52 |
+| M2's transconductance against RF_OUT (23.5 mA/V^2 and 49 mA/V^3 cross terms) | -0.51 |
+| both RF_OUT groups | 0.07 |
+| all three groups | 0.33 |
+
+The model's couplings are flat with SETTLE low, so the 20 MHz difference products pass C_X and C_Y unattenuated, whereas on the transistors the gate resistors set corners near 13 MHz. A trial with true high-passes there, which needed a 400 ns fade-in of the tones to keep the offsets of the tone start out of the record, lowered the model's products by 1.0 dB to 1.4 dB, so about 0.6 dB of IIP3. With every term that the DC curves give, the model would therefore read about 2 dB above the transistors. The rest is probably in the nonlinear capacitances (M2's gate, the junctions at RF_OUT, which swings about four times RF_IN) and in VB1 following RF_IN at RF, which no DC curve holds. A transistor two-tone run with a stage made linear was not made, because the extracted core has no such switch, and no run at lower tone frequencies was made to separate the capacitances. The fade-in would have cost about eight times the Icarus steps of each two-tone run, so the couplings stay flat.

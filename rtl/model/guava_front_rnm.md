@@ -29,9 +29,9 @@ The main path is v_x = (A1 v_in + A2_IN v_in^2 + A3_IN v_in^3) / (1 + s/w_X), v_
 
     C_OUT dv_out/dt = i3(v_g3 - v_out) - i2(v_g2) - (G_OUT - G_M3) v_out
 
-with i3(u) = G_M3 u + A2_M3 u^2 + A3_M3 u^3 and i2(v) = G_M2 v + A2_M2 v^2 + A3_M2 v^3, so that the linear limit is v_out = (G_M3 v_g3 - G_M2 v_g2) / G_OUT.
+with i3(u) = G_M3 u + A2_M3 u^2 + A3_M3 u^3 and i2(v) = G_M2 v + A2_M2 v^2 + A3_M2 v^3, so that the linear limit is v_out = (G_M3 v_g3 - G_M2 v_g2) / G_OUT. RF_OUT = VSS + V_OUT_OP + v_out when the model is awake.
 
-The square terms matter as much as the cubic ones. In cascade, the second-order products of one stage pass the next stage's square term and return at 2f1 - f2 and 2f2 - f1. The same happens at the combiner, where M2's second-order current reaches RF_OUT and then M3's v_gs = v_g3 - v_out. Without the squares the model's IIP3 at typ was 4.1 dB above the transistors' two-tone figure. The couplings are flat at RF with SETTLE low, so the difference-frequency products (20 MHz for the tones of the bench) pass them unattenuated, although C_X and C_Y with their gate resistors have corners near 13 MHz. RF_OUT = VSS + V_OUT_OP + v_out when the model is awake.
+The square terms matter as much as the cubic ones. In cascade, the second-order products of one stage pass the next stage's square term and return at 2f1 - f2 and 2f2 - f1. The same happens at the combiner, where M2's second-order current reaches RF_OUT and then M3's v_gs = v_g3 - v_out. Without the squares the model's IIP3 at typ was 4.1 dB above the transistors' two-tone figure. The couplings are flat at RF with SETTLE low, so the difference-frequency products (20 MHz for the tones of the bench) pass them unattenuated, although C_X and C_Y with their gate resistors have corners near 13 MHz. The model also leaves out terms that further DC sweeps give (the curvature of the input conductance, the output current against RF_OUT and M2's transconductance against RF_OUT). With those and true high-passes at the difference frequency, the IIP3 at typ would read about 2 dB higher, so the close agreement with the transistors rests partly on errors that cancel (the note Model IIP3 without the square terms, section 3).
 
 With EN low or VDD - VSS below VDD_MIN, RF_OUT is VSS + V_OUT_PD and every state is cleared. After EN rises, the signal currents and the DC level follow a bias envelope 1 - exp(-t/tau) that reaches 90% at T_WAKE.
 
@@ -106,4 +106,4 @@ The figures below come from `signoff sim signoff/guava_front.toml model --corner
 | fast_cold | 12.68 | 12.63 | 0.046 | 9.88 | 9.94 | 0.058 | -1.06 | 50.0 |
 | fast_hot | 12.19 | 12.17 | 0.016 | 9.27 | 9.35 | 0.073 | 0.07 | 50.0 |
 
-The third-order products rise 2.994 to 2.996 dB per dB of input at every corner.
+The third-order products rise 2.993 to 2.996 dB per dB of input at every corner.
