@@ -133,8 +133,8 @@ def block_parameters(folder):
                      f"settle_fit_error_{gate.lower()}": error})
 
     # The voltage gains are the RF node ratios, and each curve lends its
-    # square and cubic in proportion. VB1 follows RF_IN by about 2% above 20 MHz, so A1
-    # at RF is below the slope of the DC curve.
+    # square and cubic in proportion. VB1 follows RF_IN by about 2% above
+    # 20 MHz, so A1 at RF is below the slope of the DC curve.
     parameters = {
         "R_B": 1 / (g_input - g_m1),
         "G_M1": g_m1,
