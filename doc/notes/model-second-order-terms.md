@@ -37,4 +37,13 @@ The agreement at typ is closer than the model's physics supports. Further terms 
 | both RF_OUT groups | 0.07 |
 | all three groups | 0.33 |
 
-The model's couplings are flat with SETTLE low, so the 20 MHz difference products pass C_X and C_Y unattenuated, whereas on the transistors the gate resistors set corners near 13 MHz. A trial with true high-passes there, which needed a 400 ns fade-in of the tones to keep the offsets of the tone start out of the record, lowered the model's products by 1.0 dB to 1.4 dB, so about 0.6 dB of IIP3. With every term that the DC curves give, the model would therefore read about 2 dB above the transistors. The rest is probably in the nonlinear capacitances (M2's gate, the junctions at RF_OUT, which swings about four times RF_IN) and in VB1 following RF_IN at RF, which no DC curve holds. A transistor two-tone run with a stage made linear was not made, because the extracted core has no such switch, and no run at lower tone frequencies was made to separate the capacitances. The fade-in would have cost about eight times the Icarus steps of each two-tone run, so the couplings stay flat.
+The model's couplings are flat with SETTLE low, so the 20 MHz difference products pass C_X and C_Y unattenuated, whereas on the transistors the gate resistors set corners near 13 MHz. A trial with true high-passes there, which needed a 400 ns fade-in of the tones to keep the offsets of the tone start out of the record, lowered the model's products by 1.0 dB to 1.4 dB, so about 0.6 dB of IIP3. With every term that the DC curves give, the model would therefore read about 2 dB above the transistors.
+
+To test whether nonlinear capacitances make up the difference, the transistor two-tone deck was run once more at typ with the tones moved to 0.50 GHz and 0.52 GHz (same levels, step and window, outside the project's benches). The table compares it with the model at the same tones.
+
+| tones | transistors, -30 dBm and -25 dBm (dBm) | model as kept (dBm) | model with the three groups above (dBm) |
+|---|---|---|---|
+| 1.00 GHz and 1.02 GHz | -1.00, -1.17 | -1.04 | 0.33 |
+| 0.50 GHz and 0.52 GHz | -0.83, -1.08 | -1.05 | 1.63 |
+
+The transistors' intercept moves by only 0.1 dB to 0.2 dB when the capacitive currents halve, so the capacitances do not make up the 2 dB. The missing pessimistic part is more likely at the 20 MHz difference frequency, where the second-order products can move the bias lines and the coupled gates, and the model has neither. This was not tested further. A transistor two-tone run with a stage made linear was not made, because the extracted core has no such switch. The fade-in would have cost about eight times the Icarus steps of each two-tone run, so the couplings stay flat.

@@ -31,7 +31,7 @@ The main path is v_x = (A1 v_in + A2_IN v_in^2 + A3_IN v_in^3) / (1 + s/w_X), v_
 
 with i3(u) = G_M3 u + A2_M3 u^2 + A3_M3 u^3 and i2(v) = G_M2 v + A2_M2 v^2 + A3_M2 v^3, so that the linear limit is v_out = (G_M3 v_g3 - G_M2 v_g2) / G_OUT. RF_OUT = VSS + V_OUT_OP + v_out when the model is awake.
 
-The square terms matter as much as the cubic ones. In cascade, the second-order products of one stage pass the next stage's square term and return at 2f1 - f2 and 2f2 - f1. The same happens at the combiner, where M2's second-order current reaches RF_OUT and then M3's v_gs = v_g3 - v_out. Without the squares the model's IIP3 at typ was 4.1 dB above the transistors' two-tone figure. The couplings are flat at RF with SETTLE low, so the difference-frequency products (20 MHz for the tones of the bench) pass them unattenuated, although C_X and C_Y with their gate resistors have corners near 13 MHz. The model also leaves out terms that further DC sweeps give (the curvature of the input conductance, the output current against RF_OUT and M2's transconductance against RF_OUT). With those and true high-passes at the difference frequency, the IIP3 at typ would read about 2 dB higher, so the close agreement with the transistors rests partly on errors that cancel (the note Model IIP3 without the square terms, section 3).
+The square terms matter as much as the cubic ones. In cascade, the second-order products of one stage pass the next stage's square term and return at 2f1 - f2 and 2f2 - f1. The same happens at the combiner, where M2's second-order current reaches RF_OUT and then M3's v_gs = v_g3 - v_out. Without the squares the model's IIP3 at typ was 4.1 dB above the transistors' two-tone figure. The couplings are flat at RF with SETTLE low, so the difference-frequency products (20 MHz for the tones of the bench) pass them unattenuated, although C_X and C_Y with their gate resistors have corners near 13 MHz. The model also leaves out terms that further DC sweeps give (the curvature of the input conductance, the output current against RF_OUT and M2's transconductance against RF_OUT). With those and true high-passes at the difference frequency, the IIP3 at typ would read about 2 dB higher, so the close agreement with the transistors rests partly on errors that cancel (the note Model IIP3 without the square terms, section 3). At 0.50 GHz and 0.52 GHz the model as kept reads -1.05 dBm and the transistors -1.08 dBm.
 
 With EN low or VDD - VSS below VDD_MIN, RF_OUT is VSS + V_OUT_PD and every state is cleared. After EN rises, the signal currents and the DC level follow a bias envelope 1 - exp(-t/tau) that reaches 90% at T_WAKE.
 
