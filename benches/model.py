@@ -27,6 +27,7 @@ GAIN_LEVEL_DBM = -40.0
 TWO_TONE_DBM = (-40.0, -35.0, -30.0)
 STEP_PS = 2
 WINDOW_NS = 50
+SETTLE_HELD_NS = 100000
 
 
 # ----------------------------------------------------------------------------
@@ -68,6 +69,10 @@ def at_frequency(points, frequency):
     raise MeasureError(f"the ratio table has no point at {frequency:.4g} Hz")
 
 
+def product(*columns):
+    return [(points[0][0], math.prod(value for _, value in points)) for points in zip(*columns)]
+
+
 def in_band(points):
     selected = [(f, value) for f, value in points if FIT_BAND[0] <= f <= FIT_BAND[1]]
     if len(selected) < 6:
@@ -80,6 +85,7 @@ def block_parameters(folder):
     rf_in_op = figure(small, "rf_in_op_v", "small_signal")
     rf_out_op = figure(small, "rf_out_op_v", "small_signal")
     gain_tr = figure(small, "gain_tr_db", "small_signal")
+    gain_settle_tr = figure(small, "gain_settle_tr_db", "small_signal")
     y_out = complex(figure(small, "y_out_re", "small_signal"),
                     figure(small, "y_out_im", "small_signal"))
 
@@ -112,18 +118,34 @@ def block_parameters(folder):
     a1, f_x = rnm.fit_pole(in_band(h_x))
     a_d, f_zd, f_pd, f_y = rnm.fit_lead(in_band([(f, -value) for f, value in h_d]))
 
+    # Gate couplings through the gate resistors, then each path with the
+    # switches closed against the same path with SETTLE low: RF_IN to G2,
+    # the source to G4 and G4 to G3
+    couplings = ratios(folder / "ratios_coupling.txt", 3)
+    settled = ratios(folder / "ratios_settle.txt", 3)
+    paths = (product(h_in, k_a), product(h_in, h_x, k_x), product(h_d, k_y))
+    taus = {}
+    for gate, coupling, held, normal in zip("AXY", couplings, settled, paths):
+        taus[f"coupling_gain_{gate.lower()}"], taus[f"TAU_G{gate}"] = rnm.fit_high_pass(coupling)
+        relative = [(f, value / at_frequency(normal, f)) for f, value in held]
+        low, high, tau, error = rnm.fit_settle(relative)
+        taus.update({f"KL_S{gate}": low, f"KH_S{gate}": high, f"TAU_S{gate}": tau,
+                     f"settle_fit_error_{gate.lower()}": error})
+
     # The voltage gains are the RF node ratios, and each curve lends its
-    # cubic in proportion. VB1 follows RF_IN by about 2% above 20 MHz, so A1
-    # at RF is below the slope of the DC curve.
+    # square and cubic in proportion. VB1 follows RF_IN by about 2% above
+    # 20 MHz, so A1 at RF is below the slope of the DC curve.
     parameters = {
         "R_B": 1 / (g_input - g_m1),
         "G_M1": g_m1,
         "C_IN": at_frequency(y_in, GAIN_HZ).imag / (2 * math.pi * GAIN_HZ),
         "A1": a1,
         "F_X": f_x,
+        "A2_IN": input_x[2] * a1 / input_x[1],
         "A3_IN": input_x[3] * a1 / input_x[1],
         "K_X": abs(at_frequency(k_x, GAIN_HZ)),
         "A_D": a_d,
+        "A2_D": driver[2] * a_d / -driver[1],
         "A3_D": driver[3] * a_d / -driver[1],
         "F_ZD": f_zd,
         "F_PD": f_pd,
@@ -131,8 +153,10 @@ def block_parameters(folder):
         "K_Y": abs(at_frequency(k_y, GAIN_HZ)),
         "K_A": abs(at_frequency(k_a, GAIN_HZ)),
         "G_M2": -auxiliary[1],
+        "A2_M2": -auxiliary[2],
         "A3_M2": -auxiliary[3],
         "G_M3": follower[1],
+        "A2_M3": follower[2],
         "A3_M3": follower[3],
         "G_OUT": y_out.real,
         "C_OUT": y_out.imag / (2 * math.pi * GAIN_HZ),
@@ -140,13 +164,15 @@ def block_parameters(folder):
         "V_OUT_PD": rf_out_pd,
         "T_WAKE": start_ns * 1e-9,
     }
+    parameters.update({name: value for name, value in taus.items() if name[:3] in ("TAU", "KL_", "KH_")})
     report = {
         "r_l_ohm": r_l,
         "a1_dc": input_x[1],
         "a_d_dc": -driver[1],
         "h_in_1g": abs(at_frequency(h_in, GAIN_HZ)),
     }
-    return parameters, report, gain_tr
+    report.update({name: value for name, value in taus.items() if name not in parameters})
+    return parameters, report, gain_tr, gain_settle_tr
 
 
 # ----------------------------------------------------------------------------
@@ -169,11 +195,13 @@ def amplitude(dbm):
     return math.sqrt(8 * rnm.SOURCE_OHMS * 1e-3 * 10 ** (dbm / 10))
 
 
-def run_model(folder, parameter_file, name, tones, level_dbm, vdd):
+def run_model(folder, parameter_file, name, tones, level_dbm, vdd, settle_ns=None):
     image = folder / f"{name}.vvp"
     settings = {"TONES": tones, "AMPLITUDE": amplitude(level_dbm), "VDD_LEVEL": vdd,
                 "STEP_PS": STEP_PS, "WINDOW_NS": WINDOW_NS,
                 "TONE_1": TONE_LOW, "TONE_2": TONE_HIGH}
+    if settle_ns is not None:
+        settings["SETTLE_NS"] = settle_ns
     command = ["iverilog", "-g2012", "-o", str(image),
                "-s", "guava_front_rnm_tb", "-s", "guava_front_rnm_params"]
     command += [f"-Pguava_front_rnm_tb.{key}={value!r}" for key, value in settings.items()]
@@ -197,13 +225,18 @@ def model_figures(folder, parameters, vdd):
     inputs, outputs = run_model(folder, parameter_file, "model_gain", 1, GAIN_LEVEL_DBM, vdd)
     gain = rnm.gain_db(inputs, outputs, GAIN_HZ, step)
 
+    # SETTLE stays high past the record
+    inputs, outputs = run_model(folder, parameter_file, "model_gain_settle", 1, GAIN_LEVEL_DBM,
+                                vdd, SETTLE_HELD_NS)
+    gain_settle = rnm.gain_db(inputs, outputs, GAIN_HZ, step)
+
     levels = []
     for level in TWO_TONE_DBM:
         inputs, outputs = run_model(folder, parameter_file, f"model_two_tone_{-level:.0f}",
                                     2, level, vdd)
         levels.append(rnm.two_tone(inputs, outputs, TONE_LOW, TONE_HIGH, step))
     iip3, product_slope, _ = rnm.iip3_dbm(levels)
-    return gain, iip3, product_slope
+    return gain, gain_settle, iip3, product_slope
 
 
 # ----------------------------------------------------------------------------
@@ -211,26 +244,31 @@ def model_figures(folder, parameters, vdd):
 # ----------------------------------------------------------------------------
 
 UNITS = {"R_B": ("r_b_ohm", 1), "G_M1": ("g_m1_ms", 1e3), "C_IN": ("c_in_ff", 1e15),
-         "A1": ("a1", 1), "F_X": ("f_x_ghz", 1e-9), "A3_IN": ("a3_in", 1),
-         "K_X": ("k_x", 1), "A_D": ("a_d", 1), "A3_D": ("a3_d", 1),
+         "A1": ("a1", 1), "F_X": ("f_x_ghz", 1e-9), "A2_IN": ("a2_in", 1), "A3_IN": ("a3_in", 1),
+         "K_X": ("k_x", 1), "A_D": ("a_d", 1), "A2_D": ("a2_d", 1), "A3_D": ("a3_d", 1),
          "F_ZD": ("f_zd_ghz", 1e-9), "F_PD": ("f_pd_ghz", 1e-9), "F_Y": ("f_y_ghz", 1e-9),
          "K_Y": ("k_y", 1), "K_A": ("k_a", 1), "G_M2": ("g_m2_ms", 1e3),
-         "A3_M2": ("a3_m2_ma", 1e3), "G_M3": ("g_m3_ms", 1e3), "A3_M3": ("a3_m3_ma", 1e3),
+         "A2_M2": ("a2_m2_ma", 1e3), "A3_M2": ("a3_m2_ma", 1e3), "G_M3": ("g_m3_ms", 1e3),
+         "A2_M3": ("a2_m3_ma", 1e3), "A3_M3": ("a3_m3_ma", 1e3),
          "G_OUT": ("g_out_ms", 1e3), "C_OUT": ("c_out_ff", 1e15),
-         "V_OUT_OP": ("v_out_op", 1), "V_OUT_PD": ("v_out_pd", 1), "T_WAKE": ("t_wake_ns", 1e9)}
+         "V_OUT_OP": ("v_out_op", 1), "V_OUT_PD": ("v_out_pd", 1), "T_WAKE": ("t_wake_ns", 1e9),
+         "TAU_GA": ("tau_ga_ns", 1e9), "TAU_GX": ("tau_gx_ns", 1e9), "TAU_GY": ("tau_gy_ns", 1e9),
+         "TAU_SA": ("tau_sa_ps", 1e12), "TAU_SX": ("tau_sx_ps", 1e12), "TAU_SY": ("tau_sy_ps", 1e12),
+         "KL_SA": ("kl_sa", 1), "KH_SA": ("kh_sa", 1), "KL_SX": ("kl_sx", 1),
+         "KH_SX": ("kh_sx", 1), "KL_SY": ("kl_sy", 1), "KH_SY": ("kh_sy", 1)}
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     try:
-        parameters, report, gain_tr = block_parameters(folder)
+        parameters, report, gain_tr, gain_settle_tr = block_parameters(folder)
         for name, value in parameters.items():
             label, scale = UNITS[name]
             print(f"{label} = {value * scale:.6g}")
         for label, value in report.items():
             print(f"{label} = {value:.6g}")
-        gain, iip3, product_slope = model_figures(folder, parameters, vdd)
+        gain, gain_settle, iip3, product_slope = model_figures(folder, parameters, vdd)
     except MeasureError as error:
         print(f"model: {error}")
         return 1
@@ -242,6 +280,9 @@ def main():
     print(f"gain_tr_db = {gain_tr:.4f}")
     print(f"gain_db = {gain:.4f}")
     print(f"gain_error_db = {abs(gain - gain_tr):.4f}")
+    print(f"gain_settle_tr_db = {gain_settle_tr:.4f}")
+    print(f"gain_settle_db = {gain_settle:.4f}")
+    print(f"gain_settle_error_db = {abs(gain_settle - gain_settle_tr):.4f}")
     print(f"iip3_dbm = {iip3:.3f}")
     print(f"cpu_s = {cpu:.1f}")
     return 0

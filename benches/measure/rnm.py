@@ -175,6 +175,102 @@ def fit_lead(points):
 
 
 # ----------------------------------------------------------------------------
+# Gate couplings
+# ----------------------------------------------------------------------------
+
+# Each coupled gate is a high-pass of its source, gain s tau / (1 + s tau),
+# with tau the coupling capacitance against the gate resistor.
+COUPLING_MAX_ERROR = 0.02
+SETTLE_BAND = (0.7e9, 1.42e9)
+SETTLE_MAX_ERROR = 0.03
+SETTLE_TAU_RANGE = (1e-12, 1e-7)
+
+
+def fit_high_pass(points):
+    """points: (frequency, complex ratio). Returns (gain, tau) of
+    gain s tau / (1 + s tau), refined by reweighting the linearised fit."""
+    if len(points) < 4:
+        raise MeasureError("the coupling table holds fewer than four points")
+    tau = None
+    for _ in range(4):
+        equations = []
+        for frequency, ratio in points:
+            omega = 2 * math.pi * frequency
+            weight = 1.0 if tau is None else 1 / abs(1 + 1j * omega * tau)
+            equations.append(([0.0, weight * omega * ratio.imag], weight * ratio.real))
+            equations.append(([weight * omega, -weight * omega * ratio.real], weight * ratio.imag))
+        product, tau = least_squares(equations)
+        if tau <= 0:
+            raise MeasureError("the coupling has no high-pass corner in the band")
+    gain = product / tau
+    error = 0.0
+    for frequency, ratio in points:
+        s = 2j * math.pi * frequency
+        error += abs(gain * s * tau / (1 + s * tau) - ratio) ** 2
+    error = math.sqrt(error / len(points)) / abs(gain)
+    if gain <= 0 or error > COUPLING_MAX_ERROR:
+        raise MeasureError(f"the coupling is not a first-order high-pass ({error:.2%} rms error)")
+    return gain, tau
+
+
+def settle_residual(points, tau):
+    """Least-squares low- and high-frequency gains of (low + s tau high) /
+    (1 + s tau) for a set tau, and the rms error relative to the mean ratio.
+    The low-frequency gain is held at zero or above."""
+    equations = []
+    for frequency, ratio in points:
+        s = 2j * math.pi * frequency
+        for part in (lambda z: z.real, lambda z: z.imag):
+            equations.append(([part(1 / (1 + s * tau)), part(s * tau / (1 + s * tau))], part(ratio)))
+    low, high = least_squares(equations)
+    if low < 0:
+        low = 0.0
+        (high,) = least_squares([([row[1]], value) for row, value in equations])
+    error = 0.0
+    for frequency, ratio in points:
+        s = 2j * math.pi * frequency
+        error += abs((low + s * tau * high) / (1 + s * tau) - ratio) ** 2
+    scale = sum(abs(ratio) for _, ratio in points) / len(points)
+    return math.sqrt(error / len(points)) / scale, low, high
+
+
+# With SETTLE high the closed switch both shunts the gate and loads the node
+# that drives it through the coupling capacitor, so the ratio keeps a floor
+# below the corner and stays under one above it. A plain high-pass fitted to
+# the magnitude left 8 to 15 degrees of extra lead at 1 GHz, and the two
+# paths then summed wrongly. The ratio is fitted in complex form over half an
+# octave each side of 1 GHz, with tau searched in log steps and the two gains
+# solved at each. A free low-frequency gain ran negative on the nearly flat
+# auxiliary path, with tau at the end of its range, so it is held at zero or
+# above.
+def fit_settle(points):
+    """points: (frequency, complex ratio of a path with SETTLE high to the same
+    with SETTLE low). Returns (low, high, tau, rms error) of
+    (low + s tau high) / (1 + s tau) over SETTLE_BAND."""
+    band = [(f, ratio) for f, ratio in points if SETTLE_BAND[0] * (1 - 1e-6) <= f <= SETTLE_BAND[1] * (1 + 1e-6)]
+    if len(band) < 4:
+        raise MeasureError("the SETTLE ratio does not cover 0.7 GHz to 1.4 GHz")
+    if any(abs(ratio) == 0 or abs(ratio) > 1.02 for _, ratio in band):
+        raise MeasureError("the SETTLE ratio is not a loss below one")
+    low_limit, high_limit = (math.log10(limit) for limit in SETTLE_TAU_RANGE)
+    grid = [low_limit + (high_limit - low_limit) * k / 100 for k in range(101)]
+    best = min(grid, key=lambda value: settle_residual(band, 10 ** value)[0])
+    step = (high_limit - low_limit) / 100
+    while step > 1e-7:
+        trials = [min(max(best + delta, low_limit), high_limit) for delta in (-step, step)]
+        better = [value for value in trials
+                  if settle_residual(band, 10 ** value)[0] < settle_residual(band, 10 ** best)[0]]
+        if better:
+            best = better[0]
+        else:
+            step /= 2
+    error, low, high = settle_residual(band, 10 ** best)
+    if error > SETTLE_MAX_ERROR:
+        raise MeasureError(f"the SETTLE ratio is not a first-order section ({error:.2%} rms error)")
+    return low, high, 10 ** best, error
+
+
+# ----------------------------------------------------------------------------
 # Tones
 # ----------------------------------------------------------------------------
 

@@ -17,9 +17,11 @@ module guava_front_rnm #(
     // main path
     parameter real A1       = 4.48,      // v_x / v_in, g_m1' * R_L with R_L = 280 ohm
     parameter real F_X      = 8.0e9,     // X pole (Hz)
+    parameter real A2_IN    = 0.0,       // square of v_x(v_in) (V/V^2), no first cut
     parameter real A3_IN    = 0.0,       // cubic of v_x(v_in) (V/V^3), no first cut
     parameter real K_X      = 1.0,       // v_g4 / v_x across C_X
     parameter real A_D      = 0.6,       // driver gain, inverting
+    parameter real A2_D     = 0.0,       // square of v_y(v_g4) (V/V^2), no first cut
     parameter real A3_D     = 0.0,       // cubic of v_y(v_g4) (V/V^3), no first cut
     parameter real F_ZD     = 10.0e9,    // driver lead zero (Hz)
     parameter real F_PD     = 10.0e9,    // driver lead pole (Hz), equal to the zero: no lead
@@ -29,11 +31,29 @@ module guava_front_rnm #(
     // auxiliary path and combiner
     parameter real K_A      = 1.0,       // v_g2 / v_in across C_A
     parameter real G_M2     = 75.0e-3,   // auxiliary transconductance (S)
+    parameter real A2_M2    = 0.0,       // square of i2(v_g2) (A/V^2), no first cut
     parameter real A3_M2    = 0.0,       // cubic of i2(v_g2) (A/V^3), no first cut
     parameter real G_M3     = 18.6e-3,   // follower, from the cancellation condition (S)
+    parameter real A2_M3    = 0.0,       // square of i3(v_gs3) (A/V^2), no first cut
     parameter real A3_M3    = 0.0,       // cubic of i3(v_gs3) (A/V^3), no first cut
     parameter real G_OUT    = 25.0e-3,   // output conductance, mixer model included (S)
     parameter real C_OUT    = 0.8e-12,   // mixer 0.5 pF plus devices (F)
+
+    // coupling corners, gate resistor or closed switch against its capacitor
+    parameter real TAU_GA   = 50.0e-9,   // R_GA 10.4 kohm, C_A 4.9 pF (s)
+    parameter real TAU_GX   = 10.0e-9,   // R_GX 20.8 kohm, C_X 0.49 pF (s)
+    parameter real TAU_GY   = 10.0e-9,   // R_GY 20.8 kohm, C_Y 0.49 pF (s)
+    parameter real TAU_SA   = 1.0e-9,    // SA and SAP closed, C_A (s)
+    parameter real TAU_SX   = 0.3e-9,    // SX and SXP closed, C_X (s)
+    parameter real TAU_SY   = 0.3e-9,    // SY closed, C_Y (s)
+
+    // path gains with the switches closed, below and above TAU_S
+    parameter real KL_SA    = 0.0,
+    parameter real KH_SA    = 1.0,
+    parameter real KL_SX    = 0.0,
+    parameter real KH_SX    = 1.0,
+    parameter real KL_SY    = 0.0,
+    parameter real KH_SY    = 1.0,
 
     // levels and wake-up
     parameter real V_OUT_OP = 0.40,      // RF_OUT operating level (V)
@@ -78,6 +98,9 @@ module guava_front_rnm #(
     real v_lead;        // low-pass part of the driver lead
     real v_y;
     real v_out;
+    real w_a;           // low-pass parts of the three gate couplings
+    real w_x;
+    real w_y;
     real bias;
     real t_last;
     real t_enable;
@@ -90,6 +113,9 @@ module guava_front_rnm #(
         v_lead   = 0.0;
         v_y      = 0.0;
         v_out    = 0.0;
+        w_a      = 0.0;
+        w_x      = 0.0;
+        w_y      = 0.0;
         bias     = 0.0;
         t_last   = 0.0;
         t_enable = 0.0;
@@ -126,6 +152,9 @@ module guava_front_rnm #(
         real gate_source;
         real i2;
         real i3;
+        real in_held;
+        real x_held;
+        real y_held;
         logic on;
         logic held;
 
@@ -141,6 +170,9 @@ module guava_front_rnm #(
             v_lead = 0.0;
             v_y    = 0.0;
             v_out  = 0.0;
+            w_a    = 0.0;
+            w_x    = 0.0;
+            w_y    = 0.0;
         end else begin
             if (!awake) begin
                 awake    = 1'b1;
@@ -150,25 +182,49 @@ module guava_front_rnm #(
 
             // stage targets from the held values
             held     = (SETTLE !== 1'b0);
-            x_target = A1 * v_in + A3_IN * v_in * v_in * v_in;
-            g4       = held ? 0.0 : K_X * v_x;
-            drive    = -A_D * g4 + A3_D * g4 * g4 * g4;
+            x_target = A1 * v_in + (A2_IN + A3_IN * v_in) * v_in * v_in;
+            g4       = K_X * ((held ? KH_SX : 1.0) * v_x - w_x);
+            drive    = -A_D * g4 + (A2_D + A3_D * g4) * g4 * g4;
             y_target = LEAD * drive + (1.0 - LEAD) * v_lead;
-            g3       = held ? 0.0 : K_Y * v_y;
-            g2       = held ? 0.0 : K_A * v_in;
+            g3       = K_Y * ((held ? KH_SY : 1.0) * v_y - w_y);
+            g2       = K_A * ((held ? KH_SA : 1.0) * v_in - w_a);
 
             // Combiner node C_OUT dv/dt = i3(g3 - v_out) - i2(g2) - G_REST v_out.
             // The linear part of i3 in v_out joins G_REST to make G_OUT, and
-            // the cubic parts are taken at the held output.
+            // the curved parts are taken at the held output.
             gate_source = g3 - v_out;
-            i3 = G_M3 * g3 + A3_M3 * gate_source * gate_source * gate_source;
-            i2 = G_M2 * g2 + A3_M2 * g2 * g2 * g2;
+            i3 = G_M3 * g3 + (A2_M3 + A3_M3 * gate_source) * gate_source * gate_source;
+            i2 = G_M2 * g2 + (A2_M2 + A3_M2 * g2) * g2 * g2;
+
+            in_held = v_in;
+            x_held  = v_x;
+            y_held  = v_y;
 
             v_out  = settle_to(v_out, bias * (i3 - i2) / G_OUT, dt, TAU_OUT);
             v_y    = settle_to(v_y, y_target, dt, TAU_Y);
             v_lead = settle_to(v_lead, drive, dt, TAU_PD);
             v_x    = settle_to(v_x, x_target, dt, TAU_X);
             v_in   = settle_to(v_in, H_IN * v_source, dt, TAU_IN);
+
+            // The switches' high-pass takes the mean source over the step.
+            // A held source lags half a step, which at 2 ps and 1 GHz moves
+            // the gain at the corner by 0.05 dB.
+            // With SETTLE low the couplings are flat at RF, and what the
+            // closed switches left on each capacitor bleeds away through the
+            // gate resistor. Tracking the source there as well would leave a
+            // slow offset from every tone start in the two-tone records.
+            // The closed switches also load X, Y and RF_IN through the
+            // coupling capacitors, so each path keeps KL below its corner
+            // and KH above it rather than a plain high-pass.
+            if (held) begin
+                w_a = settle_to(w_a, (KH_SA - KL_SA) * 0.5 * (in_held + v_in), dt, TAU_SA);
+                w_x = settle_to(w_x, (KH_SX - KL_SX) * 0.5 * (x_held + v_x), dt, TAU_SX);
+                w_y = settle_to(w_y, (KH_SY - KL_SY) * 0.5 * (y_held + v_y), dt, TAU_SY);
+            end else begin
+                w_a = settle_to(w_a, 0.0, dt, TAU_GA);
+                w_x = settle_to(w_x, 0.0, dt, TAU_GX);
+                w_y = settle_to(w_y, 0.0, dt, TAU_GY);
+            end
         end
 
         v_source = RF_IN;
