@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-guava_front_rnm is a SystemVerilog real-number model of the guava-front macro for a chip's simulations in Icarus Verilog (`iverilog -g2012`) and Verilator. It follows the signal path of the architecture: a common-gate input with R_B sets the input divider, the main path runs through X and the inverting driver to the follower gate, the auxiliary transconductance senses RF_IN, and the combiner node sums both currents into the output conductance and capacitance. Each stage carries a square and a cubic term taken from its transfer curve. The model advances on each change of RF_IN, EN, SETTLE, VDD or VSS by the time since the last change, with exact exponential steps for every pole, so it holds no delay, timing check or fork.
+guava_front_rnm is a SystemVerilog real-number model of the guava-front macro for a chip's simulations in Icarus Verilog (`iverilog -g2012`) and Verilator. It follows the signal path of the architecture: a common-gate input with R_B sets the input divider, the main path runs through X and the inverting driver to the follower gate, the auxiliary transconductance senses RF_IN, and the combiner node sums both currents into the output conductance and capacitance. Each stage carries a square and a cubic term taken from its transfer curve. The model advances on each change of RF_IN, EN, SETTLE, VDD or VSS by the time since the last change, with exact exponential steps for every pole, so it holds no delay, timing check or fork. The model bench runs it in Icarus. It was also built once with Verilator 5.046 (`verilator --binary --timing`) with the tone testbench at its default parameters, and printed the same 25,000 output samples as Icarus. That Verilator run is not part of the test.
 
 ## 2 Ports
 
