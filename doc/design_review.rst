@@ -159,7 +159,9 @@ where each one stands in the design.
        nor the follower path
      - model bench: each stage's transfer curve around its bias point, swept
        through an offset source in its bias line with SETTLE high and RF_OUT
-       held, fitted at degree 5 over +-30 mV; iip3 row at every corner
+       held, fitted at degree 5 over +-30 mV, square and cubic terms in the
+       model; iip3 row at every corner, and the transistor two-tone run at
+       typ (make linearity) beside it in the datasheet
    * - the model woke instantly
      - model bench takes the wake-up time of each corner from the startup_en
        transient on the extracted core, and the model's bias envelope

@@ -59,8 +59,8 @@ The table gives each row of the specification with its value at every corner. ln
 | power-down current at fast_hot (uA) | <= 2 | | | | | 0.53 | met, extracted |
 | start-up after a supply ramp (ns) | <= 200 | 22.7 | 41.8 | 62.7 | 6.4 | 0.3 | met, extracted |
 | rejection at 1 GHz, 20 mismatch samples at typ (dB) | >= 12 | 19.0 (worst sample) | | | | | met, extracted |
-| model gain against transistors at 1 GHz (dB) | <= 0.5 | 0.022 | 0.015 | 0.034 | 0.045 | 0.015 | met, model against extracted |
-| model IIP3 at 1 GHz, stretch (dBm) | >= -5 | 2.93 | 3.88 | 2.77 | 3.08 | 1.26 | met, model |
+| model gain against transistors at 1 GHz (dB) | <= 0.5 | 0.023 | 0.016 | 0.035 | 0.046 | 0.016 | met, model against extracted |
+| model IIP3 at 1 GHz, stretch (dBm) | >= -5 | -1.04 | -0.96 | -3.32 | -1.06 | 0.07 | met, model |
 | sequencer bench failures | 0 | 0 | | | | | met, Icarus |
 | unknown outputs after reset | 0 | 0 | | | | | met, Icarus |
 | flow routing and DRC violations | 0 | 0 | | | | | met, OpenROAD flow |
@@ -76,7 +76,7 @@ The noise cancellation is shown by the nc bench. Without mismatch, a current acr
 
 The short benches were also run once at the six crossings of the specification's ranges that the five corners miss (`make crossings`, doc/crossings.md, extracted). The rejection stays at 16.5 dB or more there. The gain (11.42 dB and 11.52 dB) and the noise figure (4.92 dB and 4.59 dB) at the hot, low-supply crossings with fast passives, and S11 (-9.82 dB) at ff, 1.32 V, 85 C with slow passives, miss the specification's limits and stand in the pending list.
 
-The real-number model guava_front_rnm takes its parameters from transistor runs of the extracted core at each corner and agrees with the transistor gain at 1 GHz within 0.045 dB. Its IIP3 (1.26 dBm to 3.88 dBm) comes from static stage curves with cubic terms only, and at typ it reads 4.1 dB above the transistor two-tone run (-1.17 dBm, `make linearity`, doc/plots/linearity.md), so the transistor figure is the one to plan with. The planted driver-load slip (R_D 2.45 um long instead of 3.45 um) lowers the transistor and the model gain alike by about 0.65 dB and fails the gain row at slow_hot and fast_hot.
+The real-number model guava_front_rnm takes its parameters from transistor runs of the extracted core at each corner and agrees with the transistor gain at 1 GHz within 0.046 dB, and within 0.073 dB with SETTLE high. Its IIP3 (-3.32 dBm to 0.07 dBm) comes from the square and cubic terms of each stage's static curve, and at typ it reads -1.04 dBm against -1.17 dBm from the transistor two-tone run (`make linearity`, doc/plots/linearity.md). Part of that agreement comes from errors of opposite sign, as rtl/model/guava_front_rnm.md and doc/notes (model IIP3 without the square terms) record, so the transistor figure is the one to plan with. The planted driver-load slip (R_D 2.45 um long instead of 3.45 um) lowers the transistor and the model gain alike by about 0.65 dB and fails the gain row at slow_hot and fast_hot.
 
 The sequencer's self-checking bench runs guava_seq around the model with 36,131 checks and no failure, and the planted synchroniser slip (its flops cleared by rst_n alone) fails it. The reset test finds no unknown output in 18 reset cases. The stock OpenROAD flow routes guava_seq with no violation and with 0.395 ns and 0.101 ns of hold slack at the slow and fast corners under a 5% derate. Its KLayout DRC also lists 13 chip-level density items, printed apart as flow.drc_density_items, which the chip's fill must meet.
 

@@ -76,8 +76,8 @@ The table gives every row of the specification at the five corners. The transist
 | noise figure at typ, stretch (dB) | <= 3.5 | **3.87** | | | | | extracted |
 | stability factor mu, 10 MHz to 20 GHz | >= 1 | 1.020 | 1.010 | 1.008 | 1.029 | 1.038 | extracted |
 | supply power (mW) | <= 18 | 16.93 | | | | | extracted |
-| model gain against the transistors at 1 GHz (dB) | <= 0.5 | 0.022 | 0.015 | 0.034 | 0.045 | 0.015 | model and extracted |
-| model IIP3 at 1 GHz, stretch (dBm) | >= -5 | 2.93 | 3.88 | 2.77 | 3.08 | 1.26 | model |
+| model gain against the transistors at 1 GHz (dB) | <= 0.5 | 0.023 | 0.016 | 0.035 | 0.046 | 0.016 | model and extracted |
+| model IIP3 at 1 GHz, stretch (dBm) | >= -5 | -1.04 | -0.96 | -3.32 | -1.06 | 0.07 | model |
 
 Figures in bold miss the specification's limit and stand in the list of open items (section 11). The noise figure at slow_hot peaks at 2.5 GHz and is 4.38 dB at 1 GHz. It trades against S11 at the same corner through the input resistance and M2's gate capacitance, which holds two thirds of the input capacitance.
 
@@ -106,7 +106,7 @@ The table gives the wake-up figures, extracted, from the same runs as section 4.
 
 With EN 0.5 ns after a clock edge, which gives the latest READY, READY rises 239.4 ns after EN at typ. With the largest board capacitor (300 pF) the gain error at READY is at most 0.35 dB (slow_cold). The start-up row times a supply ramp from an all-zero state, and the EN row starts from power-down with the supply up. The second is the one that needs the start-up device, since a supply ramp alone also kicks the reference.
 
-One wake-up at typ is drawn below: EN, SETTLE and READY, the gain at 1 GHz and the supply current. It was made by `make plots` on 2026-12-22 from the wake bench with EN 0.5 ns before a clock edge (extracted). While SETTLE is high the signal already passes at about 11 dB, because each closed switch and its coupling capacitor form a high-pass rather than a held node, and the gain steps to its final value when SETTLE falls, before READY.
+One wake-up at typ is drawn below: EN, SETTLE and READY, the gain at 1 GHz and the supply current. It was made by `make plots` on 2026-12-22 from the wake bench with EN 0.5 ns before a clock edge (extracted). While SETTLE is high the signal already passes at about 11 dB, because each closed switch and its coupling capacitor form a high-pass rather than a held node, and the gain steps to its final value when SETTLE falls, before READY. The model carries this state too (section 8).
 
 ![Wake-up at typ](plots/wake.png)
 
@@ -128,12 +128,14 @@ At the six crossings of the specification's ranges that the five corners miss, t
 
 The transistor two-tone run at typ gives an input intercept of -1.17 dBm. Two tones of equal available power at 1.00 GHz and 1.02 GHz were applied at -30 dBm and -25 dBm from the 50 ohm source through C_C = 100 pF into the mixer model, and the third-order products rose 3.06 dB per dB. The run is `make linearity` on 2026-12-22 (`signoff sim tools/guava_front-plots.toml twotone --corner typ`, extracted), recorded in doc/plots/linearity.md. It is a record outside CI.
 
-The model's IIP3 (section 4) is printed at every corner by the model bench from a two-tone run of the model at 1 GHz, with tones at -40 dBm to -30 dBm. At typ it reads 2.93 dBm, 4.1 dB above the transistor run. The model carries one cubic term for each stage, taken from that stage's static transfer curve, and no second-order terms, so it misses the third-order products that two second-order terms in cascade produce and any nonlinear capacitance. The model's IIP3 is therefore an upper bound, and the transistor figure is the one to plan a receiver with.
+The model's IIP3 is printed at every corner by the model bench from a two-tone run of the model at 1 GHz (section 4). At typ it reads -1.04 dBm, 0.13 dB above the transistor run. The model carries a square and a cubic term for each stage from its static transfer curve, and the square terms in cascade give 60% of the third-order product at typ, the largest single path being M2's square term at RF_OUT into the follower's. The close agreement rests partly on errors of opposite sign: the curvature of the input conductance and of the output current against RF_OUT, and the gate couplings' high-pass at the 20 MHz difference frequency, are not in the model, and with all of them the model would read about 2 dB high. The transistor figure is the one to plan a receiver with, and it has been run at typ only.
+
+The table gives both figures at typ.
 
 | parameter | limit | typ | source |
 |---|---|---|---|
 | IIP3 at 1 GHz, transistor two-tone (dBm) | | -1.17 | extracted |
-| IIP3 at 1 GHz, model, stretch (dBm) | >= -5 | 2.93 | model |
+| IIP3 at 1 GHz, model, stretch (dBm) | >= -5 | -1.04 | model |
 
 ## 8 Real-number model
 
@@ -141,9 +143,20 @@ guava_front_rnm (rtl/model/guava_front_rnm.sv) is a SystemVerilog real-number mo
 
     C_OUT dv_out/dt = i3(v_g3 - v_out) - i2(v_g2) - (G_OUT - G_M3) v_out
 
-with a cubic term in each stage. EN low or a supply below 1.08 V gives the power-down level, and after EN rises the signal and level follow an envelope that reaches 90% at the transistor wake-up time of the corner. The model advances on each change of its inputs with exact exponential steps and contains no delay or timing construct.
+with a square and a cubic term in each stage. EN low or a supply below 1.08 V gives the power-down level, and after EN rises the signal and level follow an envelope that reaches 90% at the transistor wake-up time of the corner. While SETTLE is high, each coupled gate follows a first-order section fitted to the transistors with the switches closed, which also carries the switches' loading of RF_IN, X and Y. The model advances on each change of its inputs with exact exponential steps and contains no delay or timing construct.
 
-The model bench takes every parameter from transistor runs of the same corner on the extracted core: node ratios and the output admittance from ac runs, each stage's transfer curve around its bias point from a DC sweep of an offset source in that stage's bias line with SETTLE high and RF_OUT held, and the wake-up time from the EN start-up transient. It writes them into the model at run time and runs it in Icarus. The parameter list and the bench are described in rtl/model/guava_front_rnm.md. The agreement with the transistors is given in section 4 at every corner (at most 0.045 dB against the specification's 0.5 dB).
+The model bench takes every parameter from transistor runs of the same corner on the extracted core: node ratios and the output admittance from ac runs, each stage's transfer curve around its bias point from a DC sweep of an offset source in that stage's bias line with SETTLE high and RF_OUT held, and the wake-up time from the EN start-up transient. It writes them into the model at run time and runs it in Icarus. The parameter list and the bench are described in rtl/model/guava_front_rnm.md. The agreement with the transistors is given below, from the model bench runs of section 4. The gain with SETTLE high is printed by the bench and has no limit.
+
+| parameter | limit | typ | slow_hot | slow_cold | fast_cold | fast_hot | source |
+|---|---|---|---|---|---|---|---|
+| gain at 1 GHz, transistors (dB) | | 12.88 | 12.54 | 13.07 | 12.68 | 12.19 | extracted |
+| gain at 1 GHz, model (dB) | | 12.86 | 12.52 | 13.03 | 12.63 | 12.17 | model |
+| model against transistors (dB) | <= 0.5 | 0.023 | 0.016 | 0.035 | 0.046 | 0.016 | model and extracted |
+| gain with SETTLE high, transistors (dB) | | 10.87 | 11.06 | 11.64 | 9.88 | 9.27 | extracted |
+| gain with SETTLE high, model (dB) | | 10.91 | 11.08 | 11.65 | 9.94 | 9.35 | model |
+| model bench CPU (s) | | 52.6 | 50.5 | 57.5 | 50.0 | 50.0 | |
+
+The model was built once with Verilator 5.046 as well, and its tone testbench printed the same output samples as in Icarus. That run is not part of the test.
 
 ## 9 Sequencer
 
