@@ -46,11 +46,11 @@ The sequencer guava_seq is synthesised from SystemVerilog and placed beside the 
 | ready | output | registered, high WAKE_CYCLES (10) periods after en is synchronised |
 | settle | output | registered, high while en is low and for SETTLE_CYCLES (6) periods after en is synchronised |
 
-A low level on en of any width clears both synchroniser flops, the counter, ready and settle together with rst_n, so every EN-low pulse restarts the whole count.
+en & rst_n is the asynchronous clear of both synchroniser flops, the counter, ready and settle, so an EN-low pulse of any width restarts the whole count.
 
 ## 3 Operating conditions
 
-The macro is specified and verified over the conditions below. The five corners of section 4 combine their extremes.
+The macro is specified over the conditions below. It is simulated at the five corners of section 4, which combine their extremes, and once at six further crossings of the ranges (doc/crossings.md).
 
 | parameter | min | typ | max | unit |
 |---|---|---|---|---|
@@ -65,7 +65,7 @@ The corners are typ (tt, 1.20 V, 27 C), slow_hot (ss, 1.08 V, 85 C), slow_cold (
 
 ## 4 Electrical characteristics
 
-The table gives every row of the specification at the five corners. The transistor figures are extracted and come from `signoff sim signoff/guava_front.toml BENCH --corner typ,slow_hot,slow_cold,fast_cold,fast_hot --samples 0` on 2026-12-21 with the committed cells and layout, and `signoff run signoff/guava_front.toml` judges the same rows in `make test`. The model rows come from `signoff sim signoff/guava_front.toml model --corner C --samples 0`, one corner at a time, on 2026-12-22.
+The table gives the specification's signal-path and model rows at the five corners, and section 5 gives its power-down and wake-up rows. The transistor figures are extracted and come from `signoff sim signoff/guava_front.toml BENCH --corner typ,slow_hot,slow_cold,fast_cold,fast_hot --samples 0` on 2026-12-21 with the committed cells and layout, and `signoff run signoff/guava_front.toml` judges the same rows in `make test`. The model rows come from `signoff sim signoff/guava_front.toml model --corner C --samples 0`, one corner at a time, on 2026-12-22.
 
 | parameter | limit | typ | slow_hot | slow_cold | fast_cold | fast_hot | source |
 |---|---|---|---|---|---|---|---|
@@ -75,7 +75,7 @@ The table gives every row of the specification at the five corners. The transist
 | noise figure, 0.5 GHz to 2.5 GHz (dB) | <= 4.5 | 3.87 | **4.65** | 3.61 | 3.35 | 4.30 | extracted |
 | noise figure at typ, stretch (dB) | <= 3.5 | **3.87** | | | | | extracted |
 | stability factor mu, 10 MHz to 20 GHz | >= 1 | 1.020 | 1.010 | 1.008 | 1.029 | 1.038 | extracted |
-| supply power (mW) | <= 18 | 16.93 | | | | | extracted |
+| supply power at typ (mW) | <= 18 | 16.93 | | | | | extracted |
 | model gain against the transistors at 1 GHz (dB) | <= 0.5 | 0.023 | 0.016 | 0.035 | 0.046 | 0.016 | model and extracted |
 | model IIP3 at 1 GHz, stretch (dBm) | >= -5 | -1.04 | -0.96 | -3.32 | -1.06 | 0.07 | model |
 
@@ -93,7 +93,7 @@ The gain, S11 and noise figure against frequency at the five corners are drawn b
 
 With EN low the bias and every stage are off, RF_IN falls to 0 V and RF_OUT to VSS. After EN rises, the constant-gm reference starts, the stage currents follow, and guava_seq holds SETTLE high for SETTLE_CYCLES periods after synchronising EN, so the coupled gates charge through the bypass switches rather than through their gate resistors. READY rises WAKE_CYCLES periods after synchronisation, that is 220 ns to 240 ns after EN at 50 MHz.
 
-The table gives the wake-up figures, extracted, from the same runs as section 4. The whole-circuit rows come from the wake bench, which runs the transistor macro with the sequencer in Icarus through ngspice's d_cosim, the board capacitor in place and EN and SETTLE through kit buffers.
+The table gives the wake-up figures, extracted, from the same runs as section 4. The EN row is the project's own, and the others are the specification's. The whole-circuit rows come from the wake bench, which runs the transistor macro with the sequencer in Icarus through ngspice's d_cosim, the board capacitor in place and EN and SETTLE through kit buffers.
 
 | parameter | limit | typ | slow_hot | slow_cold | fast_cold | fast_hot | source |
 |---|---|---|---|---|---|---|---|
