@@ -106,17 +106,25 @@ module guava_front_rnm #(
     real t_enable;
     logic awake;
 
+    // ------------------------------------------------------------------------
+    // Power-down state
+    // ------------------------------------------------------------------------
+
+    task automatic clear_signals();
+        bias   = 0.0;
+        v_in   = 0.0;
+        v_x    = 0.0;
+        v_lead = 0.0;
+        v_y    = 0.0;
+        v_out  = 0.0;
+        w_a    = 0.0;
+        w_x    = 0.0;
+        w_y    = 0.0;
+    endtask
+
     initial begin
+        clear_signals();
         v_source = 0.0;
-        v_in     = 0.0;
-        v_x      = 0.0;
-        v_lead   = 0.0;
-        v_y      = 0.0;
-        v_out    = 0.0;
-        w_a      = 0.0;
-        w_x      = 0.0;
-        w_y      = 0.0;
-        bias     = 0.0;
         t_last   = 0.0;
         t_enable = 0.0;
         awake    = 1'b0;
@@ -163,16 +171,8 @@ module guava_front_rnm #(
         on  = (EN === 1'b1) && (VDD - VSS >= VDD_MIN);
 
         if (!on) begin
-            awake  = 1'b0;
-            bias   = 0.0;
-            v_in   = 0.0;
-            v_x    = 0.0;
-            v_lead = 0.0;
-            v_y    = 0.0;
-            v_out  = 0.0;
-            w_a    = 0.0;
-            w_x    = 0.0;
-            w_y    = 0.0;
+            awake = 1'b0;
+            clear_signals();
         end else begin
             if (!awake) begin
                 awake    = 1'b1;
