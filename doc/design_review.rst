@@ -300,8 +300,9 @@ layout plan, are given below.
        transient on the extracted core (three at a time on 8 cores),
        against about 50 s on the schematic, so the eleven wake runs of the
        sign-off take about 27 minutes of CPU. No wake run was cut: a
-       clean .ci/run took 35.6 minutes of CPU in all (5 min 44 s on 8
-       cores).
+       clean .ci/run took 45 minutes of CPU in all (8 min 12 s on 8
+       cores) with the model bench, the sequencer benches and flow and
+       three faults.
    * - kit mismatch has no position, and the replica's small devices
        matched poorly
      - The replica is built from unit devices (MO2 four, MO3 one and MO5

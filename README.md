@@ -94,7 +94,7 @@ The project needs the installed sign-off command `signoff`, which judges every r
 make test
 ```
 
-It runs the known-answer tests of the bench measurements (`tests/run_measures.py`, `tests/run_loop_break.py`, `tests/run_wake.py`), of the model bench's fits and tone measurements (`tests/run_model.py`), of the sequencer benches and the flow report reader (`tests/run_seq.py`, `tests/run_flow.py`), of the two-tone measurement (`tests/run_linearity.py`) and of the strap resistance solver (`tests/run_straps.py`), draws the core, and then runs `signoff run signoff/lna_core.toml` (DRC, LVS, extraction, the rejection over mismatch on the extracted core, the crossing rows and the layout fault) and `signoff run signoff/guava_front.toml` (every row at every corner with the extracted core, the model bench, the sequencer benches and flow, and the start-up, driver-load and synchroniser faults). CI runs `.ci/run`, which prints the pending list and calls the same command. A clean run of `.ci/run` on 2026-12-21 took 5 min 44 s on 8 cores and 35.6 min of CPU, most of it the wake transients on the extracted core, so a 2-core machine needs about 18 minutes.
+It runs the known-answer tests of the bench measurements (`tests/run_measures.py`, `tests/run_loop_break.py`, `tests/run_wake.py`), of the model bench's fits and tone measurements (`tests/run_model.py`), of the sequencer benches and the flow report reader (`tests/run_seq.py`, `tests/run_flow.py`), of the two-tone measurement (`tests/run_linearity.py`) and of the strap resistance solver (`tests/run_straps.py`), draws the core, and then runs `signoff run signoff/lna_core.toml` (DRC, LVS, extraction, the rejection over mismatch on the extracted core, the crossing rows and the layout fault) and `signoff run signoff/guava_front.toml` (every row at every corner with the extracted core, the model bench, the sequencer benches and flow, and the start-up, driver-load and synchroniser faults). CI runs `.ci/run`, which prints the pending list and calls the same command. A clean run of `.ci/run` on 2026-12-22 took 8 min 12 s on 8 cores and 45 min of CPU. The wake transients on the extracted core take about 27 min of it, the model bench about 5 min and the sequencer flow about 1 min, so a 2-core machine needs about 23 minutes.
 
 Several targets stay outside the test. `make straps` solves the resistance of the RF_IN and M2 source straps on the drawn metal. `make crossings` runs the short benches at the six crossings of the specification's ranges and rewrites `doc/crossings.md`. `make devices` prints the device currents of the headroom table from the schematic. `make layout-png` redraws `doc/lna_core_layout.png`. `make plots` reruns the benches with curve output and redraws the datasheet's pictures in `doc/plots/` (about 3 minutes), and `make linearity` runs the two-tone transistor run at typ and rewrites `doc/plots/linearity.md` (about 4 minutes). `make seq-bench` and `make seq-flow` run the sequencer benches and the flow into build/.
 

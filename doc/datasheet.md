@@ -65,7 +65,7 @@ The corners are typ (tt, 1.20 V, 27 C), slow_hot (ss, 1.08 V, 85 C), slow_cold (
 
 ## 4 Electrical characteristics
 
-The table gives the specification's signal-path and model rows at the five corners, and section 5 gives its power-down and wake-up rows. The transistor figures are extracted and come from `signoff sim signoff/guava_front.toml BENCH --corner typ,slow_hot,slow_cold,fast_cold,fast_hot --samples 0` on 2026-12-21 with the committed cells and layout, and `signoff run signoff/guava_front.toml` judges the same rows in `make test`. The model rows come from `signoff sim signoff/guava_front.toml model --corner C --samples 0`, one corner at a time, on 2026-12-22.
+The table gives the specification's signal-path and model rows at the five corners, and section 5 gives its power-down and wake-up rows. The transistor figures are extracted and come from `signoff sim signoff/guava_front.toml BENCH --corner typ,slow_hot,slow_cold,fast_cold,fast_hot --samples 0` on 2026-12-21 with the committed cells and layout, and `signoff run signoff/guava_front.toml` judges the same rows in `make test`. A clean run of `.ci/run` on 2026-12-22 printed the same figures for every row of this section and of section 5. The model rows come from `signoff sim signoff/guava_front.toml model --corner C --samples 0`, one corner at a time, on 2026-12-22.
 
 | parameter | limit | typ | slow_hot | slow_cold | fast_cold | fast_hot | source |
 |---|---|---|---|---|---|---|---|
