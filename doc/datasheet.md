@@ -190,5 +190,6 @@ The items below are not met. Each stands in signoff/pending with its reason.
 | noise figure at the hot, low-supply crossings with bcs passives | 4.92 dB and 4.59 dB | <= 4.5 dB | the noise figure follows R_B's absolute value, which the bcs resistors lower, and no change was made for the crossings |
 | gain at the same crossings | 11.42 dB and 11.52 dB | >= 12 dB | the reference's mirror line is in triode at 1.08 V, so the stage currents rise only 9% to 12% while the bcs resistors fall 18%, and the g_m R products of the main path fall; one attempt recorded, not kept (doc/notes, gain at the slow, hot crossing) |
 | S11 at ff, 1.32 V, 85 C, wcs | -9.82 dB | <= -10 dB | recorded, not mended |
+| density and coverage rules on the sequencer block | 13 items | none at chip level | a 110 um block cannot meet the chip's fill density alone, so the chip's fill must meet them |
 
 The crossing figures are from the last `make crossings` run (doc/crossings.md, extracted). lna_bias is not drawn, and the extraction of lna_core holds capacitance only. Wire resistance of the main straps is solved separately (`make straps`) and is not simulated.
