@@ -68,6 +68,24 @@ def least_squares(equations):
     return solve(matrix, vector)
 
 
+# Compass search from a grid's best point: each move in turn is taken from
+# the latest best point when it lowers the cost, and the step halves once no
+# move does. Coordinates stay within [low, high].
+def pattern_search(cost, start, step, low, high, moves):
+    best = list(start)
+    best_cost = cost(best)
+    while step > 1e-7:
+        moved = False
+        for move in moves:
+            point = [min(max(value + step * sign, low), high) for value, sign in zip(best, move)]
+            point_cost = cost(point)
+            if point_cost < best_cost:
+                best, best_cost, moved = point, point_cost, True
+        if not moved:
+            step /= 2
+    return best
+
+
 # ----------------------------------------------------------------------------
 # Transfer curves
 # ----------------------------------------------------------------------------
@@ -149,22 +167,12 @@ def fit_lead(points):
 
     low, high = (math.log10(limit) for limit in LEAD_POLE_RANGE)
     grid = [low + (high - low) * k / 30 for k in range(31)]
-    best = min((trial(first, second) for i, first in enumerate(grid) for second in grid[i:]),
-               key=lambda result: result[0])
+    start = min(((first, second) for i, first in enumerate(grid) for second in grid[i:]),
+                key=lambda point: trial(*point)[0])
+    first, second = pattern_search(lambda point: trial(*point)[0], start,
+                                   (high - low) / 30, low, high, ((1, 0), (-1, 0), (0, 1), (0, -1)))
 
-    step = (high - low) / 30
-    while step > 1e-7:
-        moved = False
-        for delta_first, delta_second in ((step, 0), (-step, 0), (0, step), (0, -step)):
-            first = min(max(best[3] + delta_first, low), high)
-            second = min(max(best[4] + delta_second, low), high)
-            result = trial(first, second)
-            if result[0] < best[0]:
-                best, moved = result, True
-        if not moved:
-            step /= 2
-
-    error, b0, b1, first, second = best
+    error, b0, b1, first, second = trial(first, second)
     if error > LEAD_MAX_ERROR:
         raise MeasureError(f"the ratio is not a lead with two real poles ({error:.2%} rms error)")
     if b0 == 0 or b1 == 0 or b0 / b1 <= 0:
@@ -254,16 +262,13 @@ def fit_settle(points):
         raise MeasureError("the SETTLE ratio is not a loss below one")
     low_limit, high_limit = (math.log10(limit) for limit in SETTLE_TAU_RANGE)
     grid = [low_limit + (high_limit - low_limit) * k / 100 for k in range(101)]
-    best = min(grid, key=lambda value: settle_residual(band, 10 ** value)[0])
-    step = (high_limit - low_limit) / 100
-    while step > 1e-7:
-        trials = [min(max(best + delta, low_limit), high_limit) for delta in (-step, step)]
-        better = [value for value in trials
-                  if settle_residual(band, 10 ** value)[0] < settle_residual(band, 10 ** best)[0]]
-        if better:
-            best = better[0]
-        else:
-            step /= 2
+
+    def cost(point):
+        return settle_residual(band, 10 ** point[0])[0]
+
+    start = min(([value] for value in grid), key=cost)
+    (best,) = pattern_search(cost, start, (high_limit - low_limit) / 100,
+                             low_limit, high_limit, ((-1,), (1,)))
     error, low, high = settle_residual(band, 10 ** best)
     if error > SETTLE_MAX_ERROR:
         raise MeasureError(f"the SETTLE ratio is not a first-order section ({error:.2%} rms error)")
