@@ -46,6 +46,15 @@ def build(top, sources, folder, parameters=()):
     return image
 
 
+def figures_in(text):
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
 def run(image, folder, names):
     folder.mkdir(parents=True, exist_ok=True)
     result = subprocess.run(["vvp", "-n", str(image)], cwd=folder,
@@ -58,11 +67,7 @@ def run(image, folder, names):
     if result.returncode != 0:
         raise BenchError(f"vvp failed on {image.name}:\n{output[-2000:]}")
 
-    figures = {}
-    for line in output.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
+    figures = figures_in(output)
     for name in names:
         if name not in figures:
             raise BenchError(f"{image.name} printed no {name}")
@@ -105,11 +110,7 @@ def main():
         print(result.stdout, end="")
         if result.returncode != 0:
             raise BenchError(f"the READY gain measurement failed:\n{result.stderr}")
-        ready = {}
-        for line in result.stdout.splitlines():
-            match = FIGURE.match(line.strip())
-            if match:
-                ready[match.group(1)] = float(match.group(2))
+        ready = figures_in(result.stdout)
         if "ready_failures" not in ready:
             raise BenchError("the READY gain measurement printed no ready_failures")
     except BenchError as error:
