@@ -76,7 +76,9 @@ T {NMOS half of the R_FP bypass, on
 wake-up.} 2950 1146 0 0 0.25 0.25 {}
 T {2.4 pF as two 28 um units. With R_FP filters the
 replica loop noise off the M5
-gate.} 3510 1146 0 0 0.25 0.25 {}
+gate. Bottom plate on VDD, so the
+substrate couples to the supply
+and not to P5.} 3510 1146 0 0 0.25 0.25 {}
 T {Control inverters} -60 1490 0 0 0.6 0.6 {}
 T {ENB inverter. Speed is not
 critical beside the wake-up time.} 330 1606 0 0 0.25 0.25 {}
@@ -159,8 +161,8 @@ N 2720 1150 2720 1130 {lab=P5}
 N 2680 1180 2660 1180 {lab=SETTLE}
 N 2720 1210 2720 1230 {lab=VBP}
 N 2720 1180 2780 1180 {lab=VSS}
-N 3320 1150 3320 1130 {lab=VDD}
-N 3320 1210 3320 1230 {lab=P5}
+N 3320 1150 3320 1130 {lab=P5}
+N 3320 1210 3320 1230 {lab=VDD}
 N 100 1610 100 1590 {lab=ENB}
 N 60 1640 40 1640 {lab=EN}
 N 100 1670 100 1690 {lab=VSS}
@@ -463,8 +465,8 @@ C {lab_pin.sym} 2720 1130 0 1 {name=l67 lab=P5}
 C {lab_pin.sym} 2660 1180 0 0 {name=l68 lab=SETTLE}
 C {lab_pin.sym} 2720 1230 0 1 {name=l69 lab=VBP}
 C {lab_pin.sym} 2780 1180 0 1 {name=l70 lab=VSS}
-C {lab_pin.sym} 3320 1130 0 0 {name=l71 lab=VDD}
-C {lab_pin.sym} 3320 1230 0 0 {name=l72 lab=P5}
+C {lab_pin.sym} 3320 1130 0 0 {name=l71 lab=P5}
+C {lab_pin.sym} 3320 1230 0 0 {name=l72 lab=VDD}
 C {lab_pin.sym} 100 1590 0 1 {name=l73 lab=ENB}
 C {lab_pin.sym} 40 1640 0 0 {name=l74 lab=EN}
 C {lab_pin.sym} 100 1690 0 1 {name=l75 lab=VSS}
