@@ -27,7 +27,7 @@ signoff: all layout
 	signoff run signoff/lna_core.toml
 	signoff run signoff/guava_front.toml
 
-test: all test-measures test-wake test-model test-straps signoff
+test: all test-measures test-wake test-model test-wiring signoff
 
 # ---------------------------------------------------------------- device prints
 # Device currents and saturation margins of the ac headroom table, read by

@@ -5,11 +5,10 @@
 LAYOUT_BUILD  := build/layout
 LAYOUT_GDS    := $(LAYOUT_BUILD)/lna_core.gds
 LAYOUT_PNG    := doc/lna_core_layout.png
-LAYOUT_STRAPS := $(LAYOUT_BUILD)/lna_core.straps
 MAGIC_RC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: layout layout-png straps test-straps
+.PHONY: layout layout-png test-wiring
 
 layout: $(LAYOUT_GDS)
 
@@ -30,10 +29,7 @@ $(LAYOUT_GDS): layout/lna_core.tcl layout/extblock.py $(NETLIST_DIR)/lna_core.sp
 layout-png: $(LAYOUT_GDS)
 	klayout -zz -r layout/plot_layout.py -rd gds=$(LAYOUT_GDS) -rd png=$(LAYOUT_PNG) -rd width=900
 
-# Resistance of the RF_IN and M2 source straps on the drawn metal, with the
-# terminals and windows that the layout script writes beside the GDS
-straps: $(LAYOUT_GDS)
-	OMP_NUM_THREADS=1 $(LAYOUT_PYTHON) layout/strap_resistance.py $(LAYOUT_GDS) $(LAYOUT_STRAPS)
-
-test-straps:
-	OMP_NUM_THREADS=1 $(LAYOUT_PYTHON) tests/run_straps.py
+# Known-answer tests of the wiring check's readers, solver and density reading.
+# The check itself is the wiring bench of signoff/lna_core.toml.
+test-wiring:
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(LAYOUT_PYTHON) tests/run_wiring.py
