@@ -629,7 +629,7 @@ rect m5 [expr {$m4_x1 + 0.3}] $gate_y [expr {$m4_x1 + 1.5}] $caps_y
 # bottom plate and down to the VSS strap
 lassign [res RS4 21.5 [expr {$n_y + 1.8}]] rs4_x rs4_low - rs4_high rs4_x1 - rs4_x2
 rect m4 $m4_x1 [expr {$n_y + 2.1}] 26.0 [expr {$n_y + $unit - 0.18}]
-vias 3 [expr {$rs4_x1 + 0.07}] [expr {$rs4_low - 0.2}] 26.0 [expr {$rs4_low + 0.2}]
+metals 3 4 [expr {$rs4_x1 + 0.07}] [expr {$rs4_low - 0.2}] 26.0 [expr {$rs4_low + 0.2}]
 metals 3 5 26.4 [expr {$rs4_high - 0.2}] [expr {$rs4_x2 - 0.07}] [expr {$rs4_high + 0.2}]
 rect m5 26.4 19.3 28.0 $caps_y
 vias 5 26.4 19.3 28.0 21.0
@@ -678,7 +678,7 @@ set cbp [mim_array CBP 2 75.6 $caps_y]
 rect m5 76.0 [expr {$n_y + 1.0}] 80.0 $caps_y
 vias 5 76.0 [expr {$n_y + 1.0}] 80.0 29.86
 mim_tab $caps_y -1 82.0 86.0
-vias 4 82.0 $tab_y 86.0 [expr {$tab_y + 3.4}]
+metals 4 5 82.0 $tab_y 86.0 [expr {$tab_y + 3.4}]
 rect m4 63.0 32.0 86.0 33.0
 rect m4 63.0 15.8 64.0 33.0
 rect m4 [lindex $p5_x 0] 15.8 64.0 $north_top
@@ -688,7 +688,7 @@ metals 2 4 [lindex $p5_x 0] 15.8 [expr {[lindex $p5_x 1] + 0.3}] $north_top
 set enb_lane {68.5 69.1}
 rect m2 [lindex $enb_lane 0] 16.4 [lindex $enb_x 1] 16.9
 rect m2 [lindex $enb_x 0] $north_top [lindex $enb_x 1] 16.9
-rect m2 [expr {[dict get $mhd x2] - 0.2}] [expr {$mhd_y + $mhd_unit + 0.075}] [lindex $enb_lane 1] [expr {$mhd_y + $mhd_unit + 0.365}]
+rect m2 [expr {[dict get $mhd x1] + 0.15}] [expr {$mhd_y + $mhd_unit + 0.075}] [lindex $enb_lane 1] [expr {$mhd_y + $mhd_unit + 0.365}]
 
 # ============================================================================
 # Bias and switch strip along the north edge
@@ -729,14 +729,14 @@ proc bias_device {name x} {
     set top [dict get $island y2]
     set k 0
     foreach sx [dict get $island strips] {
-        set y1 [expr {min($top - 0.6, $strip_y + 0.15)}]
-        via 2 [expr {$sx - 0.1}] [expr {$top - 0.6}] [expr {$sx + 0.1}] [expr {$top - 0.2}]
-        via 3 [expr {$sx - 0.1}] [expr {$top - 0.6}] [expr {$sx + 0.1}] [expr {$top - 0.2}]
-        lane [lindex $nets [expr {$k % 2}]] $sx [expr {$top - 0.6}]
+        via 2 [expr {$sx - 0.1}] [expr {$top - 0.75}] [expr {$sx + 0.1}] [expr {$top - 0.2}]
+        via 3 [expr {$sx - 0.1}] [expr {$top - 0.75}] [expr {$sx + 0.1}] [expr {$top - 0.2}]
+        lane [lindex $nets [expr {$k % 2}]] $sx [expr {$top - 0.75}]
         incr k
     }
     set gx [expr {$x - 0.7}]
     rect m2 [expr {$gx - 0.15}] [expr {$top + 0.075}] [expr {$x + 0.505}] [expr {$top + 0.365}]
+    rect m3 [expr {$gx - 0.3}] [expr {$top + 0.075}] [expr {$gx + 0.3}] [expr {$top + 0.365}]
     via 2 [expr {$gx - 0.15}] [expr {$top + 0.075}] [expr {$gx + 0.15}] [expr {$top + 0.365}]
     via 3 [expr {$gx - 0.15}] [expr {$top + 0.075}] [expr {$gx + 0.15}] [expr {$top + 0.365}]
     lane [pin $name 1] $gx [expr {$top + 0.075}]
@@ -832,7 +832,7 @@ rect m5 23.9 19.3 25.3 24.5
 vias 5 23.9 22.64 25.3 24.5
 set sap [fet SAP SAP [fingers SAP] 25.9 $ga_y 1 0 1]
 set sa [fet SA SA [fingers SA] 29.0 $ga_y 1 0 1]
-rect nwell 23.5 [expr {$ga_y - 0.6}] 28.7 [expr {$ga_y + 4.7}]
+rect nwell 23.5 [expr {$ga_y - 0.6}] 28.6 [expr {$ga_y + 4.7}]
 lassign [res RGA 31.2 [expr {$ga_y - 1.0}] 1] rga_g2_x rga_y rga_vba_x
 rect m3 25.9 [expr {$ga_y + 0.2}] [expr {$rga_g2_x + 0.2}] [expr {$ga_y + 0.8}]
 rect m3 [expr {$rga_g2_x - 0.2}] [expr {$rga_y - 0.25}] [expr {$rga_g2_x + 0.2}] [expr {$ga_y + 0.8}]
@@ -858,7 +858,7 @@ foreach {island net y} [list $sa SETTLE 21.3 $sap SETTLEB 22.1] {
     rect m3 -1.2 $y [expr {$gx + 0.15}] [expr {$y + 0.4}]
 }
 rect m3 -2.8 10.6 17.4 11.0
-rect m2 16.5 [expr {$m1_y1 + $unit + 0.075}] 17.4 11.0
+rect m2 [expr {$mfb_x1 + 0.29}] [expr {$m1_y1 + $unit + 0.075}] [expr {$mfb_x2 - 0.29}] 11.0
 via 2 16.6 10.65 17.3 10.95
 
 # ============================================================================
