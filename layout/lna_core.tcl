@@ -456,9 +456,11 @@ foreach island $islands {
             lassign [band $row {*}$out_band] o1 o2
             strip_vias $strips 1 $o1 $o2
             # G2 gate line over the island's outer gate strap
-            set gy [expr {$row == 0 ? $d0 - 0.8 : $top + 0.075}]
-            rect m2 [expr {$x1 + 0.15}] $gy [expr {$x2 - 0.15}] [expr {$gy + 0.725}]
-            vias 2 [expr {$x1 + 0.15}] $gy [expr {$x2 - 0.15}] [expr {$gy + 0.725}]
+            # G2 line over the island's outer gate strap, held 0.7 um off the VSS band
+            lassign [expr {$row == 0 ? [list [expr {$d0 - 1.2}] [expr {$d0 - 0.075}]] : [list [expr {$top + 0.075}] [expr {$top + 1.2}]]}] gy1 gy2
+            rect m2 [expr {$x1 + 0.15}] $gy1 [expr {$x2 - 0.15}] $gy2
+            lassign [band $row -1.2 -0.5] v1 v2
+            vias 2 [expr {$x1 + 0.15}] $v1 [expr {$x2 - 0.15}] $v2
         }
         M3 - M3m {
             set out_parity [expr {[dict get $island kind] eq "M3" ? 0 : 1}]
@@ -482,12 +484,14 @@ metals 3 4 $first_island $out_y1 $array_x2 $out_y2
 foreach row {0 1} {
     lassign [band $row {*}$hf_band] h1 h2
     set hf_lanes($row) [list $h1 $h2]
-    set gy [expr {$row == 0 ? $d0 - 0.8 : $top + 0.1}]
-    rect m3 $g2_west $gy [expr {$g2_east + 1.5}] [expr {$gy + 0.7}]
+    set g2_line($row) [band $row -1.2 -0.5]
+    rect m3 $g2_west [lindex $g2_line($row) 0] [expr {$g2_east + 1.5}] [lindex $g2_line($row) 1]
+    metals 2 3 $g2_east [lindex $g2_line($row) 0] [expr {$g2_east + 1.5}] [lindex $g2_line($row) 1]
 }
-metals 3 4 $g2_west [expr {$d0 - 0.8}] [expr {$g2_west + 1.5}] [expr {$top + 0.8}]
-metals 2 3 $g2_east [expr {$d0 - 0.8}] [expr {$g2_east + 1.5}] [expr {$top + 0.8}]
-ring p $array_ring_x1 [expr {$d0 - 2.2}] $array_ring_x2 [expr {$top + 2.2}]
+metals 3 4 $g2_west [expr {$d0 - 1.2}] [expr {$g2_west + 1.5}] [expr {$top + 1.2}]
+# The east feed stays on Metal2, where RF_OUT and HF cross it on Metal4
+rect m2 $g2_east [expr {$d0 - 1.2}] [expr {$g2_east + 1.5}] [expr {$top + 1.2}]
+ring p $array_ring_x1 [expr {$d0 - 2.6}] $array_ring_x2 [expr {$top + 2.6}]
 
 # G3 line in the middle of the array, out past the west end
 set last_m3 0
@@ -574,8 +578,8 @@ set ca_x2 [lindex $ca 2]
 # plate rises under the array's G2 line on Metal5
 mim_tab $cap_top 1 $plate_x1 $plate_x2 4.3
 rect m5 $plate_x1 [expr {$cap_top + 0.6}] $plate_x2 $plate_y1
-rect m5 $g2_west $cap_top [expr {$g2_east + 1.5}] [expr {$d0 - 0.1}]
-metals 3 5 $g2_west [expr {$d0 - 0.8}] [expr {$g2_east + 1.5}] [expr {$d0 - 0.1}]
+rect m5 $g2_west $cap_top [expr {$g2_east + 1.5}] [expr {$d0 - 0.5}]
+metals 3 5 $g2_west [expr {$d0 - 1.2}] [expr {$g2_east + 1.5}] [expr {$d0 - 0.5}]
 
 set cb1 [mim_array CB1 4 [expr {$ca_x2 + 4.2}] [expr {$cap_top - 58.8}]]
 lassign $cb1 cb1_x1 - cb1_x2
@@ -640,6 +644,10 @@ mim_tab $caps_y -1 21.5 25.5
 rect m5 21.5 [expr {$n_y + 2.1}] 25.5 [expr {$tab_y + 3.4}]
 vias 4 21.5 [expr {$n_y + 2.1}] 25.5 [expr {$n_y + $unit - 0.18}]
 
+# Substrate ties of the driver, on the VSS link
+tap p 7.0 [expr {$n_y - 2.4}] 41.0 [expr {$n_y - 1.6}]
+metals 1 5 27.0 [expr {$n_y - 2.4}] 28.0 [expr {$n_y - 1.6}]
+
 # Y from M4's south band to R_D's north head and on to C_Y
 lassign [res RD 32.0 [expr {$n_y - 0.4}]] rd_x rd_low - rd_high rd_x1 - rd_x2
 rect m4 $m4_x1 [expr {$n_y + 0.18}] 31.5 [expr {$n_y + 1.5}]
@@ -679,10 +687,10 @@ rect m5 76.0 [expr {$n_y + 1.0}] 80.0 $caps_y
 vias 5 76.0 [expr {$n_y + 1.0}] 80.0 29.86
 mim_tab $caps_y -1 82.0 86.0
 metals 4 5 82.0 $tab_y 86.0 [expr {$tab_y + 3.4}]
-rect m4 63.0 32.0 86.0 33.0
-rect m4 63.0 15.8 64.0 33.0
-rect m4 [lindex $p5_x 0] 15.8 64.0 $north_top
-metals 2 4 [lindex $p5_x 0] 15.8 [expr {[lindex $p5_x 1] + 0.3}] $north_top
+rect m4 63.0 31.6 86.0 33.6
+rect m4 63.0 15.0 65.0 33.6
+rect m4 [lindex $p5_x 0] 15.0 65.0 $north_top
+metals 2 4 [lindex $p5_x 0] 15.0 [lindex $p5_x 1] $north_top
 
 # ENB from MHF and MHD up to the inverter
 set enb_lane {68.5 69.1}
@@ -825,7 +833,7 @@ via 1 -3.75 3.1 -3.45 3.8
 # G2 switches and R_GA above the array
 # ============================================================================
 
-set ga_y 16.5
+set ga_y 16.9
 tap n 23.9 $ga_y 25.3 [expr {$ga_y + 4.0}]
 metals 1 5 23.9 19.3 25.3 20.1
 rect m5 23.9 19.3 25.3 24.5
@@ -866,9 +874,10 @@ via 2 16.6 10.65 17.3 10.95
 # ============================================================================
 
 set vss_x2 [expr {$m5_x - 1.4}]
-rect m6 $west_edge 1.0 $vss_x2 21.0
-rect m6 [expr {$plate_x2 + 1.7}] -3.6 $vss_x2 21.0
-rect m6 [expr {$plate_x2 + 1.7}] -3.6 $cb1_x2 -0.6
+# Kept off C_A's bottom plate where it rises to the G2 line
+rect m6 $west_edge [expr {$d0 - 0.3}] $vss_x2 21.0
+rect m6 [expr {$array_ring_x2 - 0.2}] -3.6 $vss_x2 21.0
+rect m6 [expr {$array_ring_x2 - 0.2}] -3.6 $cb1_x2 -0.6
 set vdd_y1 [expr {21.0 + 1.64}]
 set vdd_y2 [expr {$tab_y - 1.64}]
 rect m6 [expr {$mhf_x + 1.0}] 1.1 $well_x2 $vdd_y2
