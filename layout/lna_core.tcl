@@ -940,6 +940,19 @@ foreach name [dict keys $devices] {
     if {[lsearch -exact $drawn $name] < 0} {error "lna_core: $name has no place in the floorplan"}
 }
 
+# Region boxes for layout/plot_layout.py
+set regions [open "[file rootname [file rootname $gds_file]].regions" w]
+puts $regions "input 0 [expr {$m1_y1 - 2.0}] [expr {$mfb_x2 + 0.2}] [expr {$bar_y2 + 1.4}]"
+puts $regions "coupling [join $ca]"
+puts $regions "array $array_ring_x1 [expr {$d0 - 2.6}] $array_ring_x2 [expr {$top + 2.6}]"
+puts $regions "G2_switches 23.5 [expr {$ga_y - 1.4}] [lindex [extent RGA] 2] [expr {$ga_y + 4.7}]"
+puts $regions "follower $well_x1 [expr {$f_y1 - 0.3}] $well_x2 [expr {$f_y2 + 0.3}]"
+puts $regions "driver 0 [expr {$n_y - 2.4}] [lindex [extent CY] 2] [lindex [extent CS4] 3]"
+puts $regions "C_B1 [join $cb1]"
+puts $regions "C_BP [join $cbp]"
+puts $regions "bias [expr {$west_edge}] [expr {$strip_y - 1.5}] [lindex [extent RFP] 2] $north_edge"
+close $regions
+
 select top cell
 puts "lna_core: [box values] um"
 gds write $gds_file

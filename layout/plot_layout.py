@@ -1,5 +1,5 @@
 # ============================================================================
-# plot_layout.py    PNG of the lna_core GDS for the datasheet
+# plot_layout.py    Labelled PNG of the lna_core GDS
 # ============================================================================
 #
 # klayout -zz -r layout/plot_layout.py -rd gds=GDS -rd png=PNG [-rd width=PX]
@@ -15,30 +15,96 @@ width = int(globals().get("width") or 1200)
 if not gds or not png:
     raise SystemExit("plot_layout: gds and png must be given")
 
-# Drawn layers only, lowest first, so that the MIM plates do not hide the array
-LAYERS = [
-    ("31/0", "#b0d0b0", 1), ("1/0", "#40a040", 2), ("5/0", "#d04040", 3),
-    ("8/0", "#4060d0", 4), ("10/0", "#c0a020", 5), ("30/0", "#20b0b0", 6),
-    ("50/0", "#a040c0", 7), ("67/0", "#808080", 8), ("36/0", "#e08020", 9),
-    ("126/0", "#606060", 10), ("28/0", "#f0f0a0", 11),
-]
+# The layout script writes the region boxes beside the GDS
+regions_path = os.path.splitext(gds)[0] + ".regions"
+if not os.path.exists(regions_path):
+    raise SystemExit(f"plot_layout: no region file {regions_path}")
+regions = []
+with open(regions_path) as handle:
+    for line in handle:
+        words = line.split()
+        if len(words) != 5:
+            raise SystemExit(f"plot_layout: cannot read '{line.strip()}' in {regions_path}")
+        regions.append((words[0].replace("_", " "), *map(float, words[1:])))
 
+# ---------------------------------------------------------------- layers
+# Lowest first, so that the MIM plates do not hide the devices
+LAYERS = [
+    ("31/0",  "#b0d0b0", "NWell"),
+    ("1/0",   "#40a040", "Activ"),
+    ("5/0",   "#d04040", "GatPoly"),
+    ("8/0",   "#4060d0", "Metal1"),
+    ("10/0",  "#c0a020", "Metal2"),
+    ("30/0",  "#20b0b0", "Metal3"),
+    ("50/0",  "#a040c0", "Metal4"),
+    ("67/0",  "#808080", "Metal5"),
+    ("36/0",  "#e08020", "MIM"),
+    ("126/0", "#606060", "TopMetal1"),
+]
+DITHERED = ("31/0", "67/0", "36/0", "126/0")
+FRAME = (250, 0)
+TEXT = (251, 0)
+
+# ---------------------------------------------------------------- annotations
+layout = db.Layout()
+layout.read(gds)
+top = layout.top_cell()
+dbu = layout.dbu
+box = top.dbbox()
+frame = layout.layer(*FRAME)
+text = layout.layer(*TEXT)
+size = box.height() / 45.0
+
+
+def um(value):
+    return int(round(value / dbu))
+
+
+def label(string, x, y):
+    shape = db.Text(string, db.Trans(um(x), um(y)))
+    shape.size = um(size)
+    top.shapes(text).insert(shape)
+
+
+# Regions as open frames, each named at its top left corner
+for name, x1, y1, x2, y2 in regions:
+    outer = db.Box(um(x1), um(y1), um(x2), um(y2))
+    top.shapes(frame).insert(db.Region(outer) - db.Region(outer.enlarged(-um(0.3), -um(0.3))))
+    label(name, x1 + 0.5, y2 - 0.5 - size)
+
+# Legend of the layers to the east of the core
+legend_x = box.right + 6.0
+step = box.height() / (len(LAYERS) + 1)
+swatch = step * 0.6
+for index, (spec, colour, name) in enumerate(LAYERS):
+    y = box.top - (index + 1) * step
+    number, datatype = map(int, spec.split("/"))
+    top.shapes(layout.layer(number, datatype)).insert(
+        db.Box(um(legend_x), um(y), um(legend_x + swatch), um(y + swatch)))
+    label(name, legend_x + swatch + 2.0, y)
+
+# ---------------------------------------------------------------- picture
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
-view.set_config("text-visible", "false")
-view.load_layout(gds, True)
+view.set_config("text-visible", "true")
+view.set_config("apply-text-trans", "true")
+view.set_config("text-color", "#000000")
+view.set_config("default-text-size", str(size))
+index = view.create_layout(True)
+view.active_cellview().layout().assign(layout)
+view.active_cellview().cell_name = top.name
 view.clear_layers()
-for spec, colour, order in LAYERS:
+for spec, colour, name in LAYERS + [("250/0", "#000000", "frame"), ("251/0", "#000000", "text")]:
     node = lay.LayerPropertiesNode()
     node.source = spec
     node.fill_color = int(colour[1:], 16)
     node.frame_color = int(colour[1:], 16)
-    node.dither_pattern = 5 if spec in ("67/0", "126/0", "36/0", "31/0") else 0
+    node.dither_pattern = 5 if spec in DITHERED else 0
     node.transparent = False
     view.insert_layer(view.end_layers(), node)
 view.max_hier()
-view.zoom_fit()
-box = view.active_cellview().layout().top_cell().dbbox()
-height = int(width * box.height() / box.width()) + 1
+extent = db.DBox(box.left - 2.0, box.bottom - 2.0, legend_x + swatch + 4.0 + 9.0 * size, box.top + 2.0)
+view.zoom_box(extent)
+height = int(width * extent.height() / extent.width()) + 1
 view.save_image(png, width, height)
