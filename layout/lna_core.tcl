@@ -634,9 +634,9 @@ rect m5 [expr {$m4_x1 + 0.3}] $gate_y [expr {$m4_x1 + 1.5}] $caps_y
 lassign [res RS4 21.5 [expr {$n_y + 1.8}]] rs4_x rs4_low - rs4_high rs4_x1 - rs4_x2
 rect m4 $m4_x1 [expr {$n_y + 2.1}] 26.0 [expr {$n_y + $unit - 0.18}]
 metals 3 4 [expr {$rs4_x1 + 0.07}] [expr {$rs4_low - 0.2}] 26.0 [expr {$rs4_low + 0.2}]
-metals 3 5 26.4 [expr {$rs4_high - 0.2}] [expr {$rs4_x2 - 0.07}] [expr {$rs4_high + 0.2}]
-rect m5 26.4 19.3 28.0 $caps_y
-vias 5 26.4 19.3 28.0 21.0
+metals 3 5 26.4 [expr {$rs4_high - 0.2}] [expr {$rs4_x2 - 0.07}] [expr {$rs4_high + 1.2}]
+rect m5 26.4 17.7 29.9 $caps_y
+metals 5 6 26.4 17.7 33.0 21.0
 
 device CS4
 place CS4 sg13g2::cap_cmim [list w [size CS4 w] l [size CS4 l] doports 0] 21.2 $caps_y
@@ -646,7 +646,7 @@ vias 4 21.5 [expr {$n_y + 2.1}] 25.5 [expr {$n_y + $unit - 0.18}]
 
 # Substrate ties of the driver, on the VSS link
 tap p 7.0 [expr {$n_y - 2.4}] 41.0 [expr {$n_y - 1.6}]
-metals 1 5 27.0 [expr {$n_y - 2.4}] 28.0 [expr {$n_y - 1.6}]
+metals 1 5 27.0 [expr {$n_y - 2.4}] 29.0 [expr {$n_y - 1.6}]
 
 # Y from M4's south band to R_D's north head and on to C_Y
 lassign [res RD 32.0 [expr {$n_y - 0.4}]] rd_x rd_low - rd_high rd_x1 - rd_x2
@@ -677,9 +677,9 @@ place CY sg13g2::cap_cmim [list w [size CY w] l [size CY l] doports 0] 54.4 $cap
 mim_tab $caps_y -1 55.0 59.0
 rect m5 55.0 [expr {$tab_y - 1.3}] 59.0 [expr {$tab_y + 3.4}]
 vias 4 55.0 [expr {$tab_y - 1.3}] 59.0 [expr {$tab_y - 0.3}]
-rect m5 60.5 17.2 62.5 $caps_y
-rect m5 [lindex $g3_x 0] 17.2 62.5 19.0
-rect m5 [lindex $g3_x 0] [expr {$yc - 0.5}] [lindex $g3_x 1] 19.0
+rect m5 60.5 15.6 62.5 $caps_y
+rect m5 [lindex $g3_x 0] 15.6 62.5 17.2
+rect m5 [lindex $g3_x 0] [expr {$yc - 0.5}] [lindex $g3_x 1] 17.2
 
 # C_BP over the follower: bottom plate on the VDD strap, top plate to M5's gates
 set cbp [mim_array CBP 2 75.6 $caps_y]
@@ -689,8 +689,9 @@ mim_tab $caps_y -1 82.0 86.0
 metals 4 5 82.0 $tab_y 86.0 [expr {$tab_y + 3.4}]
 rect m4 63.0 31.6 86.0 33.6
 rect m4 63.0 15.0 65.0 33.6
-rect m4 [lindex $p5_x 0] 15.0 65.0 $north_top
-metals 2 4 [lindex $p5_x 0] 15.0 [lindex $p5_x 1] $north_top
+rect m4 53.0 14.6 65.0 $north_top
+metals 2 4 53.0 14.6 [lindex $p5_x 1] $north_top
+metals 2 3 [lindex $p5_x 0] [expr {$d0 - 0.365}] [lindex $p5_x 1] $north_top
 
 # ENB from MHF and MHD up to the inverter
 set enb_lane {68.5 69.1}
@@ -836,7 +837,7 @@ via 1 -3.75 3.1 -3.45 3.8
 set ga_y 16.9
 tap n 23.9 $ga_y 25.3 [expr {$ga_y + 4.0}]
 metals 1 5 23.9 19.3 25.3 20.1
-rect m5 23.9 19.3 25.3 24.5
+rect m5 23.9 17.7 25.3 24.5
 vias 5 23.9 22.64 25.3 24.5
 set sap [fet SAP SAP [fingers SAP] 25.9 $ga_y 1 0 1]
 set sa [fet SA SA [fingers SA] 29.0 $ga_y 1 0 1]
@@ -939,6 +940,25 @@ foreach net $line_order {
 foreach name [dict keys $devices] {
     if {[lsearch -exact $drawn $name] < 0} {error "lna_core: $name has no place in the floorplan"}
 }
+
+# Strap description for layout/strap_resistance.py: RF_IN from the west
+# edge to M1's source strips, and M2's sources to the VSS port on TopMetal1
+set vss_port [list [expr {$first_island + 8.0}] 15.5 [expr {$first_island + 10.0}] 17.5]
+set straps [open "[file rootname [file rootname $gds_file]].straps" w]
+puts $straps "strap RF_IN"
+puts $straps "probe m3 [expr {$west_edge + 0.05}] [expr {($plate_y1 + $plate_y2) / 2.0}]"
+puts $straps "window $west_edge [expr {$m1_y1 - 2.0}] [expr {$plate_x2 + 2.0}] [expr {$plate_y2 + 2.0}]"
+puts $straps "terminal m1 $plate_x1 [expr {$m1_y1 - 0.1}] $plate_x2 [expr {$m1_y2 + 0.2}]"
+puts $straps "destination m3 $west_edge $plate_y1 [expr {$west_edge + 0.1}] $plate_y2"
+puts $straps "strap M2_source"
+puts $straps "probe tm1 [expr {[lindex $vss_port 0] + 1.0}] [expr {[lindex $vss_port 1] + 1.0}]"
+puts $straps "window [expr {$array_ring_x1 + 1.0}] [expr {$d0 - 1.5}] [expr {$array_ring_x2 - 1.0}] [expr {$top + 5.0}]"
+foreach island $islands {
+    if {[dict get $island kind] ne "M2"} continue
+    puts $straps "terminal m1 [dict get $island x1] [dict get $island y1] [dict get $island x2] [dict get $island y2]"
+}
+puts $straps "destination tm1 [join $vss_port]"
+close $straps
 
 # Region boxes for layout/plot_layout.py
 set regions [open "[file rootname [file rootname $gds_file]].regions" w]
