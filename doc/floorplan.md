@@ -77,18 +77,18 @@ The resistance of every budgeted path comes from the project's wiring check, a c
 
 ## 5 Currents in the device strips
 
-The generators draw each source and drain strip on Metal1 0.26 um wide. A strip between two fingers carries the current of both where its band collects it. The table gives that peak for each stage at typ, from the stage currents of the ac bench's headroom prints (schematic). These strips lie inside the device cells, outside the house rule for wiring.
+The generators draw each source and drain strip on Metal1 0.26 um wide. A strip between two fingers carries the current of both where its band collects it. The table gives that peak for each device at typ. The currents of M2, M3 and M5 are the ac bench's device prints on the schematic (`make devices`), MHF carries I3 + I5, and the currents of M1 and M4, which the bench does not print, are the stage figures recorded for the first core (1.16 mA and 1.56 mA), not rerun here. MFB carries M1's current and MHD M4's. These strips lie inside the device cells, outside the house rule for wiring.
 
-| device | stage current (mA) | fingers | current in one strip (mA) | density (mA/um) |
+| device | current (mA) | fingers | current in one strip (mA) | density (mA/um) |
 |---|---|---|---|---|
 | M1 | 1.16 | 16 | 0.15 | 0.56 |
 | MFB | 1.16 | 6 | 0.39 | 1.5 |
 | M4 | 1.56 | 6 | 0.52 | 2.0 |
 | MHD | 1.56 | 32 | 0.10 | 0.38 |
-| M2 | 9.6 | 48 | 0.40 | 1.5 |
-| M3 | 2.0 | 12 | 0.33 | 1.3 |
-| M5 | 7.6 | 24 | 0.63 | 2.4 |
-| MHF | 9.6 | 96 | 0.20 | 0.77 |
+| M2 | 9.10 | 48 | 0.38 | 1.5 |
+| M3 | 1.97 | 12 | 0.33 | 1.3 |
+| M5 | 7.62 | 24 | 0.64 | 2.4 |
+| MHF | 9.59 | 96 | 0.20 | 0.77 |
 
 ## 6 Main nets
 
