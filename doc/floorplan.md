@@ -133,12 +133,14 @@ A device of the core is added to the schematic and then drawn in layout/lna_core
 
 ## 8 Sign-off
 
-DRC, LVS and the extraction come from `signoff run signoff/lna_core.toml --only drc,lvs,pex` on this layout.
+DRC, LVS and the extraction come from `signoff run signoff/lna_core.toml --only drc,lvs,pex` on this layout, and the rejection rows from `signoff sim signoff/lna_core.toml nc --corner typ` and `--corner x_ff_cold_wcs,x_ff_hot_wcs --samples 0`.
 
 | check | result |
 |---|---|
 | DRC, kit KLayout deck | no violation (antennas and density not run) |
 | LVS, Magic and netgen | match |
 | extraction | 873 fF of wiring capacitance |
+| nc_extracted, 20 mismatch samples at typ | worst 17.9 dB, best 29.9 dB (limit at least 12 dB), met |
+| nc_crossing, no mismatch | 22.8 dB at ff, 1.32 V, -40 C, wcs and 23.0 dB at ff, 1.32 V, 85 C, wcs, met |
 
 The planted layout fault tests/faults/array_g2_via.patch was written against the first core's script and no longer applies to this one.
