@@ -6,7 +6,7 @@ The core placed by stage was screened with resistance extracted, on a copy of si
 
 ## 2 Failure
 
-`signoff sim` of ac, noise, nc and stab at the five corners (`--samples 0`) on both extractions gave, with resistance against without, NF higher by 0.22 dB (slow_cold) to 0.72 dB (fast_hot), gain lower by 0.27 dB to 0.32 dB, and flatness higher by up to 0.26 dB. The gain at fast_hot (11.85 dB), the flatness at slow_cold (3.05 dB) and NF at fast_hot (5.03 dB) miss rows that the capacitance-only extraction meets. Rejection is 25.9 dB to 31.8 dB and S11 improves at every corner. The first core had given NF 5.8 dB to 7.6 dB and rejection 7.6 dB to 13.5 dB on the same kind of run.
+`signoff sim` of ac, noise, nc and stab at the five corners (`--samples 0`) on both extractions gave, with resistance against without, NF higher by 0.22 dB (slow_cold) to 0.72 dB (fast_hot), gain lower by 0.26 dB to 0.32 dB, and flatness higher by up to 0.26 dB. The gain at fast_hot (11.85 dB), the flatness at slow_cold (3.05 dB) and NF at fast_hot (5.03 dB) miss rows that the capacitance-only extraction meets. Rejection is 25.9 dB to 31.8 dB and S11 improves at every corner. The first core had given NF 5.8 dB to 7.6 dB and rejection 7.6 dB to 13.5 dB on the same kind of run.
 
 ## 3 Cause
 
@@ -14,7 +14,7 @@ The noise bench's raw output at typ, summed over the extracted wire resistors by
 
 ## 4 Attempts
 
-Substrate ties under the driver took VSS from 4.6% to a similar share with other terminals on top, and a wider return of R_S4 and C_S4 (18 TopVia1 cuts instead of one) with a larger P5 stack (20 cuts per level instead of 4) raised the gain at typ from 12.45 dB to 12.53 dB and lowered NF from 4.43 dB to 4.37 dB.
+Substrate ties under the driver, made together with the move of the G2 lines, did not lower the VSS share (4.6% before, 7.2% after). A wider return of R_S4 and C_S4 (18 TopVia1 cuts instead of one) with a larger P5 stack (20 cuts per level instead of 4) raised the gain at typ from 12.45 dB to 12.53 dB and lowered NF from 4.43 dB to 4.37 dB.
 
 ## 5 Result
 
