@@ -390,6 +390,19 @@ C {lab_pin.sym} -20 2540 0 0 {name=l106 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 20 2570 0 1 {name=l107 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 2540 0 1 {name=l108 sig_type=std_logic lab=VSS}
 T {VB1 to VSS in power-down} 90 2520 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 2540 0 0 {name=MZB
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 540 2510 0 1 {name=l940 sig_type=std_logic lab=f1}
+C {lab_pin.sym} 500 2540 0 0 {name=l941 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 540 2570 0 1 {name=l942 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 540 2540 0 1 {name=l943 sig_type=std_logic lab=VSS}
+T {RB1 string to VSS in power-down, MZ1 size} 610 2520 0 0 0.25 0.25 {}
 T {----------------------------------------
 VBD replica
 ----------------------------------------} -40 2910 0 0 0.4 0.4 {}
@@ -720,6 +733,19 @@ C {lab_pin.sym} -20 4880 0 0 {name=l182 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 20 4910 0 1 {name=l183 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 4880 0 1 {name=l184 sig_type=std_logic lab=VSS}
 T {cuts the mixer replica, 13 mV drop at typ} 90 4860 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 4880 0 0 {name=MZO
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 540 4850 0 1 {name=l944 sig_type=std_logic lab=fo}
+C {lab_pin.sym} 500 4880 0 0 {name=l945 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 540 4910 0 1 {name=l946 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 540 4880 0 1 {name=l947 sig_type=std_logic lab=VSS}
+T {ROA, ROB string to VSS in power-down, MZ1 size} 610 4860 0 0 0.25 0.25 {}
 T {----------------------------------------
 VBP amplifier
 ----------------------------------------} -40 5250 0 0 0.4 0.4 {}
@@ -1055,6 +1081,19 @@ m=1
 C {lab_pin.sym} 520 6410 3 0 {name=l301 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 520 6470 1 0 {name=l302 sig_type=std_logic lab=cz}
 T {1.5 kohm, moves the zero left} 610 6420 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 6440 0 0 {name=MZD
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1060 6410 0 1 {name=l948 sig_type=std_logic lab=fd}
+C {lab_pin.sym} 1020 6440 0 0 {name=l949 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 1060 6470 0 1 {name=l950 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1060 6440 0 1 {name=l951 sig_type=std_logic lab=VSS}
+T {fd and RBC to VSS in power-down, MZ1 size} 1130 6420 0 0 0.25 0.25 {}
 T {----------------------------------------
 Decoupling and wire loads
 ----------------------------------------} -40 6810 0 0 0.4 0.4 {}
