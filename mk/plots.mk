@@ -23,7 +23,7 @@ plots-draw: $(PLOTS_STAMP)
 	$(PLOTS_PYTHON) tools/plots.py draw
 
 # ---------------------------------------------------------------- linearity
-# One two-tone transistor run at typ, outside the test
+# Two-tone transistor runs at the five corners, two at a time, outside the test
 linearity: all layout
 	python3 tools/linearity.py
 

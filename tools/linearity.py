@@ -1,48 +1,53 @@
 #!/usr/bin/env python3
 # ============================================================================
-# linearity.py    Two-tone transistor run into doc/plots/linearity.md
+# linearity.py    Two-tone transistor runs into doc/plots/linearity.md
 # ============================================================================
 
 import datetime
 import re
-import resource
 import shlex
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "tools/guava_front-plots.toml"
 FOLDER = "build/plots/linearity"
 OUTPUT = ROOT / "doc" / "plots" / "linearity.md"
-COMMAND = ["signoff", "sim", CONFIG, "twotone", "--corner", "typ", "--out", FOLDER]
+CORNERS = ("typ", "slow_hot", "slow_cold", "fast_cold", "fast_hot")
+PARALLEL = 2
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 TRAN_TIME = re.compile(r"^Transient analysis time = ([0-9.eE+-]+)")
 
 
+def command(corner):
+    return ["signoff", "sim", CONFIG, "twotone", "--corner", corner, "-j", "1",
+            "--out", f"{FOLDER}/{corner}"]
+
+
 # ----------------------------------------------------------------------------
-# Run
+# Runs
 # ----------------------------------------------------------------------------
 
-def simulate():
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+# Each corner is its own signoff sim, so its own ngspice process. The CPU
+# time is read from ngspice's log, because the children of parallel runs
+# cannot be told apart by rusage.
+def simulate(corner):
     start = time.monotonic()
-    result = subprocess.run(COMMAND, cwd=ROOT, capture_output=True, text=True)
-    wall = time.monotonic() - start
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    return result.returncode, result.stdout + result.stderr, cpu, wall
+    result = subprocess.run(command(corner), cwd=ROOT, capture_output=True, text=True)
+    return result.returncode, result.stdout + result.stderr, time.monotonic() - start
 
 
 # The figures come from the deck's own log at full precision. ngspice's
 # transient time after each run is a running total, so each run's own CPU
 # time is the difference.
-def read_log():
-    logs = sorted((ROOT / FOLDER / "spec" / "twotone").glob("*/run.log"))
+def read_log(corner):
+    logs = sorted((ROOT / FOLDER / corner / "spec" / "twotone").glob("*/run.log"))
     if len(logs) != 1:
-        return {}, [], []
+        return {}, [], [f"twotone: {len(logs)} run logs at {corner}, one expected"]
     figures, tran_cpu, messages = {}, [], []
     for line in logs[0].read_text(errors="replace").splitlines():
         match = FIGURE.match(line)
@@ -71,11 +76,27 @@ def value(figures, name, digits=2):
     return f"{figures[name]:.{digits}f}" if name in figures else "not printed"
 
 
-def document(code, output, cpu, wall, figures, tran_cpu, messages):
-    netlists = next((line.split(". ", 1)[1] for line in output.splitlines()
-                     if line.startswith("Not a sign-off. ")), "not reported")
-    intercept = (f"{figures['iip3_dbm']:.2f} dBm" if "iip3_dbm" in figures
-                 else "not given, because the run failed or the IM3 slope was not near 3")
+def netlists(output):
+    return next((line.split(". ", 1)[1] for line in output.splitlines()
+                 if line.startswith("Not a sign-off. ")), "not reported")
+
+
+def document(runs):
+    summary = [[corner, value(run["figures"], "iip3_dbm"), value(run["figures"], "im3_slope"),
+                value(run["figures"], "gain1_db"), str(run["code"])]
+               for corner, run in runs.items()]
+    levels = []
+    for corner, run in runs.items():
+        figures = run["figures"]
+        for level in (1, 2):
+            levels.append([corner, value(figures, f"pin{level}_dbm"), value(figures, f"gain{level}_db"),
+                           value(figures, f"im3_low{level}_dbc"), value(figures, f"im3_high{level}_dbc"),
+                           value(figures, f"iip3_{level}_dbm"), value(figures, f"steps{level}", 0)])
+    records = [[corner, "`" + shlex.join(command(corner)) + "`", netlists(run["output"]),
+                " and ".join(f"{seconds:.0f}" for seconds in run["tran_cpu"]) or "not reported",
+                f"{run['wall']:.0f}"]
+               for corner, run in runs.items()]
+
     parts = [
         "# Two-tone linearity of the transistor macro",
         "",
@@ -84,21 +105,18 @@ def document(code, output, cpu, wall, figures, tran_cpu, messages):
         "",
         "## 1 Result",
         "",
-        f"The input third-order intercept at 1 GHz and typ is {intercept}, referred to the available power "
-        "of one tone from the 50 ohm source. It is the lower of the intercepts extrapolated from the two "
-        "levels, and each of those is taken on the worse IM3 side.",
+        "The input third-order intercept at 1 GHz is given below at each corner, referred to the available "
+        "power of one tone from the 50 ohm source. It is the lower of the intercepts extrapolated from the "
+        "two levels, and each of those is taken on the worse IM3 side. No intercept is given when the IM3 "
+        "power of both sides together rises more than 0.3 dB away from 3 dB for each dB of input.",
+        "",
+        table(["corner", "IIP3 (dBm)", "IM3 slope (dB/dB)", "gain at 1 GHz, first level (dB)", "exit status"],
+              summary),
         "",
         "The figures of each level are listed below. IM3 is given against the neighbouring tone at the output.",
         "",
-        table(["level", "tone power (dBm)", "gain at 1 GHz (dB)", "IM3 at 2f1-f2 (dBc)",
-               "IM3 at 2f2-f1 (dBc)", "IIP3 (dBm)", "time points"],
-              [[str(level), value(figures, f"pin{level}_dbm"), value(figures, f"gain{level}_db"),
-                value(figures, f"im3_low{level}_dbc"), value(figures, f"im3_high{level}_dbc"),
-                value(figures, f"iip3_{level}_dbm"), value(figures, f"steps{level}", 0)]
-               for level in (1, 2)]),
-        "",
-        f"The IM3 power of both sides together rises {value(figures, 'im3_slope')} dB for each dB of input. "
-        "No intercept is given when this slope is more than 0.3 away from 3.",
+        table(["corner", "tone power (dBm)", "gain at 1 GHz (dB)", "IM3 at 2f1-f2 (dBc)",
+               "IM3 at 2f2-f1 (dBc)", "IIP3 (dBm)", "time points"], levels),
         "",
         "## 2 Bench",
         "",
@@ -109,38 +127,44 @@ def document(code, output, cpu, wall, figures, tran_cpu, messages):
         "bias settle, and the DFT is taken over the last 100 ns, which holds two periods of the 20 MHz "
         "difference, so every tone and product falls on a bin. The measurement is benches/measure/twotone.inc.",
         "",
-        "## 3 Run",
+        "## 3 Runs",
         "",
-        "The run is described by this table. The netlists entry is signoff's own line, and lna_core was "
-        "simulated from its extracted layout (capacitance only).",
+        f"The runs were made on {datetime.date.today().isoformat()}, each corner in its own ngspice process "
+        f"and {PARALLEL} at a time. The netlists entry is signoff's own line, and lna_core was simulated "
+        "from its extracted layout (capacitance only).",
         "",
-        table(["item", "value"], [
-            ["date", datetime.date.today().isoformat()],
-            ["command", "`" + shlex.join(COMMAND) + "`"],
-            ["exit status", str(code)],
-            ["netlists", netlists],
-            ["CPU time of the two transients (s)", " and ".join(f"{seconds:.0f}" for seconds in tran_cpu)
-             or "not reported"],
-            ["CPU time of the whole command (s)", f"{cpu:.0f}"],
-            ["wall time of the whole command (s)", f"{wall:.0f}"],
-        ]),
+        table(["corner", "command", "netlists", "CPU time of the two transients (s)", "wall time (s)"],
+              records),
         "",
     ]
+    messages = [f"{corner}: {line}" for corner, run in runs.items() for line in run["messages"]]
     if messages:
-        parts += ["The run printed these failures.", "", "```"] + messages + ["```", ""]
+        parts += ["The runs printed these failures.", "", "```"] + messages + ["```", ""]
     return "\n".join(parts)
 
 
 def main():
-    print("linearity: " + shlex.join(COMMAND), flush=True)
-    code, output, cpu, wall = simulate()
-    print(output, end="")
-    figures, tran_cpu, messages = read_log()
+    for corner in CORNERS:
+        print("linearity: " + shlex.join(command(corner)), flush=True)
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        results = dict(zip(CORNERS, pool.map(simulate, CORNERS)))
+
+    runs, failed = {}, []
+    for corner, (code, output, wall) in results.items():
+        print(output, end="")
+        figures, tran_cpu, messages = read_log(corner)
+        runs[corner] = {"code": code, "output": output, "wall": wall, "figures": figures,
+                        "tran_cpu": tran_cpu, "messages": messages}
+        if code != 0 or "iip3_dbm" not in figures:
+            failed.append(corner)
+
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    OUTPUT.write_text(document(code, output, cpu, wall, figures, tran_cpu, messages))
+    OUTPUT.write_text(document(runs))
     print(f"linearity: wrote {OUTPUT.relative_to(ROOT)}")
-    if code != 0 or "iip3_dbm" not in figures:
-        print("linearity: no intercept")
+    for corner in CORNERS:
+        print(f"iip3_{corner}_dbm = {value(runs[corner]['figures'], 'iip3_dbm')}")
+    if failed:
+        print("linearity: no intercept at " + ", ".join(failed))
         return 1
     return 0
 
