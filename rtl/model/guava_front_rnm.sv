@@ -59,7 +59,8 @@ module guava_front_rnm #(
     parameter real V_OUT_OP = 0.40,      // RF_OUT operating level (V)
     parameter real V_OUT_PD = 0.0,       // RF_OUT level in power-down (V)
     parameter real T_WAKE   = 60.0e-9,   // EN to 90% of the bias (s)
-    parameter real VDD_MIN  = 1.08       // lowest working supply (V)
+    parameter real VDD_OFF  = 1.0,       // brown-out, below the 1.08 V of the slow corners (V)
+    parameter real T_TICK   = 1.0e-9     // own update while awake and the inputs are quiet (s)
 ) (
     input  real  VDD,
     input  real  VSS,
@@ -84,6 +85,7 @@ module guava_front_rnm #(
     localparam real TAU_Y    = 1.0 / (2.0 * PI * F_Y);
     localparam real TAU_OUT  = C_OUT / G_OUT;
     localparam real TAU_WAKE = T_WAKE / 2.302585092994046;
+    localparam real TICK_PS  = (T_TICK > 1.0e-12) ? T_TICK * 1.0e12 : 1.0;
 
     // Lead (1 + s/wz) / (1 + s/wp) split into a direct part and a low-pass
     localparam real LEAD     = F_PD / F_ZD;
@@ -168,7 +170,7 @@ module guava_front_rnm #(
 
         now = $realtime * 1.0e-12;
         dt  = now - t_last;
-        on  = (EN === 1'b1) && (VDD - VSS >= VDD_MIN);
+        on  = (EN === 1'b1) && (VDD - VSS >= VDD_OFF);
 
         if (!on) begin
             awake = 1'b0;
@@ -206,13 +208,9 @@ module guava_front_rnm #(
             v_x    = settle_to(v_x, x_target, dt, TAU_X);
             v_in   = settle_to(v_in, H_IN * v_source, dt, TAU_IN);
 
-            // The switches' high-pass takes the mean source over the step.
-            // A held source lags half a step, which at 2 ps and 1 GHz moves
-            // the gain at the corner by 0.05 dB.
-            // With SETTLE low the couplings are flat at RF, and what the
-            // closed switches left on each capacitor bleeds away through the
-            // gate resistor. Tracking the source there as well would leave a
-            // slow offset from every tone start in the two-tone records.
+            // Each high-pass takes the mean source over the step, because a
+            // held source lags half a step, which at 2 ps and 1 GHz moves the
+            // gain at the corner by 0.05 dB.
             // The closed switches also load X, Y and RF_IN through the
             // coupling capacitors, so each path keeps KL below its corner
             // and KH above it rather than a plain high-pass.
@@ -221,9 +219,9 @@ module guava_front_rnm #(
                 w_x = settle_to(w_x, (KH_SX - KL_SX) * 0.5 * (x_held + v_x), dt, TAU_SX);
                 w_y = settle_to(w_y, (KH_SY - KL_SY) * 0.5 * (y_held + v_y), dt, TAU_SY);
             end else begin
-                w_a = settle_to(w_a, 0.0, dt, TAU_GA);
-                w_x = settle_to(w_x, 0.0, dt, TAU_GX);
-                w_y = settle_to(w_y, 0.0, dt, TAU_GY);
+                w_a = settle_to(w_a, 0.5 * (in_held + v_in), dt, TAU_GA);
+                w_x = settle_to(w_x, 0.5 * (x_held + v_x), dt, TAU_GX);
+                w_y = settle_to(w_y, 0.5 * (y_held + v_y), dt, TAU_GY);
             end
         end
 
@@ -234,5 +232,14 @@ module guava_front_rnm #(
 
     always @(RF_IN or EN or SETTLE or VDD or VSS)
         update();
+
+    // Own update while awake, so that the bias envelope and the couplings
+    // move with a quiet RF_IN. It is a plain delay loop, which Verilator runs
+    // with --timing.
+    always begin
+        wait (awake);
+        #(TICK_PS);
+        update();
+    end
 
 endmodule

@@ -12,7 +12,10 @@ module guava_front_rnm_tb #(
     parameter real VDD_LEVEL = 1.2,      // V
     parameter int  STEP_PS   = 2,
     parameter int  START_NS  = 1000,     // first printed sample, after the wake-up
-    parameter int  LEAD_NS   = 10,       // tone before the first sample
+    parameter int  FADE_NS   = 200,      // tones fading in, coarse steps
+    parameter int  HOLD_NS   = 300,      // full tones, coarse steps
+    parameter int  COARSE_PS = 10,
+    parameter int  LEAD_NS   = 100,      // full tones, fine steps before the first sample
     parameter int  WINDOW_NS = 50,
     parameter int  SETTLE_NS = 141       // SETTLE falls, 140 ns after EN
 );
@@ -55,25 +58,48 @@ module guava_front_rnm_tb #(
     // Tones and samples
     // ------------------------------------------------------------------------
 
-    // The tones fade in over the lead, so that a run with SETTLE high starts
-    // the switches' high-pass with no offset on the gates
+    // The couplings are high-passes of 10 ns to 60 ns, and the square terms
+    // give each tone start a DC step that they pass and then bleed away. The
+    // tones therefore fade in and hold for about ten coupling time constants
+    // before the record, on a coarse step, which those slow states do not
+    // need finer. A run with SETTLE high starts its switches' high-pass with
+    // no offset on the gates for the same reason.
+    function automatic real tones_at(input real t);
+        real value;
+        value = AMPLITUDE * $sin(2.0 * PI * TONE_1 * t);
+        if (TONES > 1)
+            value = value + AMPLITUDE * $sin(2.0 * PI * TONE_2 * t);
+        return value;
+    endfunction
+
     initial begin : tones
         real t;
         real envelope;
-        int  steps;
+        int  coarse;
+        int  fade;
+        int  fine;
         int  first;
 
-        first = (LEAD_NS * 1000) / STEP_PS;
-        steps = ((LEAD_NS + WINDOW_NS) * 1000) / STEP_PS;
-        #((START_NS - LEAD_NS) * 1000);
+        fade   = (FADE_NS * 1000) / COARSE_PS;
+        coarse = ((FADE_NS + HOLD_NS) * 1000) / COARSE_PS;
+        first  = (LEAD_NS * 1000) / STEP_PS;
+        fine   = ((LEAD_NS + WINDOW_NS) * 1000) / STEP_PS;
+        #((START_NS - LEAD_NS - HOLD_NS - FADE_NS) * 1000);
 
-        for (int k = 0; k < steps; k++) begin
-            t = $realtime * 1.0e-12;
-            envelope = (k >= first) ? 1.0 : 0.5 - 0.5 * $cos(PI * k / first);
-            rf_in = AMPLITUDE * $sin(2.0 * PI * TONE_1 * t);
-            if (TONES > 1)
-                rf_in = rf_in + AMPLITUDE * $sin(2.0 * PI * TONE_2 * t);
-            rf_in = envelope * rf_in;
+        // The coarse steps hold the tone from half a coarse step less half a
+        // fine step ahead, so that both staircases lag the tone alike.
+        // Sampled at the start of each step, the coarse staircase left a
+        // phase error in the slow states that decayed through the record.
+        for (int k = 0; k < coarse; k++) begin
+            t = ($realtime + COARSE_PS - STEP_PS) * 1.0e-12;
+            envelope = (k >= fade) ? 1.0 : 0.5 - 0.5 * $cos(PI * k / fade);
+            rf_in = envelope * tones_at(t);
+            #(COARSE_PS);
+        end
+
+        // fine lead and record
+        for (int k = 0; k < fine; k++) begin
+            rf_in = tones_at($realtime * 1.0e-12);
             #1;
             if (k >= first)
                 $display("sample %0d %.15e %.15e", k - first, rf_in, rf_out);
