@@ -16,18 +16,25 @@ sys.path.insert(0, str(ROOT / "benches" / "measure"))
 import rnm  # noqa: E402
 from rnm import MeasureError  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "rtl" / "tb"))
+import ready_gain  # noqa: E402
+
 DECKS = ROOT / "benches" / "model"
-SOURCES = [ROOT / "rtl" / "model" / "guava_front_rnm.sv",
-           ROOT / "rtl" / "model" / "guava_front_rnm_tb.sv"]
+MODEL = ROOT / "rtl" / "model" / "guava_front_rnm.sv"
+SOURCES = [MODEL, ROOT / "rtl" / "model" / "guava_front_rnm_tb.sv"]
+STEP_SOURCES = [MODEL, ROOT / "rtl" / "model" / "guava_front_rnm_step_tb.sv"]
+READY_SOURCES = [ROOT / "rtl" / "guava_seq.sv", MODEL, ROOT / "rtl" / "tb" / "guava_seq_ready_tb.sv"]
 
 FIT_BAND = (0.3e9, 3.0e9)
 GAIN_HZ = 1.0e9
+EDGE_HZ = {"low": 0.3e9, "high": 2.5e9}
 TONE_LOW, TONE_HIGH = 1.00e9, 1.02e9
 GAIN_LEVEL_DBM = -40.0
 TWO_TONE_DBM = (-40.0, -35.0, -30.0)
 STEP_PS = 2
 WINDOW_NS = 50
 SETTLE_HELD_NS = 100000
+WAKE_EN_NS = 10
 
 
 # ----------------------------------------------------------------------------
@@ -84,7 +91,9 @@ def block_parameters(folder):
     small = run_deck("small_signal")
     rf_in_op = figure(small, "rf_in_op_v", "small_signal")
     rf_out_op = figure(small, "rf_out_op_v", "small_signal")
-    gain_tr = figure(small, "gain_tr_db", "small_signal")
+    gain_tr = {"": figure(small, "gain_tr_db", "small_signal")}
+    for edge in EDGE_HZ:
+        gain_tr[edge] = figure(small, f"gain_tr_{edge}_db", "small_signal")
     gain_settle_tr = figure(small, "gain_settle_tr_db", "small_signal")
     y_out = complex(figure(small, "y_out_re", "small_signal"),
                     figure(small, "y_out_im", "small_signal"))
@@ -179,43 +188,55 @@ def block_parameters(folder):
 # Model runs
 # ----------------------------------------------------------------------------
 
-def write_parameters(folder, parameters):
+def write_parameters(folder, parameters, instance="guava_front_rnm_tb.dut"):
     lines = ["`timescale 1ps / 1fs", "module guava_front_rnm_params;"]
     for name, value in parameters.items():
         if not math.isfinite(value):
             raise MeasureError(f"{name} is not finite")
-        lines.append(f"    defparam guava_front_rnm_tb.dut.{name} = {value!r};")
+        lines.append(f"    defparam {instance}.{name} = {value!r};")
     lines += ["endmodule", ""]
-    path = folder / "guava_front_rnm_params.sv"
+    path = folder / f"{instance.split('.')[0]}_params.sv"
     path.write_text("\n".join(lines))
     return path
+
+
+def icarus(folder, name, top, sources, settings, workdir=None):
+    """Builds and runs one bench with the parameter module, and returns its
+    standard output"""
+    image = folder / f"{name}.vvp"
+    command = ["iverilog", "-g2012", "-o", str(image), "-s", top, "-s", "guava_front_rnm_params"]
+    command += [f"-P{top}.{key}={value!r}" for key, value in settings.items()]
+    command += [str(path) for path in sources]
+    log = folder / f"{name}.log"
+    with open(log, "w") as stream:
+        if subprocess.call(command, stdout=stream, stderr=subprocess.STDOUT) != 0:
+            raise MeasureError(f"iverilog failed, see {log.name}")
+        result = subprocess.run(["vvp", "-n", str(image)], cwd=workdir or folder, capture_output=True,
+                                text=True, stdin=subprocess.DEVNULL, timeout=300)
+        stream.write(result.stderr)
+    if result.returncode != 0:
+        raise MeasureError(f"vvp failed (exit {result.returncode}), see {log.name}")
+    return result.stdout
 
 
 def amplitude(dbm):
     return math.sqrt(8 * rnm.SOURCE_OHMS * 1e-3 * 10 ** (dbm / 10))
 
 
-def run_model(folder, parameter_file, name, tones, level_dbm, vdd, settle_ns=None):
-    image = folder / f"{name}.vvp"
+def run_model(folder, parameter_file, name, tones, level_dbm, vdd, settle_ns=None, tone=TONE_LOW):
     settings = {"TONES": tones, "AMPLITUDE": amplitude(level_dbm), "VDD_LEVEL": vdd,
                 "STEP_PS": STEP_PS, "WINDOW_NS": WINDOW_NS,
-                "TONE_1": TONE_LOW, "TONE_2": TONE_HIGH}
+                "TONE_1": tone, "TONE_2": TONE_HIGH}
     if settle_ns is not None:
         settings["SETTLE_NS"] = settle_ns
-    command = ["iverilog", "-g2012", "-o", str(image),
-               "-s", "guava_front_rnm_tb", "-s", "guava_front_rnm_params"]
-    command += [f"-Pguava_front_rnm_tb.{key}={value!r}" for key, value in settings.items()]
-    command += [str(path) for path in SOURCES] + [str(parameter_file)]
-    log = folder / f"{name}.log"
-    with open(log, "w") as stream:
-        if subprocess.call(command, stdout=stream, stderr=subprocess.STDOUT) != 0:
-            raise MeasureError(f"iverilog failed, see {log.name}")
-        result = subprocess.run(["vvp", "-n", str(image)], cwd=folder, capture_output=True,
-                                text=True, stdin=subprocess.DEVNULL, timeout=300)
-        stream.write(result.stderr)
-    if result.returncode != 0:
-        raise MeasureError(f"vvp failed (exit {result.returncode}), see {log.name}")
-    return rnm.read_samples(result.stdout)
+    output = icarus(folder, name, "guava_front_rnm_tb", SOURCES + [parameter_file], settings)
+    return rnm.read_samples(output)
+
+
+def run_step(folder, parameter_file, settings):
+    output = icarus(folder, "model_step", "guava_front_rnm_step_tb",
+                    STEP_SOURCES + [parameter_file], settings)
+    return rnm.read_levels(output)
 
 
 def model_figures(folder, parameters, vdd):
@@ -223,7 +244,11 @@ def model_figures(folder, parameters, vdd):
     step = STEP_PS * 1e-12
 
     inputs, outputs = run_model(folder, parameter_file, "model_gain", 1, GAIN_LEVEL_DBM, vdd)
-    gain = rnm.gain_db(inputs, outputs, GAIN_HZ, step)
+    gain = {"": rnm.gain_db(inputs, outputs, GAIN_HZ, step)}
+    for edge, frequency in EDGE_HZ.items():
+        inputs, outputs = run_model(folder, parameter_file, f"model_gain_{edge}", 1, GAIN_LEVEL_DBM,
+                                    vdd, tone=frequency)
+        gain[edge] = rnm.gain_db(inputs, outputs, frequency, step)
 
     # SETTLE stays high past the record
     inputs, outputs = run_model(folder, parameter_file, "model_gain_settle", 1, GAIN_LEVEL_DBM,
@@ -237,6 +262,31 @@ def model_figures(folder, parameters, vdd):
         levels.append(rnm.two_tone(inputs, outputs, TONE_LOW, TONE_HIGH, step))
     iip3, product_slope, _ = rnm.iip3_dbm(levels)
     return gain, gain_settle, iip3, product_slope
+
+
+# RF_IN stays at zero while EN rises, so the model moves by its own updates
+def quiet_wake(folder, parameters, vdd):
+    wake = parameters["T_WAKE"] * 1e9
+    settings = {"VDD_LEVEL": vdd, "EN_NS": WAKE_EN_NS, "STOP_NS": WAKE_EN_NS + math.ceil(5 * wake)}
+    parameter_file = write_parameters(folder, parameters, "guava_front_rnm_step_tb.dut")
+    levels = run_step(folder, parameter_file, settings)
+    return rnm.wake_ns(levels, WAKE_EN_NS, parameters["V_OUT_PD"], parameters["V_OUT_OP"])
+
+
+# guava_seq around the model with this corner's parameters. The bench sets
+# the model's wake-up time from its own parameter.
+def ready_loop(folder, parameters, vdd):
+    run = folder / "ready"
+    run.mkdir(exist_ok=True)
+    others = {name: value for name, value in parameters.items() if name != "T_WAKE"}
+    parameter_file = write_parameters(run, others, "guava_seq_ready_tb.front")
+    settings = {"T_WAKE_NS": parameters["T_WAKE"] * 1e9, "VDD_LEVEL": vdd}
+    icarus(run, "model_ready", "guava_seq_ready_tb", READY_SOURCES + [parameter_file], settings)
+    try:
+        ready_ns, gain_ready, gain_final = ready_gain.measure(run / "ready_samples.txt")
+    except ready_gain.SampleError as error:
+        raise MeasureError(f"READY loop: {error}")
+    return ready_ns, abs(gain_ready - gain_final)
 
 
 # ----------------------------------------------------------------------------
@@ -269,6 +319,8 @@ def main():
         for label, value in report.items():
             print(f"{label} = {value:.6g}")
         gain, gain_settle, iip3, product_slope = model_figures(folder, parameters, vdd)
+        wake = quiet_wake(folder, parameters, vdd)
+        ready_ns, ready_error = ready_loop(folder, parameters, vdd)
     except MeasureError as error:
         print(f"model: {error}")
         return 1
@@ -277,13 +329,21 @@ def main():
     own = resource.getrusage(resource.RUSAGE_SELF)
     cpu = usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
     print(f"im3_slope = {product_slope:.4f}")
-    print(f"gain_tr_db = {gain_tr:.4f}")
-    print(f"gain_db = {gain:.4f}")
-    print(f"gain_error_db = {abs(gain - gain_tr):.4f}")
+    print(f"gain_tr_db = {gain_tr['']:.4f}")
+    print(f"gain_db = {gain['']:.4f}")
+    print(f"gain_error_db = {abs(gain[''] - gain_tr['']):.4f}")
+    for edge in EDGE_HZ:
+        print(f"gain_tr_{edge}_db = {gain_tr[edge]:.4f}")
+        print(f"gain_{edge}_db = {gain[edge]:.4f}")
+        print(f"gain_error_{edge}_db = {abs(gain[edge] - gain_tr[edge]):.4f}")
     print(f"gain_settle_tr_db = {gain_settle_tr:.4f}")
     print(f"gain_settle_db = {gain_settle:.4f}")
     print(f"gain_settle_error_db = {abs(gain_settle - gain_settle_tr):.4f}")
     print(f"iip3_dbm = {iip3:.3f}")
+    print(f"wake_tr_ns = {parameters['T_WAKE'] * 1e9:.2f}")
+    print(f"wake_ns = {wake:.2f}")
+    print(f"ready_ns = {ready_ns:.2f}")
+    print(f"ready_gain_error_db = {ready_error:.4f}")
     print(f"cpu_s = {cpu:.1f}")
     return 0
 

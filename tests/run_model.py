@@ -179,8 +179,36 @@ def rnm_case(case, folder):
                   if name.startswith("param.")}
     vdd = numbers(case, "vdd")[0] if "vdd" in case["settings"] else 1.2
     gain, gain_settle, iip3, product_slope = model.model_figures(folder, parameters, vdd)
-    return {"gain_db": gain, "gain_settle_db": gain_settle, "iip3_dbm": iip3,
-            "im3_slope": product_slope}
+    return {"gain_db": gain[""], "gain_low_db": gain["low"], "gain_high_db": gain["high"],
+            "gain_settle_db": gain_settle, "iip3_dbm": iip3, "im3_slope": product_slope}
+
+
+def step_case(case, folder):
+    """The model with a quiet input in the step bench: RF_OUT at whole
+    nanoseconds, printed as rf_out_NS, and the time from EN to 90% of the
+    operating level as wake_ns"""
+    parameters = {name[6:]: float(values[0]) for name, values in case["settings"].items()
+                  if name.startswith("param.")}
+    bench = {name[3:]: float(values[0]) for name, values in case["settings"].items()
+             if name.startswith("tb.")}
+    parameter_file = model.write_parameters(folder, parameters, "guava_front_rnm_step_tb.dut")
+    levels = model.run_step(folder, parameter_file, bench)
+    figures = {f"rf_out_{time:g}": value for time, value in levels}
+    if "wake" in case["settings"]:
+        en_ns, low, high = numbers(case, "wake")
+        figures["wake_ns"] = rnm.wake_ns(levels, en_ns, low, high)
+    if "decay" in case["settings"]:
+        first, second, reference = numbers(case, "decay")
+        figures["decay_ratio"] = ((figures[f"rf_out_{second:g}"] - reference)
+                                  / (figures[f"rf_out_{first:g}"] - reference))
+    return figures
+
+
+def levels_case(case, folder):
+    """Level lines given as they stand, through the wake measurement"""
+    en_ns, low, high = numbers(case, "wake")
+    levels = rnm.read_levels("\n".join("level " + line for line in case["lines"]))
+    return {"wake_ns": rnm.wake_ns(levels, en_ns, low, high)}
 
 
 def bench_case(case, folder):
@@ -198,7 +226,8 @@ def bench_case(case, folder):
 
 KINDS = {"curve": curve_case, "pole": ratio_case, "lead": ratio_case,
          "coupling": ratio_case, "settle": ratio_case,
-         "tones": tones_case, "rnm": rnm_case, "bench": bench_case}
+         "tones": tones_case, "rnm": rnm_case, "step": step_case, "levels": levels_case,
+         "bench": bench_case}
 
 
 # ----------------------------------------------------------------------------

@@ -326,6 +326,53 @@ def read_samples(text):
     return inputs, outputs
 
 
+def read_levels(text):
+    """(time in ns, RF_OUT) from the step bench's 'level NS value' lines, in
+    rising time without a repeat"""
+    levels = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] != "level":
+            continue
+        try:
+            if len(words) != 3:
+                raise ValueError
+            time, value = float(words[1]), float(words[2])
+        except ValueError:
+            raise MeasureError(f"garbled level line: {line.strip()}")
+        if not (math.isfinite(time) and math.isfinite(value)):
+            raise MeasureError(f"level at {words[1]} ns is not finite")
+        if levels and time <= levels[-1][0]:
+            raise MeasureError(f"level at {time:g} ns out of order")
+        levels.append((time, value))
+    if len(levels) < 2:
+        raise MeasureError("fewer than two levels")
+    return levels
+
+
+# RF_OUT must stand at its power-down level until EN rises and then cross
+# 90% of the way to its operating level, interpolated between samples.
+def wake_ns(levels, en_ns, low, high, fraction=0.9):
+    """Time from EN to RF_OUT reaching low + fraction (high - low)"""
+    span = high - low
+    if span == 0:
+        raise MeasureError("the operating and power-down levels are equal")
+    before = [value for time, value in levels if time <= en_ns]
+    if not before or abs(before[-1] - low) > 0.01 * abs(span):
+        raise MeasureError("RF_OUT is not at its power-down level when EN rises")
+    target = low + fraction * span
+    previous = None
+    for time, value in levels:
+        if time <= en_ns:
+            previous = (time, value)
+            continue
+        if (value - target) * span >= 0:
+            start_time, start_value = previous
+            return start_time + (target - start_value) / (value - start_value) * (time - start_time) - en_ns
+        previous = (time, value)
+    raise MeasureError(f"RF_OUT never reaches {fraction:.0%} of its operating level")
+
+
 def gain_db(inputs, outputs, frequency, step):
     """2 Vout / Vs, in dB, at one frequency"""
     source = abs(phasor(inputs, frequency, step))

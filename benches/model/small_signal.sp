@@ -51,6 +51,14 @@ ac lin 1 1e9 1e9
 let gain = db(2 * v(rf_out) / v(src))
 echo "gain_tr_db = $&gain"
 
+* Band edges of the flatness row
+ac lin 1 0.3e9 0.3e9
+let gain_low = db(2 * v(rf_out) / v(src))
+echo "gain_tr_low_db = $&gain_low"
+ac lin 1 2.5e9 2.5e9
+let gain_high = db(2 * v(rf_out) / v(src))
+echo "gain_tr_high_db = $&gain_high"
+
 * ----------------------------------------------------------------------------
 * Forward ratios with RF_OUT held
 * ----------------------------------------------------------------------------

@@ -9,6 +9,7 @@ module guava_seq_ready_tb;
     parameter int  WAKE_CYCLES   = 10;
     parameter int  SETTLE_CYCLES = 6;
     parameter real T_WAKE_NS     = 60.0;    // EN to 90% of the model's bias
+    parameter real VDD_LEVEL     = 1.2;     // V
     parameter real TONE_HZ       = 1.0e9;
     parameter real AMPLITUDE     = 1.0e-3;  // open-circuit source, peak (V)
     parameter int  STEP_PS       = 25;
@@ -26,7 +27,7 @@ module guava_seq_ready_tb;
     logic en    = 1'b1;
     logic ready;
     logic settle;
-    real  vdd   = 1.2;
+    real  vdd   = VDD_LEVEL;
     real  vss   = 0.0;
     real  rf_in = 0.0;
     real  rf_out;
