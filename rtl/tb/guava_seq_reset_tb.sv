@@ -9,8 +9,12 @@
 // ----------------------------------------------------------------------------
 
 // EN_START and CLOCK take '0', '1' or 'x' ('r' runs the clock). MID_EDGES
-// below zero holds rst_n low from time zero, and otherwise asserts it that
-// many rising edges after a clean start with EN high.
+// below zero asserts rst_n 1 ns after time zero, with EN set to EN_START by
+// the same edge, and otherwise asserts it that many rising edges after a
+// clean start with EN high. Every case starts with rst_n and EN high, so
+// that the clear of guava_seq falls by an edge after time zero. A clear that
+// is low from time zero leaves the flops unknown in RTL until a clock edge,
+// and whether Icarus sees an edge there depends on its process order.
 module guava_seq_reset_case #(
     parameter int  WAKE_CYCLES   = 10,
     parameter int  SETTLE_CYCLES = 6,
@@ -91,9 +95,12 @@ module guava_seq_reset_case #(
 
     initial begin
         if (MID_EDGES < 0) begin
+            rst_n = 1'b1;
+            en    = 1'b1;
+            #1.0;
             rst_n = 1'b0;
             en    = level(EN_START);
-            asserted = 0.0;
+            asserted = $realtime;
         end else begin
             rst_n = 1'b1;
             en    = 1'b1;
@@ -179,7 +186,7 @@ module guava_seq_reset_tb;
         endcase
     endfunction
 
-    // reset from time zero, EN at 0, 1 and x, clock running, stopped or x
+    // reset just after time zero, EN at 0, 1 and x, clock running, stopped or x
     for (genvar e = 0; e < 3; e++) begin : from_zero
         for (genvar c = 0; c < 4; c++) begin : clock
             guava_seq_reset_case #(

@@ -75,9 +75,14 @@ module guava_seq_tb;
     // Scoreboard
     // ------------------------------------------------------------------------
 
-    int    checks   = 0;
-    int    failures = 0;
-    string case_name = "start";
+    int    en_edges     = 0;
+    int    reset_edges  = 0;
+    int    ready_edges  = 0;
+    int    settle_edges = 0;
+    int    windows      = 0;
+    int    failures     = 0;
+    string case_name    = "start";
+    bit    started      = 1'b0;
 
     task automatic fail(input string message);
         failures++;
@@ -86,30 +91,60 @@ module guava_seq_tb;
     endtask
 
     task automatic compare(input string where);
-        checks += 2;
         if (ready !== expected_ready())
             fail($sformatf("%s ready = %b, expected %b", where, ready, expected_ready()));
         if (settle !== expected_settle())
             fail($sformatf("%s settle = %b, expected %b", where, settle, expected_settle()));
     endtask
 
-    // Outputs are compared 1 ps after every input or clock event, and on a
-    // 1 ns grid offset from the clock edges
-    bit started = 1'b0;
+    // Each EN and rst_n edge, and each edge that the reference model expects
+    // on READY or SETTLE, is one check of both outputs 1 ps later. An output
+    // edge that the reference does not expect fails at once, so the outputs
+    // need no sampling between events.
+    logic expect_ready;
+    logic expect_settle;
 
-    always @(clk or en or rst_n) begin
-        #0.001;
-        if (started)
-            compare("after event");
+    always_comb begin
+        expect_ready  = expected_ready();
+        expect_settle = expected_settle();
     end
 
-    initial begin
-        wait (started);
-        #0.37;
-        forever begin
-            compare("grid");
-            #1.0;
+    always @(en) begin
+        #0.001;
+        if (started) begin
+            en_edges++;
+            compare("after EN");
         end
+    end
+
+    always @(rst_n) begin
+        #0.001;
+        if (started) begin
+            reset_edges++;
+            compare("after rst_n");
+        end
+    end
+
+    always @(expect_ready) begin
+        #0.001;
+        if (started) begin
+            ready_edges++;
+            compare("at an expected READY edge");
+        end
+    end
+
+    always @(expect_settle) begin
+        #0.001;
+        if (started) begin
+            settle_edges++;
+            compare("at an expected SETTLE edge");
+        end
+    end
+
+    always @(ready or settle) begin
+        #0.001;
+        if (started && (ready !== expect_ready || settle !== expect_settle))
+            compare("at an unexpected output edge");
     end
 
     // ------------------------------------------------------------------------
@@ -123,7 +158,7 @@ module guava_seq_tb;
                                 input realtime settle_at);
         realtime ready_delay  = ready_at - rise;
         realtime settle_delay = settle_at - rise;
-        checks += 2;
+        windows += 2;
         if (ready_delay <= (WAKE_CYCLES + 1) * PERIOD || ready_delay > (WAKE_CYCLES + 2) * PERIOD)
             fail($sformatf("READY %.3f ns after EN", ready_delay));
         if (settle_delay <= (SETTLE_CYCLES + 1) * PERIOD || settle_delay > (SETTLE_CYCLES + 2) * PERIOD)
@@ -162,7 +197,7 @@ module guava_seq_tb;
     task automatic wake_fully();
         en = 1'b1;
         #((WAKE_CYCLES + 4) * PERIOD);
-        checks++;
+        windows++;
         if (ready !== 1'b1)
             fail("READY not high after a full wake-up");
     endtask
@@ -183,7 +218,6 @@ module guava_seq_tb;
         join_none
         #((WAKE_CYCLES + 4) * PERIOD);
         disable fork;
-        checks++;
         if (ready_at < 0.0 || settle_at < 0.0)
             fail("READY or SETTLE never moved after EN");
         else
@@ -212,7 +246,7 @@ module guava_seq_tb;
         join_none
         #((WAKE_CYCLES + 4) * PERIOD);
         disable fork;
-        checks++;
+        windows++;
         if (ready_at < 0.0)
             fail("READY never returned after the pulse");
         else if (ready_at - release_at <= (WAKE_CYCLES + 1) * PERIOD)
@@ -275,7 +309,7 @@ module guava_seq_tb;
         #7.0  en = 1'b0;
         #0.2  en = 1'b1;
         #60.0;
-        checks++;
+        windows++;
         if (ready !== 1'b0 || settle !== 1'b1)
             fail("outputs not cleared while the clock was stopped");
         resume_clock();
@@ -349,7 +383,12 @@ module guava_seq_tb;
         en = 1'b1;
         #((WAKE_CYCLES + 4) * PERIOD);
 
-        $display("checks = %0d", checks);
+        $display("en_edges = %0d", en_edges);
+        $display("reset_edges = %0d", reset_edges);
+        $display("ready_edges = %0d", ready_edges);
+        $display("settle_edges = %0d", settle_edges);
+        $display("windows = %0d", windows);
+        $display("checks = %0d", en_edges + reset_edges + ready_edges + settle_edges + windows);
         $display("failures = %0d", failures);
         $finish;
     end

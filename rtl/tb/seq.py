@@ -19,9 +19,12 @@ FIGURE = re.compile(r"^([a-z_]+) = (-?[0-9.]+)$")
 WAKE_CYCLES = os.environ.get("SEQ_WAKE_CYCLES", "10")
 SETTLE_CYCLES = os.environ.get("SEQ_SETTLE_CYCLES", "6")
 
-# EN to 90% of the model's bias: a typical wake-up, and the specification's
-# start-up limit, the slowest that the analog side may take
+# The READY runs take the model's default parameters with two wake-up
+# times, EN to 90% of its bias: a typical one, and the specification's
+# start-up limit, the slowest that the analog side may take. The model
+# bench runs the same bench with each corner's fitted parameters.
 WAKE_TIMES_NS = {"typical": 60.0, "slowest": 200.0}
+COUNTS = ("en_edges", "reset_edges", "ready_edges", "settle_edges", "windows")
 
 
 class BenchError(Exception):
@@ -90,7 +93,7 @@ def main():
                 raise BenchError(f"{source.relative_to(ROOT)} is missing")
 
         image = build("guava_seq_tb", [RTL, BENCHES / "guava_seq_tb.sv"], folder)
-        bench = run(image, folder / "bench", ("checks", "failures"))
+        bench = run(image, folder / "bench", ("checks", "failures") + COUNTS)
 
         image = build("guava_seq_reset_tb", [RTL, BENCHES / "guava_seq_reset_tb.sv"], folder)
         reset = run(image, folder / "reset", ("reset_samples", "unknowns"))
@@ -117,6 +120,8 @@ def main():
         print(f"seq: {error}", file=sys.stderr)
         return 1
 
+    for name in COUNTS:
+        print(f"bench_{name} = {bench[name]:.0f}")
     print(f"bench_checks = {bench['checks']:.0f}")
     print(f"bench_failures = {bench['failures']:.0f}")
     print(f"reset_samples = {reset['reset_samples']:.0f}")
