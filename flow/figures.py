@@ -56,8 +56,19 @@ def antenna_violations(logs):
 # KLayout DRC
 # ----------------------------------------------------------------------------
 
-# The global density and 800 um coverage rules are counted apart, since
-# they hold over a whole chip and its fill, not over a 110 um block.
+# The deck's global density and 800 um coverage rules are counted apart,
+# since they hold over a whole chip and its fill, not over a 110 um block.
+# They are named one by one, so that any other rule counts as a violation
+# whatever its description says. LBE.i, a maximum that fill cannot cure,
+# is left to count.
+CHIP_RULES = (
+    "AFil.g/g1", "AFil.g2/g3", "GFil.g",
+    "M1.j/k", "M2.j/k", "M3.j/k", "M4.j/k", "M5.j/k",
+    "M1Fil.h/k", "M2Fil.h/k", "M3Fil.h/k", "M4Fil.h/k", "M5Fil.h/k",
+    "TM1.c/d", "TM2.c/d",
+)
+
+
 def drc_items(reports):
     try:
         root = ElementTree.fromstring(read(reports / "6_drc.lyrdb"))
@@ -78,8 +89,7 @@ def drc_items(reports):
         name = (item.findtext("category") or "").strip("'")
         if name not in descriptions:
             raise ReportError(f"6_drc.lyrdb lists an item of unknown rule {name!r}")
-        text = descriptions[name].lower()
-        if "density" in text or "coverage ratio" in text:
+        if name in CHIP_RULES:
             density += 1
         else:
             rules += 1

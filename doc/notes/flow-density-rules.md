@@ -10,4 +10,4 @@ The deck reported 15 items on the routed block, one for each global density rule
 
 ## 3 Fix
 
-The reader counts items whose rule description names a density or a coverage ratio apart, as flow.drc_density_items (13 on the committed flow), and leaves them out of flow.violations. Every other rule of the deck counts. The density items are not met on the block and must be met by the chip's fill. No rule is waived in the deck.
+The reader counts the items of the fifteen rules above apart, as flow.drc_density_items (13 on the committed flow), and leaves them out of flow.violations. The rules are named one by one in flow/figures.py. An earlier reader set apart any rule whose description named a density or a coverage ratio, which would also have hidden a local rule with those words and the deck's LBE.i, a maximum density that fill cannot cure. Every rule outside the list counts, whatever its description says. The density items are not met on the block and must be met by the chip's fill. No rule is waived in the deck.
