@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The self-checking bench compares ready and settle with its reference model 1 ps after every input or clock event and on a 1 ns grid. The reset test samples the outputs from time zero (guava_seq reset at time zero).
+The self-checking bench compares ready and settle with its reference model 1 ps after every EN and rst_n edge and after every edge that the reference model expects on either output, and it fails on any output edge that the reference does not expect. It counts those edges and the timing windows of each wake-up as its checks. The reset test samples the outputs after a reset edge (guava_seq reset at time zero).
 
 ## 2 Failure
 

@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-guava_front_rnm is a SystemVerilog real-number model of the guava-front macro for a chip's simulations in Icarus Verilog (`iverilog -g2012`) and Verilator. It follows the signal path of the architecture: a common-gate input with R_B sets the input divider, the main path runs through X and the inverting driver to the follower gate, the auxiliary transconductance senses RF_IN, and the combiner node sums both currents into the output conductance and capacitance. Each stage carries a square and a cubic term taken from its transfer curve. The model advances on each change of RF_IN, EN, SETTLE, VDD or VSS by the time since the last change, with exact exponential steps for every pole, so it holds no delay, timing check or fork. The model bench runs it in Icarus. It was also built once with Verilator 5.046 (`verilator --binary --timing`) with the tone testbench at its default parameters, and printed the same 25,000 output samples as Icarus. That Verilator run is not part of the test.
+guava_front_rnm is a SystemVerilog real-number model of the guava-front macro for a chip's simulations in Icarus Verilog (`iverilog -g2012`) and Verilator. It follows the signal path of the architecture: a common-gate input with R_B sets the input divider, the main path runs through X and the inverting driver to the follower gate, the auxiliary transconductance senses RF_IN, and the combiner node sums both currents into the output conductance and capacitance. Each stage carries a square and a cubic term taken from its transfer curve. The model advances on each change of RF_IN, EN, SETTLE, VDD or VSS by the time since the last change, with exact exponential steps for every pole, and while it is awake it also updates itself every T_TICK. That update is a plain delay loop after a wait, and the model holds no timing check or fork. The model bench runs it in Icarus. It was also built once with Verilator 5.046 (`verilator --binary --timing`) with the tone testbench at its default parameters, and printed the same 25,000 output samples as Icarus. That Verilator run is not part of the test.
 
 ## 2 Ports
 
@@ -10,14 +10,14 @@ The model has the ports of the macro.
 
 | port | type | description |
 |---|---|---|
-| VDD | input real | supply; below VDD_MIN the model is powered down |
+| VDD | input real | supply; below VDD_OFF the model is powered down |
 | VSS | input real | ground, the reference of RF_OUT |
 | RF_IN | input real | open-circuit voltage of the 50 ohm source, signal only (the board capacitor and the bias level of RF_IN are not modelled) |
 | RF_OUT | output real | voltage at the pin into the mixer model (1 kOhm in parallel with 0.5 pF), operating level plus signal |
 | EN | input logic | high enables the amplifier |
 | SETTLE | input logic | high closes the gate-bias bypass switches, as guava_seq drives it |
 
-RF_OUT is updated only when an input changes, so with a constant RF_IN it keeps its last value.
+RF_OUT is updated on every input change and every T_TICK while the model is awake, so the wake-up and the decay of the couplings proceed with a constant RF_IN. With a quiet input a step on RF_IN takes one update for each of the four sections, about 3 ns, to reach RF_OUT.
 
 ## 3 Equations
 
@@ -31,15 +31,15 @@ The main path is v_x = (A1 v_in + A2_IN v_in^2 + A3_IN v_in^3) / (1 + s/w_X), v_
 
 with i3(u) = G_M3 u + A2_M3 u^2 + A3_M3 u^3 and i2(v) = G_M2 v + A2_M2 v^2 + A3_M2 v^3, so that the linear limit is v_out = (G_M3 v_g3 - G_M2 v_g2) / G_OUT. RF_OUT = VSS + V_OUT_OP + v_out when the model is awake.
 
-The square terms matter as much as the cubic ones. In cascade, the second-order products of one stage pass the next stage's square term and return at 2f1 - f2 and 2f2 - f1. The same happens at the combiner, where M2's second-order current reaches RF_OUT and then M3's v_gs = v_g3 - v_out. Without the squares the model's IIP3 at typ was 4.1 dB above the transistors' two-tone figure. The couplings are flat at RF with SETTLE low, so the difference-frequency products (20 MHz for the tones of the bench) pass them unattenuated, although C_X and C_Y with their gate resistors have corners near 13 MHz. The model also leaves out terms that further DC sweeps give (the curvature of the input conductance, the output current against RF_OUT and M2's transconductance against RF_OUT). With those and true high-passes at the difference frequency, the IIP3 at typ would read about 2 dB higher, so the close agreement with the transistors rests partly on errors that cancel (the note Model IIP3 without the square terms, section 3). At 0.50 GHz and 0.52 GHz the model as kept reads -1.05 dBm and the transistors -1.08 dBm.
+The square terms matter as much as the cubic ones. In cascade, the second-order products of one stage pass the next stage's square term and return at 2f1 - f2 and 2f2 - f1. The same happens at the combiner, where M2's second-order current reaches RF_OUT and then M3's v_gs = v_g3 - v_out. Without the squares the model's IIP3 at typ was 4.1 dB above the transistors' two-tone figure. The couplings are high-passes with SETTLE low, so the difference-frequency products (20 MHz for the tones of the bench) pass C_X and C_Y, whose corners lie near 13 MHz, only in part, as on the transistors. The model leaves out terms that further DC sweeps give (the curvature of the input conductance, the output current against RF_OUT and M2's transconductance against RF_OUT). Its IIP3 lies above the transistors' two-tone figure at every corner but fast_hot, by up to 3.4 dB at slow_hot (section 6), and the cause is open (the note Model IIP3 at the slow, hot corner).
 
-With EN low or VDD - VSS below VDD_MIN, RF_OUT is VSS + V_OUT_PD and every state is cleared. After EN rises, the signal currents and the DC level follow a bias envelope 1 - exp(-t/tau) that reaches 90% at T_WAKE.
+With EN low or VDD - VSS below VDD_OFF, RF_OUT is VSS + V_OUT_PD and every state is cleared. VDD_OFF is a brown-out level below the operating range, so the slow corners' 1.08 V and a small droop below it leave the model awake. After EN rises, the signal currents and the DC level follow a bias envelope 1 - exp(-t/tau) that reaches 90% at T_WAKE.
 
 While SETTLE is high (or unknown), the closed switches tie G2, G4 and G3 to their bias lines through their on-resistance. Each coupled gate then becomes a high-pass of its source, and the switch also loads the node that drives it through the coupling capacitor (RF_IN through C_A, X through C_X and Y through C_Y). Each path is therefore a first-order section with a gain KL below its corner and KH above it. The w states are low-passes of the sources,
 
     TAU_SA dw_a/dt = (KH_SA - KL_SA) v_in - w_a,   and likewise for w_x and w_y
 
-and the gates are v_g2 = K_A (KH_SA v_in - w_a), v_g4 = K_X (KH_SX v_x - w_x) and v_g3 = K_Y (KH_SY v_y - w_y), so that v_g2 = K_A v_in (KL_SA + s TAU_SA KH_SA) / (1 + s TAU_SA). At 1 GHz and typ the closed switches cost 2.0 dB of gain (10.87 dB with the transistors against 12.88 dB). Most of it is the loading and not the gates' own high-pass. With RF_OUT held, the ratio v_x/v_in falls by 1.66 dB, v_y/v_g4 by 0.83 dB and v_in/v_s by 0.42 dB, while the three gate ratios alone account for a fall of only 1.07 dB in the short-circuit output current, against 1.62 dB on the transistors. When SETTLE falls, each w keeps its value, as the charge on the capacitor does, and decays to zero with the gate resistor's time constant (TAU_GA dw_a/dt = -w_a, and likewise), while the path gain returns from KH to 1 at once. The couplings are otherwise taken as flat, because their corners through R_GA, R_GX and R_GY lie between 3 MHz and 15 MHz. The charge that the switches inject when they open is not modelled, so the short step that the transistors show at SETTLE falling is missing.
+and the gates are v_g2 = K_A (KH_SA v_in - w_a), v_g4 = K_X (KH_SX v_x - w_x) and v_g3 = K_Y (KH_SY v_y - w_y), so that v_g2 = K_A v_in (KL_SA + s TAU_SA KH_SA) / (1 + s TAU_SA). At 1 GHz and typ the closed switches cost 2.0 dB of gain (10.87 dB with the transistors against 12.88 dB). Most of it is the loading and not the gates' own high-pass. With RF_OUT held, the ratio v_x/v_in falls by 1.66 dB, v_y/v_g4 by 0.83 dB and v_in/v_s by 0.42 dB, while the three gate ratios alone account for a fall of only 1.07 dB in the short-circuit output current, against 1.62 dB on the transistors. When SETTLE falls, each w keeps its value, as the charge on the capacitor does, and then follows its source through the gate resistor (TAU_GA dw_a/dt = v_in - w_a, and likewise), while the path gain returns from KH to 1 at once. Each coupling is then a high-pass with its corner through R_GA, R_GX or R_GY, between 3 MHz and 15 MHz, so a DC step at its source decays at the gate as it does on the circuit's capacitors. Each w takes the mean of its source over the step. The charge that the switches inject when they open is not modelled, so the short step that the transistors show at SETTLE falling is missing.
 
 ## 4 Parameters
 
@@ -78,7 +78,8 @@ Every parameter is a real with a default at the first-cut target of the architec
 | V_OUT_OP | 0.40 | V | RF_OUT at the operating point |
 | V_OUT_PD | 0 | V | RF_OUT in power-down |
 | T_WAKE | 60e-9 | s | EN to 90% of the enabled supply current (startup_en) |
-| VDD_MIN | 1.08 | V | fixed |
+| VDD_OFF | 1.0 | V | fixed, below the operating range |
+| T_TICK | 1e-9 | s | fixed |
 
 The defaults with no first-cut target (the square and cubic terms) are zero, the coupling factors are 1, and KL and KH default to a plain high-pass. G_M3 follows from the cancellation condition at the other first-cut values. TAU_GA to TAU_GY are the drawn gate resistors against the coupling capacitors, and TAU_SA to TAU_SY assume a few hundred ohms of switch resistance.
 
@@ -86,13 +87,15 @@ The SETTLE-high ratios are fitted in complex form near 1 GHz, where the gain is 
 
 ## 5 Model bench
 
-The model bench (`signoff sim signoff/guava_front.toml model --corner typ`) runs three decks of benches/model on the extracted core under the bias schematic, one ngspice thread each. small_signal.sp takes the operating point, the transistor gain at 1 GHz, the forward node ratios from 0.1 GHz to 10 GHz with RF_OUT held at AC ground by a 1 F capacitor, the gate couplings from 0.1 MHz to 100 MHz, and the output admittance with the source quiet. It then raises SETTLE through the kit buffer and takes the gain at 1 GHz and the paths v_g2/v_s, v_g4/v_s and v_g3/v_g4 from 0.5 GHz to 2 GHz, with the bias settled. The ratios are taken with RF_OUT held because RF_OUT feeds back into G3 and G2, and the output admittance already holds that feedback. curves.sp sweeps each stage's input by +-30 mV in 3 mV steps about its bias point, with SETTLE high and an offset source in the bias line of the swept gate, and with RF_IN and RF_OUT held at their operating levels. wake.sp is the startup_en bench with the power-down level of RF_OUT added.
+The model bench (`signoff sim signoff/guava_front.toml model --corner typ`) runs three decks of benches/model on the extracted core under the bias schematic, one ngspice thread each. small_signal.sp takes the operating point, the transistor gain at 1 GHz, 0.3 GHz and 2.5 GHz, the forward node ratios from 0.1 GHz to 10 GHz with RF_OUT held at AC ground by a 1 F capacitor, the gate couplings from 0.1 MHz to 100 MHz, and the output admittance with the source quiet. It then raises SETTLE through the kit buffer and takes the gain at 1 GHz and the paths v_g2/v_s, v_g4/v_s and v_g3/v_g4 from 0.5 GHz to 2 GHz, with the bias settled. The ratios are taken with RF_OUT held because RF_OUT feeds back into G3 and G2, and the output admittance already holds that feedback. curves.sp sweeps each stage's input by +-30 mV in 3 mV steps about its bias point, with SETTLE high and an offset source in the bias line of the swept gate, and with RF_IN and RF_OUT held at their operating levels. wake.sp is the startup_en bench with the power-down level of RF_OUT added.
 
-The curves are fitted at degree 5 over the whole +-30 mV. The cubic term of the nearly linear driver is then about twenty times the scatter of the solver at reltol 1e-6, while the fifth-order term keeps the curvature further out from biasing it. The model then runs in Icarus with a fixed 2 ps step, starting 1 us after EN so that the bias envelope has settled, with a 1 GHz tone at -40 dBm for the gain and two tones at 1.00 GHz and 1.02 GHz at -40, -35 and -30 dBm each for IIP3. Input power is the available power of the source, V_s^2/(8 x 50 ohm) for a peak source voltage V_s. Each record is a 50 ns window, a whole number of periods of every tone and product. IIP3 is read at the lowest level from the weaker fundamental and the stronger third-order product, and only when the products rise 3 +- 0.1 dB and the fundamentals 1 +- 0.03 dB per dB of input.
+The curves are fitted at degree 5 over the whole +-30 mV. The cubic term of the nearly linear driver is then about twenty times the scatter of the solver at reltol 1e-6, while the fifth-order term keeps the curvature further out from biasing it. The model then runs in Icarus with a fixed 2 ps step, starting 1 us after EN so that the bias envelope has settled, with a tone at -40 dBm at 1 GHz, 0.3 GHz and 2.5 GHz for the gain and two tones at 1.00 GHz and 1.02 GHz at -40, -35 and -30 dBm each for IIP3. Input power is the available power of the source, V_s^2/(8 x 50 ohm) for a peak source voltage V_s. Each record is a 50 ns window, a whole number of periods of every tone and product. IIP3 is read at the lowest level from the weaker fundamental and the stronger third-order product, and only when the products rise 3 +- 0.1 dB and the fundamentals 1 +- 0.03 dB per dB of input.
 
-The gain with SETTLE high is read from a third model run that keeps SETTLE high past the record. The tones fade in over the 10 ns before the record, so that the high-pass starts with no offset on the gates.
+The gain with SETTLE high is read from a further model run that keeps SETTLE high past the record. The couplings' high-passes, and the DC that the square terms take from the tones, would leave a slow offset from the tone start in the record. The tones therefore fade in over 200 ns and hold for 300 ns on a 10 ps step, taken one step ahead so that it lags as the fine step does, and then run 100 ns on the 2 ps step before the record (the note Model couplings that block DC).
 
-The bench prints gain_db (model), gain_tr_db (transistors), gain_error_db and iip3_dbm, with every fitted parameter. It also prints the gain at 1 GHz with SETTLE high, gain_settle_db (model) and gain_settle_tr_db (transistors), and their difference gain_settle_error_db. This difference is a datasheet figure and has no limit. It exits non-zero when a run fails, a figure is missing, a fit is out of sense or the slopes are wrong.
+Two more runs use the fitted parameters. The model alone, with RF_IN quiet and EN rising, gives the time from EN to 90% of its operating level on RF_OUT (wake_ns), which equals T_WAKE when the model moves by its own updates. guava_seq around the model (rtl/tb/guava_seq_ready_tb.sv, EN 0.5 ns before a clock edge, a 1 GHz tone at 1 mV) gives the time from EN to READY (ready_ns) and the gain at READY against its final value (ready_gain_error_db), as rtl/tb/ready_gain.py reads them.
+
+The bench prints gain_db (model), gain_tr_db (transistors), gain_error_db and iip3_dbm, with every fitted parameter, and the same three gains at 0.3 GHz and 2.5 GHz (gain_low_db, gain_tr_low_db, gain_error_low_db, and the same with high). It also prints wake_ns beside wake_tr_ns (T_WAKE), ready_ns and ready_gain_error_db, and the gain at 1 GHz with SETTLE high, gain_settle_db (model) and gain_settle_tr_db (transistors), and their difference gain_settle_error_db. This difference is a datasheet figure and has no limit. It exits non-zero when a run fails, a figure is missing, a fit is out of sense or the slopes are wrong.
 
 ## 6 Figures
 
