@@ -10,6 +10,6 @@ Two effects were found. The square terms rectify the tones, so every tone start 
 
 ## 3 Fix
 
-With SETTLE low each w state now follows the mean of its source over the step with the gate resistor's time constant, as with the switches, so a DC step decays (cases model_step_dc_main and model_step_dc_auxiliary). The tone bench fades the tones in over 200 ns and holds them for 300 ns on a 10 ps step. The coarse tone is taken one step ahead, so that both staircases lag alike, and the last 100 ns before the record run on the 2 ps step, which is ten time constants of C_X and C_Y. The M2 cubic case then agrees with the flat couplings within 0.01%. A model run now takes about 2.5 s.
+With SETTLE low each w state now follows the mean of its source over the step with the gate resistor's time constant, as with the switches, so a DC step decays (cases model_step_dc_main and model_step_dc_auxiliary). The tone bench fades the tones in over 200 ns and holds them for 300 ns on a 10 ps step. The coarse tone is taken one step ahead, so that both staircases lag alike, and the last 100 ns before the record run on the 2 ps step, which is ten time constants of C_X and C_Y. The M2 cubic case then agrees with the flat couplings within 0.01%. A two-tone model run now takes about 2.8 s in vvp against 1.1 s before, and with two more gain runs the model bench takes about 30 s more CPU at each corner (78 s to 86 s) and the model tests about 6 minutes.
 
 The 20 MHz difference products of the square terms now pass C_X and C_Y as the circuit's capacitors pass them, not whole. The cases with squares in the main path hold C_X and C_Y flat (TAU_GX and TAU_GY of 1 s) to keep their answers, and model_rnm_square_coupled sets C_X's corner at 20 MHz. It expects -5.408 dBm from a periodic solution of the same cascade with C_X applied exactly by frequency.

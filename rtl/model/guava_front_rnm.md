@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-guava_front_rnm is a SystemVerilog real-number model of the guava-front macro for a chip's simulations in Icarus Verilog (`iverilog -g2012`) and Verilator. It follows the signal path of the architecture: a common-gate input with R_B sets the input divider, the main path runs through X and the inverting driver to the follower gate, the auxiliary transconductance senses RF_IN, and the combiner node sums both currents into the output conductance and capacitance. Each stage carries a square and a cubic term taken from its transfer curve. The model advances on each change of RF_IN, EN, SETTLE, VDD or VSS by the time since the last change, with exact exponential steps for every pole, and while it is awake it also updates itself every T_TICK. That update is a plain delay loop after a wait, and the model holds no timing check or fork. The model bench runs it in Icarus. It was also built once with Verilator 5.046 (`verilator --binary --timing`) with the tone testbench at its default parameters, and printed the same 25,000 output samples as Icarus. That Verilator run is not part of the test.
+guava_front_rnm is a SystemVerilog real-number model of the guava-front macro for a chip's simulations in Icarus Verilog (`iverilog -g2012`) and Verilator. It follows the signal path of the architecture: a common-gate input with R_B sets the input divider, the main path runs through X and the inverting driver to the follower gate, the auxiliary transconductance senses RF_IN, and the combiner node sums both currents into the output conductance and capacitance. Each stage carries a square and a cubic term taken from its transfer curve. The model advances on each change of RF_IN, EN, SETTLE, VDD or VSS by the time since the last change, with exact exponential steps for every pole, and while it is awake it also updates itself every T_TICK. That update is a plain delay loop after a wait, and the model holds no timing check or fork. The model bench runs it in Icarus. It was also built once with Verilator 5.046 (`verilator --binary --timing`) with the tone testbench at its default parameters, and printed the same 25,000 output samples as Icarus. That Verilator run was made before the model had its own update and is not part of the test. The model as it stands, and the quiet-input bench around it, pass `verilator --lint-only --timing -Wall` with no warning, and they were not built or run in Verilator.
 
 ## 2 Ports
 
@@ -99,14 +99,24 @@ The bench prints gain_db (model), gain_tr_db (transistors), gain_error_db and ii
 
 ## 6 Figures
 
-The figures below come from `signoff sim signoff/guava_front.toml model --corner C --samples 0`, one corner at a time, with the extracted core under the bias schematic. CPU is the bench's own figure (ngspice and Icarus together), and the transistor two-tone run at typ (doc/plots/linearity.md) gives an IIP3 of -1.17 dBm.
+The figures below come from `signoff sim signoff/guava_front.toml model --corner C --samples 0 --out build/model_C`, one run at each corner on 2026-12-22, two at a time, with the extracted core (capacitance only) under the bias schematic. They are model figures against transistor figures of the same run. CPU is the bench's own figure (ngspice and Icarus together).
 
-| corner | gain, transistors (dB) | gain, model (dB) | gain_error_db | gain with SETTLE high, transistors (dB) | gain with SETTLE high, model (dB) | gain_settle_error_db | iip3_dbm, model | CPU (s) |
-|---|---|---|---|---|---|---|---|---|
-| typ | 12.88 | 12.86 | 0.023 | 10.87 | 10.91 | 0.037 | -1.04 | 52.6 |
-| slow_hot | 12.54 | 12.52 | 0.016 | 11.06 | 11.08 | 0.016 | -0.96 | 50.5 |
-| slow_cold | 13.07 | 13.03 | 0.035 | 11.64 | 11.65 | 0.005 | -3.32 | 57.5 |
-| fast_cold | 12.68 | 12.63 | 0.046 | 9.88 | 9.94 | 0.058 | -1.06 | 50.0 |
-| fast_hot | 12.19 | 12.17 | 0.016 | 9.27 | 9.35 | 0.073 | 0.07 | 50.0 |
+| corner | gain, transistors (dB) | gain, model (dB) | gain_error_db | gain_error_low_db (0.3 GHz) | gain_error_high_db (2.5 GHz) | gain_settle_error_db | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| typ | 12.88 | 12.87 | 0.013 | 0.094 | 0.192 | 0.037 | 86.0 |
+| slow_hot | 12.54 | 12.53 | 0.007 | 0.086 | 0.111 | 0.016 | 78.1 |
+| slow_cold | 13.07 | 13.04 | 0.025 | 0.098 | 0.041 | 0.005 | 80.5 |
+| fast_cold | 12.68 | 12.64 | 0.035 | 0.105 | 0.183 | 0.058 | 82.6 |
+| fast_hot | 12.19 | 12.18 | 0.007 | 0.086 | 0.275 | 0.073 | 83.3 |
 
-The third-order products rise 2.993 to 2.996 dB per dB of input at every corner.
+The next table gives the model's IIP3 beside the transistor two-tone record (doc/plots/linearity.md), and the wake-up and READY figures of the same runs. wake_ns equals the transistors' start-up time (T_WAKE) within 0.01 ns at every corner, and READY rises 220.5 ns after EN at every corner.
+
+| corner | iip3_dbm, model | IIP3, transistors (dBm) | wake_ns, model | ready_gain_error_db |
+|---|---|---|---|---|
+| typ | -0.54 | -1.17 | 39.89 | 0.000 |
+| slow_hot | -0.58 | -4.00 | 60.65 | 0.002 |
+| slow_cold | -2.91 | -3.50 | 76.74 | 0.013 |
+| fast_cold | -0.35 | 0.85 | 25.80 | 0.000 |
+| fast_hot | 0.33 | 0.05 | 26.63 | 0.000 |
+
+The third-order products rise 2.995 to 2.997 dB per dB of input at every corner. The model's IIP3 is 3.4 dB above the transistors at slow_hot and 1.2 dB below at fast_cold (the note Model IIP3 at the slow, hot corner).
