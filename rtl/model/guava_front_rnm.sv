@@ -234,7 +234,7 @@ module guava_front_rnm #(
         update();
 
     // Own update while awake, so that the bias envelope and the couplings
-    // move with a quiet RF_IN. It is a plain delay loop, which Verilator runs
+    // move with a quiet RF_IN. It is a plain delay loop, which Verilator takes
     // with --timing.
     always begin
         wait (awake);
