@@ -165,20 +165,21 @@ proc move_to {instance x y} {
 
 # A MOSFET island with its diffusion from x y, and the centres of its
 # source and drain strips. Gate straps on the sides asked for.
-proc fet {instance name nf x y topc botc {generator_vias 0}} {
+proc fet {instance name nf x y topc botc {generator_vias 0} {ccols 1}} {
     set unit [expr {[size $name w] / [fingers $name]}]
     set pmos [expr {[model $name] eq "sg13_lv_pmos"}]
     set params [list w $unit l [size $name l] nf $nf m 1 guard 0 topc $topc botc $botc \
-        conn_gates [expr {$nf > 1}] doports 0]
+        conn_gates [expr {$nf > 1}] doports 0 ccols $ccols]
     if {!$generator_vias} {lappend params viasrc 0 viadrn 0}
     # The PMOS cell holds its own n-well around the diffusion
     set side [expr {$pmos ? 0.31 : 0.0}]
     set below [expr {$botc ? 0.37 : ($pmos ? 0.31 : 0.18)}]
     set extent [place $instance sg13g2::[model $name] $params [expr {$x - $side}] [expr {$y - $below}]]
     set x2 [expr {[lindex $extent 2] - $side}]
-    set pitch [expr {($x2 - $x - 0.30) / $nf}]
+    set half [expr {0.17 * $ccols - 0.02}]
+    set pitch [expr {($x2 - $x - 2 * $half) / $nf}]
     set strips {}
-    for {set k 0} {$k <= $nf} {incr k} {lappend strips [expr {$x + 0.15 + $k * $pitch}]}
+    for {set k 0} {$k <= $nf} {incr k} {lappend strips [expr {$x + $half + $k * $pitch}]}
     return [dict create x1 $x x2 $x2 y1 $y y2 [expr {$y + $unit}] strips $strips extent $extent]
 }
 
@@ -197,8 +198,11 @@ proc strip_vias {strips parity y1 y2} {
 }
 
 # An rppd, upright with its first pin at the bottom head, or lying with its
-# first pin at the west head. Returns the centres of both heads.
-proc res {name x y {lying 0}} {
+# first pin at the west head. The kit allows one row of contacts in a head
+# (Rppd.c), so each head gets Metal2 and Metal3 pads as wide as the resistor
+# and as tall as its current needs. Returns the centres of both heads and
+# the extent.
+proc res {name x y {lying 0} {pad 0.4}} {
     device $name
     set params [list w [size $name w] l [size $name l] m 1 nx 1 guard 0 bar 0 doports 0]
     place $name sg13g2::rppd $params $x $y
@@ -215,19 +219,20 @@ proc res {name x y {lying 0}} {
         set mid [expr {($x1 + $x2) / 2.0}]
         set heads [list $mid [expr {$y1 + 0.19}] $mid [expr {$y2 - 0.19}]]
     }
-    # Metal2 and Metal3 pads on both heads, above the Metal2 minimum area
-    # that the head of a narrow resistor misses
-    foreach {hx hy} $heads {
-        set half [expr {max(0.25, ($lying ? 0.0 : [size $name w] / 2.0 - 0.07))}]
+    # Pads reach outwards from each head, away from the body
+    set across [expr {max(0.25, [size $name w] / 2.0 - 0.07)}]
+    foreach {hx hy} $heads side {-1 1} {
+        set outer [expr {($lying ? $hx : $hy) + $side * ($pad - 0.2)}]
+        set inner [expr {($lying ? $hx : $hy) - $side * 0.2}]
         if {$lying} {
-            rect m2 [expr {$hx - 0.2}] [expr {$hy - 0.25}] [expr {$hx + 0.2}] [expr {$hy + 0.25}]
-            rect m3 [expr {$hx - 0.2}] [expr {$hy - 0.25}] [expr {$hx + 0.2}] [expr {$hy + 0.25}]
-            via 2 [expr {$hx - 0.1}] [expr {$hy - 0.15}] [expr {$hx + 0.1}] [expr {$hy + 0.15}]
+            set box [list $inner [expr {$hy - $across}] $outer [expr {$hy + $across}]]
         } else {
-            rect m2 [expr {$hx - $half}] [expr {$hy - 0.2}] [expr {$hx + $half}] [expr {$hy + 0.2}]
-            rect m3 [expr {$hx - $half}] [expr {$hy - 0.2}] [expr {$hx + $half}] [expr {$hy + 0.2}]
-            via 2 [expr {$hx - $half + 0.05}] [expr {$hy - 0.1}] [expr {$hx + $half - 0.05}] [expr {$hy + 0.1}]
+            set box [list [expr {$hx - $across}] $inner [expr {$hx + $across}] $outer]
         }
+        rect m2 {*}$box
+        rect m3 {*}$box
+        lassign $box bx1 by1 bx2 by2
+        vias 2 [expr {min($bx1, $bx2)}] [expr {min($by1, $by2)}] [expr {max($bx1, $bx2)}] [expr {max($by1, $by2)}]
     }
     return [concat $heads [list $x1 $y1 $x2 $y2]]
 }
@@ -361,14 +366,14 @@ foreach x $m1_strips {
 set x_lane [list $plate_x1 [expr {$plate_x1 + 1.5}]]
 metals 1 4 [lindex $x_lane 0] $bar_y1 [lindex $x_lane 1] $bar_y2
 
-# VB1 along the gate strap to the west edge
-rect m2 $west_edge [expr {$m1_y1 - 1.0}] [expr {$plate_x2 - 0.15}] [expr {$m1_y1 - 0.075}]
 set input_ring_x2 [expr {$plate_x2 + 1.5}]
 ring p 0.0 [expr {$m1_y1 - 2.0}] $input_ring_x2 [expr {$bar_y2 + 1.4}]
 
 # R_B beside M1, its RF_IN head on the plate's Metal3
-lassign [res RB [expr {$input_ring_x2 + 1.0}] [expr {$m1_y1 + 0.3}]] rb_x rb_low - rb_high rb_x1 - rb_x2
-rect m3 $plate_x2 [expr {$rb_low - 0.2}] $rb_x [expr {$rb_low + 0.2}]
+lassign [res RB [expr {$input_ring_x2 + 1.0}] [expr {$m1_y1 + 0.3}] 0 1.4] rb_x rb_low - rb_high rb_x1 - rb_x2
+rect m2 [expr {$plate_x2 - 0.5}] $plate_y1 $rb_x 5.8
+rect m2 [expr {$plate_x2 + 0.25}] [expr {$rb_low - 1.2}] $rb_x 5.8
+rect m3 [expr {$plate_x2 - 0.5}] [expr {$rb_low - 1.2}] $rb_x 5.8
 
 # MFB beside R_B: FB on its north band, VSS on its south band up to TopMetal1
 set mfb [fet MFB MFB [fingers MFB] [expr {$rb_x2 + 1.0}] $m1_y1 1 0]
@@ -378,7 +383,8 @@ set mfb_x2 [expr {[dict get $mfb x2] + 0.145}]
 set mfb_mid [expr {$m1_y1 + $unit / 2.0}]
 strip_vias $mfb_strips 0 [expr {$m1_y1 + 0.18}] [expr {$mfb_mid - 0.125}]
 strip_vias $mfb_strips 1 [expr {$mfb_mid + 0.125}] [expr {$m1_y1 + $unit - 0.18}]
-rect m3 $rb_x [expr {$rb_high - 0.2}] $mfb_x2 [expr {$m1_y1 + $unit - 0.18}]
+rect m2 $rb_x [expr {$mfb_mid + 0.125}] $mfb_x1 [expr {$rb_high + 1.2}]
+rect m3 $rb_x [expr {$mfb_mid + 0.125}] $mfb_x2 [expr {$rb_high + 1.2}]
 rect m3 $mfb_x1 [expr {$mfb_mid + 0.125}] $mfb_x2 [expr {$m1_y1 + $unit - 0.18}]
 metals 3 6 $mfb_x1 [expr {$m1_y1 - 1.6}] $mfb_x2 [expr {$mfb_mid - 0.125}]
 
@@ -586,12 +592,17 @@ lassign $cb1 cb1_x1 - cb1_x2
 rect m5 [expr {$cb1_x1 + 2.0}] $cap_top $cb1_x2 -0.6
 vias 5 [expr {$cb1_x1 + 2.0}] -3.6 $cb1_x2 -0.6
 
-# VB1 from M1's gate under the south edge to C_B1's west side
+# VB1 from M1's gate strap down to a channel along the south edge, which
+# runs on Metal2 alone under C_A's rising bottom plate to hold G2's load
 set vb1_x [expr {$ca_x2 + 1.2}]
-rect m2 [expr {$plate_x2 - 0.2}] [expr {$m1_y1 - 1.0}] [expr {$input_ring_x2 + 0.85}] [expr {$m1_y1 - 0.075}]
-rect m2 [expr {$input_ring_x2 + 0.05}] -2.3 [expr {$input_ring_x2 + 0.85}] [expr {$m1_y1 - 0.075}]
-rect m2 [expr {$input_ring_x2 + 0.05}] -2.3 [expr {$vb1_x + 1.0}] -1.3
-rect m2 $vb1_x -22.0 [expr {$vb1_x + 1.0}] -1.3
+set vb1_y {-2.5 -1.0}
+rect m2 $plate_x1 [lindex $vb1_y 0] [expr {$plate_x2 - 0.75}] [expr {$m1_y1 - 0.075}]
+lassign $vb1_y vb1_y1 vb1_y2
+rect m2 $west_edge $vb1_y1 [expr {$vb1_x + 1.6}] $vb1_y2
+metals 2 3 $west_edge $vb1_y1 [expr {$g2_west - 1.0}] $vb1_y2
+metals 2 3 [expr {$g2_east + 2.5}] $vb1_y1 [expr {$vb1_x + 1.6}] $vb1_y2
+rect m2 $vb1_x -22.0 [expr {$vb1_x + 1.6}] $vb1_y1
+rect m3 $vb1_x -22.0 [expr {$vb1_x + 1.6}] $vb1_y1
 metals 2 6 $vb1_x -22.0 [expr {$cb1_x1 - 0.6}] -18.0
 rect m6 $vb1_x -22.0 [expr {$cb1_x1 + 1.8}] -18.0
 
@@ -605,11 +616,10 @@ set caps_y 35.5
 lassign $x_lane lane_x1 lane_x2
 
 # R_L between the X lane and VDD
-lassign [res RL 4.0 [expr {$n_y - 0.7}]] rl_x rl_low - rl_high rl_x1 - rl_x2
-rect m3 $lane_x1 [expr {$rl_high - 0.2}] $rl_x [expr {$rl_high + 0.2}]
+lassign [res RL 4.0 [expr {$n_y - 0.7}] 0 1.6] rl_x rl_low - rl_high rl_x1 - rl_x2
 rect m4 $lane_x1 $bar_y1 $lane_x2 [expr {$tab_y + 3.4}]
-vias 3 $lane_x1 [expr {$rl_high - 0.2}] $lane_x2 [expr {$rl_high + 0.2}]
-metals 3 6 $rl_x1 [expr {$n_y - 2.0}] $rl_x2 [expr {$rl_low + 0.2}]
+metals 3 4 $lane_x1 [expr {$rl_high - 0.2}] [expr {$rl_x2 - 0.07}] [expr {$rl_high + 1.4}]
+metals 3 6 [expr {$lane_x2 + 0.6}] [expr {$n_y - 2.2}] [expr {$rl_x2 + 0.6}] [expr {$rl_low + 0.2}]
 
 # C_X over the input, its top plate on the X lane
 device CX
@@ -631,10 +641,11 @@ rect m5 [expr {$m4_x1 + 0.3}] $gate_y [expr {$m4_x1 + 1.5}] $caps_y
 
 # R_S4 east of M4, its S4 head on M4's north band, its VSS head on C_S4's
 # bottom plate and down to the VSS strap
-lassign [res RS4 21.5 [expr {$n_y + 1.8}]] rs4_x rs4_low - rs4_high rs4_x1 - rs4_x2
+lassign [res RS4 21.5 [expr {$n_y + 1.8}] 0 1.0] rs4_x rs4_low - rs4_high rs4_x1 - rs4_x2
 rect m4 $m4_x1 [expr {$n_y + 2.1}] 26.0 [expr {$n_y + $unit - 0.18}]
-metals 3 4 [expr {$rs4_x1 + 0.07}] [expr {$rs4_low - 0.2}] 26.0 [expr {$rs4_low + 0.2}]
-metals 3 5 26.4 [expr {$rs4_high - 0.2}] [expr {$rs4_x2 - 0.07}] [expr {$rs4_high + 1.2}]
+rect m3 [expr {$rs4_x1 + 0.1}] [expr {$rs4_low - 0.8}] 26.0 [expr {$rs4_low + 0.99}]
+metals 3 4 [expr {$rs4_x1 + 0.1}] [expr {$n_y + 2.1}] 26.0 [expr {$rs4_low + 0.99}]
+metals 3 5 26.4 [expr {$rs4_high - 0.2}] [expr {$rs4_x2 - 0.1}] [expr {$rs4_high + 1.8}]
 rect m5 26.4 17.7 29.9 $caps_y
 metals 5 6 26.4 17.7 33.0 21.0
 
@@ -649,11 +660,10 @@ tap p 7.0 [expr {$n_y - 2.4}] 41.0 [expr {$n_y - 1.6}]
 metals 1 5 27.0 [expr {$n_y - 2.4}] 29.0 [expr {$n_y - 1.6}]
 
 # Y from M4's south band to R_D's north head and on to C_Y
-lassign [res RD 32.0 [expr {$n_y - 0.4}]] rd_x rd_low - rd_high rd_x1 - rd_x2
-rect m4 $m4_x1 [expr {$n_y + 0.18}] 31.5 [expr {$n_y + 1.5}]
-rect m4 30.5 [expr {$n_y + 0.18}] 31.5 [expr {$tab_y - 0.3}]
-rect m4 30.5 [expr {$rd_high - 0.2}] [expr {$rd_x2 - 0.07}] [expr {$rd_high + 0.2}]
-vias 3 [expr {$rd_x1 + 0.07}] [expr {$rd_high - 0.2}] [expr {$rd_x2 - 0.07}] [expr {$rd_high + 0.2}]
+lassign [res RD 32.0 [expr {$n_y - 0.4}] 0 2.0] rd_x rd_low - rd_high rd_x1 - rd_x2
+rect m4 $m4_x1 [expr {$n_y + 0.18}] 31.9 [expr {$n_y + 1.85}]
+rect m4 30.0 [expr {$n_y + 0.18}] 31.9 [expr {$tab_y - 0.3}]
+metals 3 4 30.0 [expr {$rd_high - 0.2}] [expr {$rd_x2 - 0.1}] [expr {$rd_high + 1.8}]
 rect m4 30.5 [expr {$tab_y - 1.3}] 59.0 [expr {$tab_y - 0.3}]
 
 # MHD in its own n-well: HD on its south band from R_D, VDD on its north band
@@ -664,7 +674,7 @@ set mhd_x2 [expr {[dict get $mhd x2] + 0.145}]
 set mhd_y [expr {$n_y - 0.5}]
 strip_vias [dict get $mhd strips] 1 [expr {$mhd_y + 0.18}] [expr {$mhd_y + 2.3}]
 strip_vias [dict get $mhd strips] 0 [expr {$mhd_y + 2.6}] [expr {$mhd_y + $mhd_unit - 0.18}]
-metals 3 4 [expr {$rd_x2 - 1.0}] [expr {$rd_low - 0.2}] [expr {$mhd_x1 + 1.0}] [expr {$mhd_y + 1.5}]
+metals 3 4 [expr {$rd_x2 - 1.0}] [expr {$mhd_y + 0.18}] [expr {$mhd_x1 + 1.0}] [expr {$mhd_y + 2.1}]
 metals 3 4 $mhd_x1 [expr {$mhd_y + 0.18}] $mhd_x2 [expr {$mhd_y + 2.3}]
 metals 3 6 $mhd_x1 [expr {$mhd_y + 2.6}] $mhd_x2 [expr {$mhd_y + $mhd_unit - 0.18}]
 rect nwell [expr {$mhd_x1 - 0.5}] [expr {$mhd_y - 2.1}] [expr {$mhd_x2 + 0.5}] [expr {$mhd_y + $mhd_unit + 0.8}]
@@ -705,46 +715,62 @@ rect m2 [expr {[dict get $mhd x1] + 0.15}] [expr {$mhd_y + $mhd_unit + 0.075}] [
 
 # Each terminal rises on its own Metal4 lane to the strip's Metal3 line of
 # its net. The control and bias lines end on the west edge with their ports.
+# G4, G3 and P5 are held to 5 ohm between devices, so their lines are tall
+# and their lanes wide, with via arrays at both ends.
 set strip_y 68.4
-set line_order {G4 G3 P5 VSS VDD ENB EN SETTLE SETTLEB VBD VBF VBP VB1 VBA}
-set line_y 74.0
+set gate_nets {G4 G3 P5}
+set line_order {G4 G3 P5 VSS VDD ENB EN SETTLE SETTLEB VBD VBF VBP VBA}
+set line_y [expr {$strip_y + 5.8}]
 foreach net $line_order {
-    dict set lines $net $line_y
-    set line_y [expr {$line_y + 0.8}]
+    set height [expr {$net in $gate_nets ? 1.6 : 0.4}]
+    dict set lines $net [list $line_y $height]
+    set line_y [expr {$line_y + $height + 0.4}]
 }
-set north_edge [expr {$line_y + 0.5}]
+set north_edge [expr {$line_y + 0.1}]
 set lanes {}
 
-proc lane {net x y} {
+proc lane {net x y {width 0.3}} {
     global lanes lines
     foreach other $lanes {
-        lassign $other other_net other_x
-        if {abs($other_x - $x) < 0.5 && $other_net ne $net} {
+        lassign $other other_net other_x other_width
+        if {abs($other_x - $x) < ($width + $other_width) / 2.0 + 0.2 && $other_net ne $net} {
             error "lna_core: lane of $net at $x meets the lane of $other_net at $other_x"
         }
     }
-    lappend lanes [list $net $x]
-    set line [dict get $lines $net]
-    rect m4 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$line + 0.4}]
-    via 3 [expr {$x - 0.15}] $line [expr {$x + 0.15}] [expr {$line + 0.4}]
+    lappend lanes [list $net $x $width]
+    lassign [dict get $lines $net] line height
+    set half [expr {$width / 2.0}]
+    rect m4 [expr {$x - $half}] $y [expr {$x + $half}] [expr {$line + $height}]
+    if {$width < 0.6} {
+        via 3 [expr {$x - $half}] $line [expr {$x + $half}] [expr {$line + $height}]
+    } else {
+        vias 3 [expr {$x - $half}] $line [expr {$x + $half}] [expr {$line + $height}]
+    }
 }
 
 # A switch or inverter device with its gate lane to the west and a lane on
-# each strip, from Via2 and Via3 near the top of the strip
+# each strip, from Via2 and Via3 near the top of the strip. Switches have
+# three contact columns on each strip (ccols 3) for their gate-line ends.
 proc bias_device {name x} {
-    global strip_y
+    global strip_y gate_nets
     set nets [list [pin $name 2] [pin $name 0]]
-    set island [fet $name $name [fingers $name] $x $strip_y 1 0 1]
+    set ccols [expr {[string match S* $name] ? 3 : 1}]
+    set island [fet $name $name [fingers $name] $x $strip_y 1 0 1 $ccols]
     set top [dict get $island y2]
     set k 0
     foreach sx [dict get $island strips] {
-        via 2 [expr {$sx - 0.1}] [expr {$top - 0.75}] [expr {$sx + 0.1}] [expr {$top - 0.2}]
-        via 3 [expr {$sx - 0.1}] [expr {$top - 0.75}] [expr {$sx + 0.1}] [expr {$top - 0.2}]
-        lane [lindex $nets [expr {$k % 2}]] $sx [expr {$top - 0.75}]
+        set net [lindex $nets [expr {$k % 2}]]
+        if {$net in $gate_nets} {
+            foreach level {2 3} {via $level [expr {$sx - 0.35}] [expr {$top - 1.6}] [expr {$sx + 0.35}] [expr {$top - 0.2}]}
+            lane $net $sx [expr {$top - 1.6}] 0.7
+        } else {
+            foreach level {2 3} {via $level [expr {$sx - 0.1}] [expr {$top - 0.75}] [expr {$sx + 0.1}] [expr {$top - 0.2}]}
+            lane $net $sx [expr {$top - 0.75}]
+        }
         incr k
     }
     set gx [expr {$x - 0.7}]
-    rect m2 [expr {$gx - 0.15}] [expr {$top + 0.075}] [expr {$x + 0.505}] [expr {$top + 0.365}]
+    rect m2 [expr {$gx - 0.15}] [expr {$top + 0.075}] [expr {$x + 0.34 * $ccols + 0.165}] [expr {$top + 0.365}]
     rect m3 [expr {$gx - 0.3}] [expr {$top + 0.075}] [expr {$gx + 0.3}] [expr {$top + 0.365}]
     via 2 [expr {$gx - 0.15}] [expr {$top + 0.075}] [expr {$gx + 0.15}] [expr {$top + 0.365}]
     via 3 [expr {$gx - 0.15}] [expr {$top + 0.075}] [expr {$gx + 0.15}] [expr {$top + 0.365}]
@@ -764,8 +790,8 @@ foreach name {IEN ISN SX SP} {
     set x [expr {[dict get $island x2] + 1.3}]
 }
 tap p 1.0 [expr {$strip_y - 1.2}] [expr {$x - 1.0}] [expr {$strip_y - 0.4}]
-set link_x [expr {$x - 0.6}]
-set x [expr {$x + 2.3}]
+set link_x [expr {$x + 0.6}]
+set x [expr {$x + 3.6}]
 set well_start [expr {$x - 1.5}]
 foreach name {IEP ISP SXP SY SPP} {
     set island [bias_device $name $x]
@@ -781,25 +807,33 @@ tap n [expr {$well_start + 0.5}] [expr {$strip_y - 1.2}] [expr {$x - 1.2}] [expr
 # R_GX, R_GY and R_FP lying one above another, their heads on lanes
 set y $strip_y
 foreach name {RGX RGY RFP} {
-    lassign [res $name [expr {$x + 0.3}] [expr {$y + 0.6}] 1] west_x west_y east_x east_y
-    foreach hx [list $west_x $east_x] {via 3 [expr {$hx - 0.15}] [expr {$west_y - 0.2}] [expr {$hx + 0.15}] [expr {$west_y + 0.2}]}
-    lane [pin $name 0] $west_x $west_y
-    lane [pin $name 1] $east_x $east_y
-    set x [expr {$x + 1.0}]
+    lassign [res $name [expr {$x + 0.3}] [expr {$y + 0.6}] 1 1.6] west_x west_y east_x east_y
+    foreach hx [list $west_x $east_x] index {0 1} side {-1 1} {
+        if {[pin $name $index] in $gate_nets} {
+            set px [expr {$hx + $side * 0.7}]
+            vias 3 [expr {$px - 0.75}] [expr {$west_y - 0.25}] [expr {$px + 0.75}] [expr {$west_y + 0.25}]
+            lane [pin $name $index] $px [expr {$west_y - 0.25}] 1.5
+        } else {
+            via 3 [expr {$hx - 0.15}] [expr {$west_y - 0.2}] [expr {$hx + 0.15}] [expr {$west_y + 0.2}]
+            lane [pin $name $index] $hx $west_y
+        }
+    }
+    set x [expr {$x + 2.4}]
     set y [expr {$y + 1.5}]
 }
 
 # Node, supply and cap links from the capacitors below
-proc cap_link {net x y1} {
+proc cap_link {net x y1 {width 2.0}} {
     global lines
-    set line [dict get $lines $net]
-    rect m5 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] [expr {$line + 0.4}]
-    via 4 [expr {$x - 0.15}] $line [expr {$x + 0.15}] [expr {$line + 0.4}]
-    lane $net $x $line
+    lassign [dict get $lines $net] line height
+    set half [expr {$width / 2.0}]
+    rect m5 [expr {$x - $half}] $y1 [expr {$x + $half}] [expr {$line + $height}]
+    vias 4 [expr {$x - $half}] $line [expr {$x + $half}] [expr {$line + $height}]
+    lane $net $x $line $width
 }
 set cx_top [lindex [extent CX] 3]
 cap_link G4 $link_x $cx_top
-cap_link VSS 34.3 [lindex [extent CS4] 3]
+cap_link VSS 45.0 [lindex [extent CS4] 3]
 cap_link G3 56.3 [lindex [extent CY] 3]
 lassign $cbp cbp_x1 - cbp_x2 cbp_y2
 mim_tab $cbp_y2 1 80.0 84.0 4.0
@@ -808,27 +842,23 @@ cap_link VDD 90.3 $cbp_y2
 
 # ENB down to MHD and MHF
 set enb_x 68.8
-rect m2 [expr {$enb_x - 0.3}] 16.4 [expr {$enb_x + 0.3}] [dict get $lines ENB]
-rect m2 [expr {$enb_x - 0.3}] [dict get $lines ENB] [expr {$enb_x + 0.3}] [expr {[dict get $lines ENB] + 0.4}]
-via 2 [expr {$enb_x - 0.15}] [dict get $lines ENB] [expr {$enb_x + 0.15}] [expr {[dict get $lines ENB] + 0.4}]
-lappend lanes [list ENB $enb_x]
+set enb_line [lindex [dict get $lines ENB] 0]
+rect m2 [expr {$enb_x - 0.3}] 16.4 [expr {$enb_x + 0.3}] [expr {$enb_line + 0.4}]
+via 2 [expr {$enb_x - 0.15}] $enb_line [expr {$enb_x + 0.15}] [expr {$enb_line + 0.4}]
+lappend lanes [list ENB $enb_x 0.6]
 
 # Control and bias lines down the west side to the input and the G2 switches
-set west_drops {VB1 -3.6 3.0 EN -2.8 10.6 VBA -2.0 20.5 SETTLE -1.2 21.3 SETTLEB -0.4 22.1}
+set west_drops {EN -2.8 10.6 VBA -2.0 20.5 SETTLE -1.2 21.3 SETTLEB -0.4 22.1}
 foreach {net x y} $west_drops {
-    set line [dict get $lines $net]
+    set line [lindex [dict get $lines $net] 0]
     rect m2 [expr {$x - 0.2}] [expr {$y > 10 ? $y : 10.8}] [expr {$x + 0.2}] [expr {$line + 0.4}]
     via 2 [expr {$x - 0.15}] $line [expr {$x + 0.15}] [expr {$line + 0.4}]
-    lappend lanes [list $net $x]
+    lappend lanes [list $net $x 0.4]
     if {$y > 10} {
         rect m3 [expr {$x - 0.2}] $y [expr {$x + 0.6}] [expr {$y + 0.4}]
         via 2 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$y + 0.4}]
     }
 }
-# VB1 crosses the RF_IN lead on Metal1
-rect m1 -3.8 3.0 -3.4 11.2
-via 1 -3.75 10.8 -3.45 11.2
-via 1 -3.75 3.1 -3.45 3.8
 
 # ============================================================================
 # G2 switches and R_GA above the array
@@ -899,8 +929,9 @@ foreach net {VDD VSS RF_IN RF_OUT EN SETTLE VB1 VBA VBD VBF VBP} {
         VSS {label_at VSS m6 [expr {$first_island + 8.0}] 15.5 [expr {$first_island + 10.0}] 17.5}
         RF_IN {label_at RF_IN m5 $west_edge $plate_y1 [expr {$west_edge + 0.5}] $plate_y2 w}
         RF_OUT {label_at RF_OUT m6 {*}$rf_out_pad}
+        VB1 {label_at VB1 m3 $west_edge [lindex $vb1_y 0] [expr {$west_edge + 0.5}] [lindex $vb1_y 1] w}
         default {
-            set line [dict get $lines $net]
+            set line [lindex [dict get $lines $net] 0]
             label_at $net m3 $west_edge $line [expr {$west_edge + 0.5}] [expr {$line + 0.4}] w
         }
     }
@@ -910,7 +941,7 @@ foreach net {VDD VSS RF_IN RF_OUT EN SETTLE VB1 VBA VBD VBF VBP} {
 label_at X m4 $lane_x1 15.0 $lane_x2 16.0
 label_at Y m4 30.5 [expr {$tab_y - 1.3}] 31.5 [expr {$tab_y - 0.3}]
 label_at FB m3 $mfb_x1 [expr {$m1_y1 + $unit - 0.5}] [expr {$mfb_x1 + 0.5}] [expr {$m1_y1 + $unit - 0.18}]
-label_at HD m3 [expr {$rd_x2 - 1.0}] [expr {$rd_low - 0.2}] $rd_x2 [expr {$rd_low + 0.2}]
+label_at HD m3 [expr {$rd_x2 - 1.0}] [expr {$mhd_y + 0.18}] $rd_x2 [expr {$mhd_y + 2.1}]
 label_at HF m5 [expr {$m5_x - 0.6}] [expr {$d0 - 0.8}] [expr {$m5_x}] [expr {$d0 + 1.5}]
 label_at G2 m3 $g2_west 5.0 [expr {$g2_west + 1.5}] 6.0
 label_at G3 m5 60.5 25.0 62.5 26.0
@@ -918,18 +949,21 @@ label_at G4 m5 [expr {$m4_x1 + 0.3}] 31.0 [expr {$m4_x1 + 1.5}] 32.0
 label_at S4 m5 21.5 30.0 25.5 31.0
 label_at P5 m4 63.0 20.0 64.0 21.0
 label_at ENB m2 [expr {$enb_x - 0.3}] 40.0 [expr {$enb_x + 0.3}] 41.0
-label_at SETTLEB m3 $west_edge [dict get $lines SETTLEB] [expr {$west_edge + 0.5}] [expr {[dict get $lines SETTLEB] + 0.4}]
+set line [lindex [dict get $lines SETTLEB] 0]
+label_at SETTLEB m3 $west_edge $line [expr {$west_edge + 0.5}] [expr {$line + 0.4}]
 
 # Lines of the strip over the span of their lanes, the port lines to the west edge
 foreach net $line_order {
-    set xs {}
-    foreach entry $lanes {if {[lindex $entry 0] eq $net} {lappend xs [lindex $entry 1]}}
-    if {[llength $xs] == 0} {error "lna_core: strip line $net has no lane"}
-    set xs [lsort -real $xs]
-    set x1 [expr {[lindex $xs 0] - 0.15}]
-    if {$net in {EN SETTLE VB1 VBA VBD VBF VBP SETTLEB}} {set x1 $west_edge}
-    set line [dict get $lines $net]
-    rect m3 $x1 $line [expr {[lindex $xs end] + 0.15}] [expr {$line + 0.4}]
+    set ends {}
+    foreach entry $lanes {
+        lassign $entry lane_net x width
+        if {$lane_net eq $net} {lappend ends [expr {$x - $width / 2.0}] [expr {$x + $width / 2.0}]}
+    }
+    if {[llength $ends] == 0} {error "lna_core: strip line $net has no lane"}
+    set ends [lsort -real $ends]
+    set x1 [expr {$net in {EN SETTLE VBA VBD VBF VBP SETTLEB} ? $west_edge : [lindex $ends 0]}]
+    lassign [dict get $lines $net] line height
+    rect m3 $x1 $line [lindex $ends end] [expr {$line + $height}]
 }
 
 # ============================================================================
@@ -940,25 +974,6 @@ foreach net $line_order {
 foreach name [dict keys $devices] {
     if {[lsearch -exact $drawn $name] < 0} {error "lna_core: $name has no place in the floorplan"}
 }
-
-# Strap description for layout/strap_resistance.py: RF_IN from the west
-# edge to M1's source strips, and M2's sources to the VSS port on TopMetal1
-set vss_port [list [expr {$first_island + 8.0}] 15.5 [expr {$first_island + 10.0}] 17.5]
-set straps [open "[file rootname [file rootname $gds_file]].straps" w]
-puts $straps "strap RF_IN"
-puts $straps "probe m3 [expr {$west_edge + 0.05}] [expr {($plate_y1 + $plate_y2) / 2.0}]"
-puts $straps "window $west_edge [expr {$m1_y1 - 2.0}] [expr {$plate_x2 + 2.0}] [expr {$plate_y2 + 2.0}]"
-puts $straps "terminal m1 $plate_x1 [expr {$m1_y1 - 0.1}] $plate_x2 [expr {$m1_y2 + 0.2}]"
-puts $straps "destination m3 $west_edge $plate_y1 [expr {$west_edge + 0.1}] $plate_y2"
-puts $straps "strap M2_source"
-puts $straps "probe tm1 [expr {[lindex $vss_port 0] + 1.0}] [expr {[lindex $vss_port 1] + 1.0}]"
-puts $straps "window [expr {$array_ring_x1 + 1.0}] [expr {$d0 - 1.5}] [expr {$array_ring_x2 - 1.0}] [expr {$top + 5.0}]"
-foreach island $islands {
-    if {[dict get $island kind] ne "M2"} continue
-    puts $straps "terminal m1 [dict get $island x1] [dict get $island y1] [dict get $island x2] [dict get $island y2]"
-}
-puts $straps "destination tm1 [join $vss_port]"
-close $straps
 
 # Region boxes for layout/plot_layout.py
 set regions [open "[file rootname [file rootname $gds_file]].regions" w]
