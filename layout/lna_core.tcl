@@ -253,6 +253,13 @@ proc ring {kind x1 y1 x2 y2 {width 1.0}} {
     tap $kind [expr {$x2 - $width}] $y1 $x2 $y2
 }
 
+# p+ ring around a MIM array, 1.5 um off its bottom plate, so that the
+# substrate under the plate is tied to VSS on every side
+proc mim_ring {box} {
+    lassign $box x1 y1 x2 y2
+    ring p [expr {$x1 - 2.3}] [expr {$y1 - 2.3}] [expr {$x2 + 2.3}] [expr {$y2 + 2.3}] 0.8
+}
+
 # Array of MIM units on one merged bottom plate, the top plates bridged on
 # TopMetal1. Returns the extent of the bottom plate.
 proc mim_array {base columns x y} {
@@ -356,7 +363,7 @@ metals 2 5 $west_edge $plate_y1 $plate_x2 $plate_y2
 
 # Drains on a Metal1 bar above the diffusion, lifted to X at its west end
 set bar_y1 [expr {$m1_y2 + 0.4}]
-set bar_y2 [expr {$bar_y1 + 0.8}]
+set bar_y2 [expr {$bar_y1 + 1.2}]
 rect m1 [expr {[lindex $m1_strips 0] - 0.13}] $bar_y1 [expr {[lindex $m1_strips end] + 0.13}] $bar_y2
 set k 0
 foreach x $m1_strips {
@@ -387,6 +394,8 @@ rect m2 $rb_x [expr {$mfb_mid + 0.125}] $mfb_x1 [expr {$rb_high + 1.2}]
 rect m3 $rb_x [expr {$mfb_mid + 0.125}] $mfb_x2 [expr {$rb_high + 1.2}]
 rect m3 $mfb_x1 [expr {$mfb_mid + 0.125}] $mfb_x2 [expr {$m1_y1 + $unit - 0.18}]
 metals 3 6 $mfb_x1 [expr {$m1_y1 - 1.6}] $mfb_x2 [expr {$mfb_mid - 0.125}]
+tap p [expr {$mfb_x2 + 0.4}] [expr {$m1_y1 - 1.6}] [expr {$mfb_x2 + 1.2}] [expr {$m1_y1 + $unit}]
+metals 1 3 [expr {$mfb_x2 - 0.6}] [expr {$m1_y1 - 1.6}] [expr {$mfb_x2 + 1.2}] [expr {$m1_y1 - 0.4}]
 
 # ============================================================================
 # Auxiliary and combiner: M2/M3 array in two mirrored rows
@@ -555,7 +564,10 @@ rect m5 $mhf_x2 [expr {$top - 1.75}] [expr {$mhf_x2 + 0.9}] [expr {$top + 0.82}]
 metals 3 4 $m5_x $in_y1 $m5_x2 $in_y2
 rect m4 $array_x2 $out_y1 $m5_x2 $out_y2
 metals 4 6 [expr {$m5_x + 0.3}] [expr {$in_y1 + 0.3}] [expr {$m5_x2 - 0.3}] [expr {$in_y2 - 0.3}]
-set rf_out_pad [list [expr {$m5_x + 0.3}] [expr {$in_y1 + 0.3}] [expr {$m5_x2 - 0.3}] [expr {$in_y2 - 0.3}]]
+# RF_OUT leaves on TopMetal1 across the follower's north edge, between the
+# VSS and VDD straps
+rect m6 [expr {$m5_x + 0.3}] $in_y1 [expr {$m5_x2 - 0.3}] 21.0
+set rf_out_pad [list [expr {$m5_x + 0.3}] 20.0 [expr {$m5_x2 - 0.3}] 21.0]
 metals 3 5 $mhf_x $in_y1 $mhf_x2 $in_y2
 metals 5 6 [expr {$mhf_x + 1.0}] $in_y1 $mhf_x2 $in_y2
 
@@ -591,6 +603,10 @@ set cb1 [mim_array CB1 4 [expr {$ca_x2 + 4.2}] [expr {$cap_top - 58.8}]]
 lassign $cb1 cb1_x1 - cb1_x2
 rect m5 [expr {$cb1_x1 + 2.0}] $cap_top $cb1_x2 -0.6
 vias 5 [expr {$cb1_x1 + 2.0}] -3.6 $cb1_x2 -0.6
+mim_ring $ca
+mim_ring $cb1
+tap p [expr {$cb1_x1 + 6.0}] -4.6 [expr {$cb1_x1 + 16.0}] -2.8
+metals 1 5 [expr {$cb1_x1 + 6.0}] -4.6 [expr {$cb1_x1 + 16.0}] -2.8
 
 # VB1 from M1's gate strap down to a channel along the south edge, which
 # runs on Metal2 alone under C_A's rising bottom plate to hold G2's load
@@ -619,7 +635,7 @@ lassign $x_lane lane_x1 lane_x2
 lassign [res RL 4.0 [expr {$n_y - 0.7}] 0 1.6] rl_x rl_low - rl_high rl_x1 - rl_x2
 rect m4 $lane_x1 $bar_y1 $lane_x2 [expr {$tab_y + 3.4}]
 metals 3 4 $lane_x1 [expr {$rl_high - 0.2}] [expr {$rl_x2 - 0.07}] [expr {$rl_high + 1.4}]
-metals 3 6 [expr {$lane_x2 + 0.6}] [expr {$n_y - 2.2}] [expr {$rl_x2 + 0.6}] [expr {$rl_low + 0.2}]
+metals 3 6 [expr {$lane_x2 + 0.6}] [expr {$n_y - 2.2}] [expr {$rl_x2 + 0.6}] [expr {$rl_low + 0.6}]
 
 # C_X over the input, its top plate on the X lane
 device CX
@@ -657,6 +673,8 @@ vias 4 21.5 [expr {$n_y + 2.1}] 25.5 [expr {$n_y + $unit - 0.18}]
 
 # Substrate ties of the driver, on the VSS link
 tap p 7.0 [expr {$n_y - 2.4}] 41.0 [expr {$n_y - 1.6}]
+tap p 0.0 [expr {$caps_y - 2.5}] 134.4 [expr {$caps_y - 1.7}]
+metals 1 5 26.4 [expr {$caps_y - 2.5}] 29.9 [expr {$caps_y - 1.7}]
 metals 1 5 27.0 [expr {$n_y - 2.4}] 29.0 [expr {$n_y - 1.6}]
 
 # Y from M4's south band to R_D's north head and on to C_Y
@@ -804,7 +822,10 @@ foreach name {IEP ISP SXP SY SPP} {
 rect nwell $well_start [expr {$strip_y - 1.5}] [expr {$x - 0.7}] [expr {$strip_y + 5.8}]
 tap n [expr {$well_start + 0.5}] [expr {$strip_y - 1.2}] [expr {$x - 1.2}] [expr {$strip_y - 0.4}]
 
-# R_GX, R_GY and R_FP lying one above another, their heads on lanes
+# R_GX, R_GY and R_FP lying one above another, their heads on lanes, with a
+# p+ strip 1.2 um under them, where its implant stays apart from theirs
+tap p [expr {$x + 0.5}] [expr {$strip_y - 1.6}] [expr {$x + 50.0}] [expr {$strip_y - 0.8}]
+metals 1 5 44.0 [expr {$strip_y - 1.6}] 46.0 [expr {$strip_y - 0.8}]
 set y $strip_y
 foreach name {RGX RGY RFP} {
     lassign [res $name [expr {$x + 0.3}] [expr {$y + 0.6}] 1 1.6] west_x west_y east_x east_y
@@ -848,7 +869,7 @@ via 2 [expr {$enb_x - 0.15}] $enb_line [expr {$enb_x + 0.15}] [expr {$enb_line +
 lappend lanes [list ENB $enb_x 0.6]
 
 # Control and bias lines down the west side to the input and the G2 switches
-set west_drops {EN -2.8 10.6 VBA -2.0 20.5 SETTLE -1.2 21.3 SETTLEB -0.4 22.1}
+set west_drops {EN -2.8 10.9 VBA -2.0 20.5 SETTLE -1.2 21.3 SETTLEB -0.4 22.1}
 foreach {net x y} $west_drops {
     set line [lindex [dict get $lines $net] 0]
     rect m2 [expr {$x - 0.2}] [expr {$y > 10 ? $y : 10.8}] [expr {$x + 0.2}] [expr {$line + 0.4}]
@@ -896,9 +917,9 @@ foreach {island net y} [list $sa SETTLE 21.3 $sap SETTLEB 22.1] {
     via 2 [expr {$gx - 0.15}] $y [expr {$gx + 0.15}] [expr {$y + 0.4}]
     rect m3 -1.2 $y [expr {$gx + 0.15}] [expr {$y + 0.4}]
 }
-rect m3 -2.8 10.6 17.4 11.0
-rect m2 [expr {$mfb_x1 + 0.29}] [expr {$m1_y1 + $unit + 0.075}] [expr {$mfb_x2 - 0.29}] 11.0
-via 2 16.6 10.65 17.3 10.95
+rect m3 -2.8 10.9 17.4 11.3
+rect m2 [expr {$mfb_x1 + 0.29}] [expr {$m1_y1 + $unit + 0.075}] [expr {$mfb_x2 - 0.29}] 11.3
+via 2 16.6 10.95 17.3 11.25
 
 # ============================================================================
 # Supply straps on TopMetal1
