@@ -733,62 +733,46 @@ rect m2 [expr {[dict get $mhd x1] + 0.15}] [expr {$mhd_y + $mhd_unit + 0.075}] [
 
 # Each terminal rises on its own Metal4 lane to the strip's Metal3 line of
 # its net. The control and bias lines end on the west edge with their ports.
-# G4, G3 and P5 are held to 5 ohm between devices, so their lines are tall
-# and their lanes wide, with via arrays at both ends.
 set strip_y 68.4
-set gate_nets {G4 G3 P5}
 set line_order {G4 G3 P5 VSS VDD ENB EN SETTLE SETTLEB VBD VBF VBP VBA}
-set line_y [expr {$strip_y + 5.8}]
+set line_y 74.0
 foreach net $line_order {
-    set height [expr {$net in $gate_nets ? 1.6 : 0.4}]
-    dict set lines $net [list $line_y $height]
-    set line_y [expr {$line_y + $height + 0.4}]
+    dict set lines $net $line_y
+    set line_y [expr {$line_y + 0.8}]
 }
-set north_edge [expr {$line_y + 0.1}]
+set north_edge [expr {$line_y + 0.5}]
 set lanes {}
 
-proc lane {net x y {width 0.3}} {
+proc lane {net x y} {
     global lanes lines
     foreach other $lanes {
-        lassign $other other_net other_x other_width
-        if {abs($other_x - $x) < ($width + $other_width) / 2.0 + 0.2 && $other_net ne $net} {
+        lassign $other other_net other_x
+        if {abs($other_x - $x) < 0.5 && $other_net ne $net} {
             error "lna_core: lane of $net at $x meets the lane of $other_net at $other_x"
         }
     }
-    lappend lanes [list $net $x $width]
-    lassign [dict get $lines $net] line height
-    set half [expr {$width / 2.0}]
-    rect m4 [expr {$x - $half}] $y [expr {$x + $half}] [expr {$line + $height}]
-    if {$width < 0.6} {
-        via 3 [expr {$x - $half}] $line [expr {$x + $half}] [expr {$line + $height}]
-    } else {
-        vias 3 [expr {$x - $half}] $line [expr {$x + $half}] [expr {$line + $height}]
-    }
+    lappend lanes [list $net $x]
+    set line [dict get $lines $net]
+    rect m4 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$line + 0.4}]
+    via 3 [expr {$x - 0.15}] $line [expr {$x + 0.15}] [expr {$line + 0.4}]
 }
 
 # A switch or inverter device with its gate lane to the west and a lane on
-# each strip, from Via2 and Via3 near the top of the strip. Switches have
-# three contact columns on each strip (ccols 3) for their gate-line ends.
+# each strip, from Via2 and Via3 near the top of the strip
 proc bias_device {name x} {
-    global strip_y gate_nets
+    global strip_y
     set nets [list [pin $name 2] [pin $name 0]]
-    set ccols [expr {[string match S* $name] ? 3 : 1}]
-    set island [fet $name $name [fingers $name] $x $strip_y 1 0 1 $ccols]
+    set island [fet $name $name [fingers $name] $x $strip_y 1 0 1]
     set top [dict get $island y2]
     set k 0
     foreach sx [dict get $island strips] {
-        set net [lindex $nets [expr {$k % 2}]]
-        if {$net in $gate_nets} {
-            foreach level {2 3} {via $level [expr {$sx - 0.35}] [expr {$top - 1.6}] [expr {$sx + 0.35}] [expr {$top - 0.2}]}
-            lane $net $sx [expr {$top - 1.6}] 0.7
-        } else {
-            foreach level {2 3} {via $level [expr {$sx - 0.1}] [expr {$top - 0.75}] [expr {$sx + 0.1}] [expr {$top - 0.2}]}
-            lane $net $sx [expr {$top - 0.75}]
-        }
+        via 2 [expr {$sx - 0.1}] [expr {$top - 0.75}] [expr {$sx + 0.1}] [expr {$top - 0.2}]
+        via 3 [expr {$sx - 0.1}] [expr {$top - 0.75}] [expr {$sx + 0.1}] [expr {$top - 0.2}]
+        lane [lindex $nets [expr {$k % 2}]] $sx [expr {$top - 0.75}]
         incr k
     }
     set gx [expr {$x - 0.7}]
-    rect m2 [expr {$gx - 0.15}] [expr {$top + 0.075}] [expr {$x + 0.34 * $ccols + 0.165}] [expr {$top + 0.365}]
+    rect m2 [expr {$gx - 0.15}] [expr {$top + 0.075}] [expr {$x + 0.505}] [expr {$top + 0.365}]
     rect m3 [expr {$gx - 0.3}] [expr {$top + 0.075}] [expr {$gx + 0.3}] [expr {$top + 0.365}]
     via 2 [expr {$gx - 0.15}] [expr {$top + 0.075}] [expr {$gx + 0.15}] [expr {$top + 0.365}]
     via 3 [expr {$gx - 0.15}] [expr {$top + 0.075}] [expr {$gx + 0.15}] [expr {$top + 0.365}]
@@ -826,31 +810,24 @@ tap n [expr {$well_start + 0.5}] [expr {$strip_y - 1.2}] [expr {$x - 1.2}] [expr
 # p+ strip 1.2 um under them, where its implant stays apart from theirs
 tap p [expr {$x + 0.5}] [expr {$strip_y - 1.6}] [expr {$x + 50.0}] [expr {$strip_y - 0.8}]
 metals 1 5 44.0 [expr {$strip_y - 1.6}] 46.0 [expr {$strip_y - 0.8}]
+rect m5 44.0 [lindex [extent CS4] 3] 46.0 [expr {$strip_y - 0.8}]
 set y $strip_y
 foreach name {RGX RGY RFP} {
-    lassign [res $name [expr {$x + 0.3}] [expr {$y + 0.6}] 1 1.6] west_x west_y east_x east_y
-    foreach hx [list $west_x $east_x] index {0 1} side {-1 1} {
-        if {[pin $name $index] in $gate_nets} {
-            set px [expr {$hx + $side * 0.7}]
-            vias 3 [expr {$px - 0.75}] [expr {$west_y - 0.25}] [expr {$px + 0.75}] [expr {$west_y + 0.25}]
-            lane [pin $name $index] $px [expr {$west_y - 0.25}] 1.5
-        } else {
-            via 3 [expr {$hx - 0.15}] [expr {$west_y - 0.2}] [expr {$hx + 0.15}] [expr {$west_y + 0.2}]
-            lane [pin $name $index] $hx $west_y
-        }
-    }
-    set x [expr {$x + 2.4}]
+    lassign [res $name [expr {$x + 0.3}] [expr {$y + 0.6}] 1] west_x west_y east_x east_y
+    foreach hx [list $west_x $east_x] {via 3 [expr {$hx - 0.15}] [expr {$west_y - 0.2}] [expr {$hx + 0.15}] [expr {$west_y + 0.2}]}
+    lane [pin $name 0] $west_x $west_y
+    lane [pin $name 1] $east_x $east_y
+    set x [expr {$x + 1.0}]
     set y [expr {$y + 1.5}]
 }
 
 # Node, supply and cap links from the capacitors below
-proc cap_link {net x y1 {width 2.0}} {
+proc cap_link {net x y1} {
     global lines
-    lassign [dict get $lines $net] line height
-    set half [expr {$width / 2.0}]
-    rect m5 [expr {$x - $half}] $y1 [expr {$x + $half}] [expr {$line + $height}]
-    vias 4 [expr {$x - $half}] $line [expr {$x + $half}] [expr {$line + $height}]
-    lane $net $x $line $width
+    set line [dict get $lines $net]
+    rect m5 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] [expr {$line + 0.4}]
+    via 4 [expr {$x - 0.15}] $line [expr {$x + 0.15}] [expr {$line + 0.4}]
+    lane $net $x $line
 }
 set cx_top [lindex [extent CX] 3]
 cap_link G4 $link_x $cx_top
@@ -863,18 +840,18 @@ cap_link VDD 90.3 $cbp_y2
 
 # ENB down to MHD and MHF
 set enb_x 68.8
-set enb_line [lindex [dict get $lines ENB] 0]
-rect m2 [expr {$enb_x - 0.3}] 16.4 [expr {$enb_x + 0.3}] [expr {$enb_line + 0.4}]
-via 2 [expr {$enb_x - 0.15}] $enb_line [expr {$enb_x + 0.15}] [expr {$enb_line + 0.4}]
-lappend lanes [list ENB $enb_x 0.6]
+rect m2 [expr {$enb_x - 0.3}] 16.4 [expr {$enb_x + 0.3}] [dict get $lines ENB]
+rect m2 [expr {$enb_x - 0.3}] [dict get $lines ENB] [expr {$enb_x + 0.3}] [expr {[dict get $lines ENB] + 0.4}]
+via 2 [expr {$enb_x - 0.15}] [dict get $lines ENB] [expr {$enb_x + 0.15}] [expr {[dict get $lines ENB] + 0.4}]
+lappend lanes [list ENB $enb_x]
 
 # Control and bias lines down the west side to the input and the G2 switches
 set west_drops {EN -2.8 10.9 VBA -2.0 20.5 SETTLE -1.2 21.3 SETTLEB -0.4 22.1}
 foreach {net x y} $west_drops {
-    set line [lindex [dict get $lines $net] 0]
+    set line [dict get $lines $net]
     rect m2 [expr {$x - 0.2}] [expr {$y > 10 ? $y : 10.8}] [expr {$x + 0.2}] [expr {$line + 0.4}]
     via 2 [expr {$x - 0.15}] $line [expr {$x + 0.15}] [expr {$line + 0.4}]
-    lappend lanes [list $net $x 0.4]
+    lappend lanes [list $net $x]
     if {$y > 10} {
         rect m3 [expr {$x - 0.2}] $y [expr {$x + 0.6}] [expr {$y + 0.4}]
         via 2 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$y + 0.4}]
@@ -952,7 +929,7 @@ foreach net {VDD VSS RF_IN RF_OUT EN SETTLE VB1 VBA VBD VBF VBP} {
         RF_OUT {label_at RF_OUT m6 {*}$rf_out_pad}
         VB1 {label_at VB1 m3 $west_edge [lindex $vb1_y 0] [expr {$west_edge + 0.5}] [lindex $vb1_y 1] w}
         default {
-            set line [lindex [dict get $lines $net] 0]
+            set line [dict get $lines $net]
             label_at $net m3 $west_edge $line [expr {$west_edge + 0.5}] [expr {$line + 0.4}] w
         }
     }
@@ -970,21 +947,18 @@ label_at G4 m5 [expr {$m4_x1 + 0.3}] 31.0 [expr {$m4_x1 + 1.5}] 32.0
 label_at S4 m5 21.5 30.0 25.5 31.0
 label_at P5 m4 63.0 20.0 64.0 21.0
 label_at ENB m2 [expr {$enb_x - 0.3}] 40.0 [expr {$enb_x + 0.3}] 41.0
-set line [lindex [dict get $lines SETTLEB] 0]
+set line [dict get $lines SETTLEB]
 label_at SETTLEB m3 $west_edge $line [expr {$west_edge + 0.5}] [expr {$line + 0.4}]
 
 # Lines of the strip over the span of their lanes, the port lines to the west edge
 foreach net $line_order {
-    set ends {}
-    foreach entry $lanes {
-        lassign $entry lane_net x width
-        if {$lane_net eq $net} {lappend ends [expr {$x - $width / 2.0}] [expr {$x + $width / 2.0}]}
-    }
-    if {[llength $ends] == 0} {error "lna_core: strip line $net has no lane"}
-    set ends [lsort -real $ends]
-    set x1 [expr {$net in {EN SETTLE VBA VBD VBF VBP SETTLEB} ? $west_edge : [lindex $ends 0]}]
-    lassign [dict get $lines $net] line height
-    rect m3 $x1 $line [lindex $ends end] [expr {$line + $height}]
+    set xs {}
+    foreach entry $lanes {if {[lindex $entry 0] eq $net} {lappend xs [lindex $entry 1]}}
+    if {[llength $xs] == 0} {error "lna_core: strip line $net has no lane"}
+    set xs [lsort -real $xs]
+    set x1 [expr {$net in {EN SETTLE VBA VBD VBF VBP SETTLEB} ? $west_edge : [lindex $xs 0] - 0.15}]
+    set line [dict get $lines $net]
+    rect m3 $x1 $line [expr {[lindex $xs end] + 0.15}] [expr {$line + 0.4}]
 }
 
 # ============================================================================
