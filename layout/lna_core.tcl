@@ -254,7 +254,8 @@ proc ring {kind x1 y1 x2 y2 {width 1.0}} {
 }
 
 # p+ ring around a MIM array, 1.5 um off its bottom plate, so that the
-# substrate under the plate is tied to VSS on every side
+# substrate under the plate is tied to VSS on every side. C_A has none,
+# because its bottom plate is G2 and the ring's fringe adds 0.9 fF to it.
 proc mim_ring {box} {
     lassign $box x1 y1 x2 y2
     ring p [expr {$x1 - 2.3}] [expr {$y1 - 2.3}] [expr {$x2 + 2.3}] [expr {$y2 + 2.3}] 0.8
@@ -564,10 +565,7 @@ rect m5 $mhf_x2 [expr {$top - 1.75}] [expr {$mhf_x2 + 0.9}] [expr {$top + 0.82}]
 metals 3 4 $m5_x $in_y1 $m5_x2 $in_y2
 rect m4 $array_x2 $out_y1 $m5_x2 $out_y2
 metals 4 6 [expr {$m5_x + 0.3}] [expr {$in_y1 + 0.3}] [expr {$m5_x2 - 0.3}] [expr {$in_y2 - 0.3}]
-# RF_OUT leaves on TopMetal1 across the follower's north edge, between the
-# VSS and VDD straps
-rect m6 [expr {$m5_x + 0.3}] $in_y1 [expr {$m5_x2 - 0.3}] 21.0
-set rf_out_pad [list [expr {$m5_x + 0.3}] 20.0 [expr {$m5_x2 - 0.3}] 21.0]
+set rf_out_pad [list [expr {$m5_x + 0.3}] [expr {$in_y1 + 0.3}] [expr {$m5_x2 - 0.3}] [expr {$in_y2 - 0.3}]]
 metals 3 5 $mhf_x $in_y1 $mhf_x2 $in_y2
 metals 5 6 [expr {$mhf_x + 1.0}] $in_y1 $mhf_x2 $in_y2
 
@@ -603,22 +601,21 @@ set cb1 [mim_array CB1 4 [expr {$ca_x2 + 4.2}] [expr {$cap_top - 58.8}]]
 lassign $cb1 cb1_x1 - cb1_x2
 rect m5 [expr {$cb1_x1 + 2.0}] $cap_top $cb1_x2 -0.6
 vias 5 [expr {$cb1_x1 + 2.0}] -3.6 $cb1_x2 -0.6
-mim_ring $ca
 mim_ring $cb1
 tap p [expr {$cb1_x1 + 6.0}] -4.6 [expr {$cb1_x1 + 16.0}] -2.8
 metals 1 5 [expr {$cb1_x1 + 6.0}] -4.6 [expr {$cb1_x1 + 16.0}] -2.8
 
 # VB1 from M1's gate strap down to a channel along the south edge, which
-# runs on Metal2 alone under C_A's rising bottom plate to hold G2's load
+# runs on Metal2 1 um tall alone under C_A's rising bottom plate to hold
+# G2's load
 set vb1_x [expr {$ca_x2 + 1.2}]
-set vb1_y {-2.5 -1.0}
+set vb1_y {-1.8 -0.3}
 rect m2 $plate_x1 [lindex $vb1_y 0] [expr {$plate_x2 - 0.75}] [expr {$m1_y1 - 0.075}]
 lassign $vb1_y vb1_y1 vb1_y2
-rect m2 $west_edge $vb1_y1 [expr {$vb1_x + 1.6}] $vb1_y2
-metals 2 3 $west_edge $vb1_y1 [expr {$g2_west - 1.0}] $vb1_y2
-metals 2 3 [expr {$g2_east + 2.5}] $vb1_y1 [expr {$vb1_x + 1.6}] $vb1_y2
-rect m2 $vb1_x -22.0 [expr {$vb1_x + 1.6}] $vb1_y1
-rect m3 $vb1_x -22.0 [expr {$vb1_x + 1.6}] $vb1_y1
+rect m2 [expr {$g2_west - 2.5}] [expr {$vb1_y1 + 0.2}] [expr {$g2_east + 4.0}] [expr {$vb1_y2 - 0.3}]
+metals 2 3 $west_edge $vb1_y1 [expr {$g2_west - 2.0}] $vb1_y2
+metals 2 3 [expr {$g2_east + 3.5}] $vb1_y1 [expr {$vb1_x + 1.6}] $vb1_y2
+rect m2 [expr {$vb1_x + 0.6}] -22.0 [expr {$vb1_x + 1.6}] $vb1_y1
 metals 2 6 $vb1_x -22.0 [expr {$cb1_x1 - 0.6}] -18.0
 rect m6 $vb1_x -22.0 [expr {$cb1_x1 + 1.8}] -18.0
 

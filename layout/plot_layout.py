@@ -5,6 +5,7 @@
 # klayout -zz -r layout/plot_layout.py -rd gds=GDS -rd png=PNG [-rd width=PX]
 
 import os
+import re
 
 import klayout.db as db
 import klayout.lay as lay
@@ -25,10 +26,11 @@ with open(regions_path) as handle:
         words = line.split()
         if len(words) != 5:
             raise SystemExit(f"plot_layout: cannot read '{line.strip()}' in {regions_path}")
-        regions.append((words[0].replace("_", " "), *map(float, words[1:])))
+        regions.append((re.sub(r"_(?=[a-z])", " ", words[0]), *map(float, words[1:])))
 
 # ---------------------------------------------------------------- layers
-# Lowest first, so that the MIM plates do not hide the devices
+# Lowest first, so that the MIM plates do not hide the devices. TopMetal1
+# comes last in a light hatch, so the straps show over the capacitors.
 LAYERS = [
     ("31/0",  "#b0d0b0", "NWell"),
     ("1/0",   "#40a040", "Activ"),
@@ -37,11 +39,11 @@ LAYERS = [
     ("10/0",  "#c0a020", "Metal2"),
     ("30/0",  "#20b0b0", "Metal3"),
     ("50/0",  "#a040c0", "Metal4"),
-    ("67/0",  "#808080", "Metal5"),
+    ("67/0",  "#909090", "Metal5"),
     ("36/0",  "#e08020", "MIM"),
-    ("126/0", "#606060", "TopMetal1"),
+    ("126/0", "#202020", "TopMetal1"),
 ]
-DITHERED = ("31/0", "67/0", "36/0", "126/0")
+DITHERED = {"31/0": 5, "67/0": 5, "36/0": 5, "126/0": 9}
 FRAME = (250, 0)
 TEXT = (251, 0)
 
@@ -53,7 +55,7 @@ dbu = layout.dbu
 box = top.dbbox()
 frame = layout.layer(*FRAME)
 text = layout.layer(*TEXT)
-size = box.height() / 45.0
+size = box.height() / 40.0
 
 
 def um(value):
@@ -66,15 +68,17 @@ def label(string, x, y):
     top.shapes(text).insert(shape)
 
 
-# Regions as open frames, each named at its top left corner
-for name, x1, y1, x2, y2 in regions:
+# Regions as open frames, each marked by its number at its top left corner
+# and named in the key beside the legend, so that no two names overlap
+for number, (name, x1, y1, x2, y2) in enumerate(regions, 1):
     outer = db.Box(um(x1), um(y1), um(x2), um(y2))
-    top.shapes(frame).insert(db.Region(outer) - db.Region(outer.enlarged(-um(0.3), -um(0.3))))
-    label(name, x1 + 0.5, y2 - 0.5 - size)
+    top.shapes(frame).insert(db.Region(outer) - db.Region(outer.enlarged(-um(0.4), -um(0.4))))
+    label(str(number), x1 + 0.8, y2 - 0.8 - size)
 
-# Legend of the layers to the east of the core
+# Legend of the layers and key of the regions to the east of the core
 legend_x = box.right + 6.0
-step = box.height() / (len(LAYERS) + 1)
+entries = len(LAYERS) + len(regions) + 1
+step = box.height() / (entries + 1)
 swatch = step * 0.6
 for index, (spec, colour, name) in enumerate(LAYERS):
     y = box.top - (index + 1) * step
@@ -82,6 +86,9 @@ for index, (spec, colour, name) in enumerate(LAYERS):
     top.shapes(layout.layer(number, datatype)).insert(
         db.Box(um(legend_x), um(y), um(legend_x + swatch), um(y + swatch)))
     label(name, legend_x + swatch + 2.0, y)
+for index, (name, *_) in enumerate(regions, 1):
+    y = box.top - (len(LAYERS) + 1 + index) * step
+    label(f"{index} {name}", legend_x, y)
 
 # ---------------------------------------------------------------- picture
 view = lay.LayoutView()
@@ -100,11 +107,11 @@ for spec, colour, name in LAYERS + [("250/0", "#000000", "frame"), ("251/0", "#0
     node.source = spec
     node.fill_color = int(colour[1:], 16)
     node.frame_color = int(colour[1:], 16)
-    node.dither_pattern = 5 if spec in DITHERED else 0
+    node.dither_pattern = DITHERED.get(spec, 0)
     node.transparent = False
     view.insert_layer(view.end_layers(), node)
 view.max_hier()
-extent = db.DBox(box.left - 2.0, box.bottom - 2.0, legend_x + swatch + 4.0 + 9.0 * size, box.top + 2.0)
+extent = db.DBox(box.left - 2.0, box.bottom - 2.0, legend_x + swatch + 4.0 + 10.0 * size, box.top + 2.0)
 view.zoom_box(extent)
 height = int(width * extent.height() / extent.width()) + 1
 view.save_image(png, width, height)
