@@ -254,11 +254,10 @@ proc ring {kind x1 y1 x2 y2 {width 1.0}} {
 }
 
 # p+ ring around a MIM array, 1.5 um off its bottom plate, so that the
-# substrate under the plate is tied to VSS on every side. C_A has none,
-# because its bottom plate is G2 and the ring's fringe adds 0.9 fF to it.
-proc mim_ring {box} {
+# substrate under the plate is tied to VSS on every side
+proc mim_ring {box {off 2.3}} {
     lassign $box x1 y1 x2 y2
-    ring p [expr {$x1 - 2.3}] [expr {$y1 - 2.3}] [expr {$x2 + 2.3}] [expr {$y2 + 2.3}] 0.8
+    ring p [expr {$x1 - $off}] [expr {$y1 - $off}] [expr {$x2 + $off}] [expr {$y2 + $off}] 0.8
 }
 
 # Array of MIM units on one merged bottom plate, the top plates bridged on
@@ -601,6 +600,7 @@ set cb1 [mim_array CB1 4 [expr {$ca_x2 + 4.2}] [expr {$cap_top - 58.8}]]
 lassign $cb1 cb1_x1 - cb1_x2
 rect m5 [expr {$cb1_x1 + 2.0}] $cap_top $cb1_x2 -0.6
 vias 5 [expr {$cb1_x1 + 2.0}] -3.6 $cb1_x2 -0.6
+mim_ring $ca 3.5
 mim_ring $cb1
 tap p [expr {$cb1_x1 + 6.0}] -4.6 [expr {$cb1_x1 + 16.0}] -2.8
 metals 1 5 [expr {$cb1_x1 + 6.0}] -4.6 [expr {$cb1_x1 + 16.0}] -2.8
@@ -612,7 +612,7 @@ set vb1_x [expr {$ca_x2 + 1.2}]
 set vb1_y {-1.8 -0.3}
 rect m2 $plate_x1 [lindex $vb1_y 0] [expr {$plate_x2 - 0.75}] [expr {$m1_y1 - 0.075}]
 lassign $vb1_y vb1_y1 vb1_y2
-rect m2 [expr {$g2_west - 2.5}] [expr {$vb1_y1 + 0.2}] [expr {$g2_east + 4.0}] [expr {$vb1_y2 - 0.3}]
+rect m2 [expr {$g2_west - 2.5}] -2.3 [expr {$g2_east + 4.0}] -1.3
 metals 2 3 $west_edge $vb1_y1 [expr {$g2_west - 2.0}] $vb1_y2
 metals 2 3 [expr {$g2_east + 3.5}] $vb1_y1 [expr {$vb1_x + 1.6}] $vb1_y2
 rect m2 [expr {$vb1_x + 0.6}] -22.0 [expr {$vb1_x + 1.6}] $vb1_y1
