@@ -16,6 +16,8 @@ The noise bench's raw output at typ, summed over the extracted wire resistors by
 
 Substrate ties under the driver, made together with the move of the G2 lines, did not lower the VSS share (4.6% before, 7.2% after). A wider return of R_S4 and C_S4 (18 TopVia1 cuts instead of one) with a larger P5 stack (20 cuts per level instead of 4) raised the gain at typ from 12.45 dB to 12.53 dB and lowered NF from 4.43 dB to 4.37 dB.
 
+A second pass on the wiring (doc/floorplan.md) added pads sized for their current on every rppd head, a VB1 channel of its own, p+ rings around C_A and C_B1 and p+ strips under the driver's capacitors, beside MFB and under the bias resistors. `make rc-record` on 2026-12-22 then gave NF higher by 0.27 dB (fast_hot) to 0.32 dB (typ), gain lower by 0.11 dB to 0.15 dB and rejection of 22.6 dB or more. The same record on a drawing without C_A's ring, which differed from it only in that ring and a 0.7 um shift of the VB1 channel, gave NF higher by 0.37 dB to 0.55 dB and gain lower by 0.27 dB to 0.31 dB. The ring, whose substrate lies under C_A's bottom plate (G2), alone took 0.09 dB to 0.28 dB off the NF difference and 0.13 dB to 0.19 dB off the gain difference.
+
 ## 5 Result
 
-Not met. The next steps are substrate ties inside the array (a p+ strip in the gap between the rows, under the G3 line), more TopVia1 and Via4 cuts on M2's sources by moving the HF lanes off Metal4 over the M2 islands, a G4 stack of more than 4 cuts, and a check of the substrate resistors against a drawing with a tap beside every device.
+Not met. The gain target is met, the NF target is missed by 0.12 dB to 0.17 dB, and the gain at fast_hot (11.97 dB), the flatness at slow_cold (3.01 dB) and NF at fast_hot (4.58 dB) still miss rows that the capacitance-only extraction meets. The next steps are the paths that still miss their budgets, most of them at the device strips (doc/floorplan.md, section 4), and a p+ strip in the gap between the array's rows.
