@@ -165,21 +165,20 @@ proc move_to {instance x y} {
 
 # A MOSFET island with its diffusion from x y, and the centres of its
 # source and drain strips. Gate straps on the sides asked for.
-proc fet {instance name nf x y topc botc {generator_vias 0} {ccols 1}} {
+proc fet {instance name nf x y topc botc {generator_vias 0}} {
     set unit [expr {[size $name w] / [fingers $name]}]
     set pmos [expr {[model $name] eq "sg13_lv_pmos"}]
     set params [list w $unit l [size $name l] nf $nf m 1 guard 0 topc $topc botc $botc \
-        conn_gates [expr {$nf > 1}] doports 0 ccols $ccols]
+        conn_gates [expr {$nf > 1}] doports 0]
     if {!$generator_vias} {lappend params viasrc 0 viadrn 0}
     # The PMOS cell holds its own n-well around the diffusion
     set side [expr {$pmos ? 0.31 : 0.0}]
     set below [expr {$botc ? 0.37 : ($pmos ? 0.31 : 0.18)}]
     set extent [place $instance sg13g2::[model $name] $params [expr {$x - $side}] [expr {$y - $below}]]
     set x2 [expr {[lindex $extent 2] - $side}]
-    set half [expr {0.17 * $ccols - 0.02}]
-    set pitch [expr {($x2 - $x - 2 * $half) / $nf}]
+    set pitch [expr {($x2 - $x - 0.30) / $nf}]
     set strips {}
-    for {set k 0} {$k <= $nf} {incr k} {lappend strips [expr {$x + $half + $k * $pitch}]}
+    for {set k 0} {$k <= $nf} {incr k} {lappend strips [expr {$x + 0.15 + $k * $pitch}]}
     return [dict create x1 $x x2 $x2 y1 $y y2 [expr {$y + $unit}] strips $strips extent $extent]
 }
 
