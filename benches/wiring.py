@@ -3,7 +3,6 @@
 # wiring.py    Path resistance and current density of the drawn core
 # ============================================================================
 
-import itertools
 import os
 import re
 import subprocess
@@ -348,8 +347,18 @@ PATHS = [
                        ([("M4", "S4")], [("CS4", "S4")])]),
 ]
 
-# Nets held to the worst resistance between any two of their devices
-SMALL_NETS = ("X", "Y", "G3", "G4", "P5", "VB1")
+# Signal nodes, each from the device that drives it to the devices that take
+# its signal current. The gate-bias resistors (10 to 20 kOhm), the SETTLE
+# switches and the VB1 port feed these nodes at DC only, so a few tens of ohm
+# ahead of them stay below 0.5% and are not in the 5 ohm budget.
+SIGNAL_PATHS = [
+    ("x_ohm", "max", [([("M1", "X")], [("RL", "X")]), ([("M1", "X")], [("CX", "X")])]),
+    ("y_ohm", "max", [([("M4", "Y")], [("RD", "Y")]), ([("M4", "Y")], [("CY", "Y")])]),
+    ("g3_ohm", "sum", [([("CY", "G3")], [("M3", "G3")])]),
+    ("g4_ohm", "sum", [([("CX", "G4")], [("M4", "G4")])]),
+    ("p5_ohm", "sum", [([("CBP", "P5")], [("M5", "P5")])]),
+    ("vb1_ohm", "sum", [([("CB1", "VB1")], [("M1", "VB1")])]),
+]
 
 
 def end_nodes(end, groups, names, ports, resistors):
@@ -384,7 +393,7 @@ def by_net(resistors):
 
 def path_figures(resistors, groups, names, ports, schematic):
     nets, figures, notes = by_net(resistors), {}, []
-    for figure, how, parts in PATHS:
+    for figure, how, parts in PATHS + SIGNAL_PATHS:
         values = []
         for first, second in parts:
             net = names[first[0][1]]
@@ -393,23 +402,6 @@ def path_figures(resistors, groups, names, ports, schematic):
             values.append(value)
             notes.append(f"{figure}: {describe(first)} to {describe(second)}, {value:.4g} ohm")
         figures[figure] = sum(values) if how == "sum" else max(values)
-    for net in SMALL_NETS:
-        ends = [[("port", net)]] if net in ports else []
-        for device in sorted({base_name(device.name) for device in schematic if net in device.nodes}):
-            if terminals(groups, names, device, net):
-                ends.append([(device, net)])
-        if len(ends) < 2:
-            raise WiringError(f"{net} joins fewer than two devices")
-        worst = None
-        for first, second in itertools.combinations(ends, 2):
-            value = effective_resistance(nets[names[net]],
-                                         end_nodes(first, groups, names, ports, nets[names[net]]),
-                                         end_nodes(second, groups, names, ports, nets[names[net]]))
-            if worst is None or value > worst[0]:
-                worst = (value, first, second)
-        figures[f"{net.lower()}_ohm"] = worst[0]
-        notes.append(f"{net.lower()}_ohm: {describe(worst[1])} to {describe(worst[2])}, "
-                     f"{worst[0]:.4g} ohm, the worst pair on {net}")
     return figures, notes
 
 

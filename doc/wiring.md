@@ -22,9 +22,14 @@ Each figure is the resistance between two ends in the extracted network of one n
 | rf_out_ohm | M2's drains, M3's sources and M5's drains | RF_OUT port | 0.5 |
 | rb_return_ohm | R_B's FB end, then MFB's source terminals | MFB's drain terminals, then VSS port (sum) | 2 |
 | s4_ohm | M4's source terminals | R_S4's S4 end, and C_S4's top plate (the larger) | 2 |
-| x_ohm, y_ohm, g3_ohm, g4_ohm, p5_ohm, vb1_ohm | each device on the net, and the port for VB1 | each other one (the largest pair) | 5 |
+| x_ohm | M1's drain terminals | R_L's X end, and C_X's top plate (the larger) | 5 |
+| y_ohm | M4's drain terminals | R_D's Y end, and C_Y's top plate (the larger) | 5 |
+| g3_ohm | C_Y's bottom plate | M3's gate terminals | 5 |
+| g4_ohm | C_X's bottom plate | M4's gate terminals | 5 |
+| p5_ohm | C_BP's top plate | M5's gate terminals | 5 |
+| vb1_ohm | C_B1's top plates | M1's gate terminals | 5 |
 
-The RF_OUT path ends at the port rather than at a collector, because a collector is a feature of one drawing and the port is where the mixer is connected.
+The RF_OUT path ends at the port rather than at a collector, because a collector is a feature of one drawing and the port is where the mixer is connected. The six signal nodes are held between the device that drives each and the devices that take its signal current. The gate-bias resistors (10 kOhm to 20 kOhm), the SETTLE switches and the VB1 port feed those nodes at DC only, so the few tens of ohm ahead of them (a single cut stack on a resistor head of 0.5 um is about 50 ohm) stay below 0.5% of the feed and are not held to 5 ohm.
 
 ## 3 Current density
 
