@@ -150,7 +150,8 @@ where each one stands in the design.
    * - CI time and fault placement
      - faults aimed at short benches: startup_device at startup_en, about
        8 s a corner, driver_load_length at the ac bench, sync_clear_reset_only
-       at the seq bench (about 4 s), array_g2_via at LVS
+       at the seq bench (about 4 s), ca_tab_one_via at the wiring bench
+       (about 25 s)
    * - supply ramp with a dead start-up device
      - planted fault startup_device, caught by the startup_en row (see S3)
    * - READY undefined during the supply ramp
@@ -266,8 +267,7 @@ measurements answer, with the run that covers each.
        C_B1 eight and C_BP two of 28 um), C_S4 one unit of 30 um, C_A's top
        plate on RF_IN, M2 and M3 at 48 and 12 fingers of 4 um with dummies
        whose gate, source and drain are on VSS.
-     - drc and lvs of the lna_core configuration, planted fault
-       array_g2_via caught by lvs
+     - drc and lvs of the lna_core configuration
    * - S7
      - ac.sp read I3 from a device of lna_core by name, which an extracted
        core does not have, so ngspice stopped and the gain, flatness and S11
@@ -311,11 +311,11 @@ layout plan, are given below.
        nc_extracted rows judge the whole over 20 samples. The centroid is
        shown by the layout script and picture, which no check can judge.
    * - capacitance-only extraction misses wire resistance
-     - Strap resistances solved on the drawn metal with Magic's sheet and
-       via values (make straps, layout/strap_resistance.py with its
-       known-answer tests): M2's source 0.162 ohm and RF_IN 0.180 ohm, both
-       within 0.2 ohm (doc/floorplan.md section 5). The S4 strap to C_S4
-       was first 98 ohm and is now about 6 ohm (doc/notes, S4 strap).
+     - The first answer, a strap solver of the project's own, missed most
+       of the wiring (finding L1 below). The wiring bench of the lna_core
+       configuration now reads every budgeted path from Magic's resistance
+       extraction with the kit's deck, and make rc-record runs the benches
+       on the core extracted with resistance (section 4).
    * - extracted MOS lines with as=0
      - Read in the extracted netlist: every signal device carries as, ad,
        ps and pd. Three of the four dummies extract with as=0, and all

@@ -35,7 +35,7 @@ The sequencer guava_seq is synthesisable SystemVerilog and is placed beside the 
 | port | direction | description |
 |---|---|---|
 | clk | input | 50 MHz |
-| rst_n | input | asynchronous reset, active low, held low until VDD reaches 1.08 V |
+| rst_n | input | asynchronous reset, active low. It must be held low until VDD reaches 1.08 V and must fall after power-up (in simulation after time zero), because the clear is taken on the falling edge of en & rst_n |
 | en | input | the EN pin, asynchronous to clk |
 | ready | output | registered, high WAKE_CYCLES (10) periods after en is synchronised |
 | settle | output | registered, high while en is low and for SETTLE_CYCLES (6) periods after en is synchronised |
@@ -94,9 +94,9 @@ The project needs the installed sign-off command `signoff`, which judges every r
 make test
 ```
 
-It runs the known-answer tests of the bench measurements (`tests/run_measures.py`, `tests/run_loop_break.py`, `tests/run_wake.py`), of the model bench's fits and tone measurements (`tests/run_model.py`), of the sequencer benches and the flow report reader (`tests/run_seq.py`, `tests/run_flow.py`), of the two-tone measurement (`tests/run_linearity.py`) and of the strap resistance solver (`tests/run_straps.py`), draws the core, and then runs `signoff run signoff/lna_core.toml` (DRC, LVS, extraction, the rejection over mismatch on the extracted core, the crossing rows and the layout fault) and `signoff run signoff/guava_front.toml` (every row at every corner with the extracted core, the model bench, the sequencer benches and flow, and the start-up, driver-load and synchroniser faults). CI runs `.ci/run`, which prints the pending list and calls the same command. A clean run of `.ci/run` on 2026-12-22 took 8 min 12 s on 8 cores and 45 min of CPU. The wake transients on the extracted core take about 27 min of it, the model bench about 5 min and the sequencer flow about 1 min, so a 2-core machine needs about 23 minutes.
+It runs the known-answer tests of the bench measurements (`tests/run_measures.py`, `tests/run_loop_break.py`, `tests/run_wake.py`), of the model bench's fits and tone measurements (`tests/run_model.py`), of the sequencer benches and the flow report reader (`tests/run_seq.py`, `tests/run_flow.py`), of the two-tone measurement (`tests/run_linearity.py`) of the wiring check (`tests/run_wiring.py`) and of the resistance record's readers (`tests/run_rc_record.py`), draws the core, and then runs `signoff run signoff/lna_core.toml` (DRC, LVS, extraction, the wiring bench with its path resistances and current density, the rejection over mismatch on the extracted core, the crossing rows and the layout fault) and `signoff run signoff/guava_front.toml` (every row at every corner with the extracted core, the model bench, the sequencer benches and flow, and the start-up, driver-load and synchroniser faults). CI runs `.ci/run`, which prints the pending list and calls the same command. A clean run of `.ci/run` on 2026-12-22 took 8 min 12 s on 8 cores and 45 min of CPU. The wake transients on the extracted core take about 27 min of it, the model bench about 5 min and the sequencer flow about 1 min, so a 2-core machine needs about 23 minutes.
 
-Several targets stay outside the test. `make straps` solves the resistance of the RF_IN and M2 source straps on the drawn metal. `make crossings` runs the short benches at the six crossings of the specification's ranges and rewrites `doc/crossings.md`. `make devices` prints the device currents of the headroom table from the schematic. `make layout-png` redraws `doc/lna_core_layout.png`. `make plots` reruns the benches with curve output and redraws the datasheet's pictures in `doc/plots/` (about 3 minutes), and `make linearity` runs the two-tone transistor run at typ and rewrites `doc/plots/linearity.md` (about 4 minutes). `make seq-bench` and `make seq-flow` run the sequencer benches and the flow into build/.
+Several targets stay outside the test. `make rc-record` runs ac, noise, nc and stab at the five corners, and nc over 20 mismatch samples at typ, on the core extracted with resistance beside the capacitance-only extraction, and rewrites `doc/rc-extracted.md` (about 5 minutes). `make crossings` runs the short benches at the six crossings of the specification's ranges and rewrites `doc/crossings.md`. `make devices` prints the device currents of the headroom table from the schematic. `make layout-png` redraws `doc/lna_core_layout.png`. `make plots` reruns the benches with curve output and redraws the datasheet's pictures in `doc/plots/` (about 3 minutes), and `make linearity` runs the two-tone transistor run at the five corners, two at a time, and rewrites `doc/plots/linearity.md` (about 13 minutes). `make seq-bench` and `make seq-flow` run the sequencer benches and the flow into build/.
 
 ## 5 Contents
 
@@ -109,16 +109,19 @@ The table lists where each part lies.
 | `netlist/guava_front.spice` | hand-written top level over the two cells |
 | `layout/` | Magic script of lna_core, the GDS post-step and the picture script |
 | `rtl/guava_seq.sv` | wake-up sequencer |
-| `rtl/model/` | real-number model guava_front_rnm, its tone testbench and its description |
+| `rtl/model/` | real-number model guava_front_rnm, its tone and quiet-input testbenches and its description |
 | `rtl/tb/` | sequencer testbenches (self-checking, reset, READY against the model) and their runner |
 | `flow/` | stock OpenROAD flow script of guava_seq, its configuration, constraints and report reader |
 | `tools/` | datasheet curves and the linearity record |
-| `benches/` | ngspice benches, their measurements in `benches/measure/` and the d_cosim harness |
+| `benches/` | ngspice benches, the wiring bench, their measurements in `benches/measure/` and the d_cosim harness |
 | `crossings/` | configuration and script of the crossing runs |
+| `rc-record/` | script of the record on the core extracted with resistance |
 | `tests/` | known-answer tests of the measurements, with their cases in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | locked limits, the two sign-off configurations and the pending list |
 | `doc/datasheet.md` | datasheet, with its curves in `doc/plots/` (generated by `tools/plots.py`) |
-| `doc/floorplan.md` | floorplan, net capacitances and strap resistances of the drawn core |
+| `doc/floorplan.md` | floorplan, net capacitances and wiring of the drawn core |
+| `doc/wiring.md` | the wiring check: path ends, the current-density reading and what it leaves out |
+| `doc/rc-extracted.md` | figures of the last record with resistance extracted, beside the capacitance-only ones (generated) |
 | `doc/crossings.md` | figures of the last crossing run (generated) |
 | `doc/design_review.rst` | review findings and the runs that cover them |
 | `doc/notes/` | design failures met, each with its cause and fix |
