@@ -37,11 +37,6 @@ xen   en         en_in      vctl  0  sg13g2_buf_2
 vset  settle_in  0  dc 0 pwl(0 {vdd} {tsettle} {vdd} {tsettle + 0.5n} 0)
 xset  settle     settle_in  vctl  0  sg13g2_buf_2
 
-* The power-down operating point does not converge at ss, 1.32 V and -40 C,
-* where nodes between two open switches see only femtoamperes of leakage.
-* 100 TOhm from every node to ground defines them. 1 TOhm moved the start-up
-* time at slow_cold by 9 ns, this value by none.
-.option rshunt=1e14
 
 * n1 is the gate of the reference's NMOS mirror, near 0.5 V while it runs and
 * at VSS in its zero-current state.

@@ -88,7 +88,7 @@ T {SETTLEB inverter. Drives the PMOS
 halves of the four bypasses.} 330 1846 0 0 0.25 0.25 {}
 T {SETTLEB inverter, PMOS at twice
 the NMOS width.} 950 1846 0 0 0.25 0.25 {}
-T {Wire loads come from the extraction of layout/lna_core.tcl.} 1940 1490 0 0 0.4 0.4 {}
+T {Wire loads come from the extraction of layout/lna_core.tcl.} 1940 1900 0 0 0.4 0.4 {}
 T {Ports} -850 -150 0 0 0.6 0.6 {}
 T {lna_core    noise-cancelling LNA core} -850 -420 0 0 0.9 0.9 {}
 N 100 -30 100 -50 {lab=X}
@@ -534,6 +534,14 @@ C {lab_pin.sym} 2580 2700 0 1 {name=l_SPP_vbp lab=VBP}
 N 2540 2650 2520 2650 {lab=SETTLEB}
 C {lab_pin.sym} 2520 2650 0 0 {name=l_SPP_settleb lab=SETTLEB}
 N 2580 2650 2640 2650 {lab=VDD}
+N 2040 1610 2040 1590 {lab=VDD}
+N 2000 1640 1980 1640 {lab=EN}
+N 2040 1670 2040 1690 {lab=HD}
+N 2040 1640 2100 1640 {lab=VDD}
+N 2760 1610 2760 1590 {lab=FB}
+N 2720 1640 2700 1640 {lab=ENB}
+N 2760 1670 2760 1690 {lab=VSS}
+N 2760 1640 2820 1640 {lab=VSS}
 C {lab_pin.sym} 2640 2650 0 1 {name=l_SPP_vdd lab=VDD}
 T {PMOS half of the R_FP bypass.
 Passes VBP while it is still near
@@ -562,3 +570,34 @@ at low frequency.} 2470 440 0 0 0.25 0.25 {}
 T {1.4 pF, one 30 um unit drawn beside M4,
 lifts A_D above 3 GHz against the X pole,
 for the flatness and the cancellation.} 2770 440 0 0 0.25 0.25 {}
+T {Power-down clamps} 1940 1490 0 0 0.6 0.6 {}
+T {Holds HD at VDD in power-down, so
+R_D and Y have a DC path. HD already
+floats within 14 mV of VDD there,
+so it adds no leakage.} 2170 1606 0 0 0.25 0.25 {}
+T {Holds FB at VSS in power-down, so
+R_B and RF_IN have a DC path. Costs
+about 0.21 uA at fast_hot, as M1
+then sees its gate at its source.} 2890 1606 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2020 1640 0 0 {name=CLD
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 2040 1590 0 1 {name=l910 lab=VDD}
+C {lab_pin.sym} 1980 1640 0 0 {name=l911 lab=EN}
+C {lab_pin.sym} 2040 1690 0 1 {name=l912 lab=HD}
+C {lab_pin.sym} 2100 1640 0 1 {name=l913 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2740 1640 0 0 {name=CLB
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 2760 1590 0 1 {name=l920 lab=FB}
+C {lab_pin.sym} 2700 1640 0 0 {name=l921 lab=ENB}
+C {lab_pin.sym} 2760 1690 0 1 {name=l922 lab=VSS}
+C {lab_pin.sym} 2820 1640 0 1 {name=l923 lab=VSS}
