@@ -695,6 +695,27 @@ rect nwell [expr {$mhd_x1 - 0.5}] [expr {$mhd_y - 2.1}] [expr {$mhd_x2 + 0.5}] [
 tap n [expr {$mhd_x1 + 0.5}] [expr {$mhd_y - 1.8}] [expr {$mhd_x2 - 0.5}] [expr {$mhd_y - 0.4}]
 metals 1 6 [expr {$mhd_x1 + 1.5}] [expr {$mhd_y - 1.8}] [expr {$mhd_x2 - 1.5}] [expr {$mhd_y - 0.4}]
 
+# CLD east of MHD in the same well: HD on the west strip from the band,
+# VDD on the east strip down to the well tie, EN from its gate to the east
+set cld_x [expr {$mhd_x2 + 1.3}]
+set cld_y [expr {$mhd_y + 0.7}]
+set cld [fet CLD CLD 1 $cld_x $cld_y 1 0]
+lassign [dict get $cld strips] cld_hd cld_vdd
+set cld_top [dict get $cld y2]
+via 1 [expr {$cld_hd - 0.1}] [expr {$cld_y + 0.1}] [expr {$cld_hd + 0.1}] [expr {$cld_top - 0.3}]
+via 2 [expr {$cld_hd - 0.1}] [expr {$cld_y + 0.1}] [expr {$cld_hd + 0.1}] [expr {$cld_top - 0.3}]
+rect m3 $mhd_x2 [expr {$mhd_y + 0.18}] [expr {$cld_hd + 0.2}] [expr {$cld_top - 0.25}]
+rect m1 [expr {$cld_vdd - 0.13}] [expr {$mhd_y - 0.6}] [expr {$cld_vdd + 0.13}] [expr {$cld_y + 0.3}]
+tap n [expr {$mhd_x2 - 0.6}] [expr {$mhd_y - 1.8}] [expr {$cld_vdd + 0.6}] [expr {$mhd_y - 0.4}]
+rect nwell [expr {$mhd_x2 + 0.4}] [expr {$mhd_y - 2.1}] [expr {$cld_vdd + 1.1}] [expr {$mhd_y + $mhd_unit + 0.8}]
+set cld_gate [expr {($cld_hd + $cld_vdd) / 2.0}]
+set en_x 74.6
+via 1 [expr {$cld_gate - 0.1}] [expr {$cld_top + 0.12}] [expr {$cld_gate + 0.1}] [expr {$cld_top + 0.32}]
+rect m2 [expr {$cld_gate - 0.15}] [expr {$cld_top + 0.075}] [expr {$cld_vdd + 1.5}] [expr {$cld_top + 0.365}]
+via 2 [expr {$cld_vdd + 1.05}] [expr {$cld_top + 0.075}] [expr {$cld_vdd + 1.45}] [expr {$cld_top + 0.365}]
+rect m3 [expr {$cld_vdd + 1.0}] [expr {$cld_top + 0.02}] [expr {$en_x + 0.2}] [expr {$cld_top + 0.42}]
+via 2 [expr {$en_x - 0.15}] [expr {$cld_top + 0.02}] [expr {$en_x + 0.15}] [expr {$cld_top + 0.42}]
+
 # C_Y east of C_S4, its bottom plate down to the array's G3 line
 device CY
 place CY sg13g2::cap_cmim [list w [size CY w] l [size CY l] doports 0] 54.4 $caps_y
@@ -841,8 +862,13 @@ rect m2 [expr {$enb_x - 0.3}] [dict get $lines ENB] [expr {$enb_x + 0.3}] [expr 
 via 2 [expr {$enb_x - 0.15}] [dict get $lines ENB] [expr {$enb_x + 0.15}] [expr {[dict get $lines ENB] + 0.4}]
 lappend lanes [list ENB $enb_x]
 
+# EN down the gap between C_Y and C_BP to CLD
+rect m2 [expr {$en_x - 0.2}] $cld_top [expr {$en_x + 0.2}] [expr {[dict get $lines EN] + 0.4}]
+via 2 [expr {$en_x - 0.15}] [dict get $lines EN] [expr {$en_x + 0.15}] [expr {[dict get $lines EN] + 0.4}]
+lappend lanes [list EN $en_x]
+
 # Control and bias lines down the west side to the input and the G2 switches
-set west_drops {EN -2.8 10.9 VBA -2.0 20.5 SETTLE -1.2 21.3 SETTLEB -0.4 22.1}
+set west_drops {ENB -3.6 11.7 EN -2.8 10.9 VBA -2.0 20.5 SETTLE -1.2 21.3 SETTLEB -0.4 22.1}
 foreach {net x y} $west_drops {
     set line [dict get $lines $net]
     rect m2 [expr {$x - 0.2}] [expr {$y > 10 ? $y : 10.8}] [expr {$x + 0.2}] [expr {$line + 0.4}]
@@ -891,6 +917,26 @@ foreach {island net y} [list $sa SETTLE 21.3 $sap SETTLEB 22.1] {
     rect m3 -1.2 $y [expr {$gx + 0.15}] [expr {$y + 0.4}]
 }
 rect m3 -2.8 10.9 17.4 11.3
+
+# CLB north of R_B: FB on its east strip down to R_B's head, VSS on its
+# west strip up to the strap, ENB from the west drop to its gate
+set clb_x 14.0
+set clb_y 9.0
+set clb [fet CLB CLB 1 $clb_x $clb_y 1 0]
+lassign [dict get $clb strips] clb_vss clb_fb
+set clb_top [dict get $clb y2]
+via 1 [expr {$clb_fb - 0.1}] [expr {$clb_y + 0.1}] [expr {$clb_fb + 0.1}] [expr {$clb_top - 0.25}]
+rect m2 [expr {$clb_fb - 0.13}] [expr {$rb_high + 0.9}] [expr {$clb_fb + 0.13}] [expr {$clb_top - 0.2}]
+via 1 [expr {$clb_vss - 0.1}] [expr {$clb_y + 0.1}] [expr {$clb_vss + 0.1}] [expr {$clb_top - 0.25}]
+via 2 [expr {$clb_vss - 0.1}] [expr {$clb_y + 0.1}] [expr {$clb_vss + 0.1}] [expr {$clb_top - 0.25}]
+rect m3 12.0 [expr {$clb_y - 0.1}] [expr {$clb_vss + 0.15}] [expr {$clb_top - 0.15}]
+metals 3 6 12.0 [expr {$clb_y - 0.2}] 13.4 [expr {$clb_y + 1.3}]
+set clb_gate [expr {($clb_vss + $clb_fb) / 2.0}]
+via 1 [expr {$clb_gate - 0.1}] [expr {$clb_top + 0.12}] [expr {$clb_gate + 0.1}] [expr {$clb_top + 0.32}]
+rect m2 [expr {$clb_gate - 0.15}] [expr {$clb_top + 0.075}] [expr {$clb_fb + 0.65}] [expr {$clb_top + 0.365}]
+rect m2 [expr {$clb_fb + 0.35}] [expr {$clb_top + 0.075}] [expr {$clb_fb + 0.65}] 12.1
+via 2 [expr {$clb_fb + 0.35}] 11.75 [expr {$clb_fb + 0.65}] 12.05
+rect m3 -3.0 11.7 [expr {$clb_fb + 0.7}] 12.1
 rect m2 [expr {$mfb_x1 + 0.29}] [expr {$m1_y1 + $unit + 0.075}] [expr {$mfb_x2 - 0.29}] 11.3
 via 2 16.6 10.95 17.3 11.25
 
