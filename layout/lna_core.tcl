@@ -232,6 +232,24 @@ proc res {name x y {lying 0} {pad 0.4}} {
         rect m3 {*}$box
         lassign $box bx1 by1 bx2 by2
         vias 2 [expr {min($bx1, $bx2)}] [expr {min($by1, $by2)}] [expr {max($bx1, $bx2)}] [expr {max($by1, $by2)}]
+
+        # More Via1 rows on Metal1 beyond the generator's one row, at most
+        # 1.1 um out, which keeps clear of the tap strips beside the driver
+        set reach [expr {min($pad - 0.2, 1.1)}]
+        if {$reach < 0.57} continue
+        set head [expr {$lying ? $hx : $hy}]
+        set m1_from [expr {$head - $side * 0.145}]
+        set m1_to [expr {$head + $side * $reach}]
+        set cut_from [expr {$head + $side * 0.27}]
+        if {$lying} {
+            rect m1 $m1_from [expr {$hy - $across}] $m1_to [expr {$hy + $across}]
+            set cut_box [list $cut_from [expr {$hy - $across}] $m1_to [expr {$hy + $across}]]
+        } else {
+            rect m1 [expr {$hx - $across}] $m1_from [expr {$hx + $across}] $m1_to
+            set cut_box [list [expr {$hx - $across}] $cut_from [expr {$hx + $across}] $m1_to]
+        }
+        lassign $cut_box cx1 cy1 cx2 cy2
+        vias 1 [expr {min($cx1, $cx2)}] [expr {min($cy1, $cy2)}] [expr {max($cx1, $cx2)}] [expr {max($cy1, $cy2)}]
     }
     return [concat $heads [list $x1 $y1 $x2 $y2]]
 }
