@@ -504,6 +504,11 @@ foreach island $islands {
             # Inner gate strap down to the G3 line in the middle
             set gy [expr {$row == 0 ? $d0 + $unit + 0.075 : $top - $unit - 0.075}]
             rect m2 [expr {$x1 + 0.15}] $gy [expr {$x2 - 0.15}] $yc
+            # A second Via1 row on Metal1 beside the strap
+            set side [expr {$row == 0 ? 1 : -1}]
+            rect m1 [expr {$x1 + 0.15}] [expr {$gy + $side * 0.04}] [expr {$x2 - 0.15}] [expr {$gy + $side * 0.725}]
+            vias 1 [expr {$x1 + 0.15}] [expr {min($gy + $side * 0.415, $gy + $side * 0.725)}] \
+                [expr {$x2 - 0.15}] [expr {max($gy + $side * 0.415, $gy + $side * 0.725)}]
         }
     }
 }
@@ -529,8 +534,8 @@ ring p $array_ring_x1 [expr {$d0 - 2.6}] $array_ring_x2 [expr {$top + 2.6}]
 set last_m3 0
 foreach island $islands {if {[string match M3* [dict get $island kind]]} {set last_m3 [expr {max($last_m3, [dict get $island x2])}]}}
 set g3_x [list [expr {$input_ring_x2 + 9.15}] [expr {$input_ring_x2 + 10.95}]]
-rect m2 [lindex $g3_x 0] [expr {$yc - 0.25}] [expr {$last_m3 - 0.15}] [expr {$yc + 0.25}]
-metals 2 5 [lindex $g3_x 0] [expr {$yc - 0.5}] [lindex $g3_x 1] [expr {$yc + 0.5}]
+rect m2 [lindex $g3_x 0] [expr {$yc - 0.75}] [expr {$last_m3 - 0.15}] [expr {$yc + 0.75}]
+metals 2 5 [lindex $g3_x 0] [expr {$yc - 2.0}] [lindex $g3_x 1] [expr {$yc + 3.8}]
 
 # ============================================================================
 # Follower supply: M5 and MHF in their own n-well, against the array's HF side
@@ -632,7 +637,9 @@ lassign $vb1_y vb1_y1 vb1_y2
 rect m2 [expr {$g2_west - 2.5}] -2.3 [expr {$g2_east + 4.0}] -1.3
 metals 2 3 $west_edge $vb1_y1 [expr {$g2_west - 2.0}] $vb1_y2
 metals 2 3 [expr {$g2_east + 3.5}] $vb1_y1 [expr {$vb1_x + 1.6}] $vb1_y2
-rect m2 [expr {$vb1_x + 0.6}] -22.0 [expr {$vb1_x + 1.6}] $vb1_y1
+foreach layer {m2 m3 m4} {rect $layer [expr {$vb1_x + 0.6}] -22.0 [expr {$vb1_x + 1.6}] $vb1_y1}
+vias 2 [expr {$vb1_x + 0.6}] -17.7 [expr {$vb1_x + 1.6}] $vb1_y1
+vias 3 [expr {$vb1_x + 0.6}] -17.7 [expr {$vb1_x + 1.6}] $vb1_y1
 metals 2 6 $vb1_x -22.0 [expr {$cb1_x1 - 0.6}] -18.0
 rect m6 $vb1_x -22.0 [expr {$cb1_x1 + 1.8}] -18.0
 
@@ -666,8 +673,10 @@ strip_vias [dict get $m4 strips] 1 [expr {$n_y + 0.18}] [expr {$n_y + 1.85}]
 metals 3 4 $m4_x1 [expr {$n_y + 2.1}] $m4_x2 [expr {$n_y + $unit - 0.18}]
 metals 3 4 $m4_x1 [expr {$n_y + 0.18}] $m4_x2 [expr {$n_y + 1.85}]
 set gate_y [expr {$n_y + $unit + 0.075}]
-metals 2 5 [expr {$m4_x1 + 0.3}] $gate_y [expr {$m4_x1 + 1.5}] [expr {$gate_y + 0.825}]
-rect m5 [expr {$m4_x1 + 0.3}] $gate_y [expr {$m4_x1 + 1.5}] $caps_y
+rect m1 [expr {$m4_x1 + 0.3}] [expr {$gate_y + 0.04}] [expr {$m4_x2 - 0.3}] [expr {$gate_y + 0.825}]
+vias 1 [expr {$m4_x1 + 0.3}] [expr {$gate_y + 0.505}] [expr {$m4_x2 - 0.3}] [expr {$gate_y + 0.825}]
+metals 2 5 [expr {$m4_x1 + 0.3}] $gate_y [expr {$m4_x2 - 0.3}] [expr {$gate_y + 2.1}]
+rect m5 [expr {$m4_x1 + 0.3}] $gate_y [lindex [extent CX] 2] $caps_y
 
 # R_S4 east of M4, its S4 head on M4's north band, its VSS head on C_S4's
 # bottom plate and down to the VSS strap
@@ -696,7 +705,7 @@ lassign [res RD 32.0 [expr {$n_y - 0.4}] 0 2.0] rd_x rd_low - rd_high rd_x1 - rd
 rect m4 $m4_x1 [expr {$n_y + 0.18}] 31.9 [expr {$n_y + 1.85}]
 rect m4 30.0 [expr {$n_y + 0.18}] 31.9 [expr {$tab_y - 0.3}]
 metals 3 4 30.0 [expr {$rd_high - 0.2}] [expr {$rd_x2 - 0.1}] [expr {$rd_high + 1.8}]
-rect m4 30.5 [expr {$tab_y - 1.3}] 59.0 [expr {$tab_y - 0.3}]
+rect m4 30.5 [expr {$tab_y - 1.3}] 59.0 [expr {$tab_y + 0.7}]
 
 # MHD in its own n-well: HD on its south band from R_D, VDD on its north band
 set mhd [fet MHD MHD [fingers MHD] 42.5 [expr {$n_y - 0.5}] 1 0]
@@ -739,9 +748,11 @@ device CY
 place CY sg13g2::cap_cmim [list w [size CY w] l [size CY l] doports 0] 54.4 $caps_y
 mim_tab $caps_y -1 55.0 59.0
 rect m5 55.0 [expr {$tab_y - 1.3}] 59.0 [expr {$tab_y + 3.4}]
-vias 4 55.0 [expr {$tab_y - 1.3}] 59.0 [expr {$tab_y - 0.3}]
+vias 4 55.0 [expr {$tab_y - 1.3}] 59.0 [expr {$tab_y + 0.7}]
 rect m5 60.5 15.6 62.5 $caps_y
 rect m5 [lindex $g3_x 0] 15.6 62.5 17.2
+rect m5 [lindex $g3_x 0] 14.1 52.5 17.2
+rect m5 55.0 15.6 62.5 21.0
 rect m5 [lindex $g3_x 0] [expr {$yc - 0.5}] [lindex $g3_x 1] 17.2
 
 # C_BP over the follower: bottom plate on the VDD strap, top plate to M5's gates
