@@ -628,20 +628,22 @@ tap p [expr {$cb1_x1 + 6.0}] -4.6 [expr {$cb1_x1 + 16.0}] -2.8
 metals 1 5 [expr {$cb1_x1 + 6.0}] -4.6 [expr {$cb1_x1 + 16.0}] -2.8
 
 # VB1 from M1's gate strap down to a channel along the south edge, which
-# runs on Metal2 1 um tall alone under C_A's rising bottom plate to hold
-# G2's load
+# runs on Metal2 alone under C_A's rising bottom plate to hold G2's load,
+# and on a lane of three metals to C_B1's top plate near its north corner
 set vb1_x [expr {$ca_x2 + 1.2}]
 set vb1_y {-1.8 -0.3}
 rect m2 $plate_x1 [lindex $vb1_y 0] [expr {$plate_x2 - 0.75}] [expr {$m1_y1 - 0.075}]
 lassign $vb1_y vb1_y1 vb1_y2
-rect m2 [expr {$g2_west - 2.5}] -2.3 [expr {$g2_east + 4.0}] -1.3
+rect m2 [expr {$g2_west - 2.5}] -2.3 [expr {$g2_east + 4.0}] -0.3
 metals 2 3 $west_edge $vb1_y1 [expr {$g2_west - 2.0}] $vb1_y2
 metals 2 3 [expr {$g2_east + 3.5}] $vb1_y1 [expr {$vb1_x + 1.6}] $vb1_y2
-foreach layer {m2 m3 m4} {rect $layer [expr {$vb1_x + 0.6}] -22.0 [expr {$vb1_x + 1.6}] $vb1_y1}
-vias 2 [expr {$vb1_x + 0.6}] -17.7 [expr {$vb1_x + 1.6}] $vb1_y1
-vias 3 [expr {$vb1_x + 0.6}] -17.7 [expr {$vb1_x + 1.6}] $vb1_y1
-metals 2 6 $vb1_x -22.0 [expr {$cb1_x1 - 0.6}] -18.0
-rect m6 $vb1_x -22.0 [expr {$cb1_x1 + 1.8}] -18.0
+set vb1_tab {-10.5 -6.5}
+lassign $vb1_tab tab1 tab2
+foreach layer {m2 m3 m4} {rect $layer [expr {$vb1_x + 0.6}] $tab1 [expr {$vb1_x + 1.6}] $vb1_y1}
+vias 2 [expr {$vb1_x + 0.6}] [expr {$tab2 + 0.3}] [expr {$vb1_x + 1.6}] $vb1_y1
+vias 3 [expr {$vb1_x + 0.6}] [expr {$tab2 + 0.3}] [expr {$vb1_x + 1.6}] $vb1_y1
+metals 2 6 $vb1_x $tab1 [expr {$cb1_x1 - 0.6}] $tab2
+rect m6 $vb1_x $tab1 [expr {$cb1_x1 + 1.8}] $tab2
 
 # ============================================================================
 # Driver: C_X, M4, R_S4, C_S4, R_D, MHD and C_Y, with R_L beside X
