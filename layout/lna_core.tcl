@@ -199,9 +199,9 @@ proc strip_vias {strips parity y1 y2} {
 # An rppd, upright with its first pin at the bottom head, or lying with its
 # first pin at the west head. The kit allows one row of contacts in a head
 # (Rppd.c), so each head gets Metal2 and Metal3 pads as wide as the resistor
-# and as tall as its current needs. Returns the centres of both heads and
-# the extent.
-proc res {name x y {lying 0} {pad 0.4}} {
+# and as tall as its current needs (one height, or the first and second
+# head's). Returns the centres of both heads and the extent.
+proc res {name x y {lying 0} {pad 0.4} {most 1.1}} {
     device $name
     set params [list w [size $name w] l [size $name l] m 1 nx 1 guard 0 bar 0 doports 0]
     place $name sg13g2::rppd $params $x $y
@@ -220,8 +220,10 @@ proc res {name x y {lying 0} {pad 0.4}} {
     }
     # Pads reach outwards from each head, away from the body
     set across [expr {max(0.25, [size $name w] / 2.0 - 0.07)}]
-    foreach {hx hy} $heads side {-1 1} {
-        set outer [expr {($lying ? $hx : $hy) + $side * ($pad - 0.2)}]
+    if {[llength $pad] == 1} {lappend pad $pad}
+    if {[llength $most] == 1} {lappend most $most}
+    foreach {hx hy} $heads side {-1 1} head_pad $pad head_most $most {
+        set outer [expr {($lying ? $hx : $hy) + $side * ($head_pad - 0.2)}]
         set inner [expr {($lying ? $hx : $hy) - $side * 0.2}]
         if {$lying} {
             set box [list $inner [expr {$hy - $across}] $outer [expr {$hy + $across}]]
@@ -233,9 +235,10 @@ proc res {name x y {lying 0} {pad 0.4}} {
         lassign $box bx1 by1 bx2 by2
         vias 2 [expr {min($bx1, $bx2)}] [expr {min($by1, $by2)}] [expr {max($bx1, $bx2)}] [expr {max($by1, $by2)}]
 
-        # More Via1 rows on Metal1 beyond the generator's one row, at most
-        # 1.1 um out, which keeps clear of the tap strips beside the driver
-        set reach [expr {min($pad - 0.2, 1.1)}]
+        # More Via1 rows on Metal1 beyond the generator's one row, by default
+        # at most 1.1 um out, which keeps clear of the tap strips beside the
+        # driver
+        set reach [expr {min($head_pad - 0.2, $head_most)}]
         if {$reach < 0.57} continue
         set head [expr {$lying ? $hx : $hy}]
         set m1_from [expr {$head - $side * 0.145}]
@@ -380,7 +383,7 @@ metals 2 5 $west_edge $plate_y1 $plate_x2 $plate_y2
 
 # Drains on a Metal1 bar above the diffusion, lifted to X at its west end
 set bar_y1 [expr {$m1_y2 + 0.4}]
-set bar_y2 [expr {$bar_y1 + 1.2}]
+set bar_y2 [expr {$bar_y1 + 2.4}]
 rect m1 [expr {[lindex $m1_strips 0] - 0.13}] $bar_y1 [expr {[lindex $m1_strips end] + 0.13}] $bar_y2
 set k 0
 foreach x $m1_strips {
@@ -388,7 +391,8 @@ foreach x $m1_strips {
     incr k
 }
 set x_lane [list $plate_x1 [expr {$plate_x1 + 1.5}]]
-metals 1 4 [lindex $x_lane 0] $bar_y1 [lindex $x_lane 1] $bar_y2
+# X collected on Metal2 to Metal4 over the upper part of the bar, clear of RF_IN
+metals 1 4 [lindex $x_lane 0] [expr {$bar_y1 + 0.9}] [expr {[lindex $m1_strips end] + 0.13}] $bar_y2
 
 set input_ring_x2 [expr {$plate_x2 + 1.5}]
 ring p 0.0 [expr {$m1_y1 - 2.0}] $input_ring_x2 [expr {$bar_y2 + 1.4}]
@@ -655,9 +659,10 @@ set caps_y 35.5
 lassign $x_lane lane_x1 lane_x2
 
 # R_L between the X lane and VDD
-lassign [res RL 4.0 [expr {$n_y - 0.7}] 0 1.6] rl_x rl_low - rl_high rl_x1 - rl_x2
+lassign [res RL 4.0 [expr {$n_y - 0.7}] 0 {1.6 2.4} {1.1 2.2}] rl_x rl_low - rl_high rl_x1 - rl_x2
 rect m4 $lane_x1 $bar_y1 $lane_x2 [expr {$tab_y + 3.4}]
-metals 3 4 $lane_x1 [expr {$rl_high - 0.2}] [expr {$rl_x2 - 0.07}] [expr {$rl_high + 1.4}]
+rect m4 0.0 $bar_y2 $lane_x2 [expr {$rl_high - 0.2}]
+metals 3 4 $lane_x1 [expr {$rl_high - 0.2}] [expr {$rl_x2 - 0.07}] [expr {$rl_high + 2.2}]
 metals 3 6 [expr {$lane_x2 + 0.6}] [expr {$n_y - 2.2}] [expr {$rl_x2 + 0.6}] [expr {$rl_low + 0.6}]
 
 # C_X over the input, its top plate on the X lane
@@ -899,7 +904,9 @@ via 2 [expr {$en_x - 0.15}] [dict get $lines EN] [expr {$en_x + 0.15}] [expr {[d
 lappend lanes [list EN $en_x]
 
 # Control and bias lines down the west side to the input and the G2 switches
-set west_drops {ENB -3.6 11.7 EN -2.8 10.9 VBA -2.0 20.5 SETTLE -1.2 21.3 SETTLEB -0.4 22.1}
+set en_y  13.6
+set enb_y 14.4
+set west_drops [list ENB -3.6 $enb_y EN -2.8 $en_y VBA -2.0 20.5 SETTLE -1.2 21.3 SETTLEB -0.4 22.1]
 foreach {net x y} $west_drops {
     set line [dict get $lines $net]
     rect m2 [expr {$x - 0.2}] [expr {$y > 10 ? $y : 10.8}] [expr {$x + 0.2}] [expr {$line + 0.4}]
@@ -947,7 +954,7 @@ foreach {island net y} [list $sa SETTLE 21.3 $sap SETTLEB 22.1] {
     via 2 [expr {$gx - 0.15}] $y [expr {$gx + 0.15}] [expr {$y + 0.4}]
     rect m3 -1.2 $y [expr {$gx + 0.15}] [expr {$y + 0.4}]
 }
-rect m3 -2.8 10.9 17.4 11.3
+rect m3 -2.8 $en_y 17.4 [expr {$en_y + 0.4}]
 
 # CLB north of R_B: FB on its east strip down to R_B's head, VSS on its
 # west strip up to the strap, ENB from the west drop to its gate
@@ -965,11 +972,11 @@ metals 3 6 12.0 [expr {$clb_y - 0.2}] 13.4 [expr {$clb_y + 1.3}]
 set clb_gate [expr {($clb_vss + $clb_fb) / 2.0}]
 via 1 [expr {$clb_gate - 0.1}] [expr {$clb_top + 0.12}] [expr {$clb_gate + 0.1}] [expr {$clb_top + 0.32}]
 rect m2 [expr {$clb_gate - 0.15}] [expr {$clb_top + 0.075}] [expr {$clb_fb + 0.65}] [expr {$clb_top + 0.365}]
-rect m2 [expr {$clb_fb + 0.35}] [expr {$clb_top + 0.075}] [expr {$clb_fb + 0.65}] 12.1
-via 2 [expr {$clb_fb + 0.35}] 11.75 [expr {$clb_fb + 0.65}] 12.05
-rect m3 -3.0 11.7 [expr {$clb_fb + 0.7}] 12.1
-rect m2 [expr {$mfb_x1 + 0.29}] [expr {$m1_y1 + $unit + 0.075}] [expr {$mfb_x2 - 0.29}] 11.3
-via 2 16.6 10.95 17.3 11.25
+rect m2 [expr {$clb_fb + 0.35}] [expr {$clb_top + 0.075}] [expr {$clb_fb + 0.65}] [expr {$enb_y + 0.4}]
+via 2 [expr {$clb_fb + 0.35}] [expr {$enb_y + 0.05}] [expr {$clb_fb + 0.65}] [expr {$enb_y + 0.35}]
+rect m3 -3.0 $enb_y [expr {$clb_fb + 0.7}] [expr {$enb_y + 0.4}]
+rect m2 [expr {$mfb_x1 + 0.29}] [expr {$m1_y1 + $unit + 0.075}] [expr {$mfb_x2 - 0.29}] [expr {$en_y + 0.4}]
+via 2 16.6 [expr {$en_y + 0.05}] 17.3 [expr {$en_y + 0.35}]
 
 # ============================================================================
 # Supply straps on TopMetal1
