@@ -398,7 +398,7 @@ set input_ring_x2 [expr {$plate_x2 + 1.5}]
 ring p 0.0 [expr {$m1_y1 - 2.0}] $input_ring_x2 [expr {$bar_y2 + 1.4}]
 
 # R_B beside M1, its RF_IN head on the plate's Metal3
-lassign [res RB [expr {$input_ring_x2 + 1.0}] [expr {$m1_y1 + 0.3}] 0 1.4] rb_x rb_low - rb_high rb_x1 - rb_x2
+lassign [res RB [expr {$input_ring_x2 + 1.0}] [expr {$m1_y1 + 0.3}] 0 1.4 {0 1.1}] rb_x rb_low - rb_high rb_x1 - rb_x2
 rect m2 [expr {$plate_x2 - 0.5}] $plate_y1 $rb_x 5.8
 rect m2 [expr {$plate_x2 + 0.25}] [expr {$rb_low - 1.2}] $rb_x 5.8
 rect m3 [expr {$plate_x2 - 0.5}] [expr {$rb_low - 1.2}] $rb_x 5.8
@@ -662,7 +662,11 @@ lassign $x_lane lane_x1 lane_x2
 lassign [res RL 4.0 [expr {$n_y - 0.7}] 0 {1.6 2.4} {1.1 2.2}] rl_x rl_low - rl_high rl_x1 - rl_x2
 rect m4 $lane_x1 $bar_y1 $lane_x2 [expr {$tab_y + 3.4}]
 rect m4 0.0 $bar_y2 $lane_x2 [expr {$rl_high - 0.2}]
-metals 3 4 $lane_x1 [expr {$rl_high - 0.2}] [expr {$rl_x2 - 0.07}] [expr {$rl_high + 2.2}]
+# Via3 kept off the head itself, where the check would read the head's
+# contacts as cuts
+rect m3 $lane_x1 [expr {$rl_high - 0.2}] [expr {$rl_x2 - 0.07}] [expr {$rl_high + 2.2}]
+rect m4 $lane_x1 [expr {$rl_high - 0.2}] [expr {$rl_x2 - 0.07}] [expr {$rl_high + 2.2}]
+vias 3 $lane_x1 [expr {$rl_high + 0.4}] [expr {$rl_x2 - 0.07}] [expr {$rl_high + 2.2}]
 metals 3 6 [expr {$lane_x2 + 0.6}] [expr {$n_y - 2.2}] [expr {$rl_x2 + 0.6}] [expr {$rl_low + 0.6}]
 
 # C_X over the input, its top plate on the X lane
