@@ -659,7 +659,7 @@ set caps_y 35.5
 lassign $x_lane lane_x1 lane_x2
 
 # R_L between the X lane and VDD
-lassign [res RL 4.0 [expr {$n_y - 0.7}] 0 {1.6 2.4} {1.1 2.2}] rl_x rl_low - rl_high rl_x1 - rl_x2
+lassign [res RL 4.0 [expr {$n_y - 0.7}] 0 {1.6 2.4} {0 2.2}] rl_x rl_low - rl_high rl_x1 - rl_x2
 rect m4 $lane_x1 $bar_y1 $lane_x2 [expr {$tab_y + 3.4}]
 rect m4 0.0 $bar_y2 $lane_x2 [expr {$rl_high - 0.2}]
 # Via3 kept off the head itself, where the check would read the head's
@@ -667,7 +667,7 @@ rect m4 0.0 $bar_y2 $lane_x2 [expr {$rl_high - 0.2}]
 rect m3 $lane_x1 [expr {$rl_high - 0.2}] [expr {$rl_x2 - 0.07}] [expr {$rl_high + 2.2}]
 rect m4 $lane_x1 [expr {$rl_high - 0.2}] [expr {$rl_x2 - 0.07}] [expr {$rl_high + 2.2}]
 vias 3 $lane_x1 [expr {$rl_high + 0.4}] [expr {$rl_x2 - 0.07}] [expr {$rl_high + 2.2}]
-metals 3 6 [expr {$lane_x2 + 0.6}] [expr {$n_y - 2.2}] [expr {$rl_x2 + 0.6}] [expr {$rl_low + 0.6}]
+metals 3 6 [expr {$lane_x2 + 0.6}] [expr {$n_y - 2.2}] [expr {$rl_x2 + 1.6}] [expr {$rl_low + 0.6}]
 
 # C_X over the input, its top plate on the X lane
 device CX
