@@ -13,3 +13,21 @@ Pads 0.38 um wide were tried. They failed the kit's M1.e rule, which asks 0.22 u
 ## 3 Fix
 
 Not fixed. Two contact columns on each strip (the generator's ccols 2) widen the strip pitch to about 0.81 um and allow pads of 0.66 um, which meet the rule up to 0.66 mA. They add about a third to each strip's diffusion, so RF_OUT, HF and the array's nets gain capacitance, and the change needs its own screen of S11 and gain with both extractions.
+
+## 4 Metal2 over the strips of M5
+
+The architecture's remedy, Metal2 along each strip, was tried on M5, whose strips carry most. M5 was generated with the generator's Via1 and Metal2 along every strip, and the top cell kept only the Via2 columns under the bands. The table gives the figures of `signoff sim signoff/lna_core.toml wiring --corner typ`, `signoff extract signoff/lna_core.toml` and `signoff sim signoff/guava_front.toml ac --corner fast_hot,slow_hot` on the third-pass layout with and without it.
+
+| figure | without | with Metal2 over M5's strips |
+|---|---|---|
+| density_ratio | 3.09 | 3.10 |
+| vdd_hf_ohm (ohm) | 0.727 | 0.679 |
+| rf_out_ohm (ohm) | 0.415 | 0.395 |
+| RF_OUT (fF) | 99.0 | 113.2 |
+| HF (fF) | 201.2 | 215.7 |
+| RF_OUT to HF (fF) | 43.4 | 57.4 |
+| gain at fast_hot (dB) | 12.064 | 12.059 |
+| flatness at slow_hot (dB) | 2.515 | 2.541 |
+| S11 at slow_hot (dB) | -10.116 | -10.138 |
+
+The ratio did not fall, because the check reads each strip's current on the Metal2 that Magic draws around the Via2 column in the top cell (0.2 um wide), and the generator's strips lie in the device cell, which the check leaves out. The trial was not kept. The strip pads stay the worst place of RF_OUT, HF, Y, S4, VSS and FB.
