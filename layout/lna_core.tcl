@@ -199,9 +199,9 @@ proc strip_vias {strips parity y1 y2} {
 # An rppd, upright with its first pin at the bottom head, or lying with its
 # first pin at the west head. The kit allows one row of contacts in a head
 # (Rppd.c), so each head gets Metal2 and Metal3 pads as wide as the resistor
-# and as tall as its current needs. Returns the centres of both heads and
-# the extent.
-proc res {name x y {lying 0} {pad 0.4}} {
+# and as tall as its current needs (one height, or the first and second
+# head's). Returns the centres of both heads and the extent.
+proc res {name x y {lying 0} {pad 0.4} {most 1.1}} {
     device $name
     set params [list w [size $name w] l [size $name l] m 1 nx 1 guard 0 bar 0 doports 0]
     place $name sg13g2::rppd $params $x $y
@@ -220,8 +220,10 @@ proc res {name x y {lying 0} {pad 0.4}} {
     }
     # Pads reach outwards from each head, away from the body
     set across [expr {max(0.25, [size $name w] / 2.0 - 0.07)}]
-    foreach {hx hy} $heads side {-1 1} {
-        set outer [expr {($lying ? $hx : $hy) + $side * ($pad - 0.2)}]
+    if {[llength $pad] == 1} {lappend pad $pad}
+    if {[llength $most] == 1} {lappend most $most}
+    foreach {hx hy} $heads side {-1 1} head_pad $pad head_most $most {
+        set outer [expr {($lying ? $hx : $hy) + $side * ($head_pad - 0.2)}]
         set inner [expr {($lying ? $hx : $hy) - $side * 0.2}]
         if {$lying} {
             set box [list $inner [expr {$hy - $across}] $outer [expr {$hy + $across}]]
@@ -232,6 +234,25 @@ proc res {name x y {lying 0} {pad 0.4}} {
         rect m3 {*}$box
         lassign $box bx1 by1 bx2 by2
         vias 2 [expr {min($bx1, $bx2)}] [expr {min($by1, $by2)}] [expr {max($bx1, $bx2)}] [expr {max($by1, $by2)}]
+
+        # More Via1 rows on Metal1 beyond the generator's one row, by default
+        # at most 1.1 um out, which keeps clear of the tap strips beside the
+        # driver
+        set reach [expr {min($head_pad - 0.2, $head_most)}]
+        if {$reach < 0.57} continue
+        set head [expr {$lying ? $hx : $hy}]
+        set m1_from [expr {$head - $side * 0.145}]
+        set m1_to [expr {$head + $side * $reach}]
+        set cut_from [expr {$head + $side * 0.27}]
+        if {$lying} {
+            rect m1 $m1_from [expr {$hy - $across}] $m1_to [expr {$hy + $across}]
+            set cut_box [list $cut_from [expr {$hy - $across}] $m1_to [expr {$hy + $across}]]
+        } else {
+            rect m1 [expr {$hx - $across}] $m1_from [expr {$hx + $across}] $m1_to
+            set cut_box [list [expr {$hx - $across}] $cut_from [expr {$hx + $across}] $m1_to]
+        }
+        lassign $cut_box cx1 cy1 cx2 cy2
+        vias 1 [expr {min($cx1, $cx2)}] [expr {min($cy1, $cy2)}] [expr {max($cx1, $cx2)}] [expr {max($cy1, $cy2)}]
     }
     return [concat $heads [list $x1 $y1 $x2 $y2]]
 }
@@ -362,7 +383,7 @@ metals 2 5 $west_edge $plate_y1 $plate_x2 $plate_y2
 
 # Drains on a Metal1 bar above the diffusion, lifted to X at its west end
 set bar_y1 [expr {$m1_y2 + 0.4}]
-set bar_y2 [expr {$bar_y1 + 1.2}]
+set bar_y2 [expr {$bar_y1 + 2.4}]
 rect m1 [expr {[lindex $m1_strips 0] - 0.13}] $bar_y1 [expr {[lindex $m1_strips end] + 0.13}] $bar_y2
 set k 0
 foreach x $m1_strips {
@@ -370,13 +391,14 @@ foreach x $m1_strips {
     incr k
 }
 set x_lane [list $plate_x1 [expr {$plate_x1 + 1.5}]]
-metals 1 4 [lindex $x_lane 0] $bar_y1 [lindex $x_lane 1] $bar_y2
+# X collected on Metal2 to Metal4 over the upper part of the bar, clear of RF_IN
+metals 1 4 [lindex $x_lane 0] [expr {$bar_y1 + 0.9}] [expr {[lindex $m1_strips end] + 0.13}] $bar_y2
 
 set input_ring_x2 [expr {$plate_x2 + 1.5}]
 ring p 0.0 [expr {$m1_y1 - 2.0}] $input_ring_x2 [expr {$bar_y2 + 1.4}]
 
 # R_B beside M1, its RF_IN head on the plate's Metal3
-lassign [res RB [expr {$input_ring_x2 + 1.0}] [expr {$m1_y1 + 0.3}] 0 1.4] rb_x rb_low - rb_high rb_x1 - rb_x2
+lassign [res RB [expr {$input_ring_x2 + 1.0}] [expr {$m1_y1 + 0.3}] 0 1.4 {0 1.1}] rb_x rb_low - rb_high rb_x1 - rb_x2
 rect m2 [expr {$plate_x2 - 0.5}] $plate_y1 $rb_x 5.8
 rect m2 [expr {$plate_x2 + 0.25}] [expr {$rb_low - 1.2}] $rb_x 5.8
 rect m3 [expr {$plate_x2 - 0.5}] [expr {$rb_low - 1.2}] $rb_x 5.8
@@ -486,6 +508,11 @@ foreach island $islands {
             # Inner gate strap down to the G3 line in the middle
             set gy [expr {$row == 0 ? $d0 + $unit + 0.075 : $top - $unit - 0.075}]
             rect m2 [expr {$x1 + 0.15}] $gy [expr {$x2 - 0.15}] $yc
+            # A second Via1 row on Metal1 beside the strap
+            set side [expr {$row == 0 ? 1 : -1}]
+            rect m1 [expr {$x1 + 0.15}] [expr {$gy + $side * 0.04}] [expr {$x2 - 0.15}] [expr {$gy + $side * 0.725}]
+            vias 1 [expr {$x1 + 0.15}] [expr {min($gy + $side * 0.415, $gy + $side * 0.725)}] \
+                [expr {$x2 - 0.15}] [expr {max($gy + $side * 0.415, $gy + $side * 0.725)}]
         }
     }
 }
@@ -511,8 +538,8 @@ ring p $array_ring_x1 [expr {$d0 - 2.6}] $array_ring_x2 [expr {$top + 2.6}]
 set last_m3 0
 foreach island $islands {if {[string match M3* [dict get $island kind]]} {set last_m3 [expr {max($last_m3, [dict get $island x2])}]}}
 set g3_x [list [expr {$input_ring_x2 + 9.15}] [expr {$input_ring_x2 + 10.95}]]
-rect m2 [lindex $g3_x 0] [expr {$yc - 0.25}] [expr {$last_m3 - 0.15}] [expr {$yc + 0.25}]
-metals 2 5 [lindex $g3_x 0] [expr {$yc - 0.5}] [lindex $g3_x 1] [expr {$yc + 0.5}]
+rect m2 [lindex $g3_x 0] [expr {$yc - 0.75}] [expr {$last_m3 - 0.15}] [expr {$yc + 0.75}]
+metals 2 5 [lindex $g3_x 0] [expr {$yc - 2.0}] [lindex $g3_x 1] [expr {$yc + 3.8}]
 
 # ============================================================================
 # Follower supply: M5 and MHF in their own n-well, against the array's HF side
@@ -605,18 +632,22 @@ tap p [expr {$cb1_x1 + 6.0}] -4.6 [expr {$cb1_x1 + 16.0}] -2.8
 metals 1 5 [expr {$cb1_x1 + 6.0}] -4.6 [expr {$cb1_x1 + 16.0}] -2.8
 
 # VB1 from M1's gate strap down to a channel along the south edge, which
-# runs on Metal2 1 um tall alone under C_A's rising bottom plate to hold
-# G2's load
+# runs on Metal2 alone under C_A's rising bottom plate to hold G2's load,
+# and on a lane of three metals to C_B1's top plate near its north corner
 set vb1_x [expr {$ca_x2 + 1.2}]
 set vb1_y {-1.8 -0.3}
 rect m2 $plate_x1 [lindex $vb1_y 0] [expr {$plate_x2 - 0.75}] [expr {$m1_y1 - 0.075}]
 lassign $vb1_y vb1_y1 vb1_y2
-rect m2 [expr {$g2_west - 2.5}] -2.3 [expr {$g2_east + 4.0}] -1.3
+rect m2 [expr {$g2_west - 2.5}] -2.3 [expr {$g2_east + 4.0}] -0.3
 metals 2 3 $west_edge $vb1_y1 [expr {$g2_west - 2.0}] $vb1_y2
 metals 2 3 [expr {$g2_east + 3.5}] $vb1_y1 [expr {$vb1_x + 1.6}] $vb1_y2
-rect m2 [expr {$vb1_x + 0.6}] -22.0 [expr {$vb1_x + 1.6}] $vb1_y1
-metals 2 6 $vb1_x -22.0 [expr {$cb1_x1 - 0.6}] -18.0
-rect m6 $vb1_x -22.0 [expr {$cb1_x1 + 1.8}] -18.0
+set vb1_tab {-10.5 -6.5}
+lassign $vb1_tab tab1 tab2
+foreach layer {m2 m3 m4} {rect $layer [expr {$vb1_x + 0.6}] $tab1 [expr {$vb1_x + 1.6}] $vb1_y1}
+vias 2 [expr {$vb1_x + 0.6}] [expr {$tab2 + 0.3}] [expr {$vb1_x + 1.6}] $vb1_y1
+vias 3 [expr {$vb1_x + 0.6}] [expr {$tab2 + 0.3}] [expr {$vb1_x + 1.6}] $vb1_y1
+metals 2 6 $vb1_x $tab1 [expr {$cb1_x1 - 0.6}] $tab2
+rect m6 $vb1_x $tab1 [expr {$cb1_x1 + 1.8}] $tab2
 
 # ============================================================================
 # Driver: C_X, M4, R_S4, C_S4, R_D, MHD and C_Y, with R_L beside X
@@ -628,10 +659,15 @@ set caps_y 35.5
 lassign $x_lane lane_x1 lane_x2
 
 # R_L between the X lane and VDD
-lassign [res RL 4.0 [expr {$n_y - 0.7}] 0 1.6] rl_x rl_low - rl_high rl_x1 - rl_x2
+lassign [res RL 4.0 [expr {$n_y - 0.7}] 0 {1.6 2.4} {0 2.2}] rl_x rl_low - rl_high rl_x1 - rl_x2
 rect m4 $lane_x1 $bar_y1 $lane_x2 [expr {$tab_y + 3.4}]
-metals 3 4 $lane_x1 [expr {$rl_high - 0.2}] [expr {$rl_x2 - 0.07}] [expr {$rl_high + 1.4}]
-metals 3 6 [expr {$lane_x2 + 0.6}] [expr {$n_y - 2.2}] [expr {$rl_x2 + 0.6}] [expr {$rl_low + 0.6}]
+rect m4 0.0 $bar_y2 $lane_x2 [expr {$rl_high - 0.2}]
+# Via3 kept off the head itself, where the check would read the head's
+# contacts as cuts
+rect m3 $lane_x1 [expr {$rl_high - 0.2}] [expr {$rl_x2 - 0.07}] [expr {$rl_high + 2.2}]
+rect m4 $lane_x1 [expr {$rl_high - 0.2}] [expr {$rl_x2 - 0.07}] [expr {$rl_high + 2.2}]
+vias 3 $lane_x1 [expr {$rl_high + 0.4}] [expr {$rl_x2 - 0.07}] [expr {$rl_high + 2.2}]
+metals 3 6 [expr {$lane_x2 + 0.6}] [expr {$n_y - 2.2}] [expr {$rl_x2 + 1.6}] [expr {$rl_low + 0.6}]
 
 # C_X over the input, its top plate on the X lane
 device CX
@@ -648,8 +684,10 @@ strip_vias [dict get $m4 strips] 1 [expr {$n_y + 0.18}] [expr {$n_y + 1.85}]
 metals 3 4 $m4_x1 [expr {$n_y + 2.1}] $m4_x2 [expr {$n_y + $unit - 0.18}]
 metals 3 4 $m4_x1 [expr {$n_y + 0.18}] $m4_x2 [expr {$n_y + 1.85}]
 set gate_y [expr {$n_y + $unit + 0.075}]
-metals 2 5 [expr {$m4_x1 + 0.3}] $gate_y [expr {$m4_x1 + 1.5}] [expr {$gate_y + 0.825}]
-rect m5 [expr {$m4_x1 + 0.3}] $gate_y [expr {$m4_x1 + 1.5}] $caps_y
+rect m1 [expr {$m4_x1 + 0.3}] [expr {$gate_y + 0.04}] [expr {$m4_x2 - 0.3}] [expr {$gate_y + 0.825}]
+vias 1 [expr {$m4_x1 + 0.3}] [expr {$gate_y + 0.505}] [expr {$m4_x2 - 0.3}] [expr {$gate_y + 0.825}]
+metals 2 5 [expr {$m4_x1 + 0.3}] $gate_y [expr {$m4_x2 - 0.3}] [expr {$gate_y + 2.1}]
+rect m5 [expr {$m4_x1 + 0.3}] $gate_y [lindex [extent CX] 2] $caps_y
 
 # R_S4 east of M4, its S4 head on M4's north band, its VSS head on C_S4's
 # bottom plate and down to the VSS strap
@@ -678,7 +716,7 @@ lassign [res RD 32.0 [expr {$n_y - 0.4}] 0 2.0] rd_x rd_low - rd_high rd_x1 - rd
 rect m4 $m4_x1 [expr {$n_y + 0.18}] 31.9 [expr {$n_y + 1.85}]
 rect m4 30.0 [expr {$n_y + 0.18}] 31.9 [expr {$tab_y - 0.3}]
 metals 3 4 30.0 [expr {$rd_high - 0.2}] [expr {$rd_x2 - 0.1}] [expr {$rd_high + 1.8}]
-rect m4 30.5 [expr {$tab_y - 1.3}] 59.0 [expr {$tab_y - 0.3}]
+rect m4 30.5 [expr {$tab_y - 1.3}] 59.0 [expr {$tab_y + 0.7}]
 
 # MHD in its own n-well: HD on its south band from R_D, VDD on its north band
 set mhd [fet MHD MHD [fingers MHD] 42.5 [expr {$n_y - 0.5}] 1 0]
@@ -695,14 +733,37 @@ rect nwell [expr {$mhd_x1 - 0.5}] [expr {$mhd_y - 2.1}] [expr {$mhd_x2 + 0.5}] [
 tap n [expr {$mhd_x1 + 0.5}] [expr {$mhd_y - 1.8}] [expr {$mhd_x2 - 0.5}] [expr {$mhd_y - 0.4}]
 metals 1 6 [expr {$mhd_x1 + 1.5}] [expr {$mhd_y - 1.8}] [expr {$mhd_x2 - 1.5}] [expr {$mhd_y - 0.4}]
 
+# CLD east of MHD in the same well: HD on the west strip from the band,
+# VDD on the east strip down to the well tie, EN from its gate to the east
+set cld_x [expr {$mhd_x2 + 1.3}]
+set cld_y [expr {$mhd_y + 0.7}]
+set cld [fet CLD CLD 1 $cld_x $cld_y 1 0]
+lassign [dict get $cld strips] cld_hd cld_vdd
+set cld_top [dict get $cld y2]
+via 1 [expr {$cld_hd - 0.1}] [expr {$cld_y + 0.1}] [expr {$cld_hd + 0.1}] [expr {$cld_top - 0.3}]
+via 2 [expr {$cld_hd - 0.1}] [expr {$cld_y + 0.1}] [expr {$cld_hd + 0.1}] [expr {$cld_top - 0.3}]
+rect m3 $mhd_x2 [expr {$mhd_y + 0.18}] [expr {$cld_hd + 0.2}] [expr {$cld_top - 0.25}]
+rect m1 [expr {$cld_vdd - 0.13}] [expr {$mhd_y - 0.6}] [expr {$cld_vdd + 0.13}] [expr {$cld_y + 0.3}]
+tap n [expr {$mhd_x2 - 0.6}] [expr {$mhd_y - 1.8}] [expr {$cld_vdd + 0.6}] [expr {$mhd_y - 0.4}]
+rect nwell [expr {$mhd_x2 + 0.4}] [expr {$mhd_y - 2.1}] [expr {$cld_vdd + 1.1}] [expr {$mhd_y + $mhd_unit + 0.8}]
+set cld_gate [expr {($cld_hd + $cld_vdd) / 2.0}]
+set en_x 74.6
+via 1 [expr {$cld_gate - 0.1}] [expr {$cld_top + 0.12}] [expr {$cld_gate + 0.1}] [expr {$cld_top + 0.32}]
+rect m2 [expr {$cld_gate - 0.15}] [expr {$cld_top + 0.075}] [expr {$cld_vdd + 1.5}] [expr {$cld_top + 0.365}]
+via 2 [expr {$cld_vdd + 1.05}] [expr {$cld_top + 0.075}] [expr {$cld_vdd + 1.45}] [expr {$cld_top + 0.365}]
+rect m3 [expr {$cld_vdd + 1.0}] [expr {$cld_top + 0.02}] [expr {$en_x + 0.2}] [expr {$cld_top + 0.42}]
+via 2 [expr {$en_x - 0.15}] [expr {$cld_top + 0.02}] [expr {$en_x + 0.15}] [expr {$cld_top + 0.42}]
+
 # C_Y east of C_S4, its bottom plate down to the array's G3 line
 device CY
 place CY sg13g2::cap_cmim [list w [size CY w] l [size CY l] doports 0] 54.4 $caps_y
 mim_tab $caps_y -1 55.0 59.0
 rect m5 55.0 [expr {$tab_y - 1.3}] 59.0 [expr {$tab_y + 3.4}]
-vias 4 55.0 [expr {$tab_y - 1.3}] 59.0 [expr {$tab_y - 0.3}]
+vias 4 55.0 [expr {$tab_y - 1.3}] 59.0 [expr {$tab_y + 0.7}]
 rect m5 60.5 15.6 62.5 $caps_y
 rect m5 [lindex $g3_x 0] 15.6 62.5 17.2
+rect m5 [lindex $g3_x 0] 14.1 52.5 17.2
+rect m5 55.0 15.6 62.5 21.0
 rect m5 [lindex $g3_x 0] [expr {$yc - 0.5}] [lindex $g3_x 1] 17.2
 
 # C_BP over the follower: bottom plate on the VDD strap, top plate to M5's gates
@@ -841,8 +902,15 @@ rect m2 [expr {$enb_x - 0.3}] [dict get $lines ENB] [expr {$enb_x + 0.3}] [expr 
 via 2 [expr {$enb_x - 0.15}] [dict get $lines ENB] [expr {$enb_x + 0.15}] [expr {[dict get $lines ENB] + 0.4}]
 lappend lanes [list ENB $enb_x]
 
+# EN down the gap between C_Y and C_BP to CLD
+rect m2 [expr {$en_x - 0.2}] $cld_top [expr {$en_x + 0.2}] [expr {[dict get $lines EN] + 0.4}]
+via 2 [expr {$en_x - 0.15}] [dict get $lines EN] [expr {$en_x + 0.15}] [expr {[dict get $lines EN] + 0.4}]
+lappend lanes [list EN $en_x]
+
 # Control and bias lines down the west side to the input and the G2 switches
-set west_drops {EN -2.8 10.9 VBA -2.0 20.5 SETTLE -1.2 21.3 SETTLEB -0.4 22.1}
+set en_y  13.6
+set enb_y 14.4
+set west_drops [list ENB -3.6 $enb_y EN -2.8 $en_y VBA -2.0 20.5 SETTLE -1.2 21.3 SETTLEB -0.4 22.1]
 foreach {net x y} $west_drops {
     set line [dict get $lines $net]
     rect m2 [expr {$x - 0.2}] [expr {$y > 10 ? $y : 10.8}] [expr {$x + 0.2}] [expr {$line + 0.4}]
@@ -890,9 +958,29 @@ foreach {island net y} [list $sa SETTLE 21.3 $sap SETTLEB 22.1] {
     via 2 [expr {$gx - 0.15}] $y [expr {$gx + 0.15}] [expr {$y + 0.4}]
     rect m3 -1.2 $y [expr {$gx + 0.15}] [expr {$y + 0.4}]
 }
-rect m3 -2.8 10.9 17.4 11.3
-rect m2 [expr {$mfb_x1 + 0.29}] [expr {$m1_y1 + $unit + 0.075}] [expr {$mfb_x2 - 0.29}] 11.3
-via 2 16.6 10.95 17.3 11.25
+rect m3 -2.8 $en_y 17.4 [expr {$en_y + 0.4}]
+
+# CLB north of R_B: FB on its east strip down to R_B's head, VSS on its
+# west strip up to the strap, ENB from the west drop to its gate
+set clb_x 14.0
+set clb_y 9.0
+set clb [fet CLB CLB 1 $clb_x $clb_y 1 0]
+lassign [dict get $clb strips] clb_vss clb_fb
+set clb_top [dict get $clb y2]
+via 1 [expr {$clb_fb - 0.1}] [expr {$clb_y + 0.1}] [expr {$clb_fb + 0.1}] [expr {$clb_top - 0.25}]
+rect m2 [expr {$clb_fb - 0.13}] [expr {$rb_high + 0.9}] [expr {$clb_fb + 0.13}] [expr {$clb_top - 0.2}]
+via 1 [expr {$clb_vss - 0.1}] [expr {$clb_y + 0.1}] [expr {$clb_vss + 0.1}] [expr {$clb_top - 0.25}]
+via 2 [expr {$clb_vss - 0.1}] [expr {$clb_y + 0.1}] [expr {$clb_vss + 0.1}] [expr {$clb_top - 0.25}]
+rect m3 12.0 [expr {$clb_y - 0.1}] [expr {$clb_vss + 0.15}] [expr {$clb_top - 0.15}]
+metals 3 6 12.0 [expr {$clb_y - 0.2}] 13.4 [expr {$clb_y + 1.3}]
+set clb_gate [expr {($clb_vss + $clb_fb) / 2.0}]
+via 1 [expr {$clb_gate - 0.1}] [expr {$clb_top + 0.12}] [expr {$clb_gate + 0.1}] [expr {$clb_top + 0.32}]
+rect m2 [expr {$clb_gate - 0.15}] [expr {$clb_top + 0.075}] [expr {$clb_fb + 0.65}] [expr {$clb_top + 0.365}]
+rect m2 [expr {$clb_fb + 0.35}] [expr {$clb_top + 0.075}] [expr {$clb_fb + 0.65}] [expr {$enb_y + 0.4}]
+via 2 [expr {$clb_fb + 0.35}] [expr {$enb_y + 0.05}] [expr {$clb_fb + 0.65}] [expr {$enb_y + 0.35}]
+rect m3 -3.0 $enb_y [expr {$clb_fb + 0.7}] [expr {$enb_y + 0.4}]
+rect m2 [expr {$mfb_x1 + 0.29}] [expr {$m1_y1 + $unit + 0.075}] [expr {$mfb_x2 - 0.29}] [expr {$en_y + 0.4}]
+via 2 16.6 [expr {$en_y + 0.05}] 17.3 [expr {$en_y + 0.35}]
 
 # ============================================================================
 # Supply straps on TopMetal1
