@@ -33,29 +33,29 @@ The rows of the sign-off configuration that these benches feed have these values
 
 | row | unit | x_ss_cold_hv | x_ff_hot_lv | x_ss_hot_bcs | x_ss_cold_bcs | x_ff_cold_wcs | x_ff_hot_wcs |
 |---|---|---|---|---|---|---|---|
-| gain | dB | 13.6286 | 11.5157 | 11.4201 | 12.21 | 13.5762 | 13.4187 |
-| flatness | dB | 2.66169 | 1.61592 | 1.85458 | 2.02801 | 2.4912 | 2.08735 |
-| s11 | dB | -11.2724 | -10.1673 | -10.3913 | -10.9372 | -10.8794 | -9.82051 |
-| nf | dB | 3.39025 | 4.58944 | 4.92314 | 3.61966 | 3.31218 | 4.09185 |
-| nf_typ | dB | 3.39025 | 4.58944 | 4.92314 | 3.61966 | 3.31218 | 4.09185 |
-| stability |  | 1.01317 | 1.02756 | 1.02001 | 1.01672 | 1.01472 | 1.02141 |
-| startup | ns | 31.132 | 12.571 | 33.4244 | 50.3579 | 11.8 | 4.3321 |
-| startup_en | ns | 42.1642 | 36.1528 | 52.5401 | 64.5379 | 31.9799 | 30.179 |
-| replica_loop_pm | deg | 95.0557 | 88.48 | 87.1199 | 84.6744 | 96.9077 | 99.0381 |
-| replica_loop_gain | dB | 72.1198 | 52.1453 | 40.7299 | 65.2696 | 73.6479 | 58.3009 |
+| gain | dB | 13.5024 | 11.4051 | 11.3166 | 12.0962 | 13.4492 | 13.2983 |
+| flatness | dB | 2.74421 | 1.66301 | 1.90189 | 2.07973 | 2.57128 | 2.16243 |
+| s11 | dB | -11.366 | -10.2417 | -10.4749 | -11.0239 | -10.9684 | -9.89799 |
+| nf | dB | 3.43657 | 4.60479 | 4.96602 | 3.65906 | 3.35569 | 4.13583 |
+| nf_typ | dB | 3.43657 | 4.60479 | 4.96602 | 3.65906 | 3.35569 | 4.13583 |
+| stability |  | 1.01253 | 1.02649 | 1.01913 | 1.01593 | 1.01404 | 1.02048 |
+| startup | ns | 31.2018 | 12.5924 | 33.4654 | 50.4014 | 11.877 | 4.3653 |
+| startup_en | ns | 42.6316 | 35.3865 | 74.9855 | 66.2474 | 30.1656 | 28.7427 |
+| replica_loop_pm | deg | 95.4384 | 88.7497 | 87.2465 | 85.0532 | 97.3538 | 99.3694 |
+| replica_loop_gain | dB | 72.1198 | 52.1453 | 40.7299 | 65.2696 | 73.648 | 58.3009 |
 
 signoff sim judged the rows as follows, over the 6 crossings.
 
 ```
-row gain, missed on the schematic: 11.4201 dB (at least 12) at x_ss_hot_bcs; 6 values from 11.42 to 13.629, 2 outside
-row flatness, met on the schematic: 2.66169 dB (at most 3) at x_ss_cold_hv; 6 values from 1.6159 to 2.6617
-row s11, missed on the schematic: -9.82051 dB (at most -10) at x_ff_hot_wcs; 6 values from -11.272 to -9.8205, 1 outside
-row nf, missed on the schematic: 4.92314 dB (at most 4.5) at x_ss_hot_bcs; 6 values from 3.3122 to 4.9231, 2 outside
-row nf_typ, missed on the schematic: 4.92314 dB (at most 3.5) at x_ss_hot_bcs; 6 values from 3.3122 to 4.9231, 4 outside
-row stability, met on the schematic: 1.01317 (at least 1) at x_ss_cold_hv; 6 values from 1.0132 to 1.0276
-row startup, met on the schematic: 50.3579 ns (at most 200) at x_ss_cold_bcs; 6 values from 4.3321 to 50.358
-row startup_en, met on the schematic: 64.5379 ns (at most 200) at x_ss_cold_bcs; 6 values from 30.179 to 64.538
-row replica_loop_pm, met on the schematic: 84.6744 deg (at least 60) at x_ss_cold_bcs; 6 values from 84.674 to 99.038
+row gain, missed on the schematic: 11.3166 dB (at least 12) at x_ss_hot_bcs; 6 values from 11.317 to 13.502, 2 outside
+row flatness, met on the schematic: 2.74421 dB (at most 3) at x_ss_cold_hv; 6 values from 1.663 to 2.7442
+row s11, missed on the schematic: -9.89799 dB (at most -10) at x_ff_hot_wcs; 6 values from -11.366 to -9.898, 1 outside
+row nf, missed on the schematic: 4.96602 dB (at most 4.5) at x_ss_hot_bcs; 6 values from 3.3557 to 4.966, 2 outside
+row nf_typ, missed on the schematic: 4.96602 dB (at most 3.5) at x_ss_hot_bcs; 6 values from 3.3557 to 4.966, 4 outside
+row stability, met on the schematic: 1.01253 (at least 1) at x_ss_cold_hv; 6 values from 1.0125 to 1.0265
+row startup, met on the schematic: 50.4014 ns (at most 200) at x_ss_cold_bcs; 6 values from 4.3653 to 50.401
+row startup_en, met on the schematic: 74.9855 ns (at most 200) at x_ss_hot_bcs; 6 values from 28.743 to 74.986
+row replica_loop_pm, met on the schematic: 85.0532 deg (at least 60) at x_ss_cold_bcs; 6 values from 85.053 to 99.369
 row replica_loop_gain, met on the schematic: 40.7299 dB (at least 20) at x_ss_hot_bcs; 6 values from 40.73 to 73.648
 ```
 
@@ -82,13 +82,13 @@ The ac bench printed these figures.
 | op_mfb_drop_v | 0.021693 | 0.040404 | 0.036567 | 0.027881 | 0.023087 | 0.038532 |
 | op_mhd_drop_v | 0.01387 | 0.021276 | 0.025142 | 0.019085 | 0.010526 | 0.018318 |
 | op_mhf_drop_v | 0.027273 | 0.047398 | 0.056694 | 0.039981 | 0.021089 | 0.038964 |
-| gain_1g | 13.629 | 11.516 | 11.42 | 12.21 | 13.576 | 13.419 |
-| gain_hi | 14.196 | 11.831 | 11.803 | 12.635 | 14.089 | 13.819 |
-| gain_lo | 10.967 | 9.8998 | 9.5656 | 10.182 | 11.085 | 11.331 |
-| s11_max | -11.272 | -10.167 | -10.391 | -10.937 | -10.879 | -9.8205 |
-| gain_db | 13.629 | 11.516 | 11.42 | 12.21 | 13.576 | 13.419 |
-| flat_db | 2.6617 | 1.6159 | 1.8546 | 2.028 | 2.4912 | 2.0873 |
-| s11_db | -11.272 | -10.167 | -10.391 | -10.937 | -10.879 | -9.8205 |
+| gain_1g | 13.502 | 11.405 | 11.317 | 12.096 | 13.449 | 13.298 |
+| gain_hi | 14.092 | 11.732 | 11.713 | 12.536 | 13.983 | 13.717 |
+| gain_lo | 10.758 | 9.7421 | 9.4147 | 10.016 | 10.878 | 11.136 |
+| s11_max | -11.366 | -10.242 | -10.475 | -11.024 | -10.968 | -9.898 |
+| gain_db | 13.502 | 11.405 | 11.317 | 12.096 | 13.449 | 13.298 |
+| flat_db | 2.7442 | 1.663 | 1.9019 | 2.0797 | 2.5713 | 2.1624 |
+| s11_db | -11.366 | -10.242 | -10.475 | -11.024 | -10.968 | -9.898 |
 
 ### 4.2 noise
 
@@ -96,20 +96,21 @@ The noise bench printed these figures.
 
 | figure | x_ss_cold_hv | x_ff_hot_lv | x_ss_hot_bcs | x_ss_cold_bcs | x_ff_cold_wcs | x_ff_hot_wcs |
 |---|---|---|---|---|---|---|
-| nf_db | 3.3902 | 4.5894 | 4.9231 | 3.6197 | 3.3122 | 4.0918 |
-| share_1g_rs_pct | 48.33 | 36.16 | 33.49 | 44.95 | 49.02 | 40.84 |
-| share_1g_xdut_xcore_xm2_pct | 14.81 | 20.16 | 23.09 | 17.84 | 14.16 | 16.34 |
-| share_1g_xdut_xcore_xm5_pct | 11.08 | 13.93 | 13.96 | 12 | 11.36 | 11.99 |
-| share_1g_xdut_xcore_xrl_pct | 6.51 | 6.33 | 5.3 | 4.78 | 6.66 | 8.46 |
-| share_1g_xdut_xcore_xrb_pct | 5.14 | 6.27 | 5.65 | 5.17 | 5.22 | 6.42 |
-| share_1g_xdut_xcore_xrd_pct | 3.74 | 3.69 | 3.65 | 3.16 | 3.73 | 4.07 |
-| share_2g5_rs_pct | 45.81 | 34.97 | 32.19 | 43.45 | 46.64 | 38.98 |
-| share_2g5_xdut_xcore_xm2_pct | 16.15 | 21.44 | 24.49 | 19.06 | 15.41 | 17.57 |
-| share_2g5_xdut_xcore_xm5_pct | 11.64 | 13.9 | 14.04 | 12.27 | 11.89 | 12.08 |
-| share_2g5_xdut_xcore_xrl_pct | 6.21 | 6.05 | 4.94 | 4.51 | 6.43 | 8.27 |
-| share_2g5_xdut_xcore_xrb_pct | 4.86 | 6.06 | 5.42 | 4.99 | 4.96 | 6.12 |
-| share_2g5_xdut_xcore_xrd_pct | 3.75 | 3.71 |  |  | 3.72 | 4 |
-| share_2g5_xdut_xcore_xmhf_pct |  |  | 3.84 | 3.22 |  |  |
+| nf_db | 3.4366 | 4.6048 | 4.966 | 3.6591 | 3.3557 | 4.1358 |
+| share_1g_rs_pct | 48.19 | 36.02 | 33.35 | 44.77 | 48.89 | 40.75 |
+| share_1g_xdut_xcore_xm2_pct | 15.18 | 20.57 | 23.51 | 18.21 | 14.52 | 16.74 |
+| share_1g_xdut_xcore_xm5_pct | 11.37 | 14.23 | 14.23 | 12.26 | 11.65 | 12.29 |
+| share_1g_xdut_xcore_xrl_pct | 6.29 | 6.08 | 5.07 | 4.57 | 6.44 | 8.22 |
+| share_1g_xdut_xcore_xrb_pct | 5.13 | 6.27 | 5.65 | 5.17 | 5.21 | 6.41 |
+| share_1g_xdut_xcore_xrd_pct | 3.57 | 3.48 |  |  | 3.56 | 3.89 |
+| share_2g5_rs_pct | 45.33 | 34.64 | 31.87 | 43.06 | 46.18 | 38.58 |
+| share_2g5_xdut_xcore_xm2_pct | 16.7 | 21.96 | 25 | 19.53 | 15.94 | 18.15 |
+| share_2g5_xdut_xcore_xm5_pct | 12.04 | 14.25 | 14.34 | 12.58 | 12.31 | 12.49 |
+| share_2g5_xdut_xcore_xrl_pct | 5.9 | 5.73 | 4.65 | 4.24 | 6.12 | 7.92 |
+| share_2g5_xdut_xcore_xrb_pct | 4.82 | 6.03 | 5.39 | 4.96 | 4.92 | 6.07 |
+| share_2g5_xdut_xcore_xrd_pct | 3.55 | 3.46 |  |  | 3.53 | 3.78 |
+| share_1g_xdut_xcore_xmhf_pct |  |  | 3.63 | 3.03 |  |  |
+| share_2g5_xdut_xcore_xmhf_pct |  |  | 3.9 | 3.28 |  |  |
 
 ### 4.3 nc
 
@@ -117,8 +118,8 @@ The nc bench printed these figures.
 
 | figure | x_ss_cold_hv | x_ff_hot_lv | x_ss_hot_bcs | x_ss_cold_bcs | x_ff_cold_wcs | x_ff_hot_wcs |
 |---|---|---|---|---|---|---|
-| rejection_db | 22.21 | 19.562 | 16.507 | 17.267 | 22.066 | 22.381 |
-| rejection_2g5_db | 14.101 | 15.126 | 12.902 | 13.513 | 14.551 | 15.381 |
+| rejection_db | 22.853 | 18.191 | 15.469 | 16.09 | 22.927 | 23.239 |
+| rejection_2g5_db | 13.283 | 13.826 | 11.814 | 12.312 | 13.8 | 14.695 |
 
 ### 4.4 stab
 
@@ -126,8 +127,8 @@ The stab bench printed these figures.
 
 | figure | x_ss_cold_hv | x_ff_hot_lv | x_ss_hot_bcs | x_ss_cold_bcs | x_ff_cold_wcs | x_ff_hot_wcs |
 |---|---|---|---|---|---|---|
-| mu_lowest | 1.0132 | 1.0276 | 1.02 | 1.0167 | 1.0147 | 1.0214 |
-| mu_min | 1.0132 | 1.0276 | 1.02 | 1.0167 | 1.0147 | 1.0214 |
+| mu_lowest | 1.0125 | 1.0265 | 1.0191 | 1.0159 | 1.014 | 1.0205 |
+| mu_min | 1.0125 | 1.0265 | 1.0191 | 1.0159 | 1.014 | 1.0205 |
 
 ### 4.5 startup
 
@@ -137,8 +138,8 @@ The startup bench printed these figures.
 |---|---|---|---|---|---|---|
 | final | 0.010282 | 0.016552 | 0.01305 | 0.01078 | 0.011182 | 0.017336 |
 | startup_final_ratio | 1 | 1 | 1 | 0.99999 | 1 | 1 |
-| crossing | 1.3113e-07 | 1.1257e-07 | 1.3342e-07 | 1.5036e-07 | 1.118e-07 | 1.0433e-07 |
-| start_ns | 31.132 | 12.571 | 33.424 | 50.358 | 11.8 | 4.3321 |
+| crossing | 1.312e-07 | 1.1259e-07 | 1.3347e-07 | 1.504e-07 | 1.1188e-07 | 1.0437e-07 |
+| start_ns | 31.202 | 12.592 | 33.465 | 50.401 | 11.877 | 4.3653 |
 
 ### 4.6 startup_en
 
@@ -147,11 +148,11 @@ The startup_en bench printed these figures.
 | figure | x_ss_cold_hv | x_ff_hot_lv | x_ss_hot_bcs | x_ss_cold_bcs | x_ff_cold_wcs | x_ff_hot_wcs |
 |---|---|---|---|---|---|---|
 | running_ma | 10.282 | 16.552 | 13.05 | 10.78 | 11.182 | 17.336 |
-| en_edge | 2.0639e-08 | 2.0662e-08 | 2.0834e-08 | 2.0803e-08 | 2.0553e-08 | 2.0561e-08 |
-| final | 0.010287 | 0.016552 | 0.01305 | 0.01078 | 0.011186 | 0.017337 |
-| final_ratio | 1.0005 | 1 | 1 | 1 | 1.0004 | 1.0001 |
-| crossing | 6.2803e-08 | 5.6814e-08 | 7.3374e-08 | 8.534e-08 | 5.2533e-08 | 5.074e-08 |
-| start_ns | 42.164 | 36.153 | 52.54 | 64.538 | 31.98 | 30.179 |
+| en_edge | 2.0655e-08 | 2.0661e-08 | 2.0851e-08 | 2.0834e-08 | 2.0553e-08 | 2.0561e-08 |
+| final | 0.010286 | 0.016552 | 0.01305 | 0.01078 | 0.011185 | 0.017336 |
+| final_ratio | 1.0004 | 1 | 1 | 0.99999 | 1.0002 | 1 |
+| crossing | 6.3287e-08 | 5.6048e-08 | 9.5837e-08 | 8.7081e-08 | 5.0719e-08 | 4.9303e-08 |
+| start_ns | 42.632 | 35.386 | 74.986 | 66.247 | 30.166 | 28.743 |
 
 ### 4.7 loop
 
@@ -159,10 +160,10 @@ The loop bench printed these figures.
 
 | figure | x_ss_cold_hv | x_ff_hot_lv | x_ss_hot_bcs | x_ss_cold_bcs | x_ff_cold_wcs | x_ff_hot_wcs |
 |---|---|---|---|---|---|---|
-| loop_cpu_s | 6.54 | 3.56 | 2.99 | 3.83 | 3.73 | 3.06 |
+| loop_cpu_s | 4.23 | 3.36 | 3.19 | 4.52 | 4.09 | 3.58 |
 | dc_gain_db | 72.12 | 52.145 | 40.73 | 65.27 | 73.648 | 58.301 |
-| ugf_mhz | 55.588 | 44.446 | 22.929 | 55.105 | 68.138 | 55.455 |
-| pm_deg | 95.056 | 88.48 | 87.12 | 84.674 | 96.908 | 99.038 |
+| ugf_mhz | 55.584 | 44.438 | 22.924 | 55.1 | 68.132 | 55.448 |
+| pm_deg | 95.438 | 88.75 | 87.246 | 85.053 | 97.354 | 99.369 |
 
 ## 5 Messages
 
