@@ -13,6 +13,9 @@ module guava_front_rnm #(
     parameter real R_B      = 250.0,     // input bias resistor (ohm)
     parameter real G_M1     = 16.0e-3,   // g_m1' of the common-gate device (S)
     parameter real C_IN     = 0.7e-12,   // input capacitance budget (F)
+    parameter real C_C      = 100.0e-12, // board coupling capacitor (F)
+    parameter real A2_RF    = 0.0,       // square of the input current against RF_IN (A/V^2), no first cut
+    parameter real A3_RF    = 0.0,       // cubic of the input current against RF_IN (A/V^3), no first cut
 
     // main path
     parameter real A1       = 4.48,      // v_x / v_in, g_m1' * R_L with R_L = 280 ohm
@@ -33,10 +36,15 @@ module guava_front_rnm #(
     parameter real G_M2     = 75.0e-3,   // auxiliary transconductance (S)
     parameter real A2_M2    = 0.0,       // square of i2(v_g2) (A/V^2), no first cut
     parameter real A3_M2    = 0.0,       // cubic of i2(v_g2) (A/V^3), no first cut
+    parameter real A11_M2   = 0.0,       // v_g2 v_out term of i2 (A/V^2), no first cut
+    parameter real A12_M2   = 0.0,       // v_g2 v_out^2 term of i2 (A/V^3), no first cut
+    parameter real A21_M2   = 0.0,       // v_g2^2 v_out term of i2 (A/V^3), no first cut
     parameter real G_M3     = 18.6e-3,   // follower, from the cancellation condition (S)
     parameter real A2_M3    = 0.0,       // square of i3(v_gs3) (A/V^2), no first cut
     parameter real A3_M3    = 0.0,       // cubic of i3(v_gs3) (A/V^3), no first cut
     parameter real G_OUT    = 25.0e-3,   // output conductance, mixer model included (S)
+    parameter real A2_OUT   = 0.0,       // square of the current drawn from RF_OUT beyond M3 (A/V^2), no first cut
+    parameter real A3_OUT   = 0.0,       // cubic of the same (A/V^3), no first cut
     parameter real C_OUT    = 0.8e-12,   // mixer 0.5 pF plus devices (F)
 
     // coupling corners, gate resistor or closed switch against its capacitor
@@ -78,8 +86,8 @@ module guava_front_rnm #(
 
     localparam real G_SOURCE = 1.0 / R_SOURCE;
     localparam real G_IN     = 1.0 / R_B + G_M1;
-    localparam real H_IN     = G_SOURCE / (G_SOURCE + G_IN);
     localparam real TAU_IN   = C_IN / (G_SOURCE + G_IN);
+    localparam real TAU_C    = R_SOURCE * C_C;
     localparam real TAU_X    = 1.0 / (2.0 * PI * F_X);
     localparam real TAU_PD   = 1.0 / (2.0 * PI * F_PD);
     localparam real TAU_Y    = 1.0 / (2.0 * PI * F_Y);
@@ -95,6 +103,7 @@ module guava_front_rnm #(
     // ------------------------------------------------------------------------
 
     real v_source;      // RF_IN held since the last event
+    real v_c;           // charge state of the board capacitor
     real v_in;
     real v_x;
     real v_lead;        // low-pass part of the driver lead
@@ -114,6 +123,7 @@ module guava_front_rnm #(
 
     task automatic clear_signals();
         bias   = 0.0;
+        v_c    = 0.0;
         v_in   = 0.0;
         v_x    = 0.0;
         v_lead = 0.0;
@@ -157,11 +167,13 @@ module guava_front_rnm #(
         real g4;
         real drive;
         real y_target;
+        real in_target;
         real g3;
         real g2;
         real gate_source;
         real i2;
         real i3;
+        real i_rest;
         real in_held;
         real x_held;
         real y_held;
@@ -191,22 +203,31 @@ module guava_front_rnm #(
             g3       = K_Y * ((held ? KH_SY : 1.0) * v_y - w_y);
             g2       = K_A * ((held ? KH_SA : 1.0) * v_in - w_a);
 
-            // Combiner node C_OUT dv/dt = i3(g3 - v_out) - i2(g2) - G_REST v_out.
+            // Combiner node C_OUT dv/dt = i3(g3 - v_out) - i2(g2, v_out) - G_REST v_out
+            // - i_rest(v_out).
             // The linear part of i3 in v_out joins G_REST to make G_OUT, and
             // the curved parts are taken at the held output.
             gate_source = g3 - v_out;
             i3 = G_M3 * g3 + (A2_M3 + A3_M3 * gate_source) * gate_source * gate_source;
-            i2 = G_M2 * g2 + (A2_M2 + A3_M2 * g2) * g2 * g2;
+            i2 = G_M2 * g2 + (A2_M2 + A3_M2 * g2) * g2 * g2
+                 + (A11_M2 + A12_M2 * v_out + A21_M2 * g2) * g2 * v_out;
+            i_rest = (A2_OUT + A3_OUT * v_out) * v_out * v_out;
+
+            // Input node G_S (v_s - v_c - v_in) = i_in(v_in) + C_IN dv_in/dt,
+            // with the curved part of i_in taken at the held input
+            in_target = (G_SOURCE * (v_source - v_c) - (A2_RF + A3_RF * v_in) * v_in * v_in)
+                        / (G_SOURCE + G_IN);
 
             in_held = v_in;
             x_held  = v_x;
             y_held  = v_y;
 
-            v_out  = settle_to(v_out, bias * (i3 - i2) / G_OUT, dt, TAU_OUT);
+            v_out  = settle_to(v_out, bias * (i3 - i2 - i_rest) / G_OUT, dt, TAU_OUT);
             v_y    = settle_to(v_y, y_target, dt, TAU_Y);
             v_lead = settle_to(v_lead, drive, dt, TAU_PD);
             v_x    = settle_to(v_x, x_target, dt, TAU_X);
-            v_in   = settle_to(v_in, H_IN * v_source, dt, TAU_IN);
+            v_in   = settle_to(v_in, in_target, dt, TAU_IN);
+            v_c    = settle_to(v_c, v_source - 0.5 * (in_held + v_in), dt, TAU_C);
 
             // Each high-pass takes the mean source over the step, because a
             // held source lags half a step, which at 2 ps and 1 GHz moves the
