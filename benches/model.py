@@ -60,6 +60,12 @@ def curve(path, column, center=0.0):
     return rnm.fit_curve([row[0] - center for row in table], [row[column] for row in table])
 
 
+# wrdata gives the swept gate, the current, the gate again and RF_OUT
+def surface(path, center):
+    table = rnm.read_table(path, 4, rows_needed=16)
+    return rnm.fit_surface([(row[0], row[3] - center, row[1]) for row in table])
+
+
 def ratios(path, count):
     table = rnm.read_table(path, 3 * count, rows_needed=8)
     columns = []
@@ -111,6 +117,7 @@ def block_parameters(folder):
     driver = curve(folder / "driver.txt", 1)
     auxiliary = curve(folder / "auxiliary.txt", 1)
     follower = curve(folder / "follower.txt", 1)
+    combiner = surface(folder / "combiner.txt", rf_out_op)
 
     # M1's gate current reaches RF_IN and X alike, so their ratio is R_L
     if gate_i[1] == 0:
@@ -143,11 +150,15 @@ def block_parameters(folder):
 
     # The voltage gains are the RF node ratios, and each curve lends its
     # square and cubic in proportion. VB1 follows RF_IN by about 2% above
-    # 20 MHz, so A1 at RF is below the slope of the DC curve.
+    # 20 MHz, so A1 at RF is below the slope of the DC curve. The terms of
+    # the current drawn from RF_OUT in RF_OUT alone are M3's own terms in
+    # its v_gs = -v_out and the rest, which the model carries apart.
     parameters = {
         "R_B": 1 / (g_input - g_m1),
         "G_M1": g_m1,
         "C_IN": at_frequency(y_in, GAIN_HZ).imag / (2 * math.pi * GAIN_HZ),
+        "A2_RF": -input_i[2],
+        "A3_RF": -input_i[3],
         "A1": a1,
         "F_X": f_x,
         "A2_IN": input_x[2] * a1 / input_x[1],
@@ -164,10 +175,15 @@ def block_parameters(folder):
         "G_M2": -auxiliary[1],
         "A2_M2": -auxiliary[2],
         "A3_M2": -auxiliary[3],
+        "A11_M2": -combiner[(1, 1)],
+        "A12_M2": -combiner[(1, 2)],
+        "A21_M2": -combiner[(2, 1)],
         "G_M3": follower[1],
         "A2_M3": follower[2],
         "A3_M3": follower[3],
         "G_OUT": y_out.real,
+        "A2_OUT": -combiner[(0, 2)] + follower[2],
+        "A3_OUT": -combiner[(0, 3)] - follower[3],
         "C_OUT": y_out.imag / (2 * math.pi * GAIN_HZ),
         "V_OUT_OP": rf_out_op,
         "V_OUT_PD": rf_out_pd,
@@ -294,13 +310,16 @@ def ready_loop(folder, parameters, vdd):
 # ----------------------------------------------------------------------------
 
 UNITS = {"R_B": ("r_b_ohm", 1), "G_M1": ("g_m1_ms", 1e3), "C_IN": ("c_in_ff", 1e15),
+         "A2_RF": ("a2_rf_ma", 1e3), "A3_RF": ("a3_rf_ma", 1e3),
          "A1": ("a1", 1), "F_X": ("f_x_ghz", 1e-9), "A2_IN": ("a2_in", 1), "A3_IN": ("a3_in", 1),
          "K_X": ("k_x", 1), "A_D": ("a_d", 1), "A2_D": ("a2_d", 1), "A3_D": ("a3_d", 1),
          "F_ZD": ("f_zd_ghz", 1e-9), "F_PD": ("f_pd_ghz", 1e-9), "F_Y": ("f_y_ghz", 1e-9),
          "K_Y": ("k_y", 1), "K_A": ("k_a", 1), "G_M2": ("g_m2_ms", 1e3),
-         "A2_M2": ("a2_m2_ma", 1e3), "A3_M2": ("a3_m2_ma", 1e3), "G_M3": ("g_m3_ms", 1e3),
+         "A2_M2": ("a2_m2_ma", 1e3), "A3_M2": ("a3_m2_ma", 1e3), "A11_M2": ("a11_m2_ma", 1e3),
+         "A12_M2": ("a12_m2_ma", 1e3), "A21_M2": ("a21_m2_ma", 1e3), "G_M3": ("g_m3_ms", 1e3),
          "A2_M3": ("a2_m3_ma", 1e3), "A3_M3": ("a3_m3_ma", 1e3),
-         "G_OUT": ("g_out_ms", 1e3), "C_OUT": ("c_out_ff", 1e15),
+         "G_OUT": ("g_out_ms", 1e3), "A2_OUT": ("a2_out_ma", 1e3), "A3_OUT": ("a3_out_ma", 1e3),
+         "C_OUT": ("c_out_ff", 1e15),
          "V_OUT_OP": ("v_out_op", 1), "V_OUT_PD": ("v_out_pd", 1), "T_WAKE": ("t_wake_ns", 1e9),
          "TAU_GA": ("tau_ga_ns", 1e9), "TAU_GX": ("tau_gx_ns", 1e9), "TAU_GY": ("tau_gy_ns", 1e9),
          "TAU_SA": ("tau_sa_ps", 1e12), "TAU_SX": ("tau_sx_ps", 1e12), "TAU_SY": ("tau_sy_ps", 1e12),

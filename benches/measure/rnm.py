@@ -112,6 +112,34 @@ def fit_curve(offsets, values, half_range=CURVE_HALF_RANGE, degree=CURVE_DEGREE)
     return [c / half_range ** i for i, c in enumerate(coefficients)]
 
 
+# A current against a gate and RF_OUT together, fitted at total degree 5
+# over +-30 mV of the gate and +-60 mV of RF_OUT, about twice the output's
+# swing at the model's lowest two-tone level.
+SURFACE_HALF_RANGES = (0.03, 0.06)
+SURFACE_DEGREE = 5
+
+
+def fit_surface(points, half_ranges=SURFACE_HALF_RANGES, degree=SURFACE_DEGREE):
+    """points: (x, y, value), offsets from the bias point. Returns the
+    coefficients {(i, j): c} of value = sum c x^i y^j, i + j <= degree."""
+    half_x, half_y = half_ranges
+    inside = [(x, y, value) for x, y, value in points
+              if abs(x) <= half_x * (1 + 1e-9) and abs(y) <= half_y * (1 + 1e-9)]
+    terms = [(i, j) for i in range(degree + 1) for j in range(degree + 1 - i)]
+    for axis, half in ((0, half_x), (1, half_y)):
+        below = len({point[axis] for point in inside if point[axis] < -half / 2})
+        above = len({point[axis] for point in inside if point[axis] > half / 2})
+        if below < 2 or above < 2:
+            raise MeasureError(f"the sweep does not cover +-{half_x * 1e3:.0f} mV by "
+                               f"+-{half_y * 1e3:.0f} mV about the bias point")
+    if len(inside) < 2 * len(terms):
+        raise MeasureError(f"{len(inside)} points for {len(terms)} surface terms")
+    rows = [([(x / half_x) ** i * (y / half_y) ** j for i, j in terms], value)
+            for x, y, value in inside]
+    coefficients = least_squares(rows)
+    return {(i, j): c / half_x ** i / half_y ** j for (i, j), c in zip(terms, coefficients)}
+
+
 # ----------------------------------------------------------------------------
 # Node ratios against frequency
 # ----------------------------------------------------------------------------

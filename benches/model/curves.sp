@@ -43,6 +43,8 @@ alter vin  dc = $rf_in_op
 alter vout dc = $rf_out_op
 let low  = $rf_in_op - 0.03
 let high = $rf_in_op + 0.03
+let out_low  = $rf_out_op - 0.06
+let out_high = $rf_out_op + 0.06
 
 * ----------------------------------------------------------------------------
 * Sweeps, 3 mV steps over +-30 mV
@@ -63,6 +65,11 @@ dc voa -30m 30m 3m
 wrdata auxiliary.txt i(vout)
 dc vof -30m 30m 3m
 wrdata follower.txt i(vout)
+
+* M2's gate and RF_OUT together, because M2's drain swings about four times
+* its gate in antiphase and its current bends with both
+dc voa -30m 30m 3m vout $&out_low $&out_high 6m
+wrdata combiner.txt i(vout) v(rf_out)
 .endc
 
 .end
