@@ -75,6 +75,31 @@ def curve_case(case, folder):
     return {"a1": fit[1], "a2": fit[2], "a3": fit[3]}
 
 
+def surface_case(case, folder):
+    """A table written as the bench's two-source sweep is (gate, current,
+    gate, RF_OUT), from terms 'i j c' of c x^i y^j about a centre of RF_OUT,
+    or rows given as they stand"""
+    table = folder / "surface.txt"
+    center = numbers(case, "center")[0] if "center" in case["settings"] else 0.0
+    if case["lines"]:
+        table.write_text("\n".join(case["lines"]) + "\n")
+    else:
+        words = numbers(case, "terms")
+        terms = [(round(words[k]), round(words[k + 1]), words[k + 2]) for k in range(0, len(words), 3)]
+        gate_low, gate_high, gate_step = numbers(case, "sweep_gate")
+        out_low, out_high, out_step = numbers(case, "sweep_out")
+        rows = []
+        for outer in range(round((out_high - out_low) / out_step) + 1):
+            y = out_low + outer * out_step
+            for inner in range(round((gate_high - gate_low) / gate_step) + 1):
+                x = gate_low + inner * gate_step
+                value = sum(c * x ** i * y ** j for i, j, c in terms)
+                rows.append(f" {x:.10e}  {value:.10e}  {x:.10e}  {y + center:.10e} ")
+        table.write_text("\n".join(rows) + "\n")
+    fit = model.surface(table, center)
+    return {f"c{i}{j}": fit[(i, j)] for i, j in ((1, 0), (2, 0), (1, 1), (1, 2), (2, 1), (0, 2), (0, 3))}
+
+
 def response(case, frequency):
     gain = numbers(case, "gain")[0]
     s = 2j * math.pi * frequency
@@ -224,7 +249,7 @@ def bench_case(case, folder):
     return {}
 
 
-KINDS = {"curve": curve_case, "pole": ratio_case, "lead": ratio_case,
+KINDS = {"curve": curve_case, "surface": surface_case, "pole": ratio_case, "lead": ratio_case,
          "coupling": ratio_case, "settle": ratio_case,
          "tones": tones_case, "rnm": rnm_case, "step": step_case, "levels": levels_case,
          "bench": bench_case}
