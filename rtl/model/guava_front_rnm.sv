@@ -87,7 +87,7 @@ module guava_front_rnm #(
     localparam real G_SOURCE = 1.0 / R_SOURCE;
     localparam real G_IN     = 1.0 / R_B + G_M1;
     localparam real TAU_IN   = C_IN / (G_SOURCE + G_IN);
-    localparam real TAU_C    = R_SOURCE * C_C;
+    localparam real TAU_C    = C_C * (R_SOURCE + 1.0 / G_IN);
     localparam real TAU_X    = 1.0 / (2.0 * PI * F_X);
     localparam real TAU_PD   = 1.0 / (2.0 * PI * F_PD);
     localparam real TAU_Y    = 1.0 / (2.0 * PI * F_Y);
@@ -214,7 +214,11 @@ module guava_front_rnm #(
             i_rest = (A2_OUT + A3_OUT * v_out) * v_out * v_out;
 
             // Input node G_S (v_s - v_c - v_in) = i_in(v_in) + C_IN dv_in/dt,
-            // with the curved part of i_in taken at the held input
+            // with the curved part of i_in taken at the held input. C_C
+            // charges through the source and the input conductance in series
+            // with v_in taken as settled, because its time constant is some
+            // thousand times TAU_IN and a coupled step at the 1 ns update
+            // stretched it by 10%.
             in_target = (G_SOURCE * (v_source - v_c) - (A2_RF + A3_RF * v_in) * v_in * v_in)
                         / (G_SOURCE + G_IN);
 
@@ -227,7 +231,8 @@ module guava_front_rnm #(
             v_lead = settle_to(v_lead, drive, dt, TAU_PD);
             v_x    = settle_to(v_x, x_target, dt, TAU_X);
             v_in   = settle_to(v_in, in_target, dt, TAU_IN);
-            v_c    = settle_to(v_c, v_source - 0.5 * (in_held + v_in), dt, TAU_C);
+            v_c    = settle_to(v_c, v_source + (A2_RF + A3_RF * in_held) * in_held * in_held / G_IN,
+                               dt, TAU_C);
 
             // Each high-pass takes the mean source over the step, because a
             // held source lags half a step, which at 2 ps and 1 GHz moves the
