@@ -8,26 +8,26 @@ The input third-order intercept at 1 GHz is given below at each corner, referred
 
 | corner | IIP3 (dBm) | IM3 slope (dB/dB) | gain at 1 GHz, first level (dB) | exit status |
 |---|---|---|---|---|
-| typ | -1.17 | 3.06 | 12.85 | 0 |
-| slow_hot | -4.00 | 3.07 | 12.48 | 0 |
-| slow_cold | -3.50 | 3.16 | 13.02 | 0 |
-| fast_cold | 0.85 | 3.00 | 12.66 | 0 |
-| fast_hot | 0.05 | 2.99 | 12.16 | 0 |
+| typ | -1.14 | 3.06 | 12.80 | 0 |
+| slow_hot | -3.97 | 3.07 | 12.43 | 0 |
+| slow_cold | -3.49 | 3.16 | 12.97 | 0 |
+| fast_cold | 0.88 | 3.00 | 12.59 | 0 |
+| fast_hot | 0.13 | 2.99 | 12.10 | 0 |
 
 The figures of each level are listed below. IM3 is given against the neighbouring tone at the output.
 
 | corner | tone power (dBm) | gain at 1 GHz (dB) | IM3 at 2f1-f2 (dBc) | IM3 at 2f2-f1 (dBc) | IIP3 (dBm) | time points |
 |---|---|---|---|---|---|---|
-| typ | -30.00 | 12.85 | -58.01 | -58.87 | -1.00 | 30008 |
-| typ | -25.00 | 12.79 | -47.65 | -48.48 | -1.17 | 30008 |
-| slow_hot | -30.00 | 12.48 | -52.47 | -53.07 | -3.77 | 30008 |
-| slow_hot | -25.00 | 12.35 | -41.99 | -42.57 | -4.00 | 30008 |
-| slow_cold | -30.00 | 13.02 | -53.86 | -55.60 | -3.07 | 30008 |
-| slow_cold | -25.00 | 12.92 | -43.00 | -44.64 | -3.50 | 30008 |
-| fast_cold | -30.00 | 12.66 | -61.76 | -63.12 | 0.88 | 30008 |
-| fast_cold | -25.00 | 12.62 | -51.69 | -53.06 | 0.85 | 30008 |
-| fast_hot | -30.00 | 12.16 | -60.11 | -60.39 | 0.05 | 30008 |
-| fast_hot | -25.00 | 12.11 | -50.11 | -50.38 | 0.05 | 30008 |
+| typ | -30.00 | 12.80 | -58.08 | -58.96 | -0.96 | 30008 |
+| typ | -25.00 | 12.73 | -47.73 | -48.58 | -1.14 | 30008 |
+| slow_hot | -30.00 | 12.43 | -52.53 | -53.14 | -3.74 | 30008 |
+| slow_hot | -25.00 | 12.31 | -42.06 | -42.64 | -3.97 | 30008 |
+| slow_cold | -30.00 | 12.97 | -53.88 | -55.64 | -3.06 | 30008 |
+| slow_cold | -25.00 | 12.87 | -43.03 | -44.69 | -3.49 | 30008 |
+| fast_cold | -30.00 | 12.59 | -61.83 | -63.24 | 0.91 | 30008 |
+| fast_cold | -25.00 | 12.55 | -51.77 | -53.18 | 0.88 | 30008 |
+| fast_hot | -30.00 | 12.10 | -60.26 | -60.56 | 0.13 | 30008 |
+| fast_hot | -25.00 | 12.05 | -50.26 | -50.55 | 0.13 | 30008 |
 
 ## 2 Bench
 
@@ -39,8 +39,8 @@ The runs were made on 2026-12-22, each corner in its own ngspice process and 2 a
 
 | corner | command | netlists | CPU time of the two transients (s) | wall time (s) |
 |---|---|---|---|---|
-| typ | `signoff sim tools/guava_front-plots.toml twotone --corner typ -j 1 --out build/plots/linearity/typ` | Schematic of sg13g2_buf_1, lna_bias; runs in build/plots/linearity/typ/spec | 128 and 135 | 269 |
-| slow_hot | `signoff sim tools/guava_front-plots.toml twotone --corner slow_hot -j 1 --out build/plots/linearity/slow_hot` | Schematic of sg13g2_buf_1, lna_bias; runs in build/plots/linearity/slow_hot/spec | 123 and 133 | 262 |
-| slow_cold | `signoff sim tools/guava_front-plots.toml twotone --corner slow_cold -j 1 --out build/plots/linearity/slow_cold` | Schematic of sg13g2_buf_1, lna_bias; runs in build/plots/linearity/slow_cold/spec | 132 and 128 | 268 |
-| fast_cold | `signoff sim tools/guava_front-plots.toml twotone --corner fast_cold -j 1 --out build/plots/linearity/fast_cold` | Schematic of sg13g2_buf_1, lna_bias; runs in build/plots/linearity/fast_cold/spec | 116 and 115 | 239 |
-| fast_hot | `signoff sim tools/guava_front-plots.toml twotone --corner fast_hot -j 1 --out build/plots/linearity/fast_hot` | Schematic of sg13g2_buf_1, lna_bias; runs in build/plots/linearity/fast_hot/spec | 107 and 124 | 235 |
+| typ | `signoff sim tools/guava_front-plots.toml twotone --corner typ -j 1 --out build/plots/linearity/typ` | Schematic of sg13g2_buf_1, lna_bias; runs in build/plots/linearity/typ/spec | 154 and 136 | 297 |
+| slow_hot | `signoff sim tools/guava_front-plots.toml twotone --corner slow_hot -j 1 --out build/plots/linearity/slow_hot` | Schematic of sg13g2_buf_1, lna_bias; runs in build/plots/linearity/slow_hot/spec | 174 and 145 | 326 |
+| slow_cold | `signoff sim tools/guava_front-plots.toml twotone --corner slow_cold -j 1 --out build/plots/linearity/slow_cold` | Schematic of sg13g2_buf_1, lna_bias; runs in build/plots/linearity/slow_cold/spec | 132 and 134 | 274 |
+| fast_cold | `signoff sim tools/guava_front-plots.toml twotone --corner fast_cold -j 1 --out build/plots/linearity/fast_cold` | Schematic of sg13g2_buf_1, lna_bias; runs in build/plots/linearity/fast_cold/spec | 112 and 126 | 244 |
+| fast_hot | `signoff sim tools/guava_front-plots.toml twotone --corner fast_hot -j 1 --out build/plots/linearity/fast_hot` | Schematic of sg13g2_buf_1, lna_bias; runs in build/plots/linearity/fast_hot/spec | 125 and 123 | 255 |
