@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-guava_front_rnm is a SystemVerilog real-number model of the guava-front macro for a chip's simulations in Icarus Verilog (`iverilog -g2012`) and Verilator. It follows the signal path of the architecture: a common-gate input with R_B sets the input divider, the main path runs through X and the inverting driver to the follower gate, the auxiliary transconductance senses RF_IN, and the combiner node sums both currents into the output conductance and capacitance. Each stage carries a square and a cubic term taken from its transfer curve. The model advances on each change of RF_IN, EN, SETTLE, VDD or VSS by the time since the last change, with exact exponential steps for every pole, and while it is awake it also updates itself every T_TICK. That update is a plain delay loop after a wait, and the model holds no timing check or fork. The model bench runs it in Icarus. It was also built once with Verilator 5.046 (`verilator --binary --timing`) with the tone testbench at its default parameters, and printed the same 25,000 output samples as Icarus. That Verilator run was made before the model had its own update and is not part of the test. The model as it stands, and the quiet-input bench around it, pass `verilator --lint-only --timing -Wall` with no warning, and they were not built or run in Verilator.
+guava_front_rnm is a SystemVerilog real-number model of the guava-front macro for a chip's simulations in Icarus Verilog (`iverilog -g2012`) and Verilator. It follows the signal path of the architecture: a common-gate input with R_B sets the input divider, the main path runs through X and the inverting driver to the follower gate, the auxiliary transconductance senses RF_IN, and the combiner node sums both currents into the output conductance and capacitance. Each stage carries a square and a cubic term taken from its transfer curve, the input node carries the curvature of the current that it draws, and M2's current at the combiner is a function of both its gate and RF_OUT. The model advances on each change of RF_IN, EN, SETTLE, VDD or VSS by the time since the last change, with exact exponential steps for every pole, and while it is awake it also updates itself every T_TICK. That update is a plain delay loop after a wait, and the model holds no timing check or fork. The model bench runs it in Icarus. It was also built once with Verilator 5.046 (`verilator --binary --timing`) with the tone testbench at its default parameters, and printed the same 25,000 output samples as Icarus. That Verilator run was made before the model had its own update and is not part of the test. The model as it stands, and the quiet-input bench around it, pass `verilator --lint-only --timing -Wall` with no warning, and they were not built or run in Verilator.
 
 ## 2 Ports
 
@@ -12,7 +12,7 @@ The model has the ports of the macro.
 |---|---|---|
 | VDD | input real | supply; below VDD_OFF the model is powered down |
 | VSS | input real | ground, the reference of RF_OUT |
-| RF_IN | input real | open-circuit voltage of the 50 ohm source, signal only (the board capacitor and the bias level of RF_IN are not modelled) |
+| RF_IN | input real | open-circuit voltage of the 50 ohm source, signal only (the board capacitor C_C is modelled, the bias level of RF_IN is not) |
 | RF_OUT | output real | voltage at the pin into the mixer model (1 kOhm in parallel with 0.5 pF), operating level plus signal |
 | EN | input logic | high enables the amplifier |
 | SETTLE | input logic | high closes the gate-bias bypass switches, as guava_seq drives it |
@@ -21,17 +21,19 @@ RF_OUT is updated on every input change and every T_TICK while the model is awak
 
 ## 3 Equations
 
-The signal voltages below are deviations from the operating point. The source drives the input through R_SOURCE, so
+The signal voltages below are deviations from the operating point. The source drives the input through R_SOURCE and the board capacitor C_C, whose charge state is v_c, and the input node draws a current that bends with v_in:
 
-    v_in = v_s G_S / (G_S + 1/R_B + G_M1 + s C_IN)
+    C_IN dv_in/dt = G_S (v_s - v_c - v_in) - i_in(v_in),   C_C dv_c/dt = G_S (v_s - v_c - v_in)
+
+with i_in(v) = (1/R_B + G_M1) v + A2_RF v^2 + A3_RF v^3. In the linear limit and above the corner of C_C, v_in = v_s G_S / (G_S + 1/R_B + G_M1 + s C_IN).
 
 The main path is v_x = (A1 v_in + A2_IN v_in^2 + A3_IN v_in^3) / (1 + s/w_X), v_g4 = K_X (v_x - w_x), and the driver gives v_y = (-A_D v_g4 + A2_D v_g4^2 + A3_D v_g4^3) (1 + s/w_ZD) / ((1 + s/w_PD)(1 + s/w_Y)) with the lead of its bypassed source resistor. The follower gate is v_g3 = K_Y (v_y - w_y), and the auxiliary gate v_g2 = K_A (v_in - w_a). Each w is the charge state of a coupling capacitor, described below, and is zero in steady operation. The combiner node is
 
-    C_OUT dv_out/dt = i3(v_g3 - v_out) - i2(v_g2) - (G_OUT - G_M3) v_out
+    C_OUT dv_out/dt = i3(v_g3 - v_out) - i2(v_g2, v_out) - (G_OUT - G_M3) v_out - A2_OUT v_out^2 - A3_OUT v_out^3
 
-with i3(u) = G_M3 u + A2_M3 u^2 + A3_M3 u^3 and i2(v) = G_M2 v + A2_M2 v^2 + A3_M2 v^3, so that the linear limit is v_out = (G_M3 v_g3 - G_M2 v_g2) / G_OUT. RF_OUT = VSS + V_OUT_OP + v_out when the model is awake.
+with i3(u) = G_M3 u + A2_M3 u^2 + A3_M3 u^3 and i2(v, u) = G_M2 v + A2_M2 v^2 + A3_M2 v^3 + A11_M2 v u + A12_M2 v u^2 + A21_M2 v^2 u, so that the linear limit is v_out = (G_M3 v_g3 - G_M2 v_g2) / G_OUT. M2's drain is RF_OUT, which swings about four times its gate in antiphase, so M2's current is taken as a function of both. The last two terms are the curvature of the current that the rest of the node (M5, the drain of M3 and M2's output conductance) draws from RF_OUT, apart from M3's own terms in its v_gs. RF_OUT = VSS + V_OUT_OP + v_out when the model is awake.
 
-The square terms matter as much as the cubic ones. In cascade, the second-order products of one stage pass the next stage's square term and return at 2f1 - f2 and 2f2 - f1. The same happens at the combiner, where M2's second-order current reaches RF_OUT and then M3's v_gs = v_g3 - v_out. Without the squares the model's IIP3 at typ was 4.1 dB above the transistors' two-tone figure. The couplings are high-passes with SETTLE low, so the difference-frequency products (20 MHz for the tones of the bench) pass C_X and C_Y, whose corners lie near 13 MHz, only in part, as on the transistors. The model leaves out terms that further DC sweeps give (the curvature of the input conductance, the output current against RF_OUT and M2's transconductance against RF_OUT). Its IIP3 lies above the transistors' two-tone figure at every corner but fast_hot, by up to 3.4 dB at slow_hot (section 6), and the cause is open (the note Model IIP3 at the slow, hot corner).
+The square terms matter as much as the cubic ones. In cascade, the second-order products of one stage pass the next stage's square term and return at 2f1 - f2 and 2f2 - f1. The same happens at the combiner, where M2's second-order current reaches RF_OUT and then M3's v_gs = v_g3 - v_out. Without the squares the model's IIP3 at typ was 4.1 dB above the transistors' two-tone figure. The couplings are high-passes with SETTLE low, so the difference-frequency products (20 MHz for the tones of the bench) pass C_X and C_Y, whose corners lie near 13 MHz, only in part, as on the transistors. The second-order products also reach RF_IN, because the current that the input draws bends with v_in, and at 20 MHz the source meets RF_IN through C_C, which is why the board capacitor is modelled. From RF_IN they pass into X and through C_A to G2. M2's cross terms with RF_OUT matter most where M2 is nearest the edge of saturation (slow_hot). Without the input curvature, the cross terms and the output curvature the model's IIP3 was 3.4 dB above the transistors' two-tone figure at slow_hot and 1.2 dB below it at fast_cold (the note Model IIP3 at the slow, hot corner). It now comes within 1 dB at every corner (section 6). The gate ratios K_A and K_Y are read with RF_OUT held, so the model leaves out the part of RF_OUT's swing that reaches G2 and G3 through the gate capacitances of M2 and M3. The gain still agrees, because the output admittance holds that feedback, but M2's and M3's own terms see G2 about 10% to 12% high and G3 about 8% to 10% low at slow_hot and fast_cold. That is the largest known part of the remaining difference.
 
 With EN low or VDD - VSS below VDD_OFF, RF_OUT is VSS + V_OUT_PD and every state is cleared. VDD_OFF is a brown-out level below the operating range, so the slow corners' 1.08 V and a small droop below it leave the model awake. After EN rises, the signal currents and the DC level follow a bias envelope 1 - exp(-t/tau) that reaches 90% at T_WAKE.
 
@@ -51,6 +53,9 @@ Every parameter is a real with a default at the first-cut target of the architec
 | R_B | 250 | ohm | input conductance of the DC curve less G_M1 |
 | G_M1 | 16e-3 | S | slope of v_x against RF_IN over R_L |
 | C_IN | 0.7e-12 | F | input admittance at 1 GHz with RF_OUT held |
+| C_C | 100e-12 | F | fixed, the board capacitor of the benches |
+| A2_RF | 0 | A/V^2 | square of the current drawn from RF_IN against RF_IN |
+| A3_RF | 0 | A/V^3 | cubic of the same curve |
 | A1 | 4.48 | V/V | one-pole fit of v_x/v_in, 0.3 GHz to 3 GHz |
 | F_X | 8e9 | Hz | same fit |
 | A2_IN | 0 | V/V^2 | square of the v_x curve, scaled to A1 |
@@ -66,10 +71,12 @@ Every parameter is a real with a default at the first-cut target of the architec
 | G_M2 | 75e-3 | S | slope of M2's current against its gate |
 | A2_M2 | 0 | A/V^2 | square of the same curve |
 | A3_M2 | 0 | A/V^3 | cubic of the same curve |
+| A11_M2, A12_M2, A21_M2 | 0, 0, 0 | A/V^2, A/V^3, A/V^3 | v_g2 v_out, v_g2 v_out^2 and v_g2^2 v_out terms of the current drawn from RF_OUT against M2's gate and RF_OUT |
 | G_M3 | 18.6e-3 | S | slope of M3's current against its gate |
 | A2_M3 | 0 | A/V^2 | square of the same curve |
 | A3_M3 | 0 | A/V^3 | cubic of the same curve |
 | G_OUT | 25e-3 | S | real part of the output admittance at 1 GHz |
+| A2_OUT, A3_OUT | 0, 0 | A/V^2, A/V^3 | v_out^2 and v_out^3 terms of the same surface, less M3's own terms in v_gs = -v_out |
 | C_OUT | 0.8e-12 | F | imaginary part of the same admittance over w |
 | TAU_GA, TAU_GX, TAU_GY | 50e-9, 10e-9, 10e-9 | s | high-pass fit of v_g2/v_in, v_g4/v_x and v_g3/v_y from 0.1 MHz to 100 MHz |
 | TAU_SA, TAU_SX, TAU_SY | 1e-9, 0.3e-9, 0.3e-9 | s | complex fit of v_g2/v_s, v_g4/v_s and v_g3/v_g4 with SETTLE high, over the same with SETTLE low, from 0.7 GHz to 1.4 GHz |
@@ -81,15 +88,15 @@ Every parameter is a real with a default at the first-cut target of the architec
 | VDD_OFF | 1.0 | V | fixed, below the operating range |
 | T_TICK | 1e-9 | s | fixed |
 
-The defaults with no first-cut target (the square and cubic terms) are zero, the coupling factors are 1, and KL and KH default to a plain high-pass. G_M3 follows from the cancellation condition at the other first-cut values. TAU_GA to TAU_GY are the drawn gate resistors against the coupling capacitors, and TAU_SA to TAU_SY assume a few hundred ohms of switch resistance.
+The defaults with no first-cut target (the square, cubic and cross terms) are zero, the coupling factors are 1, and KL and KH default to a plain high-pass. G_M3 follows from the cancellation condition at the other first-cut values. TAU_GA to TAU_GY are the drawn gate resistors against the coupling capacitors, and TAU_SA to TAU_SY assume a few hundred ohms of switch resistance.
 
 The SETTLE-high ratios are fitted in complex form near 1 GHz, where the gain is read, because the output is the sum of two paths and a phase error moves the sum. The time constant is searched in log steps from 1 ps to 100 ns, with KL and KH solved by least squares at each, and a fit worse than 3% rms is refused. KL is held at zero or above, because a free fit of the nearly flat auxiliary path ran it to -14 with the time constant at the end of its range.
 
 ## 5 Model bench
 
-The model bench (`signoff sim signoff/guava_front.toml model --corner typ`) runs three decks of benches/model on the extracted core under the bias schematic, one ngspice thread each. small_signal.sp takes the operating point, the transistor gain at 1 GHz, 0.3 GHz and 2.5 GHz, the forward node ratios from 0.1 GHz to 10 GHz with RF_OUT held at AC ground by a 1 F capacitor, the gate couplings from 0.1 MHz to 100 MHz, and the output admittance with the source quiet. It then raises SETTLE through the kit buffer and takes the gain at 1 GHz and the paths v_g2/v_s, v_g4/v_s and v_g3/v_g4 from 0.5 GHz to 2 GHz, with the bias settled. The ratios are taken with RF_OUT held because RF_OUT feeds back into G3 and G2, and the output admittance already holds that feedback. curves.sp sweeps each stage's input by +-30 mV in 3 mV steps about its bias point, with SETTLE high and an offset source in the bias line of the swept gate, and with RF_IN and RF_OUT held at their operating levels. wake.sp is the startup_en bench with the power-down level of RF_OUT added.
+The model bench (`signoff sim signoff/guava_front.toml model --corner typ`) runs three decks of benches/model on the extracted core under the bias schematic, one ngspice thread each. small_signal.sp takes the operating point, the transistor gain at 1 GHz, 0.3 GHz and 2.5 GHz, the forward node ratios from 0.1 GHz to 10 GHz with RF_OUT held at AC ground by a 1 F capacitor, the gate couplings from 0.1 MHz to 100 MHz, and the output admittance with the source quiet. It then raises SETTLE through the kit buffer and takes the gain at 1 GHz and the paths v_g2/v_s, v_g4/v_s and v_g3/v_g4 from 0.5 GHz to 2 GHz, with the bias settled. The ratios are taken with RF_OUT held because RF_OUT feeds back into G3 and G2, and the output admittance already holds that feedback. curves.sp sweeps each stage's input by +-30 mV in 3 mV steps about its bias point, with SETTLE high and an offset source in the bias line of the swept gate, and with RF_IN and RF_OUT held at their operating levels. It also sweeps M2's gate by +-30 mV in 3 mV steps against RF_OUT by +-60 mV in 6 mV steps, 441 points, for the combiner surface. wake.sp is the startup_en bench with the power-down level of RF_OUT added.
 
-The curves are fitted at degree 5 over the whole +-30 mV. The cubic term of the nearly linear driver is then about twenty times the scatter of the solver at reltol 1e-6, while the fifth-order term keeps the curvature further out from biasing it. The model then runs in Icarus with a fixed 2 ps step, starting 1 us after EN so that the bias envelope has settled, with a tone at -40 dBm at 1 GHz, 0.3 GHz and 2.5 GHz for the gain and two tones at 1.00 GHz and 1.02 GHz at -40, -35 and -30 dBm each for IIP3. Input power is the available power of the source, V_s^2/(8 x 50 ohm) for a peak source voltage V_s. Each record is a 50 ns window, a whole number of periods of every tone and product. IIP3 is read at the lowest level from the weaker fundamental and the stronger third-order product, and only when the products rise 3 +- 0.1 dB and the fundamentals 1 +- 0.03 dB per dB of input.
+The curves are fitted at degree 5 over the whole +-30 mV. The cubic term of the nearly linear driver is then about twenty times the scatter of the solver at reltol 1e-6, while the fifth-order term keeps the curvature further out from biasing it. The surface is fitted at total degree 5 over the whole sweep. In a wider sweep at slow_hot on a 5 mV by 15 mV grid, fits over +-30 mV by +-60 mV, +-30 mV by +-90 mV and +-45 mV by +-150 mV gave cross and output terms within 3% of each other. The model then runs in Icarus with a fixed 2 ps step, starting 1 us after EN so that the bias envelope has settled, with a tone at -40 dBm at 1 GHz, 0.3 GHz and 2.5 GHz for the gain and two tones at 1.00 GHz and 1.02 GHz at -40, -35 and -30 dBm each for IIP3. Input power is the available power of the source, V_s^2/(8 x 50 ohm) for a peak source voltage V_s. Each record is a 50 ns window, a whole number of periods of every tone and product. IIP3 is read at the lowest level from the weaker fundamental and the stronger third-order product, and only when the products rise 3 +- 0.1 dB and the fundamentals 1 +- 0.03 dB per dB of input.
 
 The gain with SETTLE high is read from a further model run that keeps SETTLE high past the record. The couplings' high-passes, and the DC that the square terms take from the tones, would leave a slow offset from the tone start in the record. The tones therefore fade in over 200 ns and hold for 300 ns on a 10 ps step, taken one step ahead so that it lags as the fine step does, and then run 100 ns on the 2 ps step before the record (the note Model couplings that block DC).
 
@@ -99,24 +106,24 @@ The bench prints gain_db (model), gain_tr_db (transistors), gain_error_db and ii
 
 ## 6 Figures
 
-The figures below come from `signoff sim signoff/guava_front.toml model --corner C --samples 0 --out build/model_C`, one run at each corner on 2026-12-22, two at a time, with the extracted core (capacitance only) under the bias schematic. They are model figures against transistor figures of the same run. CPU is the bench's own figure (ngspice and Icarus together).
+The figures below come from `signoff sim signoff/guava_front.toml model --corner C --samples 0 --out build/model_C`, one run at each corner on 2026-12-22, one at a time beside the model tests, with the extracted core (capacitance only) under the bias schematic. They are model figures against transistor figures of the same run. CPU is the bench's own figure (ngspice and Icarus together).
 
 | corner | gain, transistors (dB) | gain, model (dB) | gain_error_db | gain_error_low_db (0.3 GHz) | gain_error_high_db (2.5 GHz) | gain_settle_error_db | CPU (s) |
 |---|---|---|---|---|---|---|---|
-| typ | 12.88 | 12.87 | 0.013 | 0.094 | 0.192 | 0.037 | 86.0 |
-| slow_hot | 12.54 | 12.53 | 0.007 | 0.086 | 0.111 | 0.016 | 78.1 |
-| slow_cold | 13.07 | 13.04 | 0.025 | 0.098 | 0.041 | 0.005 | 80.5 |
-| fast_cold | 12.68 | 12.64 | 0.035 | 0.105 | 0.183 | 0.058 | 82.6 |
-| fast_hot | 12.19 | 12.18 | 0.007 | 0.086 | 0.275 | 0.073 | 83.3 |
+| typ | 12.83 | 12.83 | 0.002 | 0.086 | 0.210 | 0.045 | 102.2 |
+| slow_hot | 12.49 | 12.49 | 0.006 | 0.080 | 0.123 | 0.026 | 98.4 |
+| slow_cold | 13.01 | 13.00 | 0.010 | 0.089 | 0.057 | 0.016 | 118.2 |
+| fast_cold | 12.61 | 12.59 | 0.017 | 0.095 | 0.197 | 0.065 | 113.9 |
+| fast_hot | 12.13 | 12.14 | 0.008 | 0.079 | 0.285 | 0.078 | 96.2 |
 
-The next table gives the model's IIP3 beside the transistor two-tone record (doc/plots/linearity.md), and the wake-up and READY figures of the same runs. wake_ns equals the transistors' start-up time (T_WAKE) within 0.01 ns at every corner, and READY rises 220.5 ns after EN at every corner.
+The next table gives the model's IIP3 beside the transistor two-tone record (doc/plots/linearity.md, `make linearity` on the same day), and the wake-up and READY figures of the same runs. wake_ns equals the transistors' start-up time (T_WAKE) within 0.01 ns at every corner, and READY rises 220.5 ns after EN at every corner.
 
-| corner | iip3_dbm, model | IIP3, transistors (dBm) | wake_ns, model | ready_gain_error_db |
-|---|---|---|---|---|
-| typ | -0.54 | -1.17 | 39.89 | 0.000 |
-| slow_hot | -0.58 | -4.00 | 60.65 | 0.002 |
-| slow_cold | -2.91 | -3.50 | 76.74 | 0.013 |
-| fast_cold | -0.35 | 0.85 | 25.80 | 0.000 |
-| fast_hot | 0.33 | 0.05 | 26.63 | 0.000 |
+| corner | iip3_dbm, model | IIP3, transistors (dBm) | model less transistors (dB) | wake_ns, model | ready_gain_error_db |
+|---|---|---|---|---|---|
+| typ | -0.99 | -1.14 | 0.15 | 40.02 | 0.000 |
+| slow_hot | -3.18 | -3.97 | 0.79 | 61.51 | 0.003 |
+| slow_cold | -3.41 | -3.49 | 0.08 | 77.12 | 0.013 |
+| fast_cold | -0.04 | 0.88 | -0.92 | 26.10 | 0.000 |
+| fast_hot | -0.02 | 0.13 | -0.15 | 27.51 | 0.000 |
 
-The third-order products rise 2.995 to 2.997 dB per dB of input at every corner. The model's IIP3 is 3.4 dB above the transistors at slow_hot and 1.2 dB below at fast_cold (the note Model IIP3 at the slow, hot corner).
+The third-order products rise 2.994 to 3.000 dB per dB of input at every corner. The model's IIP3 is within 1 dB of the transistors at every corner, 0.79 dB above them at slow_hot and 0.92 dB below at fast_cold (the note Model IIP3 at the slow, hot corner).
