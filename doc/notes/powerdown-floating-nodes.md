@@ -46,4 +46,4 @@ MZO, MZD and MZB (1 um, gate ENB) hold fo, fd and f1 at VSS in power-down, so th
 
 ## 5 Status
 
-The whole macro still falls back, because HD and Y, and RF_IN and FB in lna_core have no path to a rail with EN low. A PMOS of 1 um from VDD to HD with gate EN and an NMOS of 1 um from FB to VSS with gate ENB make the macro converge, at 0.722 uA at fast_hot. The clamp on HD costs nothing because HD already floats within 15 mV of VDD at fast_hot, while the one on FB moves RF_IN from 99 mV to VSS and lets M1 leak with its gate and source at the same level. Until lna_core carries them, the startup_en bench keeps `.option rshunt=1e14` and the item stays on the pending list.
+lna_core now carries both clamps: CLD, a PMOS of 1 um from VDD to HD with gate EN, and CLB, an NMOS of 1 um from FB to VSS with gate ENB. The clamp on HD costs nothing because HD already floats within 15 mV of VDD at fast_hot, while the one on FB moves RF_IN from 99 mV to VSS and lets M1 leak with its gate and source at the same level, so the power-down current at fast_hot is 0.72 uA. The startup_en bench no longer carries `.option rshunt`. On the schematic core and at the six crossings of the drawn core its power-down operating point converges without the fallback, while at slow_cold on the drawn core it still takes it (doc/notes, power-down operating point on the redrawn core), and that item stays on the pending list.

@@ -28,3 +28,7 @@ The shunt sets the power-down level of those floating nodes, so it moves the sta
 | x_ss_cold_bcs | 95.61 | 64.84 |
 
 The largest of these, 95.61 ns, is still within the 200 ns limit. The wake bench's power-down operating point converges at the five locked corners, so it is left as it was.
+
+## 4 Later
+
+The shunt was removed once every node of lna_core and lna_bias had a DC path with EN low (doc/notes, floating nodes in power-down).
