@@ -18,6 +18,8 @@ Substrate ties under the driver, made together with the move of the G2 lines, di
 
 A second pass on the wiring (doc/floorplan.md) added pads sized for their current on every rppd head, a VB1 channel of its own, p+ rings around C_A and C_B1 and p+ strips under the driver's capacitors, beside MFB and under the bias resistors. `make rc-record` on 2026-12-22 then gave NF higher by 0.27 dB (fast_hot) to 0.32 dB (typ), gain lower by 0.11 dB to 0.15 dB and rejection of 22.6 dB or more. The same record on a drawing without C_A's ring, which differed from it only in that ring and a 0.7 um shift of the VB1 channel, gave NF higher by 0.37 dB to 0.55 dB and gain lower by 0.27 dB to 0.31 dB. The ring, whose substrate lies under C_A's bottom plate (G2), alone took 0.09 dB to 0.28 dB off the NF difference and 0.13 dB to 0.19 dB off the gain difference.
 
+A third pass brought the signal nodes X, Y, G3, G4 and VB1 within their 5 ohm budgets on via arrays and placed the power-down clamps. `make rc-record` on 2026-12-22 then gave NF higher by 0.26 dB (slow_cold) to 0.30 dB (typ) and gain lower by 0.13 dB to 0.17 dB, with rejection of 21.3 dB or more. Summed again from the noise bench's raw output at typ and 1 GHz, the wire resistors hold about 5% of the output noise, G2 1.4%, VSS 1.0%, P5 0.65%, G3 0.4%, RF_IN 0.35%, G4 and VDD 0.2% each.
+
 ## 5 Result
 
-Not met. The gain target is met, the NF target is missed by 0.12 dB to 0.17 dB, and the gain at fast_hot (11.97 dB), the flatness at slow_cold (3.01 dB) and NF at fast_hot (4.58 dB) still miss rows that the capacitance-only extraction meets. The next steps are the paths that still miss their budgets, most of them at the device strips (doc/floorplan.md, section 4), and a p+ strip in the gap between the array's rows.
+Not met after three passes. The gain target is met, the NF target is missed by 0.11 dB to 0.15 dB, and the gain at fast_hot (11.90 dB), the flatness at slow_cold (3.04 dB) and NF at fast_hot (4.59 dB) still miss rows that the capacitance-only extraction meets. The wire noise left is spread over G2, VSS and P5, and the paths that still miss their budgets are held at the device strips and resistor heads (doc/floorplan.md, section 4), so the next step is in the schematic (wider resistors, more fingers) or two contact columns on the strips, against their capacitance. A p+ strip in the gap between the array's rows has not been tried.
