@@ -66,10 +66,12 @@ def simulate(name, text, prefix):
     log = folder / f"{name}.log"
     deck.write_text(text)
 
+    # ngspice's notes on stderr are unbuffered and once landed inside a
+    # buffered figure line of stdout, so the two go to separate files.
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as stream:
+    with open(log, "w") as stream, open(folder / f"{name}.err", "w") as errors:
         code = subprocess.call(["ngspice", "-b", deck.name], cwd=folder,
-                               stdout=stream, stderr=subprocess.STDOUT,
+                               stdout=stream, stderr=errors,
                                stdin=subprocess.DEVNULL)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)

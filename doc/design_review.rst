@@ -327,3 +327,145 @@ layout plan, are given below.
    * - RF_OUT's DC level over the corners
      - The port table in the README gives it from the ac bench's headroom
        table on the extracted core.
+
+4 Review of the drawn core, the model and the logic
+===================================================
+
+The landed project was cloned and run again, the layout script was read and
+the GDS measured, the model, the sequencer benches, the flow and the faults
+were read and run once each, and the drawn core was simulated with
+resistance extracted as well, which the sign-off does not do. The table
+gives each finding with the run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - With resistance extracted the first drawn core missed every signal
+       row at every corner (NF 5.8 dB to 7.6 dB, gain 10.9 dB to 11.7 dB,
+       rejection 7.6 dB to 13.5 dB, S11 -8.9 dB at slow_hot), while the
+       capacitance-only sign-off met all but NF at slow_hot.
+     - serious
+     - Core redrawn by stage with local wiring and TopMetal1 supply straps,
+       wiring budgets and a current-density rule held by the wiring bench,
+       and the benches recorded on the core extracted with resistance.
+     - wiring bench and its rows in the lna_core configuration; make
+       rc-record (doc/rc-extracted.md), whose NF target and three rows lost
+       with resistance stand in the pending list
+   * - L2
+     - About 49 ohm in series with C_A, whose noise reaches the output
+       through M2's path uncancelled.
+     - serious
+     - C_A under M1 and the array, its top plate on a TopMetal1 tab from
+       M1's source plate, its bottom plate on Metal5 under the G2 line,
+       M2's gate line fed from both ends.
+     - wiring_rf_in_m2_gate (1.5 ohm), planted fault ca_tab_one_via
+   * - L3
+     - Supplies on one 2 um Metal3 track each at the east edge, the HF and
+       RF_OUT lanes at four to five times the house rule, two Via3 cuts
+       carrying 3.8 mA each.
+     - serious
+     - VDD and VSS on TopMetal1 straps over the stages with the ports on
+       them, the follower supply against the array's HF side, via arrays on
+       every DC path.
+     - wiring_vdd_hf, wiring_m2_source, wiring_rf_out and wiring_density
+       (vdd_hf, m2_source and density pending, held at the devices' strips)
+   * - L4
+     - MFB 276 um from R_B, about 94 ohm in R_B's return.
+     - serious
+     - MFB beside R_B in the input stage.
+     - wiring_rb_return (8.33 ohm against 2 ohm, pending: R_B's head
+       contacts and MFB's strips hold 6.2 ohm of it)
+   * - L5
+     - The script had become a router over 22 global tracks, and the planted
+       layout fault was a missing via that LVS always catches.
+     - serious
+     - Placement by stage with no global channel; the layout fault is now
+       C_A's top-plate tab on one TopVia1 cut, which LVS cannot see.
+     - fault ca_tab_one_via, failing wiring_rf_in_m2_gate
+   * - V1
+     - The model woke only when an input changed, so with a quiet RF_IN it
+       never reached its operating point.
+     - serious
+     - The model updates itself every nanosecond while awake.
+     - model bench (wake_ns against the transistor wake-up time), test case
+       model_step_quiet_wake
+   * - V2
+     - The circuit fault that must move the model was judged on the
+       transistors only.
+     - serious
+     - Project row model_gain_1ghz (model gain at 1 GHz at least 12 dB at
+       every corner), and the driver-load slip aimed at it as a second
+       fault.
+     - fault driver_load_length_model
+   * - V3
+     - The reset test's time-zero cases passed by the simulator's process
+       order.
+     - serious
+     - Every case asserts rst_n by an edge after time zero, and the port
+       table states what the sequencer needs at power-up.
+     - seq bench (seq.unknowns), reset test cases
+   * - V4
+     - Most sequencer checks were repeat samples on a 1 ns grid, and the
+       READY bench ran the model with default parameters without judging
+       READY.
+     - serious
+     - Checks counted by edges and timing windows; the model bench runs
+       guava_seq around the model with the corner's fitted parameters and
+       judges READY against 300 ns.
+     - seq.failures; model_ready and model_ready_gain at every corner
+   * - V5
+     - The model's IIP3 was 2.8 dB optimistic at slow_hot against a
+       transistor two-tone run.
+     - minor
+     - The model also carries M2's current as a function of its gate and
+       RF_OUT, the curvature of the rest of the output node and of the input
+       current, and the board capacitor. Within 1 dB of the transistors at
+       every corner (0.79 dB at slow_hot, -0.90 dB at fast_cold).
+     - make linearity at the five corners (doc/plots/linearity.md) beside
+       the model bench's iip3_dbm in the datasheet
+
+The minor findings of the same review are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - finding
+     - where it stands
+   * - M3's islands gave 8:4 source to drain edges, dummies stood only at
+       the row ends, and no guard ring surrounded M1 or the array
+     - M3's islands mirrored in the two rows, dummies at the ends of every
+       row, p+ rings around M1 and the array, and taps beside the
+       resistors and capacitors (doc/floorplan.md)
+   * - C_BP's substrate plate was on P5
+     - C_BP's bottom plate is on VDD in the schematic and the layout
+   * - the layout picture showed no device region
+     - doc/lna_core_layout.png frames and numbers each region, with a key
+       and a legend of the layers
+   * - the model powered down below 1.08 V
+     - brown-out level at 1.0 V, test cases at 1.079 V and 0.99 V
+   * - with SETTLE low the model's couplings passed DC
+     - couplings are high-passes through their gate resistors, test cases
+       with a DC step on each coupled input
+   * - the model's gain was compared at 1 GHz only
+     - model_gain_low and model_gain_high rows at 0.3 GHz and 2.5 GHz, at
+       most 0.5 dB at every corner
+   * - the EN-low operating point converged only through ngspice's
+       transient fallback
+     - clamps of 1 um (CLD, CLB in lna_core, MZO, MZD, MZB in lna_bias) give
+       every node a DC path with EN low, at 0.72 uA at fast_hot, and
+       startup_en runs without a shunt. The point converges on the
+       schematic and at the six crossings, but at slow_cold on the drawn
+       core ngspice still takes its transient fallback, which stands in the
+       pending list (doc/notes, floating nodes in power-down)
+   * - the flow's report reader set apart any rule whose description
+       mentioned density
+     - a named list of 15 chip-level density rules, test cases
+       flow_density_listed and flow_density_unlisted

@@ -42,43 +42,64 @@ The sequencer guava_seq is synthesisable SystemVerilog and is placed beside the 
 
 ## 2 Results
 
-The table gives each row of the specification with its value at every corner. lna_core is drawn and extracted (capacitance only), and lna_bias stays schematic, so "extracted" below means the extracted core under the schematic bias. The figures come from `signoff sim signoff/guava_front.toml BENCH --corner typ,slow_hot,slow_cold,fast_cold,fast_hot` on 2026-12-21 with the committed cells and layout (the short benches with `--samples 0`, nc with its 20 samples at typ), and the same rows are judged by `signoff run` in `make test`. The model rows come from `signoff sim signoff/guava_front.toml model --corner C --samples 0` at each corner, and the sequencer and flow rows from `signoff sim signoff/guava_front.toml seq flow --corner typ`, both on 2026-12-22. The datasheet, doc/datasheet.md, gives the same figures with the curves.
+The table gives each row of the specification with its value at every corner. lna_core is drawn and extracted, and lna_bias stays schematic, so "extracted" below means the extracted core under the schematic bias. The sign-off extracts capacitance only, and the same benches with resistance extracted as well are given after the table. The figures come from `signoff run signoff/guava_front.toml` and `signoff run signoff/lna_core.toml` on 2026-12-22 with the committed cells and layout, the same runs that `make test` makes. The datasheet, doc/datasheet.md, gives the same figures with the curves.
 
 | row | limit | typ | slow_hot | slow_cold | fast_cold | fast_hot | status |
 |---|---|---|---|---|---|---|---|
-| gain at 1 GHz (dB) | >= 12 | 12.88 | 12.54 | 13.07 | 12.68 | 12.19 | met, extracted |
-| flatness 0.3 GHz to 2.5 GHz (dB) | <= 3 | 2.04 | 2.45 | 2.84 | 1.80 | 1.51 | met, extracted |
-| S11 0.3 GHz to 2.5 GHz (dB) | <= -10 | -10.49 | -10.03 | -10.86 | -10.79 | -10.09 | met, extracted |
-| NF 0.5 GHz to 2.5 GHz (dB) | <= 4.5 | 3.87 | 4.65 | 3.61 | 3.35 | 4.30 | missed at slow_hot, extracted, pending |
-| NF at typ, stretch (dB) | <= 3.5 | 3.87 | | | | | missed, extracted |
-| stability factor mu, 10 MHz to 20 GHz | >= 1 | 1.020 | 1.010 | 1.008 | 1.029 | 1.038 | met, extracted |
+| gain at 1 GHz (dB) | >= 12 | 12.76 | 12.43 | 12.95 | 12.55 | 12.06 | met, extracted |
+| flatness 0.3 GHz to 2.5 GHz (dB) | <= 3 | 2.11 | 2.52 | 2.91 | 1.86 | 1.56 | met, extracted |
+| S11 0.3 GHz to 2.5 GHz (dB) | <= -10 | -10.57 | -10.12 | -10.95 | -10.85 | -10.15 | met, extracted |
+| NF 0.5 GHz to 2.5 GHz (dB) | <= 4.5 | 3.92 | 4.70 | 3.65 | 3.38 | 4.31 | missed at slow_hot, extracted, pending |
+| NF at typ, stretch (dB) | <= 3.5 | 3.92 | | | | | missed, extracted |
+| stability factor mu, 10 MHz to 20 GHz | >= 1 | 1.019 | 1.010 | 1.007 | 1.028 | 1.037 | met, extracted |
 | power at typ (mW) | <= 18 | 16.93 | | | | | met, extracted |
 | READY after EN (ns) | <= 300 | 220.4 | 220.4 | 220.4 | 220.3 | 220.4 | met, extracted |
-| gain error at READY (dB) | <= 1 | 0.02 | 0.02 | 0.09 | 0.02 | 0.01 | met, extracted |
-| gain after wake-up, whole circuit (dB) | >= 12 | 12.88 | 12.53 | 13.06 | 12.67 | 12.18 | met, extracted |
-| power-down current at fast_hot (uA) | <= 2 | | | | | 0.53 | met, extracted |
-| start-up after a supply ramp (ns) | <= 200 | 22.7 | 41.8 | 62.7 | 6.4 | 0.3 | met, extracted |
-| rejection at 1 GHz, 20 mismatch samples at typ (dB) | >= 12 | 19.0 (worst sample) | | | | | met, extracted |
-| model gain against transistors at 1 GHz (dB) | <= 0.5 | 0.023 | 0.016 | 0.035 | 0.046 | 0.016 | met, model against extracted |
-| model IIP3 at 1 GHz, stretch (dBm) | >= -5 | -1.04 | -0.96 | -3.32 | -1.06 | 0.07 | met, model |
+| gain error at READY (dB) | <= 1 | 0.01 | 0.01 | 0.08 | 0.01 | 0.00 | met, extracted |
+| gain after wake-up, whole circuit (dB) | >= 12 | 12.76 | 12.42 | 12.94 | 12.54 | 12.06 | met, extracted |
+| power-down current at fast_hot (uA) | <= 2 | | | | | 0.72 | met, extracted |
+| start-up after a supply ramp (ns) | <= 200 | 22.8 | 41.9 | 62.7 | 6.5 | 0.3 | met, extracted |
+| rejection at 1 GHz, 20 mismatch samples at typ (dB) | >= 12 | 17.6 (worst sample) | | | | | met, extracted |
+| model gain against transistors at 1 GHz (dB) | <= 0.5 | 0.005 | 0.008 | 0.008 | 0.016 | 0.010 | met, model against extracted |
+| model IIP3 at 1 GHz, stretch (dBm) | >= -5 | -0.87 | -3.11 | -3.31 | 0.12 | 0.10 | met, model |
 | sequencer bench failures | 0 | 0 | | | | | met, Icarus |
 | unknown outputs after reset | 0 | 0 | | | | | met, Icarus |
 | flow routing and DRC violations | 0 | 0 | | | | | met, OpenROAD flow |
 | flow worst slack at the slow and fast corners, 5% derate (ns) | >= 0 | 0.395 and 0.101 | | | | | met, OpenROAD flow |
 
-The noise figure at slow_hot peaks at 2.5 GHz (4.38 dB at 1 GHz). It trades against S11 at the same corner through the input resistance and M2's gate capacitance, and the records of ten attempts are in doc/notes (input match against noise).
+The noise figure at slow_hot peaks at 2.5 GHz. It trades against S11 at the same corner through the input resistance and M2's gate capacitance, and the records of ten attempts are in doc/notes (input match against noise).
 
-The project's own rows, from the same runs, are met at every corner. With EN rising from power-down and VDD up, the supply current reaches 90% of its enabled value 25.8 ns to 76.7 ns after EN (startup_en), and the planted fault that removes the start-up device fails that row. With EN 0.5 ns after a clock edge READY rises after 239.4 ns at typ, and with the largest allowed board capacitor (300 pF) the gain error at READY is at most 0.35 dB (slow_cold). The VBP replica loop, broken at its amplifier input, has a phase margin of 88 to 94 degrees and a DC gain of 50.9 dB to 74.5 dB.
+The project's own rows, from the same runs, are met at every corner. With EN rising from power-down and VDD up, the supply current reaches 90% of its enabled value 24.7 ns to 76.9 ns after EN (startup_en), and the planted fault that removes the start-up device fails that row. With EN 0.5 ns after a clock edge READY rises after 239.4 ns at typ, and with the largest allowed board capacitor (300 pF) the gain error at READY is at most 0.36 dB (slow_cold). The VBP replica loop, broken at its amplifier input, has a phase margin of 88.8 to 94.2 degrees and a DC gain of 50.9 dB to 74.5 dB. The model's gain is also held at 12 dB or more at 1 GHz (12.07 dB to 12.94 dB) and within 0.5 dB of the transistors at 0.3 GHz (at most 0.10 dB) and at 2.5 GHz (at most 0.29 dB), and guava_seq around the model with each corner's fitted parameters raises READY after 220.5 ns with a gain error of at most 0.013 dB.
 
-The drawn core has its own configuration, signoff/lna_core.toml, of kind analog: DRC and LVS of the layout, the rejection over 20 mismatch samples at typ on the extracted core (nc_extracted, worst sample 19.0 dB, `signoff sim signoff/lna_core.toml nc --corner typ`), the rejection at the two crossings of fast transistors with slow passives (nc_crossing, 22.1 dB and 22.4 dB), and the planted layout fault, which LVS catches. The core measures about 364 um by 148 um, and its floorplan, net capacitances and strap resistances are in doc/floorplan.md.
+The drawn core has its own configuration, signoff/lna_core.toml, of kind analog: DRC and LVS of the layout, the wiring bench, the rejection over 20 mismatch samples at typ on the extracted core (nc_extracted, worst sample 17.6 dB), the rejection at the two crossings of fast transistors with slow passives (nc_crossing, 22.9 dB and 23.2 dB), and the planted layout fault. lna_core is drawn by stage, each stage a cluster with its own passives and local wiring, with VDD and VSS on TopMetal1 straps over the stages, and measures about 188 um by 152 um (doc/floorplan.md, doc/lna_core_layout.png). The planted layout fault, C_A's top-plate tab on one TopVia1 cut, passes DRC and LVS and is caught by the wiring row wiring_rf_in_m2_gate (3.29 ohm against 1.5 ohm).
 
-The noise cancellation is shown by the nc bench. Without mismatch, a current across the common-gate channel reaches the output 29.3 dB weaker at typ than the same current injected into RF_IN at 1 GHz (24.2 dB to 29.3 dB over the five corners, extracted), and 13.4 dB to 18.1 dB weaker at 2.5 GHz.
+The wiring bench (doc/wiring.md) reads each budgeted path from Magic's resistance extraction of the drawn core with the kit's deck, and the worst ratio of DC current to the house rule from an operating point of the same network. The table gives its figures from `signoff run signoff/lna_core.toml` on 2026-12-22, at typ.
 
-The short benches were also run once at the six crossings of the specification's ranges that the five corners miss (`make crossings`, doc/crossings.md, extracted). The rejection stays at 16.5 dB or more there. The gain (11.42 dB and 11.52 dB) and the noise figure (4.92 dB and 4.59 dB) at the hot, low-supply crossings with fast passives, and S11 (-9.82 dB) at ff, 1.32 V, 85 C with slow passives, miss the specification's limits and stand in the pending list.
+| path | at most (ohm) | drawn core (ohm) | status |
+|---|---|---|---|
+| RF_IN port to M1's sources | 0.5 | 0.390 | met |
+| RF_IN port through C_A to M2's gate contacts | 1.5 | 1.168 | met |
+| M2's sources to the VSS port | 0.2 | 0.318 | missed, pending |
+| VDD port through MHF to M3 and M5 | 0.5 | 0.727 | missed, pending |
+| VDD port through MHD to R_D | 0.5 | 2.24 | missed, pending |
+| M2, M3 and M5 to the RF_OUT port | 0.5 | 0.415 | met |
+| R_B through MFB to the VSS port | 2 | 8.33 | missed, pending |
+| M4's sources to R_S4 and C_S4 | 2 | 3.84 | missed, pending |
+| X, Y, G3, G4, P5, VB1 | 5 | 4.92, 4.62, 4.91, 4.40, 4.88, 4.60 | met |
+| worst DC current against the house rule | 1 | 3.09 | missed, pending |
 
-The real-number model guava_front_rnm takes its parameters from transistor runs of the extracted core at each corner and agrees with the transistor gain at 1 GHz within 0.046 dB, and within 0.073 dB with SETTLE high. Its IIP3 (-3.32 dBm to 0.07 dBm) comes from the square and cubic terms of each stage's static curve, and at typ it reads -1.04 dBm against -1.17 dBm from the transistor two-tone run (`make linearity`, doc/plots/linearity.md). Part of that agreement comes from errors of opposite sign, as rtl/model/guava_front_rnm.md and doc/notes (model IIP3 without the square terms) record, so the transistor figure is the one to plan with. The planted driver-load slip (R_D 2.45 um long instead of 3.45 um) lowers the transistor and the model gain alike by about 0.65 dB and fails the gain row at slow_hot and fast_hot.
+The five paths that miss are held by the devices' own strips and resistor heads, which alone come to 0.16 ohm, 0.58 ohm, 1.28 ohm, 6.2 ohm and 2.2 ohm of them (doc/floorplan.md, section 4), and the density reading is on the via pads of M5's strips. The first drawn core, with one device row over a channel of 22 tracks, had 52.9 ohm through C_A and 107 ohm in R_B's return.
 
-The sequencer's self-checking bench runs guava_seq around the model with 36,131 checks and no failure, and the planted synchroniser slip (its flops cleared by rst_n alone) fails it. The reset test finds no unknown output in 18 reset cases. The stock OpenROAD flow routes guava_seq with no violation and with 0.395 ns and 0.101 ns of hold slack at the slow and fast corners under a 5% derate. Its KLayout DRC also lists 13 chip-level density items, printed apart as flow.drc_density_items, which the chip's fill must meet.
+With resistance extracted as well (`make rc-record`, doc/rc-extracted.md, 2026-12-22), the gain falls by 0.13 dB to 0.17 dB, the NF rises by 0.26 dB to 0.30 dB, the rejection without mismatch stays at 21.3 dB or more, and the worst of 20 mismatch samples at typ is 17.3 dB. The gain at fast_hot (11.90 dB), the flatness at slow_cold (3.04 dB) and the NF at fast_hot (4.59 dB) then miss, and the NF target of 0.15 dB is missed. About 5% of the output noise at typ lies in the extracted wire resistors (doc/notes, wiring noise of the redrawn core with resistance extracted). These figures stand in the pending list. The first drawn core had given NF 5.8 dB to 7.6 dB and gain 10.9 dB to 11.7 dB on the same record.
+
+The noise cancellation is shown by the nc bench. Without mismatch, a current across the common-gate channel reaches the output 26.2 dB weaker at typ than the same current injected into RF_IN at 1 GHz (21.9 dB to 26.2 dB over the five corners, extracted), and 12.4 dB to 16.5 dB weaker at 2.5 GHz.
+
+The short benches were also run once at the six crossings of the specification's ranges that the five corners miss (`make crossings`, doc/crossings.md, extracted, capacitance only). The rejection stays at 15.5 dB or more there. The gain (11.32 dB and 11.41 dB) and the noise figure (4.97 dB and 4.60 dB) at the hot, low-supply crossings with fast passives, and S11 (-9.90 dB) at ff, 1.32 V, 85 C with slow passives, miss the specification's limits and stand in the pending list.
+
+The real-number model guava_front_rnm takes its parameters from transistor runs of the extracted core at each corner and agrees with the transistor gain at 1 GHz within 0.016 dB. It wakes on its own with a quiet input at the corner's transistor wake-up time, and its couplings block DC as the circuit's capacitors do. Its IIP3 (-3.31 dBm to 0.12 dBm) comes from the square and cubic terms of each stage's curve, the curvature of the input current, M2's current as a function of its gate and RF_OUT, and the output's own curvature. It lies within 1 dB of the transistor two-tone record at every corner (-3.90 dBm to 1.02 dBm, `make linearity`, doc/plots/linearity.md), 0.79 dB above it at slow_hot and 0.90 dB below it at fast_cold, and the transistor figure is the one to plan with. The planted driver-load slip (R_D 2.45 um long instead of 3.45 um) fails the gain row on the transistors and the model's gain row model_gain_1ghz.
+
+The sequencer's self-checking bench counts its checks by events: every EN and rst_n edge, every expected READY and SETTLE edge and each timing window, 323 checks with no failure, and an unexpected output edge fails it. The planted synchroniser slip (its flops cleared by rst_n alone) fails it. The reset test finds no unknown output in 18 reset cases, each asserted by an edge after time zero. The stock OpenROAD flow routes guava_seq with no violation and with 0.395 ns and 0.101 ns of hold slack at the slow and fast corners under a 5% derate. Its KLayout DRC also lists 13 items of a named list of chip-level density rules, printed apart as flow.drc_density_items, which the chip's fill must meet.
+
+With EN low, every node of lna_core and lna_bias has a DC path to a rail through small clamps (CLD, CLB, MZO, MZD, MZB), and the power-down current at fast_hot is 0.72 uA. The startup_en bench runs without a shunt. Its power-down operating point converges on its own on the schematic and at the six crossings, but at slow_cold on the drawn core ngspice still reaches it through its transient fallback, which stands in the pending list.
 
 Every open item, with its reason, is listed in `signoff/pending`.
 

@@ -47,7 +47,7 @@ The check leaves out the currents of any other operating point (power-down, star
 
 ## 4 Figures on the first core
 
-The figures below come from `signoff sim signoff/lna_core.toml wiring --corner typ` on 2026-12-22 on the first drawn core, extracted with resistance. A copy of its GDS with every inner label removed, run by hand through the same script, gave the same path figures and the same worst ratio, so the nets are named by connection. The worst places of Y and HD moved on that copy, because Magic splits the network at other nodes without the labels.
+The figures below come from `signoff sim signoff/lna_core.toml wiring --corner typ` on 2026-12-22 on the first drawn core, extracted with resistance. At that time x_ohm to vb1_ohm were read as the worst pair of devices on each net, the DC bias feeds included, which section 2 now leaves out. The figures of the present core are given in doc/floorplan.md, section 4. A copy of its GDS with every inner label removed, run by hand through the same script, gave the same path figures and the same worst ratio, so the nets are named by connection. The worst places of Y and HD moved on that copy, because Magic splits the network at other nodes without the labels.
 
 | figure | first core (ohm) | at most (ohm) | parts (ohm) |
 |---|---|---|---|
