@@ -88,7 +88,7 @@ would fail and minor otherwise.
        wake-up budget.
      - serious
      - Every bench drives RF_IN through 100 pF, the port table bounds C_C to
-       56 pF to 300 pF.
+       100 pF to 300 pF.
      - every bench, and the wake bench at 300 pF (project row)
    * - R10
      - A short EN-low pulse let READY return while the bias restarted.

@@ -25,7 +25,7 @@ The macro guava_front has these ports.
 |---|---|---|
 | VDD | supply | 1.08 V to 1.32 V |
 | VSS | ground | substrate and return |
-| RF_IN | input | 50 ohm RF input, biased inside at 0.27 V to 0.51 V over the corners (0.39 V at typ), so it needs a board coupling capacitor C_C of 56 pF to 300 pF (the benches use 100 pF) |
+| RF_IN | input | 50 ohm RF input, biased inside at 0.27 V to 0.51 V over the corners (0.39 V at typ), so it needs a board coupling capacitor C_C of 100 pF to 300 pF (the benches use 100 pF) |
 | RF_OUT | output | drives the mixer input, DC level 0.36 V to 0.63 V over the corners (0.49 V at typ) |
 | EN | input | CMOS level, high enables the amplifier, low powers it down |
 | SETTLE | input | from guava_seq through a kit buffer, high closes the gate-bias bypass switches |

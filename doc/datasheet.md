@@ -57,7 +57,7 @@ The macro is specified over the conditions below. It is simulated at the five co
 | supply VDD | 1.08 | 1.20 | 1.32 | V |
 | temperature | -40 | 27 | 85 | C |
 | source impedance | | 50 | | ohm |
-| board coupling capacitor C_C at RF_IN | 56 | 100 | 300 | pF |
+| board coupling capacitor C_C at RF_IN | 100 | 100 | 300 | pF |
 | load at RF_OUT | | 1 kOhm in parallel with 0.5 pF | | |
 | sequencer clock | | 50 | | MHz |
 
@@ -65,7 +65,7 @@ The corners are typ (tt, 1.20 V, 27 C), slow_hot (ss, 1.08 V, 85 C), slow_cold (
 
 ## 4 Electrical characteristics
 
-The table gives the specification's signal-path and model rows at the five corners, and section 5 gives its power-down and wake-up rows. The figures come from `signoff run signoff/guava_front.toml` on 2026-12-22 with the committed cells and layout, the run that `make test` makes, and are extracted unless marked. Section 10 gives the same benches with resistance extracted as well.
+The table gives the specification's signal-path and model rows at the five corners, and section 5 gives its power-down and wake-up rows. The figures come from `signoff run signoff/guava_front.toml` on 2026-12-22 with the committed cells and layout, the run that `make test` makes, and are extracted unless marked. S11 is taken at the source side of C_C, looking into the board capacitor and the macro. Section 10 gives the same benches with resistance extracted as well.
 
 | parameter | limit | typ | slow_hot | slow_cold | fast_cold | fast_hot | source |
 |---|---|---|---|---|---|---|---|
