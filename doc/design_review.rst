@@ -408,8 +408,9 @@ gives each finding with the run that now covers it.
      - The reset test's time-zero cases passed by the simulator's process
        order.
      - serious
-     - Every case asserts rst_n by an edge after time zero, and the port
-       table states what the sequencer needs at power-up.
+     - Reset cases asserted by an edge after time zero, and cases with en
+       and rst_n set by their declarations, and the port table states what
+       the sequencer needs at power-up.
      - seq bench (seq.unknowns), reset test cases
    * - V4
      - Most sequencer checks were repeat samples on a 1 ns grid, and the
@@ -469,3 +470,8 @@ The minor findings of the same review are given below.
        mentioned density
      - a named list of 15 chip-level density rules, test cases
        flow_density_listed and flow_density_unlisted
+   * - with en low from power-up, a falling rst_n gave the clear no edge,
+       so ready and settle stayed unknown in RTL until a clock edge
+     - the clear is an always_comb, evaluated at time zero after the flops
+       wait; twelve reset cases set en and rst_n by declaration, test case
+       seq_clear_assign

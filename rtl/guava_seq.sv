@@ -23,7 +23,11 @@ module guava_seq #(
     // A low EN clears everything at once, so an EN-low pulse of any width,
     // even one between two clock edges, restarts the whole count.
     logic clear_n;
-    assign clear_n = en & rst_n;
+
+    // always_comb rather than assign, because it is evaluated once at time
+    // zero after the flops wait. A clear that is low from power-up then still
+    // reaches them as an edge in simulation, and silicon clears on the level.
+    always_comb clear_n = en & rst_n;
 
     // ------------------------------------------------------------------------
     // Synchroniser

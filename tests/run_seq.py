@@ -20,7 +20,8 @@ RTL = ROOT / "rtl" / "guava_seq.sv"
 # Self-checking bench and reset test on planted copies of the RTL
 PLANTED = {
     "clean":                 {"failures": (0, 0), "unknowns": (0, 0)},
-    "seq_ready_unreset.patch": {"unknowns": (78, 0)},
+    "seq_ready_unreset.patch": {"unknowns": (150, 0)},
+    "seq_clear_assign.patch":  {"unknowns": (284, 0)},
     "seq_ready_early.patch":   {"failures": "some"},
     "seq_settle_late.patch":   {"failures": "some"},
 }

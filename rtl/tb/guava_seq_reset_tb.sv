@@ -11,16 +11,16 @@
 // EN_START and CLOCK take '0', '1' or 'x' ('r' runs the clock). MID_EDGES
 // below zero asserts rst_n 1 ns after time zero, with EN set to EN_START by
 // the same edge, and otherwise asserts it that many rising edges after a
-// clean start with EN high. Every case starts with rst_n and EN high, so
-// that the clear of guava_seq falls by an edge after time zero. A clear that
-// is low from time zero leaves the flops unknown in RTL until a clock edge,
-// and whether Icarus sees an edge there depends on its process order.
+// clean start with EN high. RST_START '1' or '0' instead declares EN at
+// EN_START and rst_n at RST_START, so that neither has an edge at time
+// zero, and a high rst_n falls at 2 ns while EN stays where it is.
 module guava_seq_reset_case #(
     parameter int  WAKE_CYCLES   = 10,
     parameter int  SETTLE_CYCLES = 6,
     parameter byte EN_START      = "0",
     parameter byte CLOCK         = "r",
-    parameter int  MID_EDGES     = -1
+    parameter int  MID_EDGES     = -1,
+    parameter byte RST_START     = "-"
 ) (
     output int unknowns,
     output int samples
@@ -30,9 +30,13 @@ module guava_seq_reset_case #(
     localparam realtime RELEASE = 60.0;
     localparam realtime FINISH  = 500.0;
 
+    localparam bit   DECLARED = (RST_START == "0" || RST_START == "1");
+    localparam logic EN_INIT  = !DECLARED ? 1'bx : EN_START == "0" ? 1'b0 : EN_START == "1" ? 1'b1 : 1'bx;
+    localparam logic RST_INIT = !DECLARED ? 1'bx : RST_START == "0" ? 1'b0 : 1'b1;
+
     logic clk;
-    logic rst_n;
-    logic en;
+    logic rst_n = RST_INIT;
+    logic en    = EN_INIT;
     logic ready;
     logic settle;
     bit   clock_on;
@@ -94,7 +98,11 @@ module guava_seq_reset_case #(
     realtime asserted;
 
     initial begin
-        if (MID_EDGES < 0) begin
+        if (DECLARED) begin
+            if (RST_START == "1")
+                #2.0 rst_n = 1'b0;
+            asserted = $realtime;
+        end else if (MID_EDGES < 0) begin
             rst_n = 1'b1;
             en    = 1'b1;
             #1.0;
@@ -154,7 +162,7 @@ module guava_seq_reset_tb;
     parameter int WAKE_CYCLES   = 10;
     parameter int SETTLE_CYCLES = 6;
 
-    localparam int CASES = 18;
+    localparam int CASES = 30;
 
     int unknowns [CASES];
     int samples  [CASES];
@@ -213,6 +221,26 @@ module guava_seq_reset_tb;
             .unknowns(unknowns[12 + m]),
             .samples (samples[12 + m])
         );
+    end
+
+    // EN at 0 or x and rst_n high or low from their declarations, with no
+    // edge at time zero, a high rst_n falling at 2 ns, the clock running,
+    // stopped or x
+    for (genvar e = 0; e < 2; e++) begin : declared
+        for (genvar c = 0; c < 3; c++) begin : clock
+            for (genvar r = 0; r < 2; r++) begin : reset
+                guava_seq_reset_case #(
+                    .WAKE_CYCLES  (WAKE_CYCLES),
+                    .SETTLE_CYCLES(SETTLE_CYCLES),
+                    .EN_START     (level_code(2 * e)),
+                    .CLOCK        (clock_code(c == 2 ? 3 : c)),
+                    .RST_START    (level_code(1 - r))
+                ) run (
+                    .unknowns(unknowns[18 + 6 * e + 2 * c + r]),
+                    .samples (samples[18 + 6 * e + 2 * c + r])
+                );
+            end
+        end
     end
 
     initial begin

@@ -261,8 +261,7 @@ module guava_seq_tb;
     realtime widths[]  = '{0.01, 0.5, 3.0, 9.0, 15.0};
 
     initial begin
-        // The first reset falls after time zero with EN high, because a
-        // clear that is low from the start gives the flops no edge in RTL
+        // Checks start at the first reset, 1 ns in with EN high
         #1.0 rst_n = 1'b0;
         started = 1'b1;
         #5.0 rst_n = 1'b1;

@@ -35,7 +35,7 @@ The sequencer guava_seq is synthesisable SystemVerilog and is placed beside the 
 | port | direction | description |
 |---|---|---|
 | clk | input | 50 MHz |
-| rst_n | input | asynchronous reset, active low. It must be held low until VDD reaches 1.08 V and must fall after power-up (in simulation after time zero), because the clear is taken on the falling edge of en & rst_n |
+| rst_n | input | asynchronous reset, active low, held low until VDD reaches 1.08 V |
 | en | input | the EN pin, asynchronous to clk |
 | ready | output | registered, high WAKE_CYCLES (10) periods after en is synchronised |
 | settle | output | registered, high while en is low and for SETTLE_CYCLES (6) periods after en is synchronised |
@@ -97,7 +97,7 @@ The short benches were also run once at the six crossings of the specification's
 
 The real-number model guava_front_rnm takes its parameters from transistor runs of the extracted core at each corner and agrees with the transistor gain at 1 GHz within 0.016 dB. It wakes on its own with a quiet input at the corner's transistor wake-up time, and its couplings block DC as the circuit's capacitors do. Its IIP3 (-3.31 dBm to 0.12 dBm) comes from the square and cubic terms of each stage's curve, the curvature of the input current, M2's current as a function of its gate and RF_OUT, and the output's own curvature. It lies within 1 dB of the transistor two-tone record at every corner (-3.90 dBm to 1.02 dBm, `make linearity`, doc/plots/linearity.md), 0.79 dB above it at slow_hot and 0.90 dB below it at fast_cold, and the transistor figure is the one to plan with. The planted driver-load slip (R_D 2.45 um long instead of 3.45 um) fails the gain row on the transistors and the model's gain row model_gain_1ghz.
 
-The sequencer's self-checking bench counts its checks by events: every EN and rst_n edge, every expected READY and SETTLE edge and each timing window, 323 checks with no failure, and an unexpected output edge fails it. The planted synchroniser slip (its flops cleared by rst_n alone) fails it. The reset test finds no unknown output in 18 reset cases, each asserted by an edge after time zero. The stock OpenROAD flow routes guava_seq with no violation and with 0.395 ns and 0.101 ns of hold slack at the slow and fast corners under a 5% derate. Its KLayout DRC also lists 13 items of a named list of chip-level density rules, printed apart as flow.drc_density_items, which the chip's fill must meet.
+The sequencer's self-checking bench counts its checks by events: every EN and rst_n edge, every expected READY and SETTLE edge and each timing window, 323 checks with no failure, and an unexpected output edge fails it. The planted synchroniser slip (its flops cleared by rst_n alone) fails it. The reset test finds no unknown output in 30 reset cases. In 18 of them rst_n falls after time zero, with en at 0, 1 or unknown or mid-count, and in 12 en (0 or unknown) and rst_n (high, falling at 2 ns, or low) are set by their declarations with no edge at time zero, with the clock running, stopped or unknown. The stock OpenROAD flow routes guava_seq with no violation and with 0.395 ns and 0.101 ns of hold slack at the slow and fast corners under a 5% derate. Its KLayout DRC also lists 13 items of a named list of chip-level density rules, printed apart as flow.drc_density_items, which the chip's fill must meet.
 
 With EN low, every node of lna_core and lna_bias has a DC path to a rail through small clamps (CLD, CLB, MZO, MZD, MZB), and the power-down current at fast_hot is 0.72 uA. The startup_en bench runs without a shunt. Its power-down operating point converges on its own on the schematic and at the six crossings, but at slow_cold on the drawn core ngspice still reaches it through its transient fallback, which stands in the pending list.
 

@@ -41,7 +41,7 @@ The sequencer guava_seq is synthesised from SystemVerilog and placed beside the 
 | port | direction | description |
 |---|---|---|
 | clk | input | 50 MHz |
-| rst_n | input | asynchronous reset, active low. It must be held low until VDD reaches 1.08 V and must fall after power-up (in simulation after time zero) |
+| rst_n | input | asynchronous reset, active low, held low until VDD reaches 1.08 V |
 | en | input | the EN pin, asynchronous to clk |
 | ready | output | registered, high WAKE_CYCLES (10) periods after en is synchronised |
 | settle | output | registered, high while en is low and for SETTLE_CYCLES (6) periods after en is synchronised |
@@ -173,7 +173,7 @@ guava_seq (rtl/guava_seq.sv) is a two-flop synchroniser and a saturating counter
 |---|---|---|---|
 | self-checking bench around the model (EN at 20 phases around each clock edge, EN-low pulses between and across edges, EN toggling with the clock stopped, reset in every state, READY against the model's gain); checks counted at every EN and rst_n edge, every expected READY and SETTLE edge and each timing window, and any unexpected output edge fails | failed checks | 0 | 0 of 323 |
 | guava_seq around the model with each corner's fitted parameters (model bench, section 8) | READY after EN | <= 300 ns | 220.5 ns |
-| reset test in Icarus (18 cases, each asserted by an rst_n edge after time zero, with en and clk at 0, 1 or unknown, and mid-count) | unknown output bits | 0 | 0 |
+| reset test in Icarus (30 cases: 18 asserted by an rst_n edge after time zero, with en and clk at 0, 1 or unknown, and mid-count, and 12 with en at 0 or unknown and rst_n high or low from their declarations, clk running, stopped or unknown) | unknown output bits | 0 | 0 |
 | stock OpenROAD flow, ihp-sg13g2, 50 MHz, slow and fast Liberty corners with a 5% derate | routing and DRC violations | 0 | 0 |
 | same flow, slow corner | worst setup or hold slack | >= 0 ns | 0.395 ns (hold) |
 | same flow, fast corner | worst setup or hold slack | >= 0 ns | 0.101 ns (hold) |

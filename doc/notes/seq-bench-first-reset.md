@@ -10,4 +10,4 @@ The first version of the self-checking bench started with en low from its declar
 
 ## 3 Fix
 
-The self-checking bench starts with en high and pulls rst_n low at 1 ns, and its checks begin then. The reset test keeps its time-zero cases, since they show the outputs known before any clock edge. A copy with ready not reset gives 78 unknown output bits there (tests/cases, seq_ready_unreset).
+The self-checking bench starts with en high and pulls rst_n low at 1 ns, and its checks begin then. The reset test keeps its time-zero cases, since they show the outputs known before any clock edge. A copy with ready not reset gives 150 unknown output bits over the reset test's 30 cases (tests/cases, seq_ready_unreset).

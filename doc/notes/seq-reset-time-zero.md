@@ -10,6 +10,6 @@ In a plain Icarus testbench with en and rst_n low from time zero, the AND never 
 
 ## 3 Fix
 
-The reset test must give en & rst_n a falling edge after time zero, for example by starting rst_n high and pulling it low after 1 ns, and must then read the outputs. The RTL needs no change, because synthesis and silicon do not depend on an edge.
+The reset test gave en & rst_n a falling edge after time zero, by starting rst_n high and pulling it low after 1 ns, and then read the outputs. The RTL was left as it was, which missed the case of en low from power-up (doc/notes, reset with en low from power-up), where the clear is now an always_comb.
 
-The reset test first kept cases with rst_n low from time zero, and they passed only because Icarus ran the test's initial block after the flops' always blocks were waiting, so the assignment at time zero reached them as an edge. With rst_n and en held low from their declaration and the clock stopped, ready and settle stayed unknown at 50 ns. Every case now starts with rst_n and en high and asserts rst_n 1 ns later, with en taking the case's level (0, 1 or x) at the same time, so the clear falls by an edge in every case. The 18 cases then give no unknown output in 932 samples, and the copy with ready not reset still gives 78 unknown bits. A chip's simulation must likewise hold rst_n low from power-up until VDD reaches 1.08 V and let it fall after time zero, or run the clock while it is low.
+The reset test first kept cases with rst_n low from time zero, and they passed only because Icarus ran the test's initial block after the flops' always blocks were waiting, so the assignment at time zero reached them as an edge. With rst_n and en held low from their declaration and the clock stopped, ready and settle stayed unknown at 50 ns. Every case now starts with rst_n and en high and asserts rst_n 1 ns later, with en taking the case's level (0, 1 or x) at the same time, so the clear falls by an edge in every case. The 18 cases then gave no unknown output in 932 samples, and the copy with ready not reset 78 unknown bits.
