@@ -123,7 +123,7 @@ def document(corners, argv, code, output, figures, rows, verdicts, messages):
         "",
         table(["crossing", "process", "supply (V)", "temperature (C)", "resistors and capacitors"],
               [[corner["name"], corner["process"], f"{corner['vdd']:.2f}", str(corner["temp"]),
-                corner.get("res", "")] for corner in corners]),
+                corner.get("res", "typical")] for corner in corners]),
         "",
         "## 3 Rows",
         "",
