@@ -675,14 +675,19 @@ place CX sg13g2::cap_cmim [list w [size CX w] l [size CX l] doports 0] 0.0 $caps
 mim_tab $caps_y -1 $lane_x1 [expr {$lane_x1 + 4.0}]
 vias 4 $lane_x1 $tab_y $lane_x2 [expr {$tab_y + 3.4}]
 
-# M4: S4 on its north band, Y on its south band, G4 from C_X's plate
-set m4 [fet M4 M4 [fingers M4] 17.0 $n_y 1 0]
+# M4: S4 on its north band, Y on its south band, G4 from C_X's plate. Its
+# fingers are shorter than the array's, with the top edge at the array
+# finger's, so that eight strips share its current.
+set m4_unit [expr {[size M4 w] / [fingers M4]}]
+set m4_y0   [expr {$n_y + $unit - $m4_unit}]
+set s4_y1   [expr {$m4_y0 + 1.55}]
+set m4 [fet M4 M4 [fingers M4] 15.8 $m4_y0 1 0]
 set m4_x1 [expr {[dict get $m4 x1] - 0.145}]
 set m4_x2 [expr {[dict get $m4 x2] + 0.145}]
-strip_vias [dict get $m4 strips] 0 [expr {$n_y + 2.1}] [expr {$n_y + $unit - 0.18}]
-strip_vias [dict get $m4 strips] 1 [expr {$n_y + 0.18}] [expr {$n_y + 1.85}]
-metals 3 4 $m4_x1 [expr {$n_y + 2.1}] $m4_x2 [expr {$n_y + $unit - 0.18}]
-metals 3 4 $m4_x1 [expr {$n_y + 0.18}] $m4_x2 [expr {$n_y + 1.85}]
+strip_vias [dict get $m4 strips] 0 $s4_y1 [expr {$n_y + $unit - 0.18}]
+strip_vias [dict get $m4 strips] 1 [expr {$m4_y0 + 0.18}] [expr {$s4_y1 - 0.25}]
+metals 3 4 $m4_x1 $s4_y1 $m4_x2 [expr {$n_y + $unit - 0.18}]
+metals 3 4 $m4_x1 [expr {$m4_y0 + 0.18}] $m4_x2 [expr {$s4_y1 - 0.25}]
 set gate_y [expr {$n_y + $unit + 0.075}]
 rect m1 [expr {$m4_x1 + 0.3}] [expr {$gate_y + 0.04}] [expr {$m4_x2 - 0.3}] [expr {$gate_y + 0.825}]
 vias 1 [expr {$m4_x1 + 0.3}] [expr {$gate_y + 0.505}] [expr {$m4_x2 - 0.3}] [expr {$gate_y + 0.825}]
@@ -692,7 +697,7 @@ rect m5 [expr {$m4_x1 + 0.3}] $gate_y [lindex [extent CX] 2] $caps_y
 # R_S4 east of M4, its S4 head on M4's north band, its VSS head on C_S4's
 # bottom plate and down to the VSS strap
 lassign [res RS4 21.5 [expr {$n_y + 1.8}] 0 1.0] rs4_x rs4_low - rs4_high rs4_x1 - rs4_x2
-rect m4 $m4_x1 [expr {$n_y + 2.1}] 26.0 [expr {$n_y + $unit - 0.18}]
+rect m4 $m4_x1 $s4_y1 26.0 [expr {$n_y + $unit - 0.18}]
 rect m3 [expr {$rs4_x1 + 0.1}] [expr {$rs4_low - 0.8}] 26.0 [expr {$rs4_low + 0.99}]
 metals 3 4 [expr {$rs4_x1 + 0.1}] [expr {$n_y + 2.1}] 26.0 [expr {$rs4_low + 0.99}]
 metals 3 5 26.4 [expr {$rs4_high - 0.2}] [expr {$rs4_x2 - 0.1}] [expr {$rs4_high + 1.8}]

@@ -62,7 +62,7 @@ C {lab_pin.sym} 20 720 0 1 {name=l12 sig_type=std_logic lab=VDD}
 T {0.5 um per uA, about 5 mV drop} 90 700 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 720 0 0 {name=MPA
 l=1u
-w=8u
+w=8.7u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -127,7 +127,7 @@ C {lab_pin.sym} 2620 720 0 1 {name=l32 sig_type=std_logic lab=VDD}
 T {same density as every header} 2690 700 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 980 0 0 {name=MPB
 l=1u
-w=8u
+w=8.7u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -153,7 +153,7 @@ C {lab_pin.sym} 540 980 0 1 {name=l40 sig_type=std_logic lab=VSS}
 T {four times MNA} 610 960 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1040 980 0 0 {name=RS
 w=1e-6
-l=8.4e-6
+l=8.53e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -162,7 +162,7 @@ m=1
 }
 C {lab_pin.sym} 1040 950 3 0 {name=l41 sig_type=std_logic lab=rs}
 C {lab_pin.sym} 1040 1010 1 0 {name=l42 sig_type=std_logic lab=fs}
-T {2.2 kohm sets I_REF at 59 uA (typ)} 1130 960 0 0 0.25 0.25 {}
+T {2.23 kohm sets I_REF at 59 uA (typ)} 1130 960 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 980 0 0 {name=MFS
 l=0.13u
 w=8u
@@ -314,7 +314,7 @@ C {lab_pin.sym} 20 2280 0 1 {name=l86 sig_type=std_logic lab=VDD}
 T {0.5 um per uA, keeps MP1 triode state} 90 2260 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 2280 0 0 {name=MP1
 l=1u
-w=48.2u
+w=50u
 ng=10
 m=1
 model=sg13_lv_pmos
@@ -324,7 +324,7 @@ C {lab_pin.sym} 540 2310 0 1 {name=l87 sig_type=std_logic lab=a1}
 C {lab_pin.sym} 500 2280 0 0 {name=l88 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 540 2250 0 1 {name=l89 sig_type=std_logic lab=h1}
 C {lab_pin.sym} 540 2280 0 1 {name=l90 sig_type=std_logic lab=VDD}
-T {I1/4.2 (280 uA at typ), charges C_B1 fast} 610 2260 0 0 0.25 0.25 {}
+T {I1/4.2 (276 uA at typ), charges C_B1 fast} 610 2260 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 2280 0 0 {name=MS1
 l=0.13u
 w=150u
@@ -408,8 +408,8 @@ VBD replica
 ----------------------------------------} -40 2910 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 3060 0 0 {name=MH4
 l=0.13u
-w=40u
-ng=8
+w=96u
+ng=16
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -421,8 +421,8 @@ C {lab_pin.sym} 20 3060 0 1 {name=l112 sig_type=std_logic lab=VDD}
 T {0.5 um per uA} 90 3040 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 3060 0 0 {name=MP4
 l=1u
-w=16u
-ng=4
+w=29u
+ng=7
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -431,12 +431,12 @@ C {lab_pin.sym} 540 3090 0 1 {name=l113 sig_type=std_logic lab=a4}
 C {lab_pin.sym} 500 3060 0 0 {name=l114 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 540 3030 0 1 {name=l115 sig_type=std_logic lab=h4}
 C {lab_pin.sym} 540 3060 0 1 {name=l116 sig_type=std_logic lab=VDD}
-T {twice the reference, I4/12
-(116 uA at typ)} 610 3040 0 0 0.25 0.25 {}
+T {three times the reference, I4/12.4
+(185 uA at typ), sets A_D} 610 3040 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 3060 0 0 {name=MS4
 l=0.13u
-w=40u
-ng=8
+w=96u
+ng=16
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -458,7 +458,7 @@ C {lab_pin.sym} 1580 3030 0 1 {name=l121 sig_type=std_logic lab=VBD}
 C {lab_pin.sym} 1540 3060 0 0 {name=l122 sig_type=std_logic lab=VBD}
 C {lab_pin.sym} 1580 3090 0 1 {name=l123 sig_type=std_logic lab=s4r}
 C {lab_pin.sym} 1580 3060 0 1 {name=l124 sig_type=std_logic lab=VSS}
-T {M4/12 diode, half of its 4 um finger} 1650 3040 0 0 0.25 0.25 {}
+T {M4/12 diode, two thirds of its 3 um finger} 1650 3040 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2080 3060 0 0 {name=MZ4
 l=0.13u
 w=1u
@@ -490,7 +490,7 @@ C {lab_pin.sym} 20 3580 0 1 {name=l132 sig_type=std_logic lab=VDD}
 T {0.5 um per uA} 90 3560 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 3580 0 0 {name=MP2
 l=1u
-w=33.2u
+w=40.3u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -616,7 +616,7 @@ the loop holds ro and RF_OUT at q, so
 M3 runs at 12 times the MO3 current} 610 4280 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 4300 0 0 {name=MQS
 l=1u
-w=8u
+w=8.1u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -626,7 +626,7 @@ C {lab_pin.sym} 1060 4270 0 1 {name=l908 sig_type=std_logic lab=q}
 C {lab_pin.sym} 1020 4300 0 0 {name=l909 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 1060 4330 0 1 {name=l910 sig_type=std_logic lab=fq}
 C {lab_pin.sym} 1060 4300 0 1 {name=l911 sig_type=std_logic lab=VSS}
-T {twice MNA, 120 uA at typ} 1130 4280 0 0 0.25 0.25 {}
+T {twice MNA, 107 uA at typ} 1130 4280 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 4300 0 0 {name=MFQ
 l=0.13u
 w=4u

@@ -37,11 +37,12 @@ negligible above 0.5 GHz.} 2890 -34 0 0 0.25 0.25 {}
 T {NMOS half of the R_GX bypass, at half
 the first width to keep its junctions
 off G4. Wake-up still settles.} 3570 -34 0 0 0.25 0.25 {}
-T {Driver gm 10.5 mS at 1.56 mA (typ).
-Narrow, to keep the X pole high.} 2330 206 0 0 0.25 0.25 {}
-T {About 118 ohm. A_D 0.86 with M4 and
+T {Driver gm 12.8 mS at 2.29 mA (typ). Eight
+3 um fingers: narrow for the X pole, and
+under 0.6 mA a strip.} 2330 206 0 0 0.25 0.25 {}
+T {About 118 ohm. A_D 1.0 with M4 and
 R_S4, set by the cancellation.} 2890 206 0 0 0.25 0.25 {}
-T {Driver header, 20 mV drop at typ.} 3570 206 0 0 0.25 0.25 {}
+T {Driver header, 29 mV drop at typ.} 3570 206 0 0 0.25 0.25 {}
 T {Auxiliary stage (common source)} -60 550 0 0 0.6 0.6 {}
 T {4.9 pF as four 28.5 um units. Loses
 0.8 dB against M2's gate, and keeps
@@ -253,7 +254,7 @@ spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2080 240 0 0 {name=M4
 l=0.13u
 w=24u
-ng=6
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
