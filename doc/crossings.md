@@ -9,7 +9,7 @@ Each bench ran once at each crossing, two runs at a time, in the run below. The 
 | item | value |
 |---|---|
 | date | 2026-12-22 |
-| command | `signoff sim crossings/guava_front-crossings.toml ac noise nc stab startup startup_en loop --corner x_ss_cold_hv,x_ff_hot_lv,x_ss_hot_bcs,x_ss_cold_bcs,x_ff_cold_wcs,x_ff_hot_wcs --samples 0 -j 2 --out build/crossings` |
+| command | `signoff sim crossings/guava_front-crossings.toml ac noise nc stab startup startup_en loop --corner x_ss_cold_hv,x_ff_hot_lv,x_ss_hot_bcs,x_ss_cold_bcs,x_ff_cold_wcs,x_ff_hot_wcs,x_tt_hot_lv,x_tt_cold_lv,x_tt_hot_hv,x_tt_cold_hv,x_ss_hot_hv,x_ff_cold_lv --samples 0 -j 2 --out build/crossings` |
 | exit status | 1 |
 | netlists | Schematic of sg13g2_buf_1, lna_bias, sg13g2_buf_2; runs in build/crossings/spec |
 | extracted | lna_core |
@@ -26,37 +26,43 @@ The crossings are corners of the specification's supply and temperature ranges t
 | x_ss_cold_bcs | ss | 1.08 | -40 | bcs |
 | x_ff_cold_wcs | ff | 1.32 | -40 | wcs |
 | x_ff_hot_wcs | ff | 1.32 | 85 | wcs |
+| x_tt_hot_lv | tt | 1.08 | 85 | typical |
+| x_tt_cold_lv | tt | 1.08 | -40 | typical |
+| x_tt_hot_hv | tt | 1.32 | 85 | typical |
+| x_tt_cold_hv | tt | 1.32 | -40 | typical |
+| x_ss_hot_hv | ss | 1.32 | 85 | wcs |
+| x_ff_cold_lv | ff | 1.08 | -40 | bcs |
 
 ## 3 Rows
 
 The rows of the sign-off configuration that these benches feed have these values at each crossing. A blank cell is a row that had no value there.
 
-| row | unit | x_ss_cold_hv | x_ff_hot_lv | x_ss_hot_bcs | x_ss_cold_bcs | x_ff_cold_wcs | x_ff_hot_wcs |
-|---|---|---|---|---|---|---|---|
-| gain | dB | 13.5024 | 11.4051 | 11.3166 | 12.0962 | 13.4492 | 13.2983 |
-| flatness | dB | 2.74421 | 1.66301 | 1.90189 | 2.07973 | 2.57128 | 2.16243 |
-| s11 | dB | -11.366 | -10.2417 | -10.4749 | -11.0239 | -10.9684 | -9.89799 |
-| nf | dB | 3.43657 | 4.60479 | 4.96602 | 3.65906 | 3.35569 | 4.13583 |
-| nf_typ | dB | 3.43657 | 4.60479 | 4.96602 | 3.65906 | 3.35569 | 4.13583 |
-| stability |  | 1.01253 | 1.02649 | 1.01913 | 1.01593 | 1.01404 | 1.02048 |
-| startup | ns | 31.2018 | 12.5924 | 33.4654 | 50.4014 | 11.877 | 4.3653 |
-| startup_en | ns | 42.6316 | 35.3865 | 74.9855 | 66.2474 | 30.1656 | 28.7427 |
-| replica_loop_pm | deg | 95.4384 | 88.7497 | 87.2465 | 85.0532 | 97.3538 | 99.3694 |
-| replica_loop_gain | dB | 72.1198 | 52.1453 | 40.7299 | 65.2696 | 73.648 | 58.3009 |
+| row | unit | x_ss_cold_hv | x_ff_hot_lv | x_ss_hot_bcs | x_ss_cold_bcs | x_ff_cold_wcs | x_ff_hot_wcs | x_tt_hot_lv | x_tt_cold_lv | x_tt_hot_hv | x_tt_cold_hv | x_ss_hot_hv | x_ff_cold_lv |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| gain | dB | 13.8612 | 11.5702 | 11.4574 | 12.3439 | 13.8551 | 13.6102 | 12.1562 | 12.8275 | 12.9373 | 13.4034 | 13.4994 | 12.3872 |
+| flatness | dB | 2.76841 | 1.64228 | 1.87371 | 2.11241 | 2.58733 | 2.16004 | 2.02327 | 2.42647 | 1.91652 | 2.29817 | 2.3599 | 1.97134 |
+| s11 | dB | -11.3225 | -10.1625 | -10.4107 | -10.9916 | -10.9101 | -9.85409 | -10.0387 | -10.7982 | -10.1632 | -10.9948 | -10.4242 | -10.7653 |
+| nf | dB | 3.34384 | 4.49404 | 4.83964 | 3.57244 | 3.25028 | 4.02394 | 4.48289 | 3.49646 | 4.15236 | 3.29192 | 4.23833 | 3.44208 |
+| nf_typ | dB | 3.34384 | 4.49404 | 4.83964 | 3.57244 | 3.25028 | 4.02394 | 4.48289 | 3.49646 | 4.15236 | 3.29192 | 4.23833 | 3.44208 |
+| stability |  | 1.01304 | 1.0275 | 1.02001 | 1.01676 | 1.01445 | 1.02097 | 1.01706 | 1.01328 | 1.02543 | 1.01887 | 1.01695 | 1.02175 |
+| startup | ns | 34.338 | 17.494 | 37.7183 | 54.6549 | 14.9678 | 8.7773 | 31.2977 | 45.7583 | 14.7831 | 21.601 | 25.2996 | 28.7843 |
+| startup_en | ns | 44.9335 | 40.7008 | 78.9834 | 71.0817 | 31.6151 | 31.0949 | 50.2183 | 58.1646 | 34.607 | 34.4882 | 41.898 | 42.0875 |
+| replica_loop_pm | deg | 95.0414 | 89.2126 | 89.5996 | 84.8735 | 96.9625 | 99.0467 | 90.3967 | 87.3949 | 95.9361 | 92.9881 | 97.7235 | 86.4194 |
+| replica_loop_gain | dB | 71.9559 | 51.0601 | 30.9815 | 65.2794 | 73.489 | 58.3872 | 50.8716 | 66.5598 | 63.0209 | 72.8138 | 64.2155 | 67.6408 |
 
-signoff sim judged the rows as follows, over the 6 crossings.
+signoff sim judged the rows as follows, over the 12 crossings.
 
 ```
-row gain, missed on the schematic: 11.3166 dB (at least 12) at x_ss_hot_bcs; 6 values from 11.317 to 13.502, 2 outside
-row flatness, met on the schematic: 2.74421 dB (at most 3) at x_ss_cold_hv; 6 values from 1.663 to 2.7442
-row s11, missed on the schematic: -9.89799 dB (at most -10) at x_ff_hot_wcs; 6 values from -11.366 to -9.898, 1 outside
-row nf, missed on the schematic: 4.96602 dB (at most 4.5) at x_ss_hot_bcs; 6 values from 3.3557 to 4.966, 2 outside
-row nf_typ, missed on the schematic: 4.96602 dB (at most 3.5) at x_ss_hot_bcs; 6 values from 3.3557 to 4.966, 4 outside
-row stability, met on the schematic: 1.01253 (at least 1) at x_ss_cold_hv; 6 values from 1.0125 to 1.0265
-row startup, met on the schematic: 50.4014 ns (at most 200) at x_ss_cold_bcs; 6 values from 4.3653 to 50.401
-row startup_en, met on the schematic: 74.9855 ns (at most 200) at x_ss_hot_bcs; 6 values from 28.743 to 74.986
-row replica_loop_pm, met on the schematic: 85.0532 deg (at least 60) at x_ss_cold_bcs; 6 values from 85.053 to 99.369
-row replica_loop_gain, met on the schematic: 40.7299 dB (at least 20) at x_ss_hot_bcs; 6 values from 40.73 to 73.648
+row gain, missed on the schematic: 11.4574 dB (at least 12) at x_ss_hot_bcs; 12 values from 11.457 to 13.861, 2 outside
+row flatness, met on the schematic: 2.76841 dB (at most 3) at x_ss_cold_hv; 12 values from 1.6423 to 2.7684
+row s11, missed on the schematic: -9.85409 dB (at most -10) at x_ff_hot_wcs; 12 values from -11.322 to -9.8541, 1 outside
+row nf, missed on the schematic: 4.83964 dB (at most 4.5) at x_ss_hot_bcs; 12 values from 3.2503 to 4.8396, 1 outside
+row nf_typ, missed on the schematic: 4.83964 dB (at most 3.5) at x_ss_hot_bcs; 12 values from 3.2503 to 4.8396, 7 outside
+row stability, met on the schematic: 1.01304 (at least 1) at x_ss_cold_hv; 12 values from 1.013 to 1.0275
+row startup, met on the schematic: 54.6549 ns (at most 200) at x_ss_cold_bcs; 12 values from 8.7773 to 54.655
+row startup_en, met on the schematic: 78.9834 ns (at most 200) at x_ss_hot_bcs; 12 values from 31.095 to 78.983
+row replica_loop_pm, met on the schematic: 84.8735 deg (at least 60) at x_ss_cold_bcs; 12 values from 84.874 to 99.047
+row replica_loop_gain, met on the schematic: 30.9815 dB (at least 20) at x_ss_hot_bcs; 12 values from 30.982 to 73.489
 ```
 
 ## 4 Figures
@@ -67,103 +73,105 @@ Every figure that each bench printed is listed, one table for each bench. A blan
 
 The ac bench printed these figures.
 
-| figure | x_ss_cold_hv | x_ff_hot_lv | x_ss_hot_bcs | x_ss_cold_bcs | x_ff_cold_wcs | x_ff_hot_wcs |
-|---|---|---|---|---|---|---|
-| op_rf_in_v | 0.35633 | 0.37153 | 0.30675 | 0.27406 | 0.38256 | 0.51087 |
-| op_x_v | 0.97829 | 0.74192 | 0.80414 | 0.82874 | 0.95292 | 0.83752 |
-| op_x_minus_rf_in_v | 0.62196 | 0.37039 | 0.49739 | 0.55468 | 0.57036 | 0.32665 |
-| op_vb1_v | 1.013 | 0.88686 | 0.89998 | 0.91677 | 0.94454 | 1.061 |
-| op_y_v | 1.1534 | 0.86506 | 0.90304 | 0.93075 | 1.146 | 1.0523 |
-| op_rf_out_v | 0.56553 | 0.43621 | 0.36125 | 0.34156 | 0.65098 | 0.65329 |
-| op_vbp_v | 0.39074 | 0.15266 | 0.040744 | 0.11535 | 0.51954 | 0.39771 |
-| op_mng_vds_v | 0.39014 | 0.15094 | 0.039321 | 0.11444 | 0.51884 | 0.39629 |
-| op_mfg_drop_v | 0.00060179 | 0.0017185 | 0.0014231 | 0.00090764 | 0.00070151 | 0.0014188 |
-| op_idd_ma | 10.282 | 16.552 | 13.05 | 10.78 | 11.182 | 17.336 |
-| op_mfb_drop_v | 0.021693 | 0.040404 | 0.036567 | 0.027881 | 0.023087 | 0.038532 |
-| op_mhd_drop_v | 0.01387 | 0.021276 | 0.025142 | 0.019085 | 0.010526 | 0.018318 |
-| op_mhf_drop_v | 0.027273 | 0.047398 | 0.056694 | 0.039981 | 0.021089 | 0.038964 |
-| gain_1g | 13.502 | 11.405 | 11.317 | 12.096 | 13.449 | 13.298 |
-| gain_hi | 14.092 | 11.732 | 11.713 | 12.536 | 13.983 | 13.717 |
-| gain_lo | 10.758 | 9.7421 | 9.4147 | 10.016 | 10.878 | 11.136 |
-| s11_max | -11.366 | -10.242 | -10.475 | -11.024 | -10.968 | -9.898 |
-| gain_db | 13.502 | 11.405 | 11.317 | 12.096 | 13.449 | 13.298 |
-| flat_db | 2.7442 | 1.663 | 1.9019 | 2.0797 | 2.5713 | 2.1624 |
-| s11_db | -11.366 | -10.242 | -10.475 | -11.024 | -10.968 | -9.898 |
+| figure | x_ss_cold_hv | x_ff_hot_lv | x_ss_hot_bcs | x_ss_cold_bcs | x_ff_cold_wcs | x_ff_hot_wcs | x_tt_hot_lv | x_tt_cold_lv | x_tt_hot_hv | x_tt_cold_hv | x_ss_hot_hv | x_ff_cold_lv |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| op_rf_in_v | 0.34014 | 0.37121 | 0.30701 | 0.2704 | 0.36428 | 0.50406 | 0.34628 | 0.29055 | 0.47536 | 0.36467 | 0.44999 | 0.31539 |
+| op_x_v | 0.99379 | 0.74221 | 0.80391 | 0.83208 | 0.97045 | 0.84395 | 0.76272 | 0.8093 | 0.87362 | 0.97178 | 0.89538 | 0.78732 |
+| op_x_minus_rf_in_v | 0.65365 | 0.371 | 0.49689 | 0.56167 | 0.60618 | 0.33989 | 0.41644 | 0.51876 | 0.39826 | 0.60711 | 0.44539 | 0.47193 |
+| op_vb1_v | 0.99033 | 0.88637 | 0.90038 | 0.91145 | 0.91864 | 1.0509 | 0.89712 | 0.88495 | 1.0727 | 0.98092 | 1.0835 | 0.87271 |
+| op_y_v | 1.0712 | 0.77858 | 0.83673 | 0.86838 | 1.0599 | 0.92116 | 0.79563 | 0.85887 | 0.92415 | 1.0551 | 0.94583 | 0.8426 |
+| op_rf_out_v | 0.56555 | 0.43235 | 0.35634 | 0.34129 | 0.65102 | 0.65324 | 0.40112 | 0.39189 | 0.58883 | 0.59278 | 0.55885 | 0.42398 |
+| op_vbp_v | 0.40025 | 0.13376 | 0.019875 | 0.12184 | 0.52679 | 0.39402 | 0.097764 | 0.22284 | 0.25646 | 0.43194 | 0.22834 | 0.25418 |
+| op_mng_vds_v | 0.39965 | 0.13201 | 0.018407 | 0.12094 | 0.5261 | 0.39262 | 0.096285 | 0.22204 | 0.25498 | 0.43123 | 0.22708 | 0.25321 |
+| op_mfg_drop_v | 0.00059258 | 0.0017556 | 0.0014675 | 0.00089737 | 0.00069137 | 0.0014022 | 0.0014788 | 0.00080114 | 0.0014773 | 0.00071654 | 0.0012584 | 0.00096689 |
+| op_idd_ma | 10.609 | 17.958 | 14.17 | 11.151 | 11.574 | 18.425 | 15.022 | 10.367 | 19.873 | 12.575 | 16.863 | 12.556 |
+| op_mfb_drop_v | 0.020691 | 0.040368 | 0.0366 | 0.027494 | 0.021971 | 0.038008 | 0.035607 | 0.025395 | 0.038266 | 0.023579 | 0.034289 | 0.028626 |
+| op_mhd_drop_v | 0.02079 | 0.03002 | 0.034828 | 0.027256 | 0.01578 | 0.027406 | 0.032012 | 0.02244 | 0.036357 | 0.021265 | 0.036141 | 0.021458 |
+| op_mhf_drop_v | 0.026394 | 0.04981 | 0.05996 | 0.039179 | 0.020539 | 0.039301 | 0.052568 | 0.029835 | 0.05384 | 0.027593 | 0.052472 | 0.029006 |
+| gain_1g | 13.861 | 11.57 | 11.457 | 12.344 | 13.855 | 13.61 | 12.156 | 12.827 | 12.937 | 13.403 | 13.499 | 12.387 |
+| gain_hi | 14.452 | 11.892 | 11.847 | 12.791 | 14.387 | 14.025 | 12.571 | 13.348 | 13.311 | 13.875 | 13.975 | 12.786 |
+| gain_lo | 11.093 | 9.9279 | 9.5837 | 10.231 | 11.268 | 11.45 | 10.133 | 10.401 | 11.021 | 11.105 | 11.14 | 10.416 |
+| s11_max | -11.322 | -10.163 | -10.411 | -10.992 | -10.91 | -9.8541 | -10.039 | -10.798 | -10.163 | -10.995 | -10.424 | -10.765 |
+| gain_db | 13.861 | 11.57 | 11.457 | 12.344 | 13.855 | 13.61 | 12.156 | 12.828 | 12.937 | 13.403 | 13.499 | 12.387 |
+| flat_db | 2.7684 | 1.6423 | 1.8737 | 2.1124 | 2.5873 | 2.16 | 2.0233 | 2.4265 | 1.9165 | 2.2982 | 2.3599 | 1.9713 |
+| s11_db | -11.322 | -10.162 | -10.411 | -10.992 | -10.91 | -9.8541 | -10.039 | -10.798 | -10.163 | -10.995 | -10.424 | -10.765 |
 
 ### 4.2 noise
 
 The noise bench printed these figures.
 
-| figure | x_ss_cold_hv | x_ff_hot_lv | x_ss_hot_bcs | x_ss_cold_bcs | x_ff_cold_wcs | x_ff_hot_wcs |
-|---|---|---|---|---|---|---|
-| nf_db | 3.4366 | 4.6048 | 4.966 | 3.6591 | 3.3557 | 4.1358 |
-| share_1g_rs_pct | 48.19 | 36.02 | 33.35 | 44.77 | 48.89 | 40.75 |
-| share_1g_xdut_xcore_xm2_pct | 15.18 | 20.57 | 23.51 | 18.21 | 14.52 | 16.74 |
-| share_1g_xdut_xcore_xm5_pct | 11.37 | 14.23 | 14.23 | 12.26 | 11.65 | 12.29 |
-| share_1g_xdut_xcore_xrl_pct | 6.29 | 6.08 | 5.07 | 4.57 | 6.44 | 8.22 |
-| share_1g_xdut_xcore_xrb_pct | 5.13 | 6.27 | 5.65 | 5.17 | 5.21 | 6.41 |
-| share_1g_xdut_xcore_xrd_pct | 3.57 | 3.48 |  |  | 3.56 | 3.89 |
-| share_2g5_rs_pct | 45.33 | 34.64 | 31.87 | 43.06 | 46.18 | 38.58 |
-| share_2g5_xdut_xcore_xm2_pct | 16.7 | 21.96 | 25 | 19.53 | 15.94 | 18.15 |
-| share_2g5_xdut_xcore_xm5_pct | 12.04 | 14.25 | 14.34 | 12.58 | 12.31 | 12.49 |
-| share_2g5_xdut_xcore_xrl_pct | 5.9 | 5.73 | 4.65 | 4.24 | 6.12 | 7.92 |
-| share_2g5_xdut_xcore_xrb_pct | 4.82 | 6.03 | 5.39 | 4.96 | 4.92 | 6.07 |
-| share_2g5_xdut_xcore_xrd_pct | 3.55 | 3.46 |  |  | 3.53 | 3.78 |
-| share_1g_xdut_xcore_xmhf_pct |  |  | 3.63 | 3.03 |  |  |
-| share_2g5_xdut_xcore_xmhf_pct |  |  | 3.9 | 3.28 |  |  |
+| figure | x_ss_cold_hv | x_ff_hot_lv | x_ss_hot_bcs | x_ss_cold_bcs | x_ff_cold_wcs | x_ff_hot_wcs | x_tt_hot_lv | x_tt_cold_lv | x_tt_hot_hv | x_tt_cold_hv | x_ss_hot_hv | x_ff_cold_lv |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| nf_db | 3.3438 | 4.494 | 4.8396 | 3.5724 | 3.2503 | 4.0239 | 4.4829 | 3.4965 | 4.1524 | 3.2919 | 4.2383 | 3.4421 |
+| share_1g_rs_pct | 48.93 | 36.96 | 34.26 | 45.59 | 49.73 | 41.55 | 37.42 | 46.8 | 40.06 | 48.84 | 39.96 | 46.84 |
+| share_1g_xdut_xcore_xm2_pct | 13.98 | 19.82 | 22.77 | 17.36 | 13.3 | 15.85 | 20.01 | 16.11 | 17.24 | 14.22 | 17.35 | 15.88 |
+| share_1g_xdut_xcore_xm5_pct | 10.48 | 13.69 | 13.65 | 11.71 | 10.67 | 11.65 | 12.88 | 11.79 | 11.86 | 10.82 | 11.46 | 11.99 |
+| share_1g_xdut_xcore_xrl_pct | 7.52 | 6.76 | 5.76 | 5.43 | 7.73 | 9.11 | 7.12 | 6.22 | 8.43 | 7.16 | 8.67 | 6 |
+| share_1g_xdut_xcore_xrb_pct | 5.21 | 6.44 | 5.8 | 5.26 | 5.3 | 6.54 | 6.01 | 5.1 | 6.79 | 5.61 | 6.27 | 5.56 |
+| share_1g_xdut_xcore_xrd_pct | 3.3 | 3.21 |  |  | 3.24 | 3.49 | 3.38 | 3.01 | 3.44 | 3.15 | 3.67 | 2.9 |
+| share_2g5_rs_pct | 46.3 | 35.66 | 32.81 | 43.93 | 47.31 | 39.59 | 35.62 | 44.7 | 38.44 | 46.86 | 37.68 | 45.27 |
+| share_2g5_xdut_xcore_xm2_pct | 15.38 | 21.2 | 24.29 | 18.67 | 14.56 | 17.15 | 21.53 | 17.46 | 18.58 | 15.43 | 18.89 | 17.07 |
+| share_2g5_xdut_xcore_xm5_pct | 11.12 | 13.67 | 13.76 | 12.07 | 11.26 | 11.81 | 13.09 | 12.33 | 11.84 | 11.25 | 11.7 | 12.35 |
+| share_2g5_xdut_xcore_xrl_pct | 7.22 | 6.43 | 5.33 | 5.11 | 7.52 | 8.91 | 6.68 | 5.88 | 8.16 | 6.93 | 8.28 | 5.74 |
+| share_2g5_xdut_xcore_xrb_pct | 4.92 | 6.2 | 5.55 | 5.07 | 5.04 | 6.23 | 5.72 | 4.87 | 6.5 | 5.38 | 5.91 | 5.37 |
+| share_2g5_xdut_xcore_xrd_pct | 3.24 |  |  |  | 3.16 |  |  |  |  | 3.11 |  |  |
+| share_2g5_xdut_xcore_xmhf_pct |  | 3.29 | 3.79 | 3.11 |  |  |  |  |  |  |  |  |
+| share_1g_xdut_xcore_xmhf_pct |  |  | 3.52 | 2.86 |  |  |  |  |  |  |  |  |
+| share_2g5_xdut_xcore_xm4_pct |  |  |  |  |  | 3.55 |  |  | 3.38 |  | 3.85 |  |
+| share_2g5_xdut_xcore_xm3_pct |  |  |  |  |  |  | 3.34 | 3.06 |  |  |  | 2.97 |
 
 ### 4.3 nc
 
 The nc bench printed these figures.
 
-| figure | x_ss_cold_hv | x_ff_hot_lv | x_ss_hot_bcs | x_ss_cold_bcs | x_ff_cold_wcs | x_ff_hot_wcs |
-|---|---|---|---|---|---|---|
-| rejection_db | 22.853 | 18.191 | 15.469 | 16.09 | 22.927 | 23.239 |
-| rejection_2g5_db | 13.283 | 13.826 | 11.814 | 12.312 | 13.8 | 14.695 |
+| figure | x_ss_cold_hv | x_ff_hot_lv | x_ss_hot_bcs | x_ss_cold_bcs | x_ff_cold_wcs | x_ff_hot_wcs | x_tt_hot_lv | x_tt_cold_lv | x_tt_hot_hv | x_tt_cold_hv | x_ss_hot_hv | x_ff_cold_lv |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| rejection_db | 16.766 | 21.162 | 17.962 | 20.903 | 16.52 | 19.528 | 26.228 | 27.233 | 26.526 | 22.674 | 19.629 | 25 |
+| rejection_2g5_db | 12.428 | 15.214 | 13.068 | 14.428 | 12.673 | 14.302 | 14.596 | 14.938 | 16.097 | 15.351 | 13.437 | 16.308 |
 
 ### 4.4 stab
 
 The stab bench printed these figures.
 
-| figure | x_ss_cold_hv | x_ff_hot_lv | x_ss_hot_bcs | x_ss_cold_bcs | x_ff_cold_wcs | x_ff_hot_wcs |
-|---|---|---|---|---|---|---|
-| mu_lowest | 1.0125 | 1.0265 | 1.0191 | 1.0159 | 1.014 | 1.0205 |
-| mu_min | 1.0125 | 1.0265 | 1.0191 | 1.0159 | 1.014 | 1.0205 |
+| figure | x_ss_cold_hv | x_ff_hot_lv | x_ss_hot_bcs | x_ss_cold_bcs | x_ff_cold_wcs | x_ff_hot_wcs | x_tt_hot_lv | x_tt_cold_lv | x_tt_hot_hv | x_tt_cold_hv | x_ss_hot_hv | x_ff_cold_lv |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| mu_lowest | 1.013 | 1.0275 | 1.02 | 1.0168 | 1.0145 | 1.021 | 1.0171 | 1.0133 | 1.0254 | 1.0189 | 1.0169 | 1.0218 |
+| mu_min | 1.013 | 1.0275 | 1.02 | 1.0168 | 1.0145 | 1.021 | 1.0171 | 1.0133 | 1.0254 | 1.0189 | 1.017 | 1.0217 |
 
 ### 4.5 startup
 
 The startup bench printed these figures.
 
-| figure | x_ss_cold_hv | x_ff_hot_lv | x_ss_hot_bcs | x_ss_cold_bcs | x_ff_cold_wcs | x_ff_hot_wcs |
-|---|---|---|---|---|---|---|
-| final | 0.010282 | 0.016552 | 0.01305 | 0.01078 | 0.011182 | 0.017336 |
-| startup_final_ratio | 1 | 1 | 1 | 0.99999 | 1 | 1 |
-| crossing | 1.312e-07 | 1.1259e-07 | 1.3347e-07 | 1.504e-07 | 1.1188e-07 | 1.0437e-07 |
-| start_ns | 31.202 | 12.592 | 33.465 | 50.401 | 11.877 | 4.3653 |
+| figure | x_ss_cold_hv | x_ff_hot_lv | x_ss_hot_bcs | x_ss_cold_bcs | x_ff_cold_wcs | x_ff_hot_wcs | x_tt_hot_lv | x_tt_cold_lv | x_tt_hot_hv | x_tt_cold_hv | x_ss_hot_hv | x_ff_cold_lv |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| final | 0.010609 | 0.017958 | 0.01417 | 0.011151 | 0.011575 | 0.018425 | 0.015023 | 0.010367 | 0.019874 | 0.012575 | 0.016863 | 0.012556 |
+| startup_final_ratio | 1 | 1 | 1 | 0.99999 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| crossing | 1.3434e-07 | 1.1749e-07 | 1.3772e-07 | 1.5465e-07 | 1.1497e-07 | 1.0878e-07 | 1.313e-07 | 1.4576e-07 | 1.1478e-07 | 1.216e-07 | 1.253e-07 | 1.2878e-07 |
+| start_ns | 34.338 | 17.494 | 37.718 | 54.655 | 14.968 | 8.7773 | 31.298 | 45.758 | 14.783 | 21.601 | 25.3 | 28.784 |
 
 ### 4.6 startup_en
 
 The startup_en bench printed these figures.
 
-| figure | x_ss_cold_hv | x_ff_hot_lv | x_ss_hot_bcs | x_ss_cold_bcs | x_ff_cold_wcs | x_ff_hot_wcs |
-|---|---|---|---|---|---|---|
-| running_ma | 10.282 | 16.552 | 13.05 | 10.78 | 11.182 | 17.336 |
-| en_edge | 2.0655e-08 | 2.0661e-08 | 2.0851e-08 | 2.0834e-08 | 2.0553e-08 | 2.0561e-08 |
-| final | 0.010286 | 0.016552 | 0.01305 | 0.01078 | 0.011185 | 0.017336 |
-| final_ratio | 1.0004 | 1 | 1 | 0.99999 | 1.0002 | 1 |
-| crossing | 6.3287e-08 | 5.6048e-08 | 9.5837e-08 | 8.7081e-08 | 5.0719e-08 | 4.9303e-08 |
-| start_ns | 42.632 | 35.386 | 74.986 | 66.247 | 30.166 | 28.743 |
+| figure | x_ss_cold_hv | x_ff_hot_lv | x_ss_hot_bcs | x_ss_cold_bcs | x_ff_cold_wcs | x_ff_hot_wcs | x_tt_hot_lv | x_tt_cold_lv | x_tt_hot_hv | x_tt_cold_hv | x_ss_hot_hv | x_ff_cold_lv |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| running_ma | 10.609 | 17.958 | 14.17 | 11.151 | 11.574 | 18.425 | 15.022 | 10.367 | 19.873 | 12.575 | 16.863 | 12.556 |
+| en_edge | 2.0655e-08 | 2.0661e-08 | 2.0851e-08 | 2.0834e-08 | 2.0553e-08 | 2.0561e-08 | 2.0753e-08 | 2.0744e-08 | 2.0621e-08 | 2.0609e-08 | 2.0682e-08 | 2.0663e-08 |
+| final | 0.010614 | 0.017958 | 0.01417 | 0.011151 | 0.011577 | 0.018425 | 0.015022 | 0.010368 | 0.019874 | 0.012576 | 0.016863 | 0.012556 |
+| final_ratio | 1.0005 | 0.99999 | 1 | 1 | 1.0003 | 1 | 1 | 1.0001 | 1 | 1 | 1 | 1 |
+| crossing | 6.5589e-08 | 6.1362e-08 | 9.9835e-08 | 9.1915e-08 | 5.2168e-08 | 5.1655e-08 | 7.0971e-08 | 7.8909e-08 | 5.5228e-08 | 5.5098e-08 | 6.258e-08 | 6.275e-08 |
+| start_ns | 44.934 | 40.701 | 78.983 | 71.082 | 31.615 | 31.095 | 50.218 | 58.165 | 34.607 | 34.488 | 41.898 | 42.087 |
 
 ### 4.7 loop
 
 The loop bench printed these figures.
 
-| figure | x_ss_cold_hv | x_ff_hot_lv | x_ss_hot_bcs | x_ss_cold_bcs | x_ff_cold_wcs | x_ff_hot_wcs |
-|---|---|---|---|---|---|---|
-| loop_cpu_s | 4.23 | 3.36 | 3.19 | 4.52 | 4.09 | 3.58 |
-| dc_gain_db | 72.12 | 52.145 | 40.73 | 65.27 | 73.648 | 58.301 |
-| ugf_mhz | 55.584 | 44.438 | 22.924 | 55.1 | 68.132 | 55.448 |
-| pm_deg | 95.438 | 88.75 | 87.246 | 85.053 | 97.354 | 99.369 |
+| figure | x_ss_cold_hv | x_ff_hot_lv | x_ss_hot_bcs | x_ss_cold_bcs | x_ff_cold_wcs | x_ff_hot_wcs | x_tt_hot_lv | x_tt_cold_lv | x_tt_hot_hv | x_tt_cold_hv | x_ss_hot_hv | x_ff_cold_lv |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| loop_cpu_s | 3.75 | 2.92 | 3.82 | 5.88 | 6.26 | 7.45 | 5.06 | 5.13 | 4.19 | 4.57 | 3.34 | 4.06 |
+| dc_gain_db | 71.956 | 51.06 | 30.982 | 65.279 | 73.489 | 58.387 | 50.872 | 66.56 | 63.021 | 72.814 | 64.216 | 67.641 |
+| ugf_mhz | 53.955 | 43.536 | 11.464 | 54.297 | 65.998 | 54.656 | 32.59 | 49.265 | 52.557 | 67.895 | 44.025 | 66.762 |
+| pm_deg | 95.041 | 89.213 | 89.6 | 84.874 | 96.963 | 99.047 | 90.397 | 87.395 | 95.936 | 92.988 | 97.724 | 86.419 |
 
 ## 5 Messages
 

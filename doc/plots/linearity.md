@@ -8,26 +8,26 @@ The input third-order intercept at 1 GHz is given below at each corner, referred
 
 | corner | IIP3 (dBm) | IM3 slope (dB/dB) | gain at 1 GHz, first level (dB) | exit status |
 |---|---|---|---|---|
-| typ | -1.03 | 3.06 | 12.74 | 0 |
-| slow_hot | -3.90 | 3.07 | 12.38 | 0 |
-| slow_cold | -3.39 | 3.16 | 12.91 | 0 |
-| fast_cold | 1.02 | 3.00 | 12.53 | 0 |
-| fast_hot | 0.24 | 2.99 | 12.04 | 0 |
+| typ | -1.33 | 3.08 | 13.05 | 0 |
+| slow_hot | -4.26 | 3.06 | 12.59 | 0 |
+| slow_cold | -3.66 | 3.18 | 13.20 | 0 |
+| fast_cold | 0.63 | 3.03 | 12.90 | 0 |
+| fast_hot | -0.43 | 3.00 | 12.23 | 0 |
 
 The figures of each level are listed below. IM3 is given against the neighbouring tone at the output.
 
 | corner | tone power (dBm) | gain at 1 GHz (dB) | IM3 at 2f1-f2 (dBc) | IM3 at 2f2-f1 (dBc) | IIP3 (dBm) | time points |
 |---|---|---|---|---|---|---|
-| typ | -30.00 | 12.74 | -58.29 | -59.15 | -0.86 | 30008 |
-| typ | -25.00 | 12.67 | -47.94 | -48.77 | -1.03 | 30008 |
-| slow_hot | -30.00 | 12.38 | -52.67 | -53.28 | -3.66 | 30008 |
-| slow_hot | -25.00 | 12.25 | -42.21 | -42.79 | -3.90 | 30008 |
-| slow_cold | -30.00 | 12.91 | -54.07 | -55.82 | -2.97 | 30008 |
-| slow_cold | -25.00 | 12.81 | -43.22 | -44.89 | -3.39 | 30008 |
-| fast_cold | -30.00 | 12.53 | -62.11 | -63.50 | 1.05 | 30008 |
-| fast_cold | -25.00 | 12.49 | -52.05 | -53.44 | 1.02 | 30008 |
-| fast_hot | -30.00 | 12.04 | -60.47 | -60.76 | 0.24 | 30008 |
-| fast_hot | -25.00 | 11.99 | -50.48 | -50.76 | 0.24 | 30008 |
+| typ | -30.00 | 13.05 | -57.80 | -58.44 | -1.10 | 30008 |
+| typ | -25.00 | 12.99 | -47.35 | -47.95 | -1.33 | 30008 |
+| slow_hot | -30.00 | 12.59 | -51.94 | -52.40 | -4.03 | 30008 |
+| slow_hot | -25.00 | 12.45 | -41.48 | -41.93 | -4.26 | 30008 |
+| slow_cold | -30.00 | 13.20 | -53.65 | -55.12 | -3.18 | 30008 |
+| slow_cold | -25.00 | 13.09 | -42.67 | -44.04 | -3.66 | 30008 |
+| fast_cold | -30.00 | 12.90 | -61.45 | -62.49 | 0.72 | 30008 |
+| fast_cold | -25.00 | 12.86 | -51.26 | -52.27 | 0.63 | 30008 |
+| fast_hot | -30.00 | 12.23 | -59.20 | -59.33 | -0.40 | 30008 |
+| fast_hot | -25.00 | 12.17 | -49.14 | -49.26 | -0.43 | 30008 |
 
 ## 2 Bench
 
@@ -39,8 +39,8 @@ The runs were made on 2026-12-22, each corner in its own ngspice process and 2 a
 
 | corner | command | netlists | CPU time of the two transients (s) | wall time (s) |
 |---|---|---|---|---|
-| typ | `signoff sim tools/guava_front-plots.toml twotone --corner typ -j 1 --out build/plots/linearity/typ` | Schematic of sg13g2_buf_1, lna_bias; runs in build/plots/linearity/typ/spec | 125 and 127 | 258 |
-| slow_hot | `signoff sim tools/guava_front-plots.toml twotone --corner slow_hot -j 1 --out build/plots/linearity/slow_hot` | Schematic of sg13g2_buf_1, lna_bias; runs in build/plots/linearity/slow_hot/spec | 134 and 140 | 280 |
-| slow_cold | `signoff sim tools/guava_front-plots.toml twotone --corner slow_cold -j 1 --out build/plots/linearity/slow_cold` | Schematic of sg13g2_buf_1, lna_bias; runs in build/plots/linearity/slow_cold/spec | 144 and 140 | 291 |
-| fast_cold | `signoff sim tools/guava_front-plots.toml twotone --corner fast_cold -j 1 --out build/plots/linearity/fast_cold` | Schematic of sg13g2_buf_1, lna_bias; runs in build/plots/linearity/fast_cold/spec | 144 and 126 | 279 |
-| fast_hot | `signoff sim tools/guava_front-plots.toml twotone --corner fast_hot -j 1 --out build/plots/linearity/fast_hot` | Schematic of sg13g2_buf_1, lna_bias; runs in build/plots/linearity/fast_hot/spec | 104 and 115 | 225 |
+| typ | `signoff sim tools/guava_front-plots.toml twotone --corner typ -j 1 --out build/plots/linearity/typ` | Schematic of sg13g2_buf_1, lna_bias; runs in build/plots/linearity/typ/spec | 105 and 125 | 235 |
+| slow_hot | `signoff sim tools/guava_front-plots.toml twotone --corner slow_hot -j 1 --out build/plots/linearity/slow_hot` | Schematic of sg13g2_buf_1, lna_bias; runs in build/plots/linearity/slow_hot/spec | 106 and 118 | 229 |
+| slow_cold | `signoff sim tools/guava_front-plots.toml twotone --corner slow_cold -j 1 --out build/plots/linearity/slow_cold` | Schematic of sg13g2_buf_1, lna_bias; runs in build/plots/linearity/slow_cold/spec | 112 and 113 | 232 |
+| fast_cold | `signoff sim tools/guava_front-plots.toml twotone --corner fast_cold -j 1 --out build/plots/linearity/fast_cold` | Schematic of sg13g2_buf_1, lna_bias; runs in build/plots/linearity/fast_cold/spec | 108 and 111 | 225 |
+| fast_hot | `signoff sim tools/guava_front-plots.toml twotone --corner fast_hot -j 1 --out build/plots/linearity/fast_hot` | Schematic of sg13g2_buf_1, lna_bias; runs in build/plots/linearity/fast_hot/spec | 111 and 130 | 246 |
