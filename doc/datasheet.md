@@ -31,7 +31,7 @@ The macro guava_front has these ports.
 |---|---|---|
 | VDD | supply | 1.08 V to 1.32 V |
 | VSS | ground | substrate and return |
-| RF_IN | input | 50 ohm RF input, biased inside at 0.27 V to 0.51 V over the corners (0.39 V at typ), so it needs a board coupling capacitor C_C |
+| RF_IN | input | 50 ohm RF input, biased inside at 0.27 V to 0.50 V over the corners (0.38 V at typ), so it needs a board coupling capacitor C_C |
 | RF_OUT | output | drives the mixer input, DC level 0.36 V to 0.63 V over the corners (0.49 V at typ) |
 | EN | input | CMOS level, high enables the amplifier, low powers it down |
 | SETTLE | input | from guava_seq through a kit buffer, high closes the gate-bias bypass switches |
@@ -50,7 +50,7 @@ en & rst_n is the asynchronous clear of both synchroniser flops, the counter, re
 
 ## 3 Operating conditions
 
-The macro is specified over the conditions below. It is simulated at the five corners of section 4, which combine their extremes, and once at six further crossings of the ranges (doc/crossings.md).
+The macro is specified over the conditions below. It is simulated at the five corners of section 4, which combine their extremes, at typical transistors and passives with 1.08 V and 85 C (section 4), and once at twelve further crossings of the ranges (doc/crossings.md).
 
 | parameter | min | typ | max | unit |
 |---|---|---|---|---|
@@ -69,17 +69,17 @@ The table gives the specification's signal-path and model rows at the five corne
 
 | parameter | limit | typ | slow_hot | slow_cold | fast_cold | fast_hot | source |
 |---|---|---|---|---|---|---|---|
-| gain at 1 GHz (dB) | >= 12 | 12.76 | 12.43 | 12.95 | 12.55 | 12.06 | extracted |
-| gain flatness, 0.3 GHz to 2.5 GHz (dB) | <= 3 | 2.11 | 2.52 | 2.91 | 1.86 | 1.56 | extracted |
-| S11, 0.3 GHz to 2.5 GHz (dB) | <= -10 | -10.57 | -10.12 | -10.95 | -10.85 | -10.15 | extracted |
-| noise figure, 0.5 GHz to 2.5 GHz (dB) | <= 4.5 | 3.92 | **4.70** | 3.65 | 3.38 | 4.31 | extracted |
-| noise figure at typ, stretch (dB) | <= 3.5 | **3.92** | | | | | extracted |
-| stability factor mu, 10 MHz to 20 GHz | >= 1 | 1.019 | 1.010 | 1.007 | 1.028 | 1.037 | extracted |
-| supply power at typ (mW) | <= 18 | 16.93 | | | | | extracted |
-| model gain against the transistors at 1 GHz (dB) | <= 0.5 | 0.005 | 0.008 | 0.008 | 0.016 | 0.010 | model and extracted |
-| model IIP3 at 1 GHz, stretch (dBm) | >= -5 | -0.87 | -3.11 | -3.31 | 0.12 | 0.10 | model |
+| gain at 1 GHz (dB) | >= 12 | 13.09 | 12.65 | 13.24 | 12.92 | 12.26 | extracted |
+| gain flatness, 0.3 GHz to 2.5 GHz (dB) | <= 3 | 2.12 | 2.50 | 2.95 | 1.88 | 1.56 | extracted |
+| S11, 0.3 GHz to 2.5 GHz (dB) | <= -10 | -10.51 | -10.08 | -10.96 | -10.78 | -10.09 | extracted |
+| noise figure, 0.5 GHz to 2.5 GHz (dB) | <= 4.5 | 3.81 | **4.58** | 3.57 | 3.26 | 4.24 | extracted |
+| noise figure at typ, stretch (dB) | <= 3.5 | **3.81** | | | | | extracted |
+| stability factor mu, 10 MHz to 20 GHz | >= 1 | 1.019 | 1.010 | 1.008 | 1.028 | 1.038 | extracted |
+| supply power at typ (mW) | <= 18 | 17.84 | | | | | extracted |
+| model gain against the transistors at 1 GHz (dB) | <= 0.5 | 0.007 | 0.009 | 0.007 | 0.013 | 0.011 | model and extracted |
+| model IIP3 at 1 GHz, stretch (dBm) | >= -5 | -0.95 | -3.37 | -3.43 | -0.10 | -0.41 | model |
 
-Figures in bold miss the specification's limit and stand in the list of open items (section 11). The noise figure at slow_hot peaks at 2.5 GHz. It trades against S11 at the same corner through the input resistance and M2's gate capacitance, which holds two thirds of the input capacitance.
+Figures in bold miss the specification's limit and stand in the list of open items (section 11). At typical transistors and passives with 1.08 V and 85 C, a corner that `signoff run signoff/lna_core.toml` holds to the gain and noise limits, the gain is 12.16 dB, the noise figure 4.48 dB and S11 -10.04 dB (extracted, 2026-12-22). The noise figure at slow_hot peaks at 2.5 GHz. It trades against S11 at the same corner through the input resistance and M2's gate capacitance, which holds two thirds of the input capacitance.
 
 The gain, S11 and noise figure against frequency at the five corners are drawn below. They were made by `make plots` on 2026-12-22 from `signoff sim signoff/guava_front.toml ac noise --corner typ,slow_hot,slow_cold,fast_cold,fast_hot --samples 0 --at plot_data=1` (extracted), as recorded in doc/plots/runs.md.
 
@@ -98,13 +98,13 @@ The table gives the wake-up figures, extracted, from the same runs as section 4.
 | parameter | limit | typ | slow_hot | slow_cold | fast_cold | fast_hot | source |
 |---|---|---|---|---|---|---|---|
 | power-down current at fast_hot (uA) | <= 2 | | | | | 0.72 | extracted |
-| start-up after a supply ramp (ns) | <= 200 | 22.8 | 41.9 | 62.7 | 6.5 | 0.3 | extracted |
-| EN to 90% of the enabled supply current (ns) | <= 200 | 38.3 | 59.2 | 76.9 | 24.7 | 26.2 | extracted |
+| start-up after a supply ramp (ns) | <= 200 | 26.8 | 46.7 | 67.5 | 9.8 | 4.8 | extracted |
+| EN to 90% of the enabled supply current (ns) | <= 200 | 41.4 | 64.5 | 82.1 | 26.3 | 29.4 | extracted |
 | READY after EN (ns) | <= 300 | 220.4 | 220.4 | 220.4 | 220.3 | 220.4 | extracted |
-| gain error at READY against the final gain (dB) | <= 1 | 0.01 | 0.01 | 0.08 | 0.01 | 0.00 | extracted |
-| gain after wake-up, whole circuit (dB) | >= 12 | 12.76 | 12.42 | 12.94 | 12.54 | 12.06 | extracted |
+| gain error at READY against the final gain (dB) | <= 1 | 0.01 | 0.01 | 0.30 | 0.01 | 0.00 | extracted |
+| gain after wake-up, whole circuit (dB) | >= 12 | 13.08 | 12.64 | 13.23 | 12.92 | 12.26 | extracted |
 
-With EN 0.5 ns after a clock edge, which gives the latest READY, READY rises 239.4 ns after EN at typ. With the largest board capacitor (300 pF) the gain error at READY is at most 0.36 dB (slow_cold). The start-up row times a supply ramp from an all-zero state, and the EN row starts from power-down with the supply up. The second is the one that needs the start-up device, since a supply ramp alone also kicks the reference. Its power-down operating point is reached without a shunt, on the drawn core at slow_cold through ngspice's transient fallback (section 11).
+With EN 0.5 ns after a clock edge, which gives the latest READY, READY rises 239.4 ns after EN at typ. With the largest board capacitor (300 pF) the gain error at READY is at most 0.53 dB (slow_cold). The start-up row times a supply ramp from an all-zero state, and the EN row starts from power-down with the supply up. The second is the one that needs the start-up device, since a supply ramp alone also kicks the reference. Its power-down operating point is reached without a shunt, on the drawn core at slow_cold through ngspice's transient fallback (section 11).
 
 One wake-up at typ is drawn below: EN, SETTLE and READY, the gain at 1 GHz and the supply current. It was made by `make plots` on 2026-12-22 from the wake bench with EN 0.5 ns before a clock edge (extracted). While SETTLE is high the signal already passes at about 11 dB, because each closed switch and its coupling capacitor form a high-pass rather than a held node, and the gain steps to its final value when SETTLE falls, before READY. The model carries this state too (section 8).
 
@@ -116,19 +116,19 @@ The rejection is the ratio, at the output, of the same small current injected in
 
 | parameter | limit | typ | slow_hot | slow_cold | fast_cold | fast_hot | source |
 |---|---|---|---|---|---|---|---|
-| rejection at 1 GHz, no mismatch (dB) | | 26.2 | 23.5 | 23.6 | 21.9 | 23.3 | extracted |
-| rejection at 1 GHz, no mismatch (dB) | | 25.3 | 23.4 | 23.4 | 21.3 | 22.3 | extracted with resistance |
-| rejection at 2.5 GHz, no mismatch (dB) | | 14.9 | 12.4 | 12.4 | 15.7 | 16.5 | extracted |
-| rejection at 1 GHz, worst of 20 mismatch samples (dB) | >= 12 | 17.6 | | | | | extracted |
-| rejection at 1 GHz, worst of 20 mismatch samples (dB) | | 17.3 | | | | | extracted with resistance |
+| rejection at 1 GHz, no mismatch (dB) | | 25.9 | 22.7 | 20.0 | 32.6 | 27.3 | extracted |
+| rejection at 1 GHz, no mismatch (dB) | | 27.4 | 23.5 | 20.9 | 31.1 | 25.7 | extracted with resistance |
+| rejection at 2.5 GHz, no mismatch (dB) | | 15.6 | 12.8 | 12.7 | 18.0 | 17.7 | extracted |
+| rejection at 1 GHz, worst of 20 mismatch samples (dB) | >= 12 | 17.1 | | | | | extracted |
+| rejection at 1 GHz, worst of 20 mismatch samples (dB) | | 18.0 | | | | | extracted with resistance |
 
-At the six crossings of the specification's ranges that the five corners miss, the rejection at 1 GHz stays at 15.5 dB or more (`make crossings`, doc/crossings.md, extracted). The rejection against frequency at typ is drawn below, from `make plots` on 2026-12-22 (nc bench, extracted, no mismatch).
+At the twelve crossings of the specification's ranges that the five corners miss (section 11), the rejection at 1 GHz stays at 16.5 dB or more (`make crossings`, doc/crossings.md, extracted). The rejection against frequency at typ is drawn below, from `make plots` on 2026-12-22 (nc bench, extracted, no mismatch).
 
 ![Rejection against frequency](plots/rejection.png)
 
 ## 7 Linearity
 
-The transistor two-tone run gives the input intercepts below. Two tones of equal available power at 1.00 GHz and 1.02 GHz were applied at -30 dBm and -25 dBm from the 50 ohm source through C_C = 100 pF into the mixer model, and the third-order products rose 2.99 dB to 3.16 dB per dB. The runs are `make linearity` on 2026-12-22 (`signoff sim tools/guava_front-plots.toml twotone --corner C`, extracted), recorded in doc/plots/linearity.md. They are a record outside CI.
+The transistor two-tone run gives the input intercepts below. Two tones of equal available power at 1.00 GHz and 1.02 GHz were applied at -30 dBm and -25 dBm from the 50 ohm source through C_C = 100 pF into the mixer model, and the third-order products rose 3.00 dB to 3.18 dB per dB. The runs are `make linearity` on 2026-12-22 (`signoff sim tools/guava_front-plots.toml twotone --corner C`, extracted), recorded in doc/plots/linearity.md. They are a record outside CI.
 
 The model's IIP3 is printed at every corner by the model bench from a two-tone run of the model at 1 GHz (section 4). The model carries a square and a cubic term for each stage from its static transfer curve, the curvature of the input current at RF_IN with the board capacitor, M2's current as a function of both its gate and RF_OUT, and the curvature of the rest of the output node. M2's drain swings about four times its gate in antiphase and sits only 0.14 V above saturation at slow_hot, so its cross terms with RF_OUT are the largest difference between the corners (doc/notes, model IIP3 at the slow, hot corner). The transistor figure is the one to plan a receiver with.
 
@@ -136,9 +136,9 @@ The table gives both figures at each corner.
 
 | parameter | limit | typ | slow_hot | slow_cold | fast_cold | fast_hot | source |
 |---|---|---|---|---|---|---|---|
-| IIP3 at 1 GHz, transistor two-tone (dBm) | | -1.03 | -3.90 | -3.39 | 1.02 | 0.24 | extracted |
-| IIP3 at 1 GHz, model, stretch (dBm) | >= -5 | -0.87 | -3.11 | -3.31 | 0.12 | 0.10 | model |
-| model less transistors (dB) | | 0.16 | 0.79 | 0.08 | -0.90 | -0.14 | |
+| IIP3 at 1 GHz, transistor two-tone (dBm) | | -1.33 | -4.26 | -3.66 | 0.63 | -0.43 | extracted |
+| IIP3 at 1 GHz, model, stretch (dBm) | >= -5 | -0.95 | -3.37 | -3.43 | -0.10 | -0.41 | model |
+| model less transistors (dB) | | 0.38 | 0.89 | 0.23 | -0.73 | 0.02 | |
 
 ## 8 Real-number model
 
@@ -152,16 +152,16 @@ The model bench takes every parameter from transistor runs of the same corner on
 
 | parameter | limit | typ | slow_hot | slow_cold | fast_cold | fast_hot | source |
 |---|---|---|---|---|---|---|---|
-| gain at 1 GHz, transistors (dB) | | 12.76 | 12.43 | 12.95 | 12.55 | 12.06 | extracted |
-| gain at 1 GHz, model (dB) | >= 12 | 12.77 | 12.44 | 12.94 | 12.53 | 12.07 | model |
-| model against transistors at 1 GHz (dB) | <= 0.5 | 0.005 | 0.008 | 0.008 | 0.016 | 0.010 | model and extracted |
-| model against transistors at 0.3 GHz (dB) | <= 0.5 | 0.087 | 0.081 | 0.090 | 0.096 | 0.080 | model and extracted |
-| model against transistors at 2.5 GHz (dB) | <= 0.5 | 0.208 | 0.121 | 0.052 | 0.194 | 0.288 | model and extracted |
-| gain with SETTLE high, transistors (dB) | | 10.81 | 10.99 | 11.57 | 9.84 | 9.23 | extracted |
-| gain with SETTLE high, model (dB) | | 10.85 | 11.02 | 11.59 | 9.91 | 9.31 | model |
+| gain at 1 GHz, transistors (dB) | | 13.09 | 12.65 | 13.24 | 12.92 | 12.26 | extracted |
+| gain at 1 GHz, model (dB) | >= 12 | 13.09 | 12.66 | 13.24 | 12.91 | 12.27 | model |
+| model against transistors at 1 GHz (dB) | <= 0.5 | 0.007 | 0.009 | 0.007 | 0.013 | 0.011 | model and extracted |
+| model against transistors at 0.3 GHz (dB) | <= 0.5 | 0.091 | 0.086 | 0.094 | 0.098 | 0.082 | model and extracted |
+| model against transistors at 2.5 GHz (dB) | <= 0.5 | 0.232 | 0.140 | 0.068 | 0.216 | 0.304 | model and extracted |
+| gain with SETTLE high, transistors (dB) | | 10.70 | 10.91 | 11.45 | 9.89 | 9.21 | extracted |
+| gain with SETTLE high, model (dB) | | 10.73 | 10.93 | 11.46 | 9.94 | 9.28 | model |
 | READY after EN, guava_seq around the model (ns) | <= 300 | 220.5 | 220.5 | 220.5 | 220.5 | 220.5 | model |
-| model gain error at READY (dB) | <= 1 | 0.000 | 0.002 | 0.013 | 0.000 | 0.000 | model |
-| model bench CPU (s) | | 84.5 | 80.8 | 121.2 | 84.2 | 75.7 | |
+| model gain error at READY (dB) | <= 1 | 0.000 | 0.004 | 0.020 | 0.000 | 0.000 | model |
+| model bench CPU (s) | | 111.3 | 78.5 | 123.9 | 88.7 | 66.8 | |
 
 An earlier version of the model was built with Verilator 5.046, and its tone testbench printed the same output samples as in Icarus. The present version passes `verilator --lint-only` with every warning on, and has not been built or run in Verilator. Neither run is part of the test.
 
@@ -182,7 +182,7 @@ The setup slack is 15.1 ns at both corners. The block is 110 um by 110 um. The f
 
 ## 10 Layout
 
-lna_core is drawn by a Magic script with the kit's device generators, each stage a cluster with its own passives, placed in signal order and wired locally, and measures about 188 um by 152 um. VDD and VSS run on TopMetal1 straps over the stages with the ports on them. M2 and M3 form one array of 48 and 12 fingers of 4 um in two rows, in common centroid with M3's islands mirrored and dummies at the ends of every row, with G2 and RF_OUT collected on opposite sides and VSS between them. C_A lies against the array's G2 line, and its top plate is fed from M1's source plate on TopMetal1. The follower supply sits in its own n-well with a tap ring, and p+ rings surround M1, the array and the large capacitors. `signoff run signoff/lna_core.toml` gives zero DRC errors and an LVS match, and its row, the rejection over 20 mismatch samples on the extracted core, is met (17.6 dB worst sample against 12 dB). The floorplan, net capacitances and wiring are given in doc/floorplan.md. lna_bias is simulated as its schematic and is not drawn.
+lna_core is drawn by a Magic script with the kit's device generators, each stage a cluster with its own passives, placed in signal order and wired locally, and measures about 188 um by 152 um. VDD and VSS run on TopMetal1 straps over the stages with the ports on them. M2 and M3 form one array of 48 and 12 fingers of 4 um in two rows, in common centroid with M3's islands mirrored and dummies at the ends of every row, with G2 and RF_OUT collected on opposite sides and VSS between them. C_A lies against the array's G2 line, and its top plate is fed from M1's source plate on TopMetal1. The follower supply sits in its own n-well with a tap ring, and p+ rings surround M1, the array and the large capacitors. `signoff run signoff/lna_core.toml` gives zero DRC errors and an LVS match, and its row, the rejection over 20 mismatch samples on the extracted core, is met (17.1 dB worst sample against 12 dB). The floorplan, net capacitances and wiring are given in doc/floorplan.md. lna_bias is simulated as its schematic and is not drawn.
 
 ![lna_core layout](lna_core_layout.png)
 
@@ -190,16 +190,16 @@ The sign-off extracts capacitance only. The wiring bench of the same configurati
 
 | parameter | extraction | typ | slow_hot | slow_cold | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| gain at 1 GHz (dB) | capacitance only | 12.76 | 12.43 | 12.95 | 12.55 | 12.06 |
-| gain at 1 GHz (dB) | with resistance | 12.62 | 12.31 | 12.81 | 12.39 | **11.90** |
-| flatness (dB) | capacitance only | 2.11 | 2.52 | 2.91 | 1.86 | 1.56 |
-| flatness (dB) | with resistance | 2.23 | 2.65 | **3.04** | 1.96 | 1.66 |
-| S11 (dB) | capacitance only | -10.57 | -10.12 | -10.95 | -10.85 | -10.15 |
-| S11 (dB) | with resistance | -11.08 | -10.41 | -11.31 | -11.51 | -10.70 |
-| noise figure (dB) | capacitance only | 3.92 | **4.70** | 3.65 | 3.38 | 4.31 |
-| noise figure (dB) | with resistance | 4.22 | **4.99** | 3.91 | 3.66 | **4.59** |
-| stability factor mu | capacitance only | 1.019 | 1.010 | 1.007 | 1.028 | 1.037 |
-| stability factor mu | with resistance | 1.034 | 1.025 | 1.022 | 1.042 | 1.051 |
+| gain at 1 GHz (dB) | capacitance only | 13.09 | 12.65 | 13.24 | 12.92 | 12.26 |
+| gain at 1 GHz (dB) | with resistance | 12.92 | 12.51 | 13.09 | 12.74 | 12.08 |
+| flatness (dB) | capacitance only | 2.12 | 2.50 | 2.95 | 1.88 | 1.56 |
+| flatness (dB) | with resistance | 2.25 | 2.63 | **3.09** | 1.99 | 1.65 |
+| S11 (dB) | capacitance only | -10.51 | -10.08 | -10.96 | -10.78 | -10.09 |
+| S11 (dB) | with resistance | -11.03 | -10.39 | -11.31 | -11.43 | -10.64 |
+| noise figure (dB) | capacitance only | 3.81 | **4.58** | 3.57 | 3.26 | 4.24 |
+| noise figure (dB) | with resistance | 4.10 | **4.87** | 3.82 | 3.53 | 4.49 |
+| stability factor mu | capacitance only | 1.019 | 1.010 | 1.008 | 1.028 | 1.038 |
+| stability factor mu | with resistance | 1.034 | 1.026 | 1.023 | 1.043 | 1.052 |
 
 ## 11 Open items
 
@@ -207,15 +207,15 @@ The items below are not met. Each stands in signoff/pending with its reason.
 
 | item | figure | limit | reason |
 |---|---|---|---|
-| noise figure at slow_hot | 4.70 dB | <= 4.5 dB | trades against S11 at the same corner, ten recorded attempts in doc/notes (input match against noise) |
-| noise figure at typ, stretch | 3.92 dB | <= 3.5 dB | same cause |
-| noise figure at the hot, low-supply crossings with bcs passives | 4.97 dB and 4.60 dB | <= 4.5 dB | the noise figure follows R_B's absolute value, which the bcs resistors lower, and no change was made for the crossings |
-| gain at the same crossings | 11.32 dB and 11.41 dB | >= 12 dB | the reference's mirror line is in triode at 1.08 V, so the stage currents rise only 9% to 12% while the bcs resistors fall 18%, and the g_m R products of the main path fall; one attempt recorded, not kept (doc/notes, gain at the slow, hot crossing) |
-| S11 at ff, 1.32 V, 85 C, wcs | -9.90 dB | <= -10 dB | recorded, not mended |
-| wiring of M2's sources, the two headers, R_B's return and M4's sources | 0.318, 0.727, 2.24, 8.33 and 3.84 ohm | 0.2, 0.5, 0.5, 2 and 2 ohm | the devices' own strips and resistor heads hold 0.16, 0.58, 1.28, 6.2 and 2.2 ohm of them (doc/floorplan.md, section 4); wider resistors or more fingers are set by the schematic |
+| noise figure at slow_hot | 4.58 dB | <= 4.5 dB | trades against S11 at the same corner, ten recorded attempts in doc/notes (input match against noise) |
+| noise figure at typ, stretch | 3.81 dB | <= 3.5 dB | same cause |
+| noise figure at ss, 1.08 V, 85 C with bcs passives | 4.84 dB | <= 4.5 dB | the noise figure follows R_B's absolute value, which the bcs resistors lower, and no change was made for the crossings |
+| gain at the hot, low-supply crossings with bcs passives | 11.46 dB (ss) and 11.57 dB (ff) | >= 12 dB | the reference's mirror line is in triode at 1.08 V, so the stage currents rise only 9% to 12% while the bcs resistors fall 18%, and the g_m R products of the main path fall; one attempt recorded, not kept (doc/notes, gain at the slow, hot crossing) |
+| S11 at ff, 1.32 V, 85 C, wcs | -9.85 dB | <= -10 dB | recorded, not mended |
+| wiring of M2's sources, the two headers, R_B's return and M4's sources | 0.318, 0.727, 2.24, 8.33 and 3.98 ohm | 0.2, 0.5, 0.5, 2 and 2 ohm | the devices' own strips and resistor heads hold 0.16, 0.58, 1.28, 6.2 and 2.2 ohm of them, the last read with M4's earlier six 4 um fingers (doc/floorplan.md, section 4); wider resistors or more fingers are set by the schematic |
 | DC current against the house rule | 3.09 | <= 1 | the via pads on M5's strips, which the kit's Metal1 rules keep narrow; Metal2 over the strips was tried and did not lower the reading (doc/notes, via pads on the device strips) |
-| benches with resistance extracted | NF 0.26 dB to 0.30 dB above the capacitance-only figure; gain at fast_hot, flatness at slow_cold and NF at fast_hot lost | NF within 0.15 dB, and every row met with capacitance only also met | about 5% of the output noise lies in the extracted wire resistors, spread over G2, VSS and P5; three layout passes recorded (doc/notes, wiring noise of the redrawn core with resistance extracted) |
-| power-down operating point | reached through ngspice's transient fallback at slow_cold on the drawn core | converges on its own | the clamps are in place, and the point converges on the schematic and at the six crossings (doc/notes, power-down operating point on the redrawn core) |
+| benches with resistance extracted | NF 0.25 dB to 0.29 dB above the capacitance-only figure; flatness at slow_cold lost | NF within 0.15 dB, and every row met with capacitance only also met | on the layout before the driver change about 5% of the output noise lay in the extracted wire resistors, spread over G2, VSS and P5; three layout passes recorded (doc/notes, wiring noise of the redrawn core with resistance extracted) |
+| power-down operating point | reached through ngspice's transient fallback at slow_cold on the drawn core | converges on its own | the clamps are in place, and the point converges on the schematic and at the twelve crossings (doc/notes, power-down operating point on the redrawn core) |
 | density and coverage rules on the sequencer block | 13 items | none at chip level | a 110 um block cannot meet the chip's fill density alone, so the chip's fill must meet them |
 
 The crossing figures are from the last `make crossings` run (doc/crossings.md, extracted, capacitance only). lna_bias is not drawn.

@@ -80,11 +80,11 @@ The resistance of every budgeted path comes from the project's wiring check, the
 | wiring_vdd_hd | 0.5 | 2.80 | 2.24 | 0.508 to MHD, 1.74 to R_D |
 | wiring_rf_out | 0.5 | 0.415 | 0.415 | |
 | wiring_rb_return | 2 | 9.52 | 8.33 | 6.17 to MFB, 2.16 to the VSS port |
-| wiring_s4 | 2 | 4.31 | 3.84 | 3.84 to R_S4, 2.74 to C_S4 |
+| wiring_s4 | 2 | 4.31 | 3.98 | 3.98 to R_S4, 2.88 to C_S4 |
 | wiring_x | 5 | 9.66 | 4.92 | 4.92 to R_L, 2.20 to C_X |
-| wiring_y | 5 | 5.62 | 4.62 | 4.31 to R_D, 4.62 to C_Y |
+| wiring_y | 5 | 5.62 | 4.59 | 4.29 to R_D, 4.59 to C_Y |
 | wiring_g3 | 5 | 10.9 | 4.91 | |
-| wiring_g4 | 5 | 11.3 | 4.40 | |
+| wiring_g4 | 5 | 11.3 | 3.30 | |
 | wiring_p5 | 5 | 4.88 | 4.88 | |
 | wiring_vb1 | 5 | 7.70 | 4.60 | |
 | wiring_density | 1 | 3.09 | 3.09 | the via pads on M5's strips |
@@ -97,7 +97,7 @@ Nine rows meet their budgets. The five paths that miss have a floor in the devic
 | wiring_vdd_hf | 0.58 | 0.727 | MHF's strips (0.12 on VDD, 0.13 on HF), M3's and M5's HF strips |
 | wiring_vdd_hd | 1.28 | 2.24 | MHD's strips (0.30 on VDD, 0.33 on HD), 23 contacts in R_D's HD head (0.65) |
 | wiring_rb_return | 6.16 | 8.33 | six contacts in R_B's FB head (2.5), MFB's three FB strips (2.1) and four VSS strips (1.6) |
-| wiring_s4 | 2.22 | 3.84 | M4's four source strips (1.6), 23 contacts in R_S4's S4 head (0.65) |
+| wiring_s4 | 2.22 | 3.98 | read with M4's earlier six 4 um fingers: its four source strips (1.6), 23 contacts in R_S4's S4 head (0.65); not read again for eight 3 um fingers |
 
 The floors of vdd_hf, vdd_hd, rb_return and s4 already lie above their budgets, and that of m2_source leaves 0.04 ohm for the wiring. The floors of the second pass (3.4 ohm for rb_return, 0.8 ohm for vdd_hd) counted the strips' contacts alone and left out the strips' own resistance up to their pads. They fall only with pads along the whole of each strip or two contact columns, at the capacitance of section 5, or with wider resistors and more fingers, which the schematic sets. The kit allows one row of contacts in an rppd head (Rppd.c).
 
@@ -111,16 +111,16 @@ The generators draw each source and drain strip on Metal1 0.26 um wide. A strip 
 |---|---|---|---|---|
 | M1 | 1.16 | 16 | 0.15 | 0.142 |
 | MFB | 1.16 | 6 | 0.39 | 0.382 |
-| M4 | 1.56 | 6 | 0.52 | 0.500 (drains), 0.497 (sources) |
-| MHD | 1.56 | 32 | 0.10 | |
+| M4 | 2.29 | 8 | 0.57 | 0.549 (drains), 0.545 (sources) |
+| MHD | 2.29 | 32 | 0.14 | |
 | M2 | 9.10 | 48 | 0.38 | 0.368 (sources) |
 | M3 | 1.97 | 12 | 0.33 | |
 | M5 | 7.62 | 24 | 0.64 | 0.619 (drains), 0.616 (sources) |
 | MHF | 9.59 | 96 | 0.20 | |
 
-The strips themselves lie inside the device cells, outside the house rule. The check reads each strip's current on the Via1 and Via2 pads that the layout script draws over it in the top cell, 0.21 um of Metal1 and 0.2 um to 0.29 um of Metal2, so every strip above 0.21 mA exceeds the rule there. These pads give the whole density figure of 3.09 (M5's drains, 2.93 on its sources), with M4 at 2.38, M2 at 1.84 and MFB at 1.82. The kit's M1.e rule keeps a pad on the 0.51 um strip pitch of a 4 um finger to 0.32 um. Metal2 along M5's strips, drawn by the generator, was tried and did not lower the figure (3.10), because the check still reads the Metal2 around the top cell's Via2 columns, while it added 14 fF to RF_OUT and to HF (doc/notes, via pads on the device strips). Two contact columns on each strip would allow pads that carry 0.66 mA at the cost of more diffusion on RF_OUT, HF and the array's nets, and were not tried.
+The strips themselves lie inside the device cells, outside the house rule. The check reads each strip's current on the Via1 and Via2 pads that the layout script draws over it in the top cell, 0.21 um of Metal1 and 0.2 um to 0.29 um of Metal2, so every strip above 0.21 mA exceeds the rule there. These pads give the whole density figure of 3.09 (M5's drains, 2.93 on its sources), with M4 at 2.61, M2 at 1.84 and MFB at 1.80. The kit's M1.e rule keeps a pad on the 0.51 um strip pitch of a 4 um finger to 0.32 um. Metal2 along M5's strips, drawn by the generator, was tried and did not lower the figure (3.10), because the check still reads the Metal2 around the top cell's Via2 columns, while it added 14 fF to RF_OUT and to HF (doc/notes, via pads on the device strips). Two contact columns on each strip would allow pads that carry 0.66 mA at the cost of more diffusion on RF_OUT, HF and the array's nets, and were not tried.
 
-The other worst places of this run's log above the rule are X (1.58, on the Via2 of R_L's X pad, where the check reads the head's contacts as cuts), HD (1.2, on the Metal1 of R_D's HD head) and VDD (1.14, two TopVia1 cuts at R_L's VDD head, which a wider stack beside them did not change). The first two come from the extra Via1 rows of the heads (doc/notes, head contacts read as via cuts). The second pass also listed the RF_OUT sheet between the array and M5 (1.50), R_S4's pads (1.49), the RF_OUT plate over M5 (1.09) and the array's HF lanes (1.06). They were not redrawn, and they were not listed again in this pass.
+The other worst places of this run's log above the rule are X (1.56, on the Via2 of R_L's X pad, where the check reads the head's contacts as cuts), HD (1.76, on the Metal1 of R_D's HD head) and VDD (1.12, two TopVia1 cuts at R_L's VDD head, which a wider stack beside them did not change). The first two come from the extra Via1 rows of the heads (doc/notes, head contacts read as via cuts). The second pass also listed the RF_OUT sheet between the array and M5 (1.50), R_S4's pads (1.49), the RF_OUT plate over M5 (1.09) and the array's HF lanes (1.06). They were not redrawn, and they were not listed again in this pass.
 
 ## 6 Main nets
 
@@ -132,10 +132,10 @@ The capacitances below are the sums of every capacitor on each net in the extrac
 | G2 | 96.0 | 61.8 | 95.4 |
 | RF_OUT | 99.0 | 41.3 | 98.2 |
 | X | 32.8 | 10.0 | 28.4 |
-| Y | 25.9 | 8.2 | 24.8 |
+| Y | 26.5 | 8.2 | 24.8 |
 | G3 | 49.9 | 24.1 | 42.1 |
-| G4 | 24.6 | 8.8 | 22.9 |
-| S4 | 25.3 | 11.2 | 24.4 |
+| G4 | 25.7 | 9.1 | 22.9 |
+| S4 | 25.9 | 11.1 | 24.4 |
 | HF | 201.2 | 19.0 | 201.1 |
 | HD | 44.7 | 3.6 | 43.4 |
 | P5 | 58.8 | 17.5 | 58.2 |
@@ -149,7 +149,7 @@ The couplings that matter are given next.
 | RF_IN to X | 14.7 | 14.1 | |
 | G2 to RF_IN | 14.3 | 14.3 | |
 | G2 to VBA | 7.7 | 7.7 | |
-| S4 to Y | 8.1 | 8.0 | |
+| S4 to Y | 8.3 | 8.0 | |
 | RF_OUT to HF | 43.4 | 43.4 | |
 | G2 to G3 | 2.16 | | |
 | G3 to RF_OUT | 4.49 | | |
@@ -168,25 +168,25 @@ A device of the core is added to the schematic and then drawn in layout/lna_core
 
 ## 8 Sign-off
 
-DRC, LVS and the extraction come from `signoff run signoff/lna_core.toml --only drc,lvs,pex -j 2` on this layout and the fault from `signoff run signoff/lna_core.toml --only faults -j 2`, both on 2026-12-22. The rows nc_extracted and nc_crossing of signoff/lna_core.toml were not run on this layout. The rejection over mismatch at typ comes from the capacitance-only run of `make rc-record` (doc/rc-extracted.md, section 5).
+DRC, LVS, the extraction, the fault and the rows of signoff/lna_core.toml come from `signoff run signoff/lna_core.toml` on this layout (2026-12-22). The rejection over mismatch at typ is that run's nc_extracted row, and the capacitance-only run of `make rc-record` gives the same samples (doc/rc-extracted.md, section 5). The wiring capacitance total was read on the third pass.
 
 | check | result |
 |---|---|
 | DRC, kit KLayout deck | no violation (antennas and density not run) |
 | LVS, Magic and netgen | match, with CLD and CLB |
-| extraction | 923 fF of wiring capacitance |
-| rejection, 20 mismatch samples at typ, capacitance only | worst 17.6 dB, best 27.4 dB (limit at least 12 dB) |
+| extraction | 923 fF of wiring capacitance (third pass) |
+| rejection, 20 mismatch samples at typ, capacitance only | worst 17.1 dB, best 28.4 dB (limit at least 12 dB) |
 | planted fault ca_tab_one_via | caught by wiring_rf_in_m2_gate (3.29 ohm against at most 1.5 ohm) |
 
 The planted layout fault, tests/faults/ca_tab_one_via.patch, draws C_A's top-plate tab by hand with one TopVia1 cut instead of the array of 21 that `mim_tab` draws. The nets stay the same, and a copy of the layout with the patch applied passes DRC and LVS (`signoff run signoff/lna_core.toml --only drc,lvs` in that copy, second pass), so only the wiring check can catch it.
 
-The capacitance-only rows of signoff/guava_front.toml that bound this layout were run with `signoff sim signoff/guava_front.toml ac --corner slow_hot,fast_hot -j 2`, `stab --corner slow_cold` and `ac --corner slow_cold` on this layout and on the layout with only the clamps placed, both on 2026-12-22. The table gives them. Every row is met. S11 gained a little, and the gain, the flatness and mu lost part of their margins.
+The capacitance-only rows of signoff/guava_front.toml that bound this layout were run with `signoff sim signoff/guava_front.toml ac --corner slow_hot,fast_hot -j 2`, `stab --corner slow_cold` and `ac --corner slow_cold` on the third pass with only the clamps placed and with its wiring, both on 2026-12-22, and by `signoff run signoff/guava_front.toml` after the driver change (M4 as eight 3 um fingers drawn 1.2 um further west, and the driver current raised from 1.56 mA to 2.29 mA at typ, doc/notes, gain and noise at typical transistors, 1.08 V, 85 C). The table gives them. Every row is met.
 
-| row | corner | clamps placed (second-pass wiring) | this layout | limit |
-|---|---|---|---|---|
-| S11 (dB) | slow_hot | -10.099 | -10.117 | at most -10 |
-| gain at 1 GHz (dB) | fast_hot | 12.122 | 12.064 | at least 12 |
-| flatness (dB) | slow_cold | 2.862 | 2.910 | at most 3 |
-| mu | slow_cold | 1.0074 | 1.0072 | at least 1 |
+| row | corner | clamps placed (second-pass wiring) | third pass | driver change (this layout) | limit |
+|---|---|---|---|---|---|
+| S11 (dB) | slow_hot | -10.099 | -10.117 | -10.081 | at most -10 |
+| gain at 1 GHz (dB) | fast_hot | 12.122 | 12.064 | 12.261 | at least 12 |
+| flatness (dB) | slow_cold | 2.862 | 2.910 | 2.951 | at most 3 |
+| mu | slow_cold | 1.0074 | 1.0072 | 1.0082 | at least 1 |
 
-Of the 0.058 dB of gain lost at fast_hot, 0.041 dB came from the G3 wiring, measured before X was redrawn on a copy with G3 drawn as in the second pass (12.111 dB against 12.070 dB). The power-down rows were run once on this layout. `signoff sim signoff/guava_front.toml pdown --corner fast_hot` gives 0.722 uA (at most 2 uA). `signoff sim signoff/guava_front.toml startup_en --corner slow_cold` gives 76.9 ns (at most 200 ns), but its power-down operating point is reached through ngspice's transient fallback (doc/notes, power-down operating point on the redrawn core). The record with both extractions is doc/rc-extracted.md (`make rc-record`, 2026-12-22, this layout). With resistance, NF lies 0.256 dB to 0.300 dB above the capacitance-only figure (0.269 dB to 0.324 dB in the second pass) and the gain 0.128 dB to 0.167 dB below it (0.114 dB to 0.149 dB). The gain at fast_hot (11.90 dB), the flatness at slow_cold (3.044 dB) and NF at fast_hot (4.589 dB) are still lost with resistance, and the rejection without mismatch is 21.3 dB or more with resistance.
+Of the 0.058 dB of gain lost at fast_hot, 0.041 dB came from the G3 wiring, measured before X was redrawn on a copy with G3 drawn as in the second pass (12.111 dB against 12.070 dB). On this layout `signoff run signoff/guava_front.toml` gives 0.719 uA of power-down current at fast_hot (at most 2 uA) and 82.1 ns for startup_en at slow_cold (at most 200 ns), but its power-down operating point is reached through ngspice's transient fallback (doc/notes, power-down operating point on the redrawn core). The record with both extractions is doc/rc-extracted.md (`make rc-record`, 2026-12-22, this layout). With resistance, NF lies 0.252 dB to 0.294 dB above the capacitance-only figure (0.256 dB to 0.300 dB on the third pass) and the gain 0.144 dB to 0.188 dB below it (0.128 dB to 0.167 dB). The flatness at slow_cold (3.088 dB) is lost with resistance, and the rejection without mismatch is 20.9 dB or more with resistance.

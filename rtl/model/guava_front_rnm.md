@@ -106,24 +106,24 @@ The bench prints gain_db (model), gain_tr_db (transistors), gain_error_db and ii
 
 ## 6 Figures
 
-The figures below come from `signoff sim signoff/guava_front.toml model --corner C --samples 0 --out build/model_C`, one run at each corner on 2026-12-22, one at a time beside the model tests, with the extracted core (capacitance only) under the bias schematic. They are model figures against transistor figures of the same run. CPU is the bench's own figure (ngspice and Icarus together).
+The figures below come from the model bench runs of `signoff run signoff/guava_front.toml` on 2026-12-22, one at each corner beside the other benches, with the extracted core (capacitance only) under the bias schematic. They are model figures against transistor figures of the same run. CPU is the bench's own figure (ngspice and Icarus together).
 
 | corner | gain, transistors (dB) | gain, model (dB) | gain_error_db | gain_error_low_db (0.3 GHz) | gain_error_high_db (2.5 GHz) | gain_settle_error_db | CPU (s) |
 |---|---|---|---|---|---|---|---|
-| typ | 12.83 | 12.83 | 0.002 | 0.086 | 0.210 | 0.045 | 102.2 |
-| slow_hot | 12.49 | 12.49 | 0.006 | 0.080 | 0.123 | 0.026 | 98.4 |
-| slow_cold | 13.01 | 13.00 | 0.010 | 0.089 | 0.057 | 0.016 | 118.2 |
-| fast_cold | 12.61 | 12.59 | 0.017 | 0.095 | 0.197 | 0.065 | 113.9 |
-| fast_hot | 12.13 | 12.14 | 0.008 | 0.079 | 0.285 | 0.078 | 96.2 |
+| typ | 13.09 | 13.09 | 0.007 | 0.091 | 0.232 | 0.036 | 111.3 |
+| slow_hot | 12.65 | 12.66 | 0.009 | 0.086 | 0.140 | 0.020 | 78.5 |
+| slow_cold | 13.24 | 13.24 | 0.007 | 0.094 | 0.068 | 0.005 | 123.9 |
+| fast_cold | 12.92 | 12.91 | 0.013 | 0.098 | 0.216 | 0.056 | 88.7 |
+| fast_hot | 12.26 | 12.27 | 0.011 | 0.082 | 0.304 | 0.073 | 66.8 |
 
 The next table gives the model's IIP3 beside the transistor two-tone record (doc/plots/linearity.md, `make linearity` on the same day), and the wake-up and READY figures of the same runs. wake_ns equals the transistors' start-up time (T_WAKE) within 0.01 ns at every corner, and READY rises 220.5 ns after EN at every corner.
 
 | corner | iip3_dbm, model | IIP3, transistors (dBm) | model less transistors (dB) | wake_ns, model | ready_gain_error_db |
 |---|---|---|---|---|---|
-| typ | -0.99 | -1.14 | 0.15 | 40.02 | 0.000 |
-| slow_hot | -3.18 | -3.97 | 0.79 | 61.51 | 0.003 |
-| slow_cold | -3.41 | -3.49 | 0.08 | 77.12 | 0.013 |
-| fast_cold | -0.04 | 0.88 | -0.92 | 26.10 | 0.000 |
-| fast_hot | -0.02 | 0.13 | -0.15 | 27.51 | 0.000 |
+| typ | -0.95 | -1.33 | 0.38 | 41.39 | 0.000 |
+| slow_hot | -3.37 | -4.26 | 0.89 | 64.54 | 0.004 |
+| slow_cold | -3.43 | -3.66 | 0.23 | 82.10 | 0.020 |
+| fast_cold | -0.10 | 0.63 | -0.73 | 26.32 | 0.000 |
+| fast_hot | -0.41 | -0.43 | 0.02 | 29.40 | 0.000 |
 
-The third-order products rise 2.994 to 3.000 dB per dB of input at every corner. The model's IIP3 is within 1 dB of the transistors at every corner, 0.79 dB above them at slow_hot and 0.92 dB below at fast_cold (the note Model IIP3 at the slow, hot corner).
+The third-order products rise 2.994 to 3.003 dB per dB of input at every corner. The model's IIP3 is within 1 dB of the transistors at every corner, 0.89 dB above them at slow_hot and 0.73 dB below at fast_cold (the note Model IIP3 at the slow, hot corner).
