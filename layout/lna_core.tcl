@@ -677,7 +677,8 @@ vias 4 $lane_x1 $tab_y $lane_x2 [expr {$tab_y + 3.4}]
 
 # M4: S4 on its north band, Y on its south band, G4 from C_X's plate. Its
 # fingers are shorter than the array's, with the top edge at the array
-# finger's, so that eight strips share its current.
+# finger's, so that eight strips share its current. The bands split 1.55 um
+# above its bottom, where Y's band keeps the via row that its budget needs.
 set m4_unit [expr {[size M4 w] / [fingers M4]}]
 set m4_y0   [expr {$n_y + $unit - $m4_unit}]
 set s4_y1   [expr {$m4_y0 + 1.55}]
