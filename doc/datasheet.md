@@ -210,7 +210,7 @@ The items below are not met. Each stands in signoff/pending with its reason.
 | noise figure at slow_hot | 4.58 dB | <= 4.5 dB | trades against S11 at the same corner, ten recorded attempts in doc/notes (input match against noise) |
 | noise figure at typ, stretch | 3.81 dB | <= 3.5 dB | same cause |
 | noise figure at ss, 1.08 V, 85 C with bcs passives | 4.84 dB | <= 4.5 dB | the noise figure follows R_B's absolute value, which the bcs resistors lower, and no change was made for the crossings |
-| gain at the hot, low-supply crossings with bcs passives | 11.46 dB (ss) and 11.57 dB (ff) | >= 12 dB | the reference's mirror line is in triode at 1.08 V, so the stage currents rise only 9% to 12% while the bcs resistors fall 18%, and the g_m R products of the main path fall; one attempt recorded, not kept (doc/notes, gain at the slow, hot crossing) |
+| gain at the hot, low-supply crossings with bcs passives | 11.46 dB (ss) and 11.57 dB (ff) | >= 12 dB | the reference's mirror line is in triode at 1.08 V, so with the earlier bias the stage currents rose only 9% to 12% while the bcs resistors fall 18%, and the g_m R products of the main path fall; one attempt recorded, not kept (doc/notes, gain at the slow, hot crossing); the driver change raised them from 11.32 dB and 11.41 dB (doc/notes, gain and noise at typical transistors, 1.08 V, 85 C) |
 | S11 at ff, 1.32 V, 85 C, wcs | -9.85 dB | <= -10 dB | recorded, not mended |
 | wiring of M2's sources, the two headers, R_B's return and M4's sources | 0.318, 0.727, 2.24, 8.33 and 3.98 ohm | 0.2, 0.5, 0.5, 2 and 2 ohm | the devices' own strips and resistor heads hold 0.16, 0.58, 1.28, 6.2 and 2.2 ohm of them, the last read with M4's earlier six 4 um fingers (doc/floorplan.md, section 4); wider resistors or more fingers are set by the schematic |
 | DC current against the house rule | 3.09 | <= 1 | the via pads on M5's strips, which the kit's Metal1 rules keep narrow; Metal2 over the strips was tried and did not lower the reading (doc/notes, via pads on the device strips) |

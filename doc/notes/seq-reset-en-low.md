@@ -6,7 +6,7 @@ Every flop of guava_seq is cleared (settle is set) asynchronously while en & rst
 
 ## 2 Failure
 
-With en low from its declaration (the powered-down state in which a chip starts), rst_n high at time zero and pulled low at 2 ns, and the clock stopped, ready and settle were unknown 1 ns after rst_n fell and stayed unknown until the first rising clock edge. With en already low, the fall of rst_n is no edge of the clear. The clear was a continuous assignment, and Icarus 13 settled it to 0 at time zero before the flops' always blocks waited on it. The 18 reset cases all started with en and rst_n high and dropped them together at 1 ns, so none asserted reset while en was already low.
+With en low from its declaration (the powered-down state in which a chip starts), rst_n high at time zero and pulled low at 2 ns, and the clock stopped, ready and settle were unknown 1 ns after rst_n fell and stayed unknown until the first rising clock edge. With en already low, the fall of rst_n is no edge of the clear. The clear was a continuous assignment, and in Icarus 13 the flops saw no fall of it at time zero, so they were never cleared. The 18 reset cases all started with en and rst_n high and dropped them together at 1 ns, so none asserted reset while en was already low.
 
 Twelve cases were added with en (0 or unknown) and rst_n (high and falling at 2 ns, or low) set by their declarations, with the clock running, stopped or unknown. On the RTL with the continuous assignment they gave 284 unknown output bits: 4 with the clock running and 16 with it stopped or unknown in each of the six cases with en low, and 4, 104 and 104 with en unknown and rst_n low from its declaration, where the counter stays unknown after release. With en unknown and rst_n falling at 2 ns the clear falls from x to 0, which is an edge, and those three cases passed.
 
