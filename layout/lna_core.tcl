@@ -368,7 +368,10 @@ set m1_y1 [dict get $m1 y1]
 set m1_y2 [dict get $m1 y2]
 set plate_x1 [expr {[lindex $m1_strips 0] - 0.145}]
 set plate_x2 [expr {[lindex $m1_strips end] + 0.145}]
-set plate_y1 [expr {$m1_y1 + 0.14}]
+# The plate's bottom edge stays 0.24 um above VB1's Metal2, which covers M1's
+# gate strap up to 0.075 um below the diffusion: both are wider than 0.39 um
+# along the whole island (M2.e)
+set plate_y1 [expr {$m1_y1 + 0.165}]
 set plate_y2 [expr {$m1_y2 + 0.07}]
 set west_edge -4.0
 
@@ -699,8 +702,11 @@ rect m5 [expr {$m4_x1 + 0.3}] $gate_y [lindex [extent CX] 2] $caps_y
 # bottom plate and down to the VSS strap
 lassign [res RS4 21.5 [expr {$n_y + 1.8}] 0 1.0] rs4_x rs4_low - rs4_high rs4_x1 - rs4_x2
 rect m4 $m4_x1 $s4_y1 26.0 [expr {$n_y + $unit - 0.18}]
-rect m3 [expr {$rs4_x1 + 0.1}] [expr {$rs4_low - 0.8}] 26.0 [expr {$rs4_low + 0.99}]
-metals 3 4 [expr {$rs4_x1 + 0.1}] [expr {$n_y + 2.1}] 26.0 [expr {$rs4_low + 0.99}]
+# The S4 link's Metal3 ends 0.24 um short of the VSS head's pad, both wider
+# than 0.39 um along 4.4 um (M3.e)
+set s4_link_y2 [expr {$rs4_high - 0.2 - 0.24}]
+rect m3 [expr {$rs4_x1 + 0.1}] [expr {$rs4_low - 0.8}] 26.0 $s4_link_y2
+metals 3 4 [expr {$rs4_x1 + 0.1}] [expr {$n_y + 2.1}] 26.0 $s4_link_y2
 metals 3 5 26.4 [expr {$rs4_high - 0.2}] [expr {$rs4_x2 - 0.1}] [expr {$rs4_high + 1.8}]
 rect m5 26.4 17.7 29.9 $caps_y
 metals 5 6 26.4 17.7 33.0 21.0
