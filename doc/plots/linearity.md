@@ -35,12 +35,12 @@ benches/twotone.sp drives the enabled macro (EN high, SETTLE low) from a 50 ohm 
 
 ## 3 Runs
 
-The runs were made on 2026-12-22, each corner in its own ngspice process and 2 at a time. The netlists entry is signoff's own line, and lna_core was simulated from its extracted layout (capacitance only).
+The runs were made on 2026-12-24, each corner in its own ngspice process and 2 at a time. The netlists entry is signoff's own line, and lna_core was simulated from its extracted layout (capacitance only).
 
 | corner | command | netlists | CPU time of the two transients (s) | wall time (s) |
 |---|---|---|---|---|
-| typ | `signoff sim tools/guava_front-plots.toml twotone --corner typ -j 1 --out build/plots/linearity/typ` | Schematic of sg13g2_buf_1, lna_bias; runs in build/plots/linearity/typ/spec | 105 and 125 | 235 |
-| slow_hot | `signoff sim tools/guava_front-plots.toml twotone --corner slow_hot -j 1 --out build/plots/linearity/slow_hot` | Schematic of sg13g2_buf_1, lna_bias; runs in build/plots/linearity/slow_hot/spec | 106 and 118 | 229 |
-| slow_cold | `signoff sim tools/guava_front-plots.toml twotone --corner slow_cold -j 1 --out build/plots/linearity/slow_cold` | Schematic of sg13g2_buf_1, lna_bias; runs in build/plots/linearity/slow_cold/spec | 112 and 113 | 232 |
-| fast_cold | `signoff sim tools/guava_front-plots.toml twotone --corner fast_cold -j 1 --out build/plots/linearity/fast_cold` | Schematic of sg13g2_buf_1, lna_bias; runs in build/plots/linearity/fast_cold/spec | 108 and 111 | 225 |
-| fast_hot | `signoff sim tools/guava_front-plots.toml twotone --corner fast_hot -j 1 --out build/plots/linearity/fast_hot` | Schematic of sg13g2_buf_1, lna_bias; runs in build/plots/linearity/fast_hot/spec | 111 and 130 | 246 |
+| typ | `signoff sim tools/guava_front-plots.toml twotone --corner typ -j 1 --out build/plots/linearity/typ` | Schematic of sg13g2_buf_1, lna_bias; runs in build/plots/linearity/typ/spec | 257 and 307 | 575 |
+| slow_hot | `signoff sim tools/guava_front-plots.toml twotone --corner slow_hot -j 1 --out build/plots/linearity/slow_hot` | Schematic of sg13g2_buf_1, lna_bias; runs in build/plots/linearity/slow_hot/spec | 282 and 287 | 584 |
+| slow_cold | `signoff sim tools/guava_front-plots.toml twotone --corner slow_cold -j 1 --out build/plots/linearity/slow_cold` | Schematic of sg13g2_buf_1, lna_bias; runs in build/plots/linearity/slow_cold/spec | 240 and 284 | 537 |
+| fast_cold | `signoff sim tools/guava_front-plots.toml twotone --corner fast_cold -j 1 --out build/plots/linearity/fast_cold` | Schematic of sg13g2_buf_1, lna_bias; runs in build/plots/linearity/fast_cold/spec | 241 and 260 | 512 |
+| fast_hot | `signoff sim tools/guava_front-plots.toml twotone --corner fast_hot -j 1 --out build/plots/linearity/fast_hot` | Schematic of sg13g2_buf_1, lna_bias; runs in build/plots/linearity/fast_hot/spec | 249 and 205 | 467 |

@@ -20,12 +20,12 @@ The run sets were made by these commands, with the bench parameter plot_data = 1
 
 | run set | command | date | exit | netlists | CPU (s) | wall (s) |
 |---|---|---|---|---|---|---|
-| corners | `signoff sim signoff/guava_front.toml ac noise --corner typ,slow_hot,slow_cold,fast_cold,fast_hot --samples 0 --at plot_data=1 -j 2 --out build/plots/runs/corners` | 2026-12-22 | 1 | Schematic of sg13g2_buf_1, lna_bias; runs in build/plots/runs/corners/spec | 57 | 30 |
-| typ | `signoff sim tools/guava_front-plots.toml nc wake_curve --corner typ --samples 0 --at plot_data=1 -j 2 --out build/plots/runs/typ` | 2026-12-22 | 0 | Schematic of sg13g2_buf_1, lna_bias; runs in build/plots/runs/typ/spec | 171 | 165 |
+| corners | `signoff sim signoff/guava_front.toml ac noise --corner typ,slow_hot,slow_cold,fast_cold,fast_hot --samples 0 --at plot_data=1 -j 2 --out build/plots/runs/corners` | 2026-12-24 | 1 | Schematic of sg13g2_buf_1, lna_bias; runs in build/plots/runs/corners/spec | 131 | 71 |
+| typ | `signoff sim tools/guava_front-plots.toml nc wake_curve --corner typ --samples 0 --at plot_data=1 -j 2 --out build/plots/runs/typ` | 2026-12-24 | 0 | Schematic of sg13g2_buf_1, lna_bias; runs in build/plots/runs/typ/spec | 406 | 394 |
 
 These rows were missed in the runs. The curves were written all the same, and a run set with a missed row shows a non-zero exit above. The corner list of a command replaces each row's own, so a row kept to typ (nf_typ) is judged at every corner here.
 
 ```
-row nf, missed on the schematic: 4.57758 dB (at most 4.5) at slow_hot plot_data=1.0; 5 values from 3.2608 to 4.5776, 1 outside
-row nf_typ, missed on the schematic: 4.57758 dB (at most 3.5) at slow_hot plot_data=1.0; 5 values from 3.2608 to 4.5776, 4 outside
+row nf, missed on the schematic: 4.57752 dB (at most 4.5) at slow_hot plot_data=1.0; 5 values from 3.2608 to 4.5775, 1 outside
+row nf_typ, missed on the schematic: 4.57752 dB (at most 3.5) at slow_hot plot_data=1.0; 5 values from 3.2608 to 4.5775, 4 outside
 ```
