@@ -203,7 +203,7 @@ measurements answer, with the run that covers each.
        current). The rejection at 1 GHz is now 16.5 dB or more at the
        twelve crossings on the extracted core. NF at ss (4.84 dB), gain
        (11.46 dB and 11.57 dB) at the two hot, low-supply crossings with bcs
-       passives, and S11 (-9.85 dB) at ff, 1.32 V, 85 C, wcs are not met and
+       passives, and S11 (-9.86 dB) at ff, 1.32 V, 85 C, wcs are not met and
        stand in the pending list.
      - make crossings (doc/crossings.md, extracted core); row nc_crossing
        at the two ff, wcs crossings in the lna_core configuration
@@ -478,3 +478,10 @@ The minor findings of the same review are given below.
    * - at tt, 1.08 V, 85 C the gain (11.95 dB) and NF (4.61 dB) missed
      - driver current raised, M4 as eight fingers; corner held in
        signoff/lna_core.toml (gain_tt_hot_lv, nf_tt_hot_lv)
+   * - two pairs of wide lines, on Metal2 over M1's gate strap and on
+       Metal3 beside R_S4's VSS head, stood 0.215 um and 0.21 um apart,
+       under the 0.24 um of M2.e and M3.e, which the kit's deck does not
+       report where both lines are wide
+     - 0.24 um at both; read with shielding off, no pair under the
+       wide-line space rules on Metal1 to Metal5 (doc/notes, space beside
+       wide Metal2 and Metal3 lines)

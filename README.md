@@ -42,7 +42,7 @@ The sequencer guava_seq is synthesisable SystemVerilog and is placed beside the 
 
 ## 2 Results
 
-The table gives each row of the specification with its value at every corner. lna_core is drawn and extracted, and lna_bias stays schematic, so "extracted" below means the extracted core under the schematic bias. The sign-off extracts capacitance only, and the same benches with resistance extracted as well are given after the table. The figures come from `signoff run signoff/guava_front.toml` and `signoff run signoff/lna_core.toml` on 2026-12-22 with the committed cells and layout, the same runs that `make test` makes. The datasheet, doc/datasheet.md, gives the same figures with the curves.
+The table gives each row of the specification with its value at every corner. lna_core is drawn and extracted, and lna_bias stays schematic, so "extracted" below means the extracted core under the schematic bias. The sign-off extracts capacitance only, and the same benches with resistance extracted as well are given after the table. The figures come from `signoff run signoff/guava_front.toml` and `signoff run signoff/lna_core.toml` on 2026-12-24 with the committed cells and layout, the same runs that `make test` makes. The datasheet, doc/datasheet.md, gives the same figures with the curves.
 
 | row | limit | typ | slow_hot | slow_cold | fast_cold | fast_hot | status |
 |---|---|---|---|---|---|---|---|
@@ -72,12 +72,12 @@ The project's own rows, from the same runs, are met at every corner. With EN ris
 
 The drawn core has its own configuration, signoff/lna_core.toml, of kind analog: DRC and LVS of the layout, the wiring bench, the rejection over 20 mismatch samples at typ on the extracted core (nc_extracted, worst sample 17.1 dB), the rejection at the two crossings of fast transistors with slow passives (nc_crossing, 16.5 dB and 19.5 dB), the gain and noise figure at typical transistors and passives, 1.08 V and 85 C (gain_tt_hot_lv and nf_tt_hot_lv, 12.16 dB and 4.48 dB), and the planted layout fault. lna_core is drawn by stage, each stage a cluster with its own passives and local wiring, with VDD and VSS on TopMetal1 straps over the stages, and measures about 188 um by 152 um (doc/floorplan.md, doc/lna_core_layout.png). The planted layout fault, C_A's top-plate tab on one TopVia1 cut, passes DRC and LVS and is caught by the wiring row wiring_rf_in_m2_gate (3.29 ohm against 1.5 ohm).
 
-The wiring bench (doc/wiring.md) reads each budgeted path from Magic's resistance extraction of the drawn core with the kit's deck, and the worst ratio of DC current to the house rule from an operating point of the same network. The table gives its figures from `signoff run signoff/lna_core.toml` on 2026-12-22, at typ.
+The wiring bench (doc/wiring.md) reads each budgeted path from Magic's resistance extraction of the drawn core with the kit's deck, and the worst ratio of DC current to the house rule from an operating point of the same network. The table gives its figures from `signoff run signoff/lna_core.toml` on 2026-12-24, at typ.
 
 | path | at most (ohm) | drawn core (ohm) | status |
 |---|---|---|---|
-| RF_IN port to M1's sources | 0.5 | 0.390 | met |
-| RF_IN port through C_A to M2's gate contacts | 1.5 | 1.168 | met |
+| RF_IN port to M1's sources | 0.5 | 0.391 | met |
+| RF_IN port through C_A to M2's gate contacts | 1.5 | 1.169 | met |
 | M2's sources to the VSS port | 0.2 | 0.318 | missed, pending |
 | VDD port through MHF to M3 and M5 | 0.5 | 0.727 | missed, pending |
 | VDD port through MHD to R_D | 0.5 | 2.24 | missed, pending |
@@ -89,11 +89,11 @@ The wiring bench (doc/wiring.md) reads each budgeted path from Magic's resistanc
 
 The five paths that miss are held by the devices' own strips and resistor heads, which alone come to 0.16 ohm, 0.58 ohm, 1.28 ohm, 6.2 ohm and 2.2 ohm of them (doc/floorplan.md, section 4, the last read with M4's earlier six 4 um fingers), and the density reading is on the via pads of M5's strips. The first drawn core, with one device row over a channel of 22 tracks, had 52.9 ohm through C_A and 107 ohm in R_B's return.
 
-With resistance extracted as well (`make rc-record`, doc/rc-extracted.md, 2026-12-22), the gain falls by 0.14 dB to 0.19 dB, the NF rises by 0.25 dB to 0.29 dB, the rejection without mismatch stays at 20.9 dB or more, and the worst of 20 mismatch samples at typ is 18.0 dB. The flatness at slow_cold (3.09 dB) then misses, and the NF target of 0.15 dB is missed. On the layout before the driver change, about 5% of the output noise at typ lay in the extracted wire resistors (doc/notes, wiring noise of the redrawn core with resistance extracted). These figures stand in the pending list. The first drawn core had given NF 5.8 dB to 7.6 dB and gain 10.9 dB to 11.7 dB on the same record.
+With resistance extracted as well (`make rc-record`, doc/rc-extracted.md, 2026-12-24), the gain falls by 0.14 dB to 0.19 dB, the NF rises by 0.25 dB to 0.29 dB, the rejection without mismatch stays at 20.8 dB or more, and the worst of 20 mismatch samples at typ is 18.0 dB. The flatness at slow_cold (3.09 dB) then misses, and the NF target of 0.15 dB is missed. On the layout before the driver change, about 5% of the output noise at typ lay in the extracted wire resistors (doc/notes, wiring noise of the redrawn core with resistance extracted). These figures stand in the pending list. The first drawn core had given NF 5.8 dB to 7.6 dB and gain 10.9 dB to 11.7 dB on the same record.
 
 The noise cancellation is shown by the nc bench. Without mismatch, a current across the common-gate channel reaches the output 25.9 dB weaker at typ than the same current injected into RF_IN at 1 GHz (20.0 dB to 32.6 dB over the five corners, extracted, `make rc-record`), and 12.7 dB to 18.0 dB weaker at 2.5 GHz.
 
-The short benches were also run once at twelve crossings of the specification's ranges that the five corners miss (`make crossings`, doc/crossings.md, extracted, capacitance only): slow and fast transistors against the other passives, slow and cold at high supply, fast and hot and fast and cold at low supply, slow and hot at high supply, and typical transistors and passives at each end of the supply and temperature ranges. The rejection stays at 16.5 dB or more there. The gain at the hot, low-supply crossings with fast passives (11.46 dB at ss and 11.57 dB at ff), the noise figure at ss there (4.84 dB), and S11 (-9.85 dB) at ff, 1.32 V, 85 C with slow passives miss the specification's limits and stand in the pending list. Typical transistors and passives at 1.08 V and 85 C give 12.16 dB and 4.48 dB, and that corner is held in signoff/lna_core.toml.
+The short benches were also run once at twelve crossings of the specification's ranges that the five corners miss (`make crossings`, doc/crossings.md, extracted, capacitance only): slow and fast transistors against the other passives, slow and cold at high supply, fast and hot and fast and cold at low supply, slow and hot at high supply, and typical transistors and passives at each end of the supply and temperature ranges. The rejection stays at 16.5 dB or more there. The gain at the hot, low-supply crossings with fast passives (11.46 dB at ss and 11.57 dB at ff), the noise figure at ss there (4.84 dB), and S11 (-9.86 dB) at ff, 1.32 V, 85 C with slow passives miss the specification's limits and stand in the pending list. Typical transistors and passives at 1.08 V and 85 C give 12.16 dB and 4.48 dB, and that corner is held in signoff/lna_core.toml.
 
 The real-number model guava_front_rnm takes its parameters from transistor runs of the extracted core at each corner and agrees with the transistor gain at 1 GHz within 0.013 dB. It wakes on its own with a quiet input at the corner's transistor wake-up time, and its couplings block DC as the circuit's capacitors do. Its IIP3 (-3.43 dBm to -0.10 dBm) comes from the square and cubic terms of each stage's curve, the curvature of the input current, M2's current as a function of its gate and RF_OUT, and the output's own curvature. It lies within 1 dB of the transistor two-tone record at every corner (-4.26 dBm to 0.63 dBm, `make linearity`, doc/plots/linearity.md), 0.89 dB above it at slow_hot and 0.73 dB below it at fast_cold, and the transistor figure is the one to plan with. The planted driver-load slip (R_D 2.45 um long instead of 3.45 um) fails the gain row on the transistors and the model's gain row model_gain_1ghz.
 
@@ -102,6 +102,8 @@ The sequencer's self-checking bench counts its checks by events: every EN and rs
 With EN low, every node of lna_core and lna_bias has a DC path to a rail through small clamps (CLD, CLB, MZO, MZD, MZB), and the power-down current at fast_hot is 0.72 uA. The startup_en bench runs without a shunt. Its power-down operating point converges on its own on the schematic and at the twelve crossings, but at slow_cold on the drawn core ngspice still reaches it through its transient fallback, which stands in the pending list.
 
 Every open item, with its reason, is listed in `signoff/pending`.
+
+Known issues, for what the sign-off command does not show: none is missed now. The kit's KLayout deck, which the sign-off runs for DRC, writes the wide-line space rules (M1.e, M2.e to M5.e: 0.22 um and 0.24 um beside a line wider than 0.3 um and 0.39 um over a run of more than 1.0 um; M1.f, M2.f to M5.f: 0.6 um beside a line wider than 10 um over more than 10 um) as a shielded separation of the metal against its own wide part, and that form does not report a pair in which both lines are wide. On build/layout/lna_core.gds the same separation with shielding off, run in KLayout's Python on 2026-12-24 outside CI, finds no pair under these rules on Metal1 to Metal5 (doc/notes, space beside wide Metal2 and Metal3 lines). A change to the layout needs that reading again.
 
 ## 3 Tools
 

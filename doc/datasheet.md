@@ -65,7 +65,7 @@ The corners are typ (tt, 1.20 V, 27 C), slow_hot (ss, 1.08 V, 85 C), slow_cold (
 
 ## 4 Electrical characteristics
 
-The table gives the specification's signal-path and model rows at the five corners, and section 5 gives its power-down and wake-up rows. The figures come from `signoff run signoff/guava_front.toml` on 2026-12-22 with the committed cells and layout, the run that `make test` makes, and are extracted unless marked. S11 is taken at the source side of C_C, looking into the board capacitor and the macro. Section 10 gives the same benches with resistance extracted as well.
+The table gives the specification's signal-path and model rows at the five corners, and section 5 gives its power-down and wake-up rows. The figures come from `signoff run signoff/guava_front.toml` on 2026-12-24 with the committed cells and layout, the run that `make test` makes, and are extracted unless marked. S11 is taken at the source side of C_C, looking into the board capacitor and the macro. Section 10 gives the same benches with resistance extracted as well.
 
 | parameter | limit | typ | slow_hot | slow_cold | fast_cold | fast_hot | source |
 |---|---|---|---|---|---|---|---|
@@ -79,9 +79,9 @@ The table gives the specification's signal-path and model rows at the five corne
 | model gain against the transistors at 1 GHz (dB) | <= 0.5 | 0.007 | 0.009 | 0.007 | 0.013 | 0.011 | model and extracted |
 | model IIP3 at 1 GHz, stretch (dBm) | >= -5 | -0.95 | -3.37 | -3.43 | -0.10 | -0.41 | model |
 
-Figures in bold miss the specification's limit and stand in the list of open items (section 11). At typical transistors and passives with 1.08 V and 85 C, a corner that `signoff run signoff/lna_core.toml` holds to the gain and noise limits, the gain is 12.16 dB, the noise figure 4.48 dB and S11 -10.04 dB (extracted, 2026-12-22). The noise figure at slow_hot peaks at 2.5 GHz. It trades against S11 at the same corner through the input resistance and M2's gate capacitance, which holds two thirds of the input capacitance.
+Figures in bold miss the specification's limit and stand in the list of open items (section 11). At typical transistors and passives with 1.08 V and 85 C, a corner that `signoff run signoff/lna_core.toml` holds to the gain and noise limits, the gain is 12.16 dB, the noise figure 4.48 dB and S11 -10.04 dB (extracted, 2026-12-24). The noise figure at slow_hot peaks at 2.5 GHz. It trades against S11 at the same corner through the input resistance and M2's gate capacitance, which holds two thirds of the input capacitance.
 
-The gain, S11 and noise figure against frequency at the five corners are drawn below. They were made by `make plots` on 2026-12-22 from `signoff sim signoff/guava_front.toml ac noise --corner typ,slow_hot,slow_cold,fast_cold,fast_hot --samples 0 --at plot_data=1` (extracted), as recorded in doc/plots/runs.md.
+The gain, S11 and noise figure against frequency at the five corners are drawn below. They were made by `make plots` on 2026-12-24 from `signoff sim signoff/guava_front.toml ac noise --corner typ,slow_hot,slow_cold,fast_cold,fast_hot --samples 0 --at plot_data=1` (extracted), as recorded in doc/plots/runs.md.
 
 ![Gain against frequency](plots/gain.png)
 
@@ -106,29 +106,29 @@ The table gives the wake-up figures, extracted, from the same runs as section 4.
 
 With EN 0.5 ns after a clock edge, which gives the latest READY, READY rises 239.4 ns after EN at typ. With the largest board capacitor (300 pF) the gain error at READY is at most 0.53 dB (slow_cold). The start-up row times a supply ramp from an all-zero state, and the EN row starts from power-down with the supply up. The second is the one that needs the start-up device, since a supply ramp alone also kicks the reference. Its power-down operating point is reached without a shunt, on the drawn core at slow_cold through ngspice's transient fallback (section 11).
 
-One wake-up at typ is drawn below: EN, SETTLE and READY, the gain at 1 GHz and the supply current. It was made by `make plots` on 2026-12-22 from the wake bench with EN 0.5 ns before a clock edge (extracted). While SETTLE is high the signal already passes at about 11 dB, because each closed switch and its coupling capacitor form a high-pass rather than a held node, and the gain steps to its final value when SETTLE falls, before READY. The model carries this state too (section 8).
+One wake-up at typ is drawn below: EN, SETTLE and READY, the gain at 1 GHz and the supply current. It was made by `make plots` on 2026-12-24 from the wake bench with EN 0.5 ns before a clock edge (extracted). While SETTLE is high the signal already passes at about 11 dB, because each closed switch and its coupling capacitor form a high-pass rather than a held node, and the gain steps to its final value when SETTLE falls, before READY. The model carries this state too (section 8).
 
 ![Wake-up at typ](plots/wake.png)
 
 ## 6 Noise cancellation
 
-The rejection is the ratio, at the output, of the same small current injected into RF_IN and across M1's channel. The table gives it without mismatch at the five corners, from `make rc-record` on 2026-12-22 (doc/rc-extracted.md, capacitance-only part), and over 20 mismatch samples at typ, from `signoff run signoff/lna_core.toml` on 2026-12-22. Both are extracted.
+The rejection is the ratio, at the output, of the same small current injected into RF_IN and across M1's channel. The table gives it without mismatch at the five corners, from `make rc-record` on 2026-12-24 (doc/rc-extracted.md, capacitance-only part), and over 20 mismatch samples at typ, from `signoff run signoff/lna_core.toml` on 2026-12-24. Both are extracted.
 
 | parameter | limit | typ | slow_hot | slow_cold | fast_cold | fast_hot | source |
 |---|---|---|---|---|---|---|---|
 | rejection at 1 GHz, no mismatch (dB) | | 25.9 | 22.7 | 20.0 | 32.6 | 27.3 | extracted |
-| rejection at 1 GHz, no mismatch (dB) | | 27.4 | 23.5 | 20.9 | 31.1 | 25.7 | extracted with resistance |
-| rejection at 2.5 GHz, no mismatch (dB) | | 15.6 | 12.8 | 12.7 | 18.0 | 17.7 | extracted |
+| rejection at 1 GHz, no mismatch (dB) | | 27.4 | 23.5 | 20.8 | 31.1 | 25.7 | extracted with resistance |
+| rejection at 2.5 GHz, no mismatch (dB) | | 15.6 | 12.7 | 12.7 | 18.0 | 17.7 | extracted |
 | rejection at 1 GHz, worst of 20 mismatch samples (dB) | >= 12 | 17.1 | | | | | extracted |
 | rejection at 1 GHz, worst of 20 mismatch samples (dB) | | 18.0 | | | | | extracted with resistance |
 
-At the twelve crossings of the specification's ranges that the five corners miss (section 11), the rejection at 1 GHz stays at 16.5 dB or more (`make crossings`, doc/crossings.md, extracted). The rejection against frequency at typ is drawn below, from `make plots` on 2026-12-22 (nc bench, extracted, no mismatch).
+At the twelve crossings of the specification's ranges that the five corners miss (section 11), the rejection at 1 GHz stays at 16.5 dB or more (`make crossings`, doc/crossings.md, extracted). The rejection against frequency at typ is drawn below, from `make plots` on 2026-12-24 (nc bench, extracted, no mismatch).
 
 ![Rejection against frequency](plots/rejection.png)
 
 ## 7 Linearity
 
-The transistor two-tone run gives the input intercepts below. Two tones of equal available power at 1.00 GHz and 1.02 GHz were applied at -30 dBm and -25 dBm from the 50 ohm source through C_C = 100 pF into the mixer model, and the third-order products rose 3.00 dB to 3.18 dB per dB. The runs are `make linearity` on 2026-12-22 (`signoff sim tools/guava_front-plots.toml twotone --corner C`, extracted), recorded in doc/plots/linearity.md. They are a record outside CI.
+The transistor two-tone run gives the input intercepts below. Two tones of equal available power at 1.00 GHz and 1.02 GHz were applied at -30 dBm and -25 dBm from the 50 ohm source through C_C = 100 pF into the mixer model, and the third-order products rose 3.00 dB to 3.18 dB per dB. The runs are `make linearity` on 2026-12-24 (`signoff sim tools/guava_front-plots.toml twotone --corner C`, extracted), recorded in doc/plots/linearity.md. They are a record outside CI.
 
 The model's IIP3 is printed at every corner by the model bench from a two-tone run of the model at 1 GHz (section 4). The model carries a square and a cubic term for each stage from its static transfer curve, the curvature of the input current at RF_IN with the board capacitor, M2's current as a function of both its gate and RF_OUT, and the curvature of the rest of the output node. M2's drain swings about four times its gate in antiphase and sits only 0.14 V above saturation at slow_hot, so its cross terms with RF_OUT are the largest difference between the corners (doc/notes, model IIP3 at the slow, hot corner). The transistor figure is the one to plan a receiver with.
 
@@ -167,7 +167,7 @@ An earlier version of the model was built with Verilator 5.046, and its tone tes
 
 ## 9 Sequencer
 
-guava_seq (rtl/guava_seq.sv) is a two-flop synchroniser and a saturating counter with registered outputs. Its verification is given below. The figures come from `signoff run signoff/guava_front.toml` on 2026-12-22.
+guava_seq (rtl/guava_seq.sv) is a two-flop synchroniser and a saturating counter with registered outputs. Its verification is given below. The figures come from `signoff run signoff/guava_front.toml` on 2026-12-24.
 
 | check | figure | limit | result |
 |---|---|---|---|
@@ -182,18 +182,18 @@ The setup slack is 15.1 ns at both corners. The block is 110 um by 110 um. The f
 
 ## 10 Layout
 
-lna_core is drawn by a Magic script with the kit's device generators, each stage a cluster with its own passives, placed in signal order and wired locally, and measures about 188 um by 152 um. VDD and VSS run on TopMetal1 straps over the stages with the ports on them. M2 and M3 form one array of 48 and 12 fingers of 4 um in two rows, in common centroid with M3's islands mirrored and dummies at the ends of every row, with G2 and RF_OUT collected on opposite sides and VSS between them. C_A lies against the array's G2 line, and its top plate is fed from M1's source plate on TopMetal1. The follower supply sits in its own n-well with a tap ring, and p+ rings surround M1, the array and the large capacitors. `signoff run signoff/lna_core.toml` gives zero DRC errors and an LVS match, and its row, the rejection over 20 mismatch samples on the extracted core, is met (17.1 dB worst sample against 12 dB). The floorplan, net capacitances and wiring are given in doc/floorplan.md. lna_bias is simulated as its schematic and is not drawn.
+lna_core is drawn by a Magic script with the kit's device generators, each stage a cluster with its own passives, placed in signal order and wired locally, and measures about 188 um by 152 um. VDD and VSS run on TopMetal1 straps over the stages with the ports on them. M2 and M3 form one array of 48 and 12 fingers of 4 um in two rows, in common centroid with M3's islands mirrored and dummies at the ends of every row, with G2 and RF_OUT collected on opposite sides and VSS between them. C_A lies against the array's G2 line, and its top plate is fed from M1's source plate on TopMetal1. The follower supply sits in its own n-well with a tap ring, and p+ rings surround M1, the array and the large capacitors. `signoff run signoff/lna_core.toml` gives zero DRC errors and an LVS match, and the wide-line space rules, which the kit's deck does not report where both lines are wide, were read apart with shielding off and hold on Metal1 to Metal5; its row, the rejection over 20 mismatch samples on the extracted core, is met (17.1 dB worst sample against 12 dB). The floorplan, net capacitances and wiring are given in doc/floorplan.md. lna_bias is simulated as its schematic and is not drawn.
 
 ![lna_core layout](lna_core_layout.png)
 
-The sign-off extracts capacitance only. The wiring bench of the same configuration reads each budgeted path from Magic's resistance extraction with the kit's deck (doc/wiring.md). Nine of its fourteen path rows are met, among them RF_IN to M1's sources (0.390 ohm) and RF_IN through C_A to M2's gate contacts (1.168 ohm), and the five that miss are held by the devices' own strips and resistor heads (section 11). The table gives the benches with resistance extracted beside the capacitance-only figures, from `make rc-record` on 2026-12-22 (doc/rc-extracted.md).
+The sign-off extracts capacitance only. The wiring bench of the same configuration reads each budgeted path from Magic's resistance extraction with the kit's deck (doc/wiring.md). Nine of its fourteen path rows are met, among them RF_IN to M1's sources (0.391 ohm) and RF_IN through C_A to M2's gate contacts (1.169 ohm), and the five that miss are held by the devices' own strips and resistor heads (section 11). The table gives the benches with resistance extracted beside the capacitance-only figures, from `make rc-record` on 2026-12-24 (doc/rc-extracted.md).
 
 | parameter | extraction | typ | slow_hot | slow_cold | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
 | gain at 1 GHz (dB) | capacitance only | 13.09 | 12.65 | 13.24 | 12.92 | 12.26 |
 | gain at 1 GHz (dB) | with resistance | 12.92 | 12.51 | 13.09 | 12.74 | 12.08 |
 | flatness (dB) | capacitance only | 2.12 | 2.50 | 2.95 | 1.88 | 1.56 |
-| flatness (dB) | with resistance | 2.25 | 2.63 | **3.09** | 1.99 | 1.65 |
+| flatness (dB) | with resistance | 2.25 | 2.63 | **3.09** | 1.98 | 1.65 |
 | S11 (dB) | capacitance only | -10.51 | -10.08 | -10.96 | -10.78 | -10.09 |
 | S11 (dB) | with resistance | -11.03 | -10.39 | -11.31 | -11.43 | -10.64 |
 | noise figure (dB) | capacitance only | 3.81 | **4.58** | 3.57 | 3.26 | 4.24 |
@@ -211,7 +211,7 @@ The items below are not met. Each stands in signoff/pending with its reason.
 | noise figure at typ, stretch | 3.81 dB | <= 3.5 dB | same cause |
 | noise figure at ss, 1.08 V, 85 C with bcs passives | 4.84 dB | <= 4.5 dB | the noise figure follows R_B's absolute value, which the bcs resistors lower, and no change was made for the crossings |
 | gain at the hot, low-supply crossings with bcs passives | 11.46 dB (ss) and 11.57 dB (ff) | >= 12 dB | the reference's mirror line is in triode at 1.08 V, so with the earlier bias the stage currents rose only 9% to 12% while the bcs resistors fall 18%, and the g_m R products of the main path fall; one attempt recorded, not kept (doc/notes, gain at the slow, hot crossing); the driver change raised them from 11.32 dB and 11.41 dB (doc/notes, gain and noise at typical transistors, 1.08 V, 85 C) |
-| S11 at ff, 1.32 V, 85 C, wcs | -9.85 dB | <= -10 dB | recorded, not mended |
+| S11 at ff, 1.32 V, 85 C, wcs | -9.86 dB | <= -10 dB | recorded, not mended |
 | wiring of M2's sources, the two headers, R_B's return and M4's sources | 0.318, 0.727, 2.24, 8.33 and 3.98 ohm | 0.2, 0.5, 0.5, 2 and 2 ohm | the devices' own strips and resistor heads hold 0.16, 0.58, 1.28, 6.2 and 2.2 ohm of them, the last read with M4's earlier six 4 um fingers (doc/floorplan.md, section 4); wider resistors or more fingers are set by the schematic |
 | DC current against the house rule | 3.09 | <= 1 | the via pads on M5's strips, which the kit's Metal1 rules keep narrow; Metal2 over the strips was tried and did not lower the reading (doc/notes, via pads on the device strips) |
 | benches with resistance extracted | NF 0.25 dB to 0.29 dB above the capacitance-only figure; flatness at slow_cold lost | NF within 0.15 dB, and every row met with capacitance only also met | on the layout before the driver change about 5% of the output noise lay in the extracted wire resistors, spread over G2, VSS and P5; three layout passes recorded (doc/notes, wiring noise of the redrawn core with resistance extracted) |

@@ -69,12 +69,12 @@ The table gives how each path of the wiring budget is drawn. The cut counts of t
 
 G3, G4 and P5 reach their switches and resistors on the bias strip's lines with one Via3 and one Via4 at each lane, and VB1 its port on the channel. These bias feeds lie outside the budget (doc/wiring.md, section 2).
 
-The resistance of every budgeted path comes from the project's wiring check, the command bench `wiring` of signoff/lna_core.toml (doc/wiring.md). The figures below come from `signoff sim signoff/lna_core.toml wiring --corner typ` on 2026-12-22 on this layout, beside those of the second pass (the row definitions of doc/wiring.md, with the clamps placed). The parts are the two halves that the check prints for a summed path, or the two ends of a path that takes the larger.
+The resistance of every budgeted path comes from the project's wiring check, the command bench `wiring` of signoff/lna_core.toml (doc/wiring.md). The figures below come from `signoff sim signoff/lna_core.toml wiring --corner typ` on 2026-12-24 on this layout, beside those of the second pass (the row definitions of doc/wiring.md, with the clamps placed). The parts are the two halves that the check prints for a summed path, or the two ends of a path that takes the larger.
 
 | row | budget (ohm) | second pass (ohm) | now (ohm) | parts now (ohm) |
 |---|---|---|---|---|
-| wiring_rf_in_m1 | 0.5 | 0.390 | 0.390 | |
-| wiring_rf_in_m2_gate | 1.5 | 1.168 | 1.168 | 0.301 to C_A, 0.868 to M2's gate contacts |
+| wiring_rf_in_m1 | 0.5 | 0.390 | 0.391 | |
+| wiring_rf_in_m2_gate | 1.5 | 1.168 | 1.169 | 0.301 to C_A, 0.868 to M2's gate contacts |
 | wiring_m2_source | 0.2 | 0.318 | 0.318 | |
 | wiring_vdd_hf | 0.5 | 0.727 | 0.727 | 0.170 to MHF, 0.558 to M3 and M5 |
 | wiring_vdd_hd | 0.5 | 2.80 | 2.24 | 0.508 to MHD, 1.74 to R_D |
@@ -124,22 +124,22 @@ The other worst places of this run's log above the rule are X (1.56, on the Via2
 
 ## 6 Main nets
 
-The capacitances below are the sums of every capacitor on each net in the extracted netlist, to ground and to other nets, from `signoff extract signoff/lna_core.toml` on this layout (2026-12-22). The second pass is given for comparison.
+The capacitances below are the sums of every capacitor on each net in the extracted netlist, to ground and to other nets, from `signoff extract signoff/lna_core.toml` on this layout (2026-12-24). The second pass is given for comparison.
 
 | net | capacitance (fF) | of which to VSS (fF) | second pass (fF) |
 |---|---|---|---|
-| RF_IN | 56.0 | 19.4 | 56.2 |
+| RF_IN | 55.8 | 19.4 | 56.2 |
 | G2 | 96.0 | 61.8 | 95.4 |
 | RF_OUT | 99.0 | 41.3 | 98.2 |
 | X | 32.8 | 10.0 | 28.4 |
 | Y | 26.5 | 8.2 | 24.8 |
 | G3 | 49.9 | 24.1 | 42.1 |
 | G4 | 25.7 | 9.1 | 22.9 |
-| S4 | 25.9 | 11.1 | 24.4 |
+| S4 | 25.8 | 11.0 | 24.4 |
 | HF | 201.2 | 19.0 | 201.1 |
 | HD | 44.7 | 3.6 | 43.4 |
 | P5 | 58.8 | 17.5 | 58.2 |
-| VB1 | 85.3 | 72.7 | 84.1 |
+| VB1 | 85.1 | 72.7 | 84.1 |
 
 The couplings that matter are given next.
 
@@ -168,7 +168,7 @@ A device of the core is added to the schematic and then drawn in layout/lna_core
 
 ## 8 Sign-off
 
-DRC, LVS, the extraction, the fault and the rows of signoff/lna_core.toml come from `signoff run signoff/lna_core.toml` on this layout (2026-12-22). The rejection over mismatch at typ is that run's nc_extracted row, and the capacitance-only run of `make rc-record` gives the same samples (doc/rc-extracted.md, section 5). The wiring capacitance total was read on the third pass.
+DRC, LVS, the extraction, the fault and the rows of signoff/lna_core.toml come from `signoff run signoff/lna_core.toml` on this layout (2026-12-24). The rejection over mismatch at typ is that run's nc_extracted row, and the capacitance-only run of `make rc-record` gives the same samples (doc/rc-extracted.md, section 5). The wiring capacitance total was read on the third pass.
 
 | check | result |
 |---|---|
@@ -189,4 +189,4 @@ The capacitance-only rows of signoff/guava_front.toml that bound this layout wer
 | flatness (dB) | slow_cold | 2.862 | 2.910 | 2.951 | at most 3 |
 | mu | slow_cold | 1.0074 | 1.0072 | 1.0082 | at least 1 |
 
-Of the 0.058 dB of gain lost at fast_hot, 0.041 dB came from the G3 wiring, measured before X was redrawn on a copy with G3 drawn as in the second pass (12.111 dB against 12.070 dB). On this layout `signoff run signoff/guava_front.toml` gives 0.719 uA of power-down current at fast_hot (at most 2 uA) and 82.1 ns for startup_en at slow_cold (at most 200 ns), but its power-down operating point is reached through ngspice's transient fallback (doc/notes, power-down operating point on the redrawn core). The record with both extractions is doc/rc-extracted.md (`make rc-record`, 2026-12-22, this layout). With resistance, NF lies 0.252 dB to 0.294 dB above the capacitance-only figure (0.256 dB to 0.300 dB on the third pass) and the gain 0.144 dB to 0.188 dB below it (0.128 dB to 0.167 dB). The flatness at slow_cold (3.088 dB) is lost with resistance, and the rejection without mismatch is 20.9 dB or more with resistance.
+Of the 0.058 dB of gain lost at fast_hot, 0.041 dB came from the G3 wiring, measured before X was redrawn on a copy with G3 drawn as in the second pass (12.111 dB against 12.070 dB). On this layout `signoff run signoff/guava_front.toml` gives 0.719 uA of power-down current at fast_hot (at most 2 uA) and 82.1 ns for startup_en at slow_cold (at most 200 ns), but its power-down operating point is reached through ngspice's transient fallback (doc/notes, power-down operating point on the redrawn core). The record with both extractions is doc/rc-extracted.md (`make rc-record`, 2026-12-24, this layout). With resistance, NF lies 0.252 dB to 0.294 dB above the capacitance-only figure (0.256 dB to 0.300 dB on the third pass) and the gain 0.143 dB to 0.187 dB below it (0.128 dB to 0.167 dB). The flatness at slow_cold (3.086 dB) is lost with resistance, and the rejection without mismatch is 20.8 dB or more with resistance.
