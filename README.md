@@ -47,7 +47,7 @@ The table gives each row of the specification with its value at every corner. ln
 | row | limit | typ | slow_hot | slow_cold | fast_cold | fast_hot | status |
 |---|---|---|---|---|---|---|---|
 | gain at 1 GHz (dB) | >= 12 | 13.09 | 12.65 | 13.24 | 12.92 | 12.26 | met, extracted |
-| flatness 0.3 GHz to 2.5 GHz (dB) | <= 3 | 2.12 | 2.50 | 2.95 | 1.88 | 1.56 | met, extracted |
+| flatness 0.3 GHz to 2.5 GHz (dB) | <= 3 | 2.12 | 2.49 | 2.95 | 1.88 | 1.56 | met, extracted |
 | S11 0.3 GHz to 2.5 GHz (dB) | <= -10 | -10.51 | -10.08 | -10.96 | -10.78 | -10.09 | met, extracted |
 | NF 0.5 GHz to 2.5 GHz (dB) | <= 4.5 | 3.81 | 4.58 | 3.57 | 3.26 | 4.24 | missed at slow_hot, extracted, pending |
 | NF at typ, stretch (dB) | <= 3.5 | 3.81 | | | | | missed, extracted |
@@ -117,7 +117,7 @@ The project needs the installed sign-off command `signoff`, which judges every r
 make test
 ```
 
-It runs the known-answer tests of the bench measurements (`tests/run_measures.py`, `tests/run_loop_break.py`, `tests/run_wake.py`), of the model bench's fits and tone measurements (`tests/run_model.py`), of the sequencer benches and the flow report reader (`tests/run_seq.py`, `tests/run_flow.py`), of the two-tone measurement (`tests/run_linearity.py`) of the wiring check (`tests/run_wiring.py`) and of the resistance record's readers (`tests/run_rc_record.py`), draws the core, and then runs `signoff run signoff/lna_core.toml` (DRC, LVS, extraction, the wiring bench with its path resistances and current density, the rejection over mismatch on the extracted core, the crossing rows and the layout fault) and `signoff run signoff/guava_front.toml` (every row at every corner with the extracted core, the model bench, the sequencer benches and flow, and the start-up, driver-load and synchroniser faults). CI runs `.ci/run`, which prints the pending list and calls the same command. A clean run of `.ci/run` on 2026-12-22, in a clone with an empty HOME, took 15 min 18 s on 8 cores and 55 min of CPU, above the 50 minutes of CPU that the project aims at, so a 2-core machine needs about 28 minutes. An earlier run on the same machine spent about 27 min of CPU in the wake transients on the extracted core, about 14 min in the model bench with the fault aimed at it, about 6 min in the model's known-answer tests and about 1 min in the sequencer flow.
+It runs the known-answer tests of the bench measurements (`tests/run_measures.py`, `tests/run_loop_break.py`, `tests/run_wake.py`), of the model bench's fits and tone measurements (`tests/run_model.py`), of the sequencer benches and the flow report reader (`tests/run_seq.py`, `tests/run_flow.py`), of the two-tone measurement (`tests/run_linearity.py`) of the wiring check (`tests/run_wiring.py`) and of the resistance record's readers (`tests/run_rc_record.py`), draws the core, and then runs `signoff run signoff/lna_core.toml` (DRC, LVS, extraction, the wiring bench with its path resistances and current density, the rejection over mismatch on the extracted core, the crossing rows and the layout fault) and `signoff run signoff/guava_front.toml` (every row at every corner with the extracted core, the model bench, the sequencer benches and flow, and the start-up, driver-load and synchroniser faults). CI runs `.ci/run`, which prints the pending list and calls the same command. A clean run of `.ci/run` on 2026-12-24, in a clone with an empty HOME, took 34 min 57 s on 8 cores, above the 30 minutes that the project aims at; its CPU time was not measured. The clean run of 2026-12-22, on the layout before the wide-line spacing, took 15 min 18 s and 55 min of CPU, above the 50 minutes of CPU that the project aims at, so a 2-core machine needs about 28 minutes. On 2026-12-24 the wiring bench alone took 42 s before the run and 38 s after it; the slower run is thought to come from slower parallel simulation on the machine that day, which was not measured. An earlier run on the same machine spent about 27 min of CPU in the wake transients on the extracted core, about 14 min in the model bench with the fault aimed at it, about 6 min in the model's known-answer tests and about 1 min in the sequencer flow.
 
 Several targets stay outside the test. `make rc-record` runs ac, noise, nc and stab at the five corners, and nc over 20 mismatch samples at typ, on the core extracted with resistance beside the capacitance-only extraction, and rewrites `doc/rc-extracted.md` (about 5 minutes). `make crossings` runs the short benches at twelve crossings of the specification's ranges and rewrites `doc/crossings.md`. `make devices` prints the device currents of the headroom table from the schematic. `make layout-png` redraws `doc/lna_core_layout.png`. `make plots` reruns the benches with curve output and redraws the datasheet's pictures in `doc/plots/` (about 3 minutes), and `make linearity` runs the two-tone transistor run at the five corners, two at a time, and rewrites `doc/plots/linearity.md` (about 13 minutes). `make seq-bench` and `make seq-flow` run the sequencer benches and the flow into build/.
 

@@ -70,7 +70,7 @@ The table gives the specification's signal-path and model rows at the five corne
 | parameter | limit | typ | slow_hot | slow_cold | fast_cold | fast_hot | source |
 |---|---|---|---|---|---|---|---|
 | gain at 1 GHz (dB) | >= 12 | 13.09 | 12.65 | 13.24 | 12.92 | 12.26 | extracted |
-| gain flatness, 0.3 GHz to 2.5 GHz (dB) | <= 3 | 2.12 | 2.50 | 2.95 | 1.88 | 1.56 | extracted |
+| gain flatness, 0.3 GHz to 2.5 GHz (dB) | <= 3 | 2.12 | 2.49 | 2.95 | 1.88 | 1.56 | extracted |
 | S11, 0.3 GHz to 2.5 GHz (dB) | <= -10 | -10.51 | -10.08 | -10.96 | -10.78 | -10.09 | extracted |
 | noise figure, 0.5 GHz to 2.5 GHz (dB) | <= 4.5 | 3.81 | **4.58** | 3.57 | 3.26 | 4.24 | extracted |
 | noise figure at typ, stretch (dB) | <= 3.5 | **3.81** | | | | | extracted |
@@ -192,7 +192,7 @@ The sign-off extracts capacitance only. The wiring bench of the same configurati
 |---|---|---|---|---|---|---|
 | gain at 1 GHz (dB) | capacitance only | 13.09 | 12.65 | 13.24 | 12.92 | 12.26 |
 | gain at 1 GHz (dB) | with resistance | 12.92 | 12.51 | 13.09 | 12.74 | 12.08 |
-| flatness (dB) | capacitance only | 2.12 | 2.50 | 2.95 | 1.88 | 1.56 |
+| flatness (dB) | capacitance only | 2.12 | 2.49 | 2.95 | 1.88 | 1.56 |
 | flatness (dB) | with resistance | 2.25 | 2.63 | **3.09** | 1.98 | 1.65 |
 | S11 (dB) | capacitance only | -10.51 | -10.08 | -10.96 | -10.78 | -10.09 |
 | S11 (dB) | with resistance | -11.03 | -10.39 | -11.31 | -11.43 | -10.64 |

@@ -184,7 +184,7 @@ The capacitance-only rows of signoff/guava_front.toml that bound this layout wer
 
 | row | corner | clamps placed (second-pass wiring) | third pass | driver change (this layout) | limit |
 |---|---|---|---|---|---|
-| S11 (dB) | slow_hot | -10.099 | -10.117 | -10.081 | at most -10 |
+| S11 (dB) | slow_hot | -10.099 | -10.117 | -10.083 | at most -10 |
 | gain at 1 GHz (dB) | fast_hot | 12.122 | 12.064 | 12.261 | at least 12 |
 | flatness (dB) | slow_cold | 2.862 | 2.910 | 2.951 | at most 3 |
 | mu | slow_cold | 1.0074 | 1.0072 | 1.0082 | at least 1 |
