@@ -103,7 +103,7 @@ With EN low, every node of lna_core and lna_bias has a DC path to a rail through
 
 Every open item, with its reason, is listed in `signoff/pending`.
 
-Known issues, for what the sign-off command does not show: none is missed now. The kit's KLayout deck, which the sign-off runs for DRC, writes the wide-line space rules (M1.e, M2.e to M5.e: 0.22 um and 0.24 um beside a line wider than 0.3 um and 0.39 um over a run of more than 1.0 um; M1.f, M2.f to M5.f: 0.6 um beside a line wider than 10 um over more than 10 um) as a shielded separation of the metal against its own wide part, and that form does not report a pair in which both lines are wide. On build/layout/lna_core.gds the same separation with shielding off, run in KLayout's Python on 2026-12-24 outside CI, finds no pair under these rules on Metal1 to Metal5 (doc/notes, space beside wide Metal2 and Metal3 lines). A change to the layout needs that reading again.
+Known issues, for what the sign-off command does not show: none is missed now. The kit's KLayout deck, which the sign-off runs for DRC, writes the wide-line space rules (M1.e, M2.e to M5.e: 0.22 um and 0.24 um beside a line wider than 0.3 um and 0.39 um over a run of more than 1.0 um; M1.f, M2.f to M5.f: 0.6 um beside a line wider than 10 um over more than 10 um) as a shielded separation of the metal against its own wide part; on two test lines 0.21 um apart over 5 um that form reports the pair when one line is 0.2 um wide, but not when both are 1 um wide. On build/layout/lna_core.gds the same separation with shielding off, run in KLayout's Python on 2026-12-24 outside CI, finds no pair under these rules on Metal1 to Metal5 (doc/notes, space beside wide Metal2 and Metal3 lines). A change to the layout needs that reading again.
 
 ## 3 Tools
 

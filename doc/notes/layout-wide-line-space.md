@@ -12,4 +12,4 @@ Two pairs of lines, both wider than 0.39 um, stood closer than 0.24 um. On Metal
 
 ## 3 Fix
 
-The source plate's bottom edge is 0.165 um above M1's diffusion, 0.24 um above VB1's Metal2, and its Via1 strips start above it as before. The S4 link's Metal3 and Metal4 end 0.44 um below the centre of R_S4's VSS head, 0.24 um short of its pad, with the link's two rows of Via3 kept. The same reading then finds no pair on Metal1 to Metal5, and the kit's deck, LVS and the extraction pass as before. At typ the wiring bench gives 0.391 ohm from RF_IN to M1 (was 0.390), 1.169 ohm through C_A to M2's gate (was 1.168) and 3.98 ohm on S4 (unchanged), and the ac bench on the extracted core moves S11 by 0.002 dB.
+The source plate's bottom edge is 0.165 um above M1's diffusion, 0.24 um above VB1's Metal2, and its Via1 strips start above it as before. The S4 link's Metal3 ends 0.44 um below the centre of R_S4's VSS head, 0.24 um short of its pad, with the link's two rows of Via3 kept. The same reading then finds no pair on Metal1 to Metal5, and the kit's deck, LVS and the extraction pass as before. At typ the wiring bench gives 0.391 ohm from RF_IN to M1 (was 0.390), 1.169 ohm through C_A to M2's gate (was 1.168) and 3.98 ohm on S4 (unchanged), and the ac bench on the extracted core moves S11 by 0.002 dB.
