@@ -371,7 +371,7 @@ set plate_x2 [expr {[lindex $m1_strips end] + 0.145}]
 # The plate's bottom edge stays 0.24 um above VB1's Metal2, which covers M1's
 # gate strap up to 0.075 um below the diffusion: both are wider than 0.39 um
 # along the whole island (M2.e)
-set plate_y1 [expr {$m1_y1 + 0.165}]
+set plate_y1 [expr {$m1_y1 - 0.075 + 0.24}]
 set plate_y2 [expr {$m1_y2 + 0.07}]
 set west_edge -4.0
 
